@@ -1,0 +1,74 @@
+import argparse
+import sys
+import time
+
+from . import config as configuration
+from .charge import MeasureError
+from .corners import CornerError
+from .decks import DeckError
+from .liberty import LibertyError, write_library
+from .netlists import NetlistError, lef_area
+from .pending import PendingError, missed_gates, read_pending
+from .rawfile import RawError
+from .results import MissingRow
+from .runner import RunError, characterise, planned_rows
+from .selection import select
+from .states import StateError, cell_view
+
+FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
+            MissingRow, RunError, StateError, MeasureError, PendingError)
+
+
+def run(arguments):
+    started = time.monotonic()
+    config = configuration.load(arguments.config)
+    jobs, frame = characterise(config)
+    selected = select(frame, planned_rows(jobs))
+    selected.to_csv(config["build"] / "selection.csv", index=False, float_format="%.6g")
+
+    for corner in {job.corner.name: job.corner for job in jobs}.values():
+        cells = []
+        for entry in config["cells"]:
+            job = next(j for j in jobs if j.cell == entry["name"] and j.corner.name == corner.name)
+            cells.append({"view": cell_view(entry["name"], entry if "inputs" in entry else None), "area": lef_area(config["lef"], entry["name"]),
+                          "ports": job.ports})
+        path = config["build"] / config["liberty"]["file"].format(corner=corner.header.operating_conditions)
+        name = config["liberty"]["name"].format(corner=corner.header.operating_conditions)
+        write_library(path, corner.header, name, corner.name, cells, selected, frame, f"{config['command']} (run {config['run']})")
+        print(f"wrote {path}")
+
+    print()
+    print(f"{'cell':26} {'pin':5} {'corner':6} {'edge':4} {'smallest':>9} {'average':>9} {'largest':>9}  largest at")
+    for row in selected.itertuples():
+        print(f"{row.cell:26} {row.pin:5} {row.corner:6} {row.edge:4} {row.smallest:9.4f} {row.average:9.4f} "
+              f"{row.largest:9.4f}  {row.largest_state}")
+    print(f"wall time {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def show_pending(path):
+    rows = read_pending(path)
+    print(f"{path}: {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key:58} {row.reason}")
+    gates = missed_gates(rows)
+    for row in gates:
+        print(f"error: accuracy gate missed: {row.key} {row.reason}", file=sys.stderr)
+    return 1 if gates else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="imprint-pins")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_parser = commands.add_parser("run", help="characterise the configured cells and write Liberty")
+    run_parser.add_argument("config", nargs="?", help="run configuration (default: the embedded one)")
+    pending_parser = commands.add_parser("pending", help="print the pending list; fail on a missed accuracy gate")
+    pending_parser.add_argument("path", nargs="?", default="signoff/pending")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "pending":
+            return show_pending(arguments.path)
+        return run(arguments)
+    except FAILURES as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,112 @@
+import os
+import tomllib
+from importlib import resources
+from pathlib import Path
+
+
+class ConfigError(Exception):
+    pass
+
+
+TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "charge", "corner", "cell", "liberty"}
+CHARGE = {"slew_ns", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
+          "edge_agreement", "options", "step_ns"}
+CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
+CELL = {"name", "netlist", "inputs", "outputs", "three_state"}
+LIBERTY = {"name", "file"}
+
+DEFAULTS = {
+    "slew_ns": 0.1,
+    "settle_ramps": 40,
+    "settle_doublings": 4,
+    "settle_tolerance": 0.005,
+    "correction_limit": 0.10,
+    "edge_agreement": 0.01,
+    "options": "method=gear",
+    "step_ns": 0.1,
+}
+
+
+def expand(text, base):
+    """$PDK_ROOT and other variables; relative paths are taken from the project's root."""
+    expanded = os.path.expandvars(text)
+    if "$" in expanded:
+        raise ConfigError(f"path {text!r} names an unset variable")
+    path = Path(expanded)
+    return path if path.is_absolute() else base / path
+
+
+def check_keys(table, allowed, where):
+    unknown = set(table) - allowed
+    if unknown:
+        raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]}")
+
+
+def load(path=None, root=None):
+    root = Path(root or os.getcwd()).resolve()
+    if path is None:
+        text = resources.files("imprint_pins").joinpath("default.toml").read_text()
+        source = "the embedded default configuration"
+        command = "imprint-pins run"
+    else:
+        path = Path(path)
+        if not path.is_file():
+            raise ConfigError(f"{path}: no such configuration")
+        text = path.read_text()
+        source = str(path)
+        command = f"imprint-pins run {path}"
+    try:
+        raw = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{source}: {error}") from None
+    check_keys(raw, TOP, source)
+
+    for key in ("run", "kit", "models", "lef", "netlist"):
+        if key not in raw:
+            raise ConfigError(f"{source}: {key} is missing")
+    charge = dict(DEFAULTS)
+    check_keys(raw.get("charge", {}), CHARGE, f"{source} [charge]")
+    charge.update(raw.get("charge", {}))
+
+    corners = raw.get("corner", [])
+    if not corners:
+        raise ConfigError(f"{source}: no [[corner]]")
+    for entry in corners:
+        check_keys(entry, CORNER, f"{source} [[corner]]")
+        for key in ("name", "liberty"):
+            if key not in entry:
+                raise ConfigError(f"{source}: a [[corner]] has no {key}")
+        entry["liberty"] = expand(entry["liberty"], root)
+        entry.setdefault("section", entry.get("process", entry["name"]))
+
+    cells = raw.get("cell", [])
+    if not cells:
+        raise ConfigError(f"{source}: no [[cell]]")
+    for entry in cells:
+        check_keys(entry, CELL, f"{source} [[cell]]")
+        if "name" not in entry:
+            raise ConfigError(f"{source}: a [[cell]] has no name")
+        entry["netlist"] = expand(entry.get("netlist", raw["netlist"]), root)
+
+    liberty = raw.get("liberty", {})
+    check_keys(liberty, LIBERTY, f"{source} [liberty]")
+
+    workers = int(raw.get("workers", 0)) or (os.cpu_count() or 1)
+    return {
+        "source": source,
+        "command": command,
+        "root": root,
+        "run": raw["run"],
+        "kit": expand(raw["kit"], root),
+        "models": expand(raw["models"], root),
+        "lef": expand(raw["lef"], root),
+        "build": expand(raw.get("build", "build"), root) / raw["run"],
+        "workers": workers,
+        "charge": charge,
+        "corners": corners,
+        "cells": cells,
+        "liberty": {
+            "name": liberty.get("name", "imprint_pins_sky130_fd_sc_hd_{corner}"),
+            "file": liberty.get("file", "lib/imprint_pins_sky130_fd_sc_hd__{corner}.lib"),
+        },
+    }

@@ -1,0 +1,152 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from .states import POWER, state_name
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+RAW = "out.raw"
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass
+class Probe:
+    index: int
+    pin: str
+    levels: dict
+
+    @property
+    def state(self):
+        return state_name(self.levels)
+
+
+@dataclass
+class Edges:
+    """Times of the pin waveform: a warm-up rise and fall, then the measured rise and fall.
+
+    Each edge is followed by a settle window. The warm-up cycle leaves floating internal nodes
+    (the stack of a disabled three-state driver) where the measured cycle leaves them, so the
+    measured rise and fall move the same charge.
+    """
+    ramp: float
+    window: float
+
+    def edge(self, index):
+        start = self.window + index * (self.window + self.ramp)
+        return start, start + self.ramp, start + self.ramp + self.window
+
+    @property
+    def rise(self):
+        return self.edge(2)
+
+    @property
+    def fall(self):
+        return self.edge(3)
+
+    @property
+    def stop(self):
+        return self.fall[2]
+
+    def wave(self, swing):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for index in range(4):
+            start, ramp_end, _ = self.edge(index)
+            points.append((start, level))
+            level = swing - level
+            points.append((ramp_end, level))
+        points.append((self.stop, level))
+        return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+@dataclass
+class Job:
+    name: str
+    cell: str
+    corner: object
+    ports: list
+    probes: list
+    edges: Edges
+    swing: float
+    netlist: Path
+    options: str
+    step: float
+    extra: dict = field(default_factory=dict)
+
+
+def ramp_time(slew, header, edge="rise"):
+    """Full 0-100% ramp whose time between the header's slew thresholds is the given slew."""
+    derate = header.attributes["slew_derate_from_library"]
+    return slew * derate / header.slew_share(edge)
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise DeckError(f"deck template {path} is missing")
+    return Template(path.read_text())
+
+
+def port_nodes(job, probe):
+    header = job.corner.header
+    nodes = []
+    for port in job.ports:
+        if port == probe.pin:
+            nodes.append(f"p{probe.index}")
+        elif port in POWER:
+            if port not in header.voltage_map:
+                raise DeckError(f"{job.cell}: supply {port} has no voltage_map entry in {header.path}")
+            volts = header.voltage_map[port]
+            if volts == 0:
+                nodes.append("vss")
+            elif abs(volts - job.swing) < 1e-9:
+                nodes.append("vdd")
+            else:
+                raise DeckError(f"{job.cell}: supply {port} at {volts} V is not the corner's {job.swing} V")
+        elif port in probe.levels:
+            nodes.append("vdd" if probe.levels[port] else "vss")
+        else:
+            nodes.append(f"o{probe.index}_{port}")
+    return " ".join(nodes)
+
+
+def render_charge(job, models, section):
+    probe_template = template("charge_probe.sp")
+    wave = job.edges.wave(job.swing)
+    probes = []
+    for probe in job.probes:
+        probes.append(probe_template.substitute(
+            n=probe.index, ports=port_nodes(job, probe), cell=job.cell, wave=wave,
+        ).rstrip())
+    saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" for p in job.probes)
+    initial = " ".join(f"v(q{p.index})=0" for p in job.probes)
+
+    def static(level):
+        return "\n".join(f'let s{p.index} = i(v{p.index})\necho "static {level} {p.index} $&s{p.index}"' for p in job.probes)
+
+    def pins(volts):
+        return "\n".join(f"alter v{p.index} dc = {volts:g}" for p in job.probes)
+
+    return template("charge.sp").substitute(
+        cell=job.cell,
+        corner=job.corner.name,
+        models=models,
+        section=section,
+        netlist=job.netlist.name,
+        temperature=f"{job.corner.temperature:g}",
+        options=job.options,
+        vdd=f"{job.swing:g}",
+        probes="\n\n".join(probes),
+        initial=initial,
+        static_low=static("low"),
+        static_high=static("high"),
+        pins_high=pins(job.swing),
+        pins_low=pins(0),
+        raw=RAW,
+        saves=saves,
+        step=f"{job.step:.6g}",
+        stop=f"{job.edges.stop:.6g}",
+    )

@@ -1,0 +1,281 @@
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from functools import lru_cache
+from multiprocessing import Pool
+from pathlib import Path
+
+from . import charge as charge_bench
+from .corners import match_corner, read_header
+from .decks import RAW, Edges, Job, Probe, ramp_time, render_charge
+from .netlists import write_copy
+from .rawfile import RawError, read_raw
+from .results import Table
+from .states import cell_view, plan
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+class RunError(Exception):
+    pass
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    text = (result.stdout + result.stderr).strip()
+    match = re.search(r"ngspice-\S+", text)
+    if not match:
+        raise RunError(f"ngspice -v printed no version: {text[:200]!r}")
+    return match.group(0)
+
+
+def included_files(path, section=None, seen=None):
+    """Every file a deck reads through .include and .lib, following .lib sections."""
+    path = Path(path).resolve()
+    seen = seen if seen is not None else []
+    if (path, section) in [(p, s) for p, s in seen]:
+        return seen
+    if not path.is_file():
+        raise RunError(f"{path}: included file is missing")
+    seen.append((path, section))
+    inside = section is None
+    for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if section is not None:
+            if head == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                inside = True
+                continue
+            if head == ".endl" and inside:
+                inside = False
+                continue
+        if not inside:
+            continue
+        if head == ".include" and len(words) >= 2:
+            included_files(path.parent / words[1].strip("\"'"), None, seen)
+        elif head == ".lib" and len(words) >= 3:
+            included_files(path.parent / words[1].strip("\"'"), words[2], seen)
+    return seen
+
+
+def job_key(folder, deck_text):
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(deck_text.encode())
+    deck = Path(folder) / "deck.sp"
+    deck.write_text(deck_text)
+    for path in [Path(folder) / ".spiceinit"] + [p for p, _ in included_files(deck)][1:]:
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def prepare(config):
+    """Resolve the configuration into one job per cell and corner, with every state inside it."""
+    jobs = []
+    settings = config["charge"]
+    for entry in config["corners"]:
+        header = read_header(entry["liberty"])
+        corner = match_corner(entry, header)
+        for cell_entry in config["cells"]:
+            name = cell_entry["name"]
+            view = cell_view(name, cell_entry if "inputs" in cell_entry else None)
+            folder = config["build"] / "jobs" / f"{name}__{corner.name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            netlist = folder / "cell.spice"
+            ports = write_copy(cell_entry["netlist"], name, netlist)
+            missing = [pin for pin in view.inputs + list(view.outputs) if pin not in ports]
+            if missing:
+                raise RunError(f"{cell_entry['netlist']}: {name} has no port {missing[0]}")
+            if "VPWR" not in header.voltage_map:
+                raise RunError(f"{header.path}: attribute voltage_map has no VPWR")
+            probes = [Probe(index, pin, levels) for index, (pin, levels) in enumerate(plan(view), start=1)]
+            ramp = ramp_time(settings["slew_ns"] * 1e-9, header)
+            job = Job(
+                name=f"{name}__{corner.name}",
+                cell=name,
+                corner=corner,
+                ports=ports,
+                probes=probes,
+                edges=Edges(ramp, settings["settle_ramps"] * ramp),
+                swing=header.voltage_map["VPWR"],
+                netlist=netlist,
+                options=settings["options"],
+                step=settings["step_ns"] * 1e-9,
+                extra={"folder": folder, "section": entry["section"]},
+            )
+            jobs.append(job)
+    return jobs
+
+
+def planned_rows(jobs):
+    return [
+        (job.cell, probe.pin, probe.state, edge, job.corner.name, "charge")
+        for job in jobs for probe in job.probes for edge in ("rise", "fall")
+    ]
+
+
+def simulate(folder, deck_text, probes):
+    """Run one deck; the raw file's vectors and each probe's static current low and high."""
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck_text)
+    raw = folder / RAW
+    log = folder / "ngspice.log"
+    for stale in (raw, log):
+        if stale.exists():
+            stale.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", log.name, "deck.sp"],
+        cwd=folder, env=env, capture_output=True, text=True,
+    )
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    problems = [line.strip() for line in (text + result.stdout).splitlines()
+                if re.search(r"\berror\b|could not find|timestep too small|singular matrix|no convergence", line, re.I)]
+    if result.returncode != 0 or problems or not raw.exists():
+        detail = problems[0] if problems else (result.stderr.strip()[-300:] or f"exit {result.returncode}")
+        raise RunError(f"ngspice failed in {folder}: {detail}")
+    static = {}
+    for line in (text + "\n" + result.stdout).splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "static":
+            try:
+                static[(words[1], int(words[2]))] = -float(words[3])
+            except ValueError:
+                raise RunError(f"{folder}: static current line does not parse: {line.strip()}") from None
+    for probe in probes:
+        for level in ("low", "high"):
+            if (level, probe.index) not in static:
+                raise RunError(f"{folder}: no static {level} current for probe {probe.index}")
+    return read_raw(raw), {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
+
+
+def measure_job(job, vectors, static, edges, limits):
+    thresholds = {edge: job.corner.header.threshold(edge) for edge in ("rise", "fall")}
+    time = vectors.get("time")
+    if time is None:
+        raise RawError("raw file has no time vector")
+    rows = []
+    for probe in job.probes:
+        where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
+        try:
+            volts = vectors[f"v(p{probe.index})"]
+            charge = vectors[f"v(q{probe.index})"] * charge_bench.FEMTO
+        except KeyError as error:
+            raise RawError(f"{where}: vector {error} is not in the raw file") from None
+        try:
+            results = charge_bench.measure_probe(time, volts, charge, edges, job.swing, thresholds, limits,
+                                                  static[probe.index])
+        except charge_bench.MeasureError as error:
+            raise type(error)(f"{where}: {error}") from None
+        for result in results:
+            rows.append({
+                "job": job.name,
+                "cell": job.cell,
+                "pin": probe.pin,
+                "corner": job.corner.name,
+                "state": probe.state,
+                "edge": result.edge,
+                "bench": "charge",
+                "c_ff": result.c / charge_bench.FEMTO,
+                "c1_ff": result.c1 / charge_bench.FEMTO,
+                "c2_ff": result.c2 / charge_bench.FEMTO,
+                "q_fc": result.q / charge_bench.FEMTO,
+                "correction_pct": 100 * result.correction,
+                "window_ns": edges.window * 1e9,
+                "swing_v": job.swing,
+            })
+    return rows
+
+
+def run_job(job, models, limits, doublings):
+    """One ngspice process; the settle window is doubled while any probe is still moving."""
+    folder = job.extra["folder"]
+    edges = job.edges
+    for attempt in range(doublings + 1):
+        deck = render_charge(_with_edges(job, edges), models, job.extra["section"])
+        vectors, static = simulate(folder, deck, job.probes)
+        try:
+            return measure_job(job, vectors, static, edges, limits), edges
+        except charge_bench.NotSettled as error:
+            last = error
+            edges = Edges(edges.ramp, edges.window * 2)
+    raise charge_bench.NotSettled(f"{last} after {doublings} doublings of the settle window")
+
+
+def _with_edges(job, edges):
+    copy = Job(**{**job.__dict__, "edges": edges})
+    return copy
+
+
+def _worker(arguments):
+    job, models, limits, doublings, key = arguments
+    folder = job.extra["folder"]
+    done = folder / "done.json"
+    try:
+        rows, edges = run_job(job, models, limits, doublings)
+    except (RunError, RawError, charge_bench.MeasureError) as error:
+        done.write_text(json.dumps({"status": "failed", "key": key, "error": str(error)}))
+        return job.name, None, str(error)
+    done.write_text(json.dumps({"status": "ok", "key": key, "window_ns": edges.window * 1e9, "rows": rows}))
+    return job.name, rows, None
+
+
+def run_jobs(jobs, config, table, log=print):
+    """Run what changed, append each job's rows to the table as it ends; returns the failures."""
+    settings = config["charge"]
+    limits = charge_bench.Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"])
+    models = str(config["models"])
+    pending = []
+    for job in jobs:
+        folder = job.extra["folder"]
+        key = job_key(folder, render_charge(job, models, job.extra["section"]))
+        done = folder / "done.json"
+        if done.exists():
+            record = json.loads(done.read_text())
+            if record.get("status") == "ok" and record.get("key") == key:
+                table.replace(job.name, record["rows"])
+                log(f"skip {job.name} (unchanged)")
+                continue
+        pending.append((job, models, limits, settings["settle_doublings"], key))
+
+    failures = {}
+    workers = max(1, min(config["workers"], len(pending)))
+    if pending:
+        with Pool(workers) as pool:
+            for name, rows, error in pool.imap_unordered(_worker, pending):
+                if error:
+                    failures[name] = error
+                    table.drop(name)
+                    log(f"FAILED {name}: {error}")
+                else:
+                    table.replace(name, rows)
+                    log(f"ran {name}: {len(rows)} rows")
+    return failures
+
+
+def characterise(config, log=print):
+    """Prepare and run every job of a configuration; the jobs and the results table."""
+    jobs = prepare(config)
+    log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
+        f"{config['workers']} workers")
+    table = Table(config["build"] / "results.csv")
+    failures = run_jobs(jobs, config, table, log)
+    if failures:
+        name, error = sorted(failures.items())[0]
+        more = f" (and {len(failures) - 1} more failed jobs)" if len(failures) > 1 else ""
+        raise RunError(f"{name}: {error}{more}")
+    return jobs, table.frame
