@@ -87,9 +87,9 @@ def header_text(path):
     with open(path, encoding="utf-8", errors="replace") as handle:
         for line in handle:
             if re.match(r"\s*cell\s*\(", line):
-                break
+                return "".join(lines) + "\n}\n"
             lines.append(line)
-    return "".join(lines) + "\n}\n"
+    return "".join(lines)
 
 
 def read_header(path):
@@ -217,7 +217,7 @@ def match_corner(entry, header):
         want = entry.get(key)
         if want is None:
             continue
-        same = want == have if key == "process" else abs(float(want) - have) < (0.5 if key == "temperature" else 0.005)
+        same = want == have if key == "process" else abs(float(want) - have) <= (0.5 if key == "temperature" else 0.005)
         if not same:
             raise CornerError(
                 f"{header.path}: corner {entry['name']} asks for {key} {want}, but the header gives {have}"

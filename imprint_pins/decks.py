@@ -50,16 +50,21 @@ class Edges:
     def stop(self):
         return self.fall[2]
 
-    def wave(self, swing):
+    def wave(self, swing, thresholds=None):
+        """PWL points; a point at each edge's input threshold puts a time step on the split."""
+        thresholds = thresholds or {"rise": 0.5, "fall": 0.5}
         points = [(0.0, 0.0)]
         level = 0.0
         for index in range(4):
             start, ramp_end, _ = self.edge(index)
             points.append((start, level))
-            level = swing - level
+            share = thresholds["rise"] if level == 0.0 else 1.0 - thresholds["fall"]
+            target = swing - level
+            points.append((start + share * self.ramp, level + share * (target - level)))
+            level = target
             points.append((ramp_end, level))
         points.append((self.stop, level))
-        return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+        return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 
 
 @dataclass
@@ -115,7 +120,8 @@ def port_nodes(job, probe):
 
 def render_charge(job, models, section):
     probe_template = template("charge_probe.sp")
-    wave = job.edges.wave(job.swing)
+    header = job.corner.header
+    wave = job.edges.wave(job.swing, {edge: header.threshold(edge) for edge in ("rise", "fall")})
     probes = []
     for probe in job.probes:
         probes.append(probe_template.substitute(

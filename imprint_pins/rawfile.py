@@ -58,20 +58,26 @@ def read_raw(path, plot="Transient Analysis"):
             values = np.frombuffer(data, dtype="<f8", count=variables * points, offset=position)
             position += size
         else:
+            lines = data[position:].decode("latin-1").splitlines(keepends=True)
             numbers = []
-            text = data[position:].decode("latin-1").split()
-            cursor = 0
-            for _ in range(points):
-                cursor += 1
-                numbers.extend(text[cursor:cursor + variables])
-                cursor += variables
+            used = 0
+            for point in range(points):
+                values_here = []
+                while len(values_here) < variables + 1:
+                    if used >= len(lines):
+                        raise RawError(f"{path}: ASCII values cut short at point {point}")
+                    values_here += lines[used].split()
+                    used += 1
+                if values_here[0] != str(point):
+                    raise RawError(f"{path}: ASCII point {values_here[0]!r} where {point} was due")
+                if len(values_here) != variables + 1:
+                    raise RawError(f"{path}: ASCII point {point} has {len(values_here) - 1} values, not {variables}")
+                numbers.extend(values_here[1:])
             try:
                 values = np.array(numbers, dtype=float)
             except ValueError:
                 raise RawError(f"{path}: ASCII values do not parse") from None
-            if values.size != variables * points:
-                raise RawError(f"{path}: ASCII values cut short")
-            position = len(data)
+            position += sum(len(line) for line in lines[:used])
         table = values.reshape(points, variables)
         if not np.all(np.isfinite(table)):
             raise RawError(f"{path}: values are not finite")

@@ -44,6 +44,9 @@ def check_planned(frame, planned):
     for row in planned:
         if tuple(str(value) for value in row) not in have:
             raise MissingRow("planned row missing: " + " ".join(f"{k}={v}" for k, v in zip(KEY, row)))
+    wanted = {tuple(str(value) for value in row) for row in planned}
+    for row in sorted(have - wanted):
+        raise MissingRow("row not planned: " + " ".join(f"{k}={v}" for k, v in zip(KEY, row)))
     counts = frame.groupby(KEY).size()
     if (counts > 1).any():
         twice = counts[counts > 1].index[0]

@@ -273,6 +273,9 @@ def characterise(config, log=print):
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
         f"{config['workers']} workers")
     table = Table(config["build"] / "results.csv")
+    for name in sorted(set(table.frame["job"]) - {job.name for job in jobs}):
+        log(f"drop {name} (no longer planned)")
+        table.drop(name)
     failures = run_jobs(jobs, config, table, log)
     if failures:
         name, error = sorted(failures.items())[0]

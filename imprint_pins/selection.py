@@ -18,7 +18,8 @@ def select(frame, planned=None, value="c_ff"):
         low = ordered.iloc[0]
         high = ordered.iloc[-1]
         mean = float(group[value].mean())
-        closest = group.iloc[(group[value] - mean).abs().argsort(kind="mergesort").iloc[0]]
+        distance = (group[value] - mean).abs()
+        closest = group.assign(distance=distance).sort_values(["distance", "state"], kind="mergesort").iloc[0]
         rows.append({
             "cell": cell, "pin": pin, "corner": corner, "edge": edge,
             "smallest": float(low[value]), "smallest_state": low["state"],

@@ -38,7 +38,15 @@ def cell_view(name, entry=None):
 
 def evaluate(expression, levels):
     """Liberty boolean expression (! ' & * | + ^ and juxtaposition as AND) at given pin levels."""
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&|^()*+']|[01]", expression)
+    pattern = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[!&|^()*+']|[01])")
+    tokens = []
+    cursor = 0
+    while cursor < len(expression.rstrip()):
+        match = pattern.match(expression, cursor)
+        if not match:
+            raise StateError(f"expression {expression!r} has {expression[cursor:].strip()[:1]!r}, which is not Liberty")
+        tokens.append(match.group(1))
+        cursor = match.end()
     position = 0
 
     def peek():
@@ -46,6 +54,8 @@ def evaluate(expression, levels):
 
     def take():
         nonlocal position
+        if position >= len(tokens):
+            raise StateError(f"expression {expression!r} ends early")
         position += 1
         return tokens[position - 1]
 

@@ -58,16 +58,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.006168717;
-            rise_capacitance : 0.006168266;
-            fall_capacitance : 0.006169169;
-            rise_capacitance_range (0.006168266, 0.006168266);
-            fall_capacitance_range (0.006169169, 0.006169169);
+            capacitance : 0.006169222;
+            rise_capacitance : 0.006169231;
+            fall_capacitance : 0.006169214;
+            rise_capacitance_range (0.006169231, 0.006169231);
+            fall_capacitance_range (0.006169214, 0.006169214);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.005781178"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.005008072"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.006555354"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.007330266"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.005858957"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.004902108"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.006479505"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.007436319"); }
             }
         }
         pin ("X") {
@@ -102,32 +102,32 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001331058;
-            rise_capacitance : 0.001330959;
-            fall_capacitance : 0.001331158;
-            rise_capacitance_range (0.001330955, 0.001330959);
-            fall_capacitance_range (0.001331137, 0.001331158);
+            capacitance : 0.001331165;
+            rise_capacitance : 0.001331178;
+            fall_capacitance : 0.001331151;
+            rise_capacitance_range (0.001331171, 0.001331178);
+            fall_capacitance_range (0.001331135, 0.001331151);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.001260988"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.001068319"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.001409146"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.001594855"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.001241611"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.001062359"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.00142355"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.001600809"); }
             }
         }
         pin ("TE_B") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003211323;
-            rise_capacitance : 0.003211041;
-            fall_capacitance : 0.003211606;
-            rise_capacitance_range (0.003186054, 0.003211041);
-            fall_capacitance_range (0.003186304, 0.003211606);
+            capacitance : 0.003209982;
+            rise_capacitance : 0.003210002;
+            fall_capacitance : 0.003209961;
+            rise_capacitance_range (0.003186065, 0.003210002);
+            fall_capacitance_range (0.003185939, 0.003209961);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003609495"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.002429712"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.002812587"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.004000888"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003595818"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.002407975"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.002824186"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.004046046"); }
             }
         }
         pin ("Z") {
@@ -136,16 +136,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             three_state : "TE_B";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003051454;
-            rise_capacitance : 0.003051341;
-            fall_capacitance : 0.003051567;
-            rise_capacitance_range (0.002587713, 0.003051341);
-            fall_capacitance_range (0.002588064, 0.003051567);
+            capacitance : 0.003051451;
+            rise_capacitance : 0.003051416;
+            fall_capacitance : 0.003051486;
+            rise_capacitance_range (0.002588131, 0.003051416);
+            fall_capacitance_range (0.002588001, 0.003051486);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003212877"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.003988344"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.005010311"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.003902859"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003223394"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.004055715"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.00502066"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.004040657"); }
             }
         }
     }

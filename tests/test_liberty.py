@@ -1,0 +1,78 @@
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import HEADER
+from imprint_pins.corners import read_header
+from imprint_pins.liberty import write_library
+from imprint_pins.selection import select
+from imprint_pins.states import cell_view
+
+CELL = "sky130_fd_sc_hd__ebufn_2"
+PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+
+
+def frame():
+    rows = []
+    values = {
+        ("A", "TE_B=0"): (1.30, 1.20, 1.40),
+        ("A", "TE_B=1"): (1.50, 1.60, 1.35),
+        ("TE_B", "A=0"): (3.10, 3.50, 2.80),
+        ("TE_B", "A=1"): (3.30, 3.40, 3.20),
+        ("Z", "A=0,TE_B=1"): (2.50, 3.00, 2.00),
+        ("Z", "A=1,TE_B=1"): (3.00, 1.00, 5.00),
+    }
+    for (pin, state), (c, c1, c2) in values.items():
+        for edge, shift in (("rise", 0.0), ("fall", 0.01)):
+            rows.append({"cell": CELL, "pin": pin, "corner": "tt", "state": state, "edge": edge, "bench": "charge",
+                         "c_ff": c + shift, "c1_ff": c1 + 2 * shift, "c2_ff": c2 - shift})
+    return pd.DataFrame(rows)
+
+
+def written(tmp_path, header_path=HEADER):
+    header = read_header(header_path)
+    table = frame()
+    cells = [{"view": cell_view(CELL), "area": 11.2608, "ports": PORTS}]
+    path = write_library(tmp_path / "out.lib", header, "sample_tt", "tt", cells, select(table), table, "test")
+    library = parse_liberty(path.read_text())
+    return {str(pin.args[0]).strip('"'): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+
+
+def scalar(pin, name):
+    group = pin.get_groups("receiver_capacitance")[0].get_groups(name)[0]
+    return float(str(group["values"][0]).strip('"'))
+
+
+def test_figures_in_picofarads(tmp_path):
+    pins = written(tmp_path)
+    a = pins["A"]
+
+    assert a["rise_capacitance"] == pytest.approx(1.50e-3)
+    assert a["fall_capacitance"] == pytest.approx(1.51e-3)
+    assert [float(x) for x in a["rise_capacitance_range"]] == pytest.approx([1.30e-3, 1.50e-3])
+    assert [float(x) for x in a["fall_capacitance_range"]] == pytest.approx([1.31e-3, 1.51e-3])
+    assert a["capacitance"] == pytest.approx(1.505e-3)
+    assert scalar(a, "receiver_capacitance1_rise") == pytest.approx(1.60e-3)
+    assert scalar(a, "receiver_capacitance1_fall") == pytest.approx(1.62e-3)
+    assert scalar(a, "receiver_capacitance2_rise") == pytest.approx(1.40e-3)
+    assert scalar(a, "receiver_capacitance2_fall") == pytest.approx(1.39e-3)
+
+
+def test_three_state_output(tmp_path):
+    pins = written(tmp_path)
+    z = pins["Z"]
+
+    assert str(z["direction"]) == "output"
+    assert str(z["three_state"]).strip('"') == "TE_B"
+    assert z["rise_capacitance"] == pytest.approx(3.00e-3)
+    assert scalar(z, "receiver_capacitance2_rise") == pytest.approx(5.00e-3)
+
+
+def test_unit_of_the_header(tmp_path):
+    text = HEADER.read_text().replace('capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(1, "ff")')
+    assert text != HEADER.read_text()
+    header = tmp_path / "femto.lib"
+    header.write_text(text)
+    pins = written(tmp_path, header)
+
+    assert pins["A"]["rise_capacitance"] == pytest.approx(1.50)
