@@ -9,7 +9,7 @@ class ConfigError(Exception):
 
 
 TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "charge", "corner", "cell", "liberty"}
-CHARGE = {"slew_ns", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
+CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
           "edge_agreement", "options", "step_ns"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
 CELL = {"name", "netlist", "inputs", "outputs", "three_state"}
@@ -17,6 +17,7 @@ LIBERTY = {"name", "file"}
 
 DEFAULTS = {
     "slew_ns": 0.1,
+    "ramp_points": 32,
     "settle_ramps": 40,
     "settle_doublings": 4,
     "settle_tolerance": 0.005,

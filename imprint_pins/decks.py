@@ -33,6 +33,7 @@ class Edges:
     """
     ramp: float
     window: float
+    points: int = 32
 
     def edge(self, index):
         start = self.window + index * (self.window + self.ramp)
@@ -51,18 +52,23 @@ class Edges:
         return self.fall[2]
 
     def wave(self, swing, thresholds=None):
-        """PWL points; a point at each edge's input threshold puts a time step on the split."""
+        """PWL points; each ramp is cut into equal pieces, which ngspice takes as breakpoints.
+
+        The breakpoints hold the time step to a fraction of the ramp where the cell switches, and
+        leave it free to grow while the pin is still. One of them lies on each edge's input
+        threshold, so a time step falls exactly on the split between C1 and C2.
+        """
         thresholds = thresholds or {"rise": 0.5, "fall": 0.5}
         points = [(0.0, 0.0)]
         level = 0.0
         for index in range(4):
             start, ramp_end, _ = self.edge(index)
-            points.append((start, level))
-            share = thresholds["rise"] if level == 0.0 else 1.0 - thresholds["fall"]
             target = swing - level
-            points.append((start + share * self.ramp, level + share * (target - level)))
+            share = thresholds["rise"] if level == 0.0 else 1.0 - thresholds["fall"]
+            fractions = sorted({k / self.points for k in range(self.points + 1)} | {share})
+            for fraction in fractions:
+                points.append((start + fraction * self.ramp, level + fraction * (target - level)))
             level = target
-            points.append((ramp_end, level))
         points.append((self.stop, level))
         return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
 

@@ -109,7 +109,7 @@ def prepare(config):
                 corner=corner,
                 ports=ports,
                 probes=probes,
-                edges=Edges(ramp, settings["settle_ramps"] * ramp),
+                edges=Edges(ramp, settings["settle_ramps"] * ramp, settings["ramp_points"]),
                 swing=header.voltage_map["VPWR"],
                 netlist=netlist,
                 options=settings["options"],
@@ -212,7 +212,7 @@ def run_job(job, models, limits, doublings):
             return measure_job(job, vectors, static, edges, limits), edges
         except charge_bench.NotSettled as error:
             last = error
-            edges = Edges(edges.ramp, edges.window * 2)
+            edges = Edges(edges.ramp, edges.window * 2, edges.points)
     raise charge_bench.NotSettled(f"{last} after {doublings} doublings of the settle window")
 
 

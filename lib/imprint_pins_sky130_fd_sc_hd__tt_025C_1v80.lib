@@ -58,16 +58,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.006169222;
-            rise_capacitance : 0.006169231;
-            fall_capacitance : 0.006169214;
-            rise_capacitance_range (0.006169231, 0.006169231);
-            fall_capacitance_range (0.006169214, 0.006169214);
+            capacitance : 0.006169197;
+            rise_capacitance : 0.006169253;
+            fall_capacitance : 0.006169142;
+            rise_capacitance_range (0.006169253, 0.006169253);
+            fall_capacitance_range (0.006169142, 0.006169142);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.005858957"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.004902108"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.006479505"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.007436319"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.005732854"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.004899045"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.006605653"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.007439238"); }
             }
         }
         pin ("X") {
@@ -102,32 +102,32 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001331165;
-            rise_capacitance : 0.001331178;
-            fall_capacitance : 0.001331151;
-            rise_capacitance_range (0.001331171, 0.001331178);
-            fall_capacitance_range (0.001331135, 0.001331151);
+            capacitance : 0.001331157;
+            rise_capacitance : 0.001331167;
+            fall_capacitance : 0.001331148;
+            rise_capacitance_range (0.001331164, 0.001331167);
+            fall_capacitance_range (0.001331145, 0.001331148);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.001241611"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.001062359"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.00142355"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.001600809"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.001229276"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.001061808"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.001433176"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.001601566"); }
             }
         }
         pin ("TE_B") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003209982;
-            rise_capacitance : 0.003210002;
-            fall_capacitance : 0.003209961;
-            rise_capacitance_range (0.003186065, 0.003210002);
-            fall_capacitance_range (0.003185939, 0.003209961);
+            capacitance : 0.003210002;
+            rise_capacitance : 0.003210085;
+            fall_capacitance : 0.003209919;
+            rise_capacitance_range (0.00318544, 0.003210085);
+            fall_capacitance_range (0.003185213, 0.003209919);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003595818"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.002407975"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.002824186"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.004046046"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003589281"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.002407399"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.002830889"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.004050977"); }
             }
         }
         pin ("Z") {
@@ -136,16 +136,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             three_state : "TE_B";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003051451;
-            rise_capacitance : 0.003051416;
-            fall_capacitance : 0.003051486;
-            rise_capacitance_range (0.002588131, 0.003051416);
-            fall_capacitance_range (0.002588001, 0.003051486);
+            capacitance : 0.003051488;
+            rise_capacitance : 0.003051294;
+            fall_capacitance : 0.003051682;
+            rise_capacitance_range (0.002588104, 0.003051294);
+            fall_capacitance_range (0.002587813, 0.003051682);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003223394"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.004055715"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.00502066"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.004040657"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003237135"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.004116445"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.005024089"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.004079487"); }
             }
         }
     }

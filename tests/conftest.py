@@ -10,7 +10,7 @@ HEADER = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.header.lib
 KIT = "$PDK_ROOT/sky130A"
 
 
-def write_config(folder, cells, run="test", liberty=None):
+def write_config(folder, cells, run="test", liberty=None, charge=None):
     """A run configuration in folder, at tt, with its build folder beside it."""
     lines = [
         f'run = "{run}"',
@@ -26,6 +26,8 @@ def write_config(folder, cells, run="test", liberty=None):
         'process = "tt"',
         f'liberty = "{liberty or HEADER}"',
     ]
+    if charge:
+        lines += ["", "[charge]"] + [f"{key} = {value}" for key, value in charge.items()]
     for cell in cells:
         lines += ["", "[[cell]]"]
         for key, value in cell.items():

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT, require_pdk, write_config
-from imprint_pins.runner import characterise
+from imprint_pins.runner import RunError, characterise
 
 
 def figures(frame, pin="A"):
@@ -36,3 +36,42 @@ def test_switched_capacitor_split(tmp_path):
     assert rise["c2_ff"] == pytest.approx(200.0, rel=0.01)
     assert fall["c1_ff"] == pytest.approx(200.0, rel=0.01)
     assert fall["c2_ff"] == pytest.approx(100.0, rel=0.01)
+
+
+def slow_cell():
+    return {"name": "slow_rc", "netlist": str(ROOT / "tests/cases/slow_rc.spice"), "inputs": ["A"], "outputs": {}}
+
+
+def test_settle_window_grows(tmp_path):
+    require_pdk()
+    config = write_config(tmp_path, [slow_cell()], charge={"settle_doublings": 4})
+    _, frame = characterise(config, log=lambda text: None)
+
+    # 6.7 ns doubled four times; the last quarter then moves well under 0.5% of the charge
+    for edge, row in figures(frame).items():
+        assert row["window_ns"] == pytest.approx(16 * 40 * 0.1 / 0.6, rel=1e-6), edge
+        assert row["c_ff"] == pytest.approx(200.0, rel=0.01), edge
+
+
+def test_settle_window_limit(tmp_path):
+    require_pdk()
+    config = write_config(tmp_path, [slow_cell()], charge={"settle_doublings": 3})
+    with pytest.raises(RunError, match="still moving"):
+        characterise(config, log=lambda text: None)
+
+
+def test_second_simulation_at_one_picosecond(tmp_path):
+    require_pdk()
+    cell = [{"name": "sky130_fd_sc_hd__ebufn_2"}]
+    _, coarse = characterise(write_config(tmp_path, cell, run="coarse"), log=lambda text: None)
+    _, fine = characterise(write_config(tmp_path, cell, run="fine", charge={"step_ns": 0.001}),
+                           log=lambda text: None)
+    key = ["pin", "state", "edge"]
+    coarse = coarse.set_index(key).sort_index()
+    fine = fine.set_index(key).sort_index()
+
+    # the three-state output with the driver off has the slowest internal node of the cell
+    row = ("Z", "A=0,TE_B=1")
+    for edge in ("rise", "fall"):
+        for column in ("c_ff", "c1_ff", "c2_ff"):
+            assert coarse.loc[row + (edge,), column] == pytest.approx(fine.loc[row + (edge,), column], rel=0.01)

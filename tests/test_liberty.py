@@ -76,3 +76,14 @@ def test_unit_of_the_header(tmp_path):
     pins = written(tmp_path, header)
 
     assert pins["A"]["rise_capacitance"] == pytest.approx(1.50)
+
+
+def test_receiver_parts_in_both_orders(tmp_path):
+    header = read_header(HEADER)
+    table = frame()
+    cells = [{"view": cell_view(CELL), "area": 11.2608, "ports": PORTS}]
+    forward = write_library(tmp_path / "a.lib", header, "sample_tt", "tt", cells, select(table), table, "test")
+    backward_table = table.iloc[::-1].reset_index(drop=True)
+    backward = write_library(tmp_path / "b.lib", header, "sample_tt", "tt", cells, select(backward_table),
+                             backward_table, "test")
+    assert forward.read_text() == backward.read_text()

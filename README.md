@@ -1,0 +1,48 @@
+# imprint-pins
+
+imprint-pins measures the input and bidirectional pin capacitance of sky130 cells with ngspice by the charge method, and writes it as Liberty. Each pin is stepped from 0 to its supply and back in every state of the other inputs, and the pin current is integrated. The tool reports the smallest, average and largest capacitance over the states, with the state that sets each, and splits each edge's charge at the input threshold into the two receiver parts.
+
+This release measures sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_2 at tt (25 C, 1.80 V) and writes one core Liberty file with their pin capacitance. The pads, the other core cells and corners, the resistor bench and the NLDM tables are not built yet. Each of them has a row in signoff/pending.
+
+## Set-up
+
+On a fresh machine with the tools below, from the project's root. This runs the main job on the embedded default configuration and writes build/default/lib/:
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/imprint-pins run
+
+This passes the tests (unit tests, the CI sample, `signoff run` on what it wrote, and the pending list):
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && PATH=$PWD/.venv/bin:$PATH bash tests/run.sh
+
+`.ci/run` does the same, and checks for the tools first.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| ngspice (45) | every measurement, one process per cell and corner, in batch mode |
+| the sky130A PDK under `$PDK_ROOT` | the combined model library, the cells' SPICE, the shipped Liberty headers and the LEF |
+| `signoff` | the project's sign-off, run whole by CI on what it has just built |
+| OpenSTA (`sta`) and Yosys | read the written Liberty, inside `signoff run` |
+| Python 3.11 | the package, on numpy, scipy, pandas, liberty-parser and matplotlib, tested with pytest |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that what failed is on signoff/pending and is not signed off.
+
+## Use
+
+    imprint-pins run [CONFIG]          characterise and write Liberty (default: the embedded configuration)
+    imprint-pins pending [FILE]        print signoff/pending, and fail on a missed accuracy gate
+
+A run writes everything under build/RUN/: one folder per ngspice job (deck, netlist copy, raw file, log), results.csv with one row per pin, state, edge, corner and bench, selection.csv, and lib/. A repeated run skips a job only when it ended cleanly and its key is unchanged. The key hashes the deck, every file it includes (the netlist copy and the model library, section by section) and the ngspice version.
+
+## Folders
+
+| Folder | Contains |
+|---|---|
+| imprint_pins/ | the package, the cell catalogue (cells.toml) and the embedded default configuration |
+| decks/ | the charge bench deck templates |
+| configs/ | run configurations (ci) |
+| signoff/ | signoff configurations, the shared limits file and the pending list |
+| lib/ | the committed Liberty sample, written by `imprint-pins run configs/ci.toml` (run ci) |
+| tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from the kit), tests/faults (fault builds) |
+| docs/ | the reference manual |
