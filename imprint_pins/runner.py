@@ -42,7 +42,7 @@ def included_files(path, section=None, seen=None):
     """Every file a deck reads through .include and .lib, following .lib sections."""
     path = Path(path).resolve()
     seen = seen if seen is not None else []
-    if (path, section) in [(p, s) for p, s in seen]:
+    if (path, section) in seen:
         return seen
     if not path.is_file():
         raise RunError(f"{path}: included file is missing")
