@@ -159,6 +159,6 @@ def render_charge(job, models, section):
         pins_low=pins(0),
         raw=RAW,
         saves=saves,
-        step=f"{job.step:.6g}",
-        stop=f"{job.edges.stop:.6g}",
+        step=f"{job.step:.9g}",
+        stop=f"{job.edges.stop:.9g}",
     )

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from functools import lru_cache
 from multiprocessing import Pool
 from pathlib import Path
@@ -206,7 +207,7 @@ def run_job(job, models, limits, doublings):
     folder = job.extra["folder"]
     edges = job.edges
     for attempt in range(doublings + 1):
-        deck = render_charge(_with_edges(job, edges), models, job.extra["section"])
+        deck = render_charge(replace(job, edges=edges), models, job.extra["section"])
         vectors, static = simulate(folder, deck, job.probes)
         try:
             return measure_job(job, vectors, static, edges, limits), edges
@@ -214,11 +215,6 @@ def run_job(job, models, limits, doublings):
             last = error
             edges = Edges(edges.ramp, edges.window * 2, edges.points)
     raise charge_bench.NotSettled(f"{last} after {doublings} doublings of the settle window")
-
-
-def _with_edges(job, edges):
-    copy = Job(**{**job.__dict__, "edges": edges})
-    return copy
 
 
 def _worker(arguments):
