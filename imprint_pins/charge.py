@@ -10,7 +10,9 @@ class MeasureError(Exception):
 
 
 class NotSettled(MeasureError):
-    pass
+    def __init__(self, message, needed=None):
+        super().__init__(message)
+        self.needed = needed
 
 
 @dataclass
@@ -31,11 +33,62 @@ class EdgeResult:
     crossing: float
 
 
-def residual_flow(time, charge, end, window, current):
-    """Charge that still moves in the window's last quarter once the static current is removed."""
+@dataclass
+class Tail:
+    earlier: float
+    last: float
+    remaining: float
+    tau: float = None
+
+
+def settle_tail(time, charge, end, window, current, floor):
+    """Charge still to come past a settle window's end, as a geometric series of its last two quarters.
+
+    current is the static pin current (A, into the pin). A last flow no larger than floor counts as
+    settled, and one that does not shrink or turns round has no bound (remaining infinite).
+    """
+    begin = end - window
+    # the deck prints the stop time to nine digits, so the run may end a rounding short of it
+    slack = 1e-6 * window
+    if begin < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError(f"settle window {begin:g} to {end:g} s lies outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"settle window {begin:g} to {end:g} s holds fewer than two time points")
+
     quarter = window / 4
-    points = np.interp([end - quarter, end], time, charge)
-    return abs(points[1] - points[0] - current * quarter)
+    points = np.interp([end - 2 * quarter, end - quarter, end], time, charge)
+    if not (np.all(np.isfinite(charge[inside])) and np.all(np.isfinite(points))):
+        raise MeasureError(f"charge is not a number between {begin:g} and {end:g} s")
+    earlier = points[1] - points[0] - current * quarter
+    last = points[2] - points[1] - current * quarter
+    if abs(last) <= floor:
+        return Tail(earlier, last, 0.0)
+
+    ratio = last / earlier if earlier else np.inf
+    if not 0 < ratio < 1:
+        return Tail(earlier, last, np.inf)
+    return Tail(earlier, last, abs(last) * ratio / (1 - ratio), quarter / float(np.log(1 / ratio)))
+
+
+def not_settled(edge, where, tail, q, window, limits):
+    """The error for a window whose tail is past the limit, with the window length that would settle it."""
+    allowed = limits.settle * abs(q)
+    if tail.tau is None:
+        return NotSettled(
+            f"{edge}: charge {where} the edge does not die away ({100 * tail.last / q:.3g}% of the edge's "
+            f"charge in the window's last quarter against {100 * tail.earlier / q:.3g}% in the quarter "
+            f"before, limit {limits.settle:.2%})",
+            needed=2 * window,
+        )
+    # aim for half the limit, so the longer window is not itself on the edge of it
+    needed = max(2 * window, window + tail.tau * np.log(tail.remaining / (0.5 * allowed)))
+    return NotSettled(
+        f"{edge}: charge still to come {where} the edge is about {100 * tail.remaining / abs(q):.3g}% "
+        f"of the edge's charge (limit {limits.settle:.2%}, tail time constant {tail.tau * 1e9:.4g} ns)",
+        needed=needed,
+    )
 
 
 def crossing_time(time, volts, start, end, level):
@@ -70,7 +123,10 @@ def measure_edge(time, volts, charge, edge, span, before, currents, levels, thre
     level = min(levels) + threshold * abs(swing)
     crossing = crossing_time(time, volts, start, end, level)
 
+    inside = (time >= start) & (time <= end)
     at = np.interp([start, crossing, end], time, charge)
+    if not (np.all(np.isfinite(charge[inside])) and np.all(np.isfinite(at))):
+        raise MeasureError(f"{edge}: charge is not a number between {start:g} and {end:g} s")
     correction1 = current_before * (crossing - start)
     correction2 = current_after * (end - crossing)
     q1 = at[1] - at[0] - correction1
@@ -79,14 +135,16 @@ def measure_edge(time, volts, charge, edge, span, before, currents, levels, thre
     if q / swing <= 0:
         raise MeasureError(f"{edge}: charge {q:.4g} C has the wrong sign for the edge")
 
-    moving_before = residual_flow(time, charge, before[0], before[1], current_before)
-    moving_after = residual_flow(time, charge, end, window, current_after)
-    for moving, where in ((moving_before, "before"), (moving_after, "after")):
-        if moving > limits.settle * abs(q):
-            raise NotSettled(
-                f"{edge}: charge still moving {where} the edge ({moving / abs(q):.2%} of the edge's charge "
-                f"in the window's last quarter, limit {limits.settle:.2%})"
-            )
+    allowed = limits.settle * abs(q)
+    late = []
+    for where, window_end, length, current in (("before", before[0], before[1], current_before),
+                                               ("after", end, window, current_after)):
+        tail = settle_tail(time, charge, window_end, length, current, allowed / 10)
+        if tail.remaining > allowed:
+            late.append(not_settled(edge, where, tail, q, length, limits))
+    if late:
+        raise max(late, key=lambda error: error.needed)
+
     correction = abs(correction1 + correction2) / abs(q)
     if correction > limits.correction:
         raise MeasureError(
@@ -110,9 +168,17 @@ def check_agreement(rise, fall, limits):
 def measure_probe(time, volts, charge, edges, swing, thresholds, limits, static):
     """Both measured edges of one probe; static is the pin current (A, into the pin) low and high."""
     low, high = static
-    rise = measure_edge(time, volts, charge, "rise", edges.rise, (edges.rise[0], edges.window),
-                        (low, high), (0.0, swing), thresholds["rise"], limits)
-    fall = measure_edge(time, volts, charge, "fall", edges.fall, (edges.fall[0], edges.window),
-                        (high, low), (swing, 0.0), thresholds["fall"], limits)
+    results, late = [], []
+    for edge, span, currents, levels in (("rise", edges.rise, (low, high), (0.0, swing)),
+                                         ("fall", edges.fall, (high, low), (swing, 0.0))):
+        try:
+            results.append(measure_edge(time, volts, charge, edge, span, (span[0], edges.window),
+                                        currents, levels, thresholds[edge], limits))
+        except NotSettled as error:
+            late.append(error)
+    if late:
+        raise max(late, key=lambda error: error.needed or 0.0)
+
+    rise, fall = results
     check_agreement(rise, fall, limits)
     return rise, fall

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from imprint_pins.charge import (EdgeResult, Limits, MeasureError, NotSettled, check_agreement,
-                                 measure_edge, measure_probe, residual_flow)
+                                 measure_edge, measure_probe, not_settled, settle_tail)
 from imprint_pins.decks import Edges
 
 EDGES = Edges(ramp=1e-10, window=4e-9)
@@ -13,14 +13,14 @@ THRESHOLDS = {"rise": 0.5, "fall": 0.5}
 TIME = np.linspace(0.0, EDGES.stop, int(round(EDGES.stop / 1e-12)) + 1)
 
 
-def pin_volts(time):
+def pin_volts(time, edges=EDGES):
     times, volts, level = [0.0], [0.0], 0.0
     for index in range(4):
-        start, ramp_end, _ = EDGES.edge(index)
+        start, ramp_end, _ = edges.edge(index)
         times += [start, ramp_end]
         volts += [level, SWING - level]
         level = SWING - level
-    times.append(EDGES.stop)
+    times.append(edges.stop)
     volts.append(level)
     return np.interp(time, times, volts)
 
@@ -33,6 +33,11 @@ def integral(time, current):
 def rise_edge(volts, charge, currents=(0.0, 0.0), limits=None):
     return measure_edge(TIME, volts, charge, "rise", EDGES.rise, (EDGES.rise[0], EDGES.window),
                         currents, (0.0, SWING), 0.5, limits or Limits())
+
+
+def fall_edge(volts, charge, currents=(0.0, 0.0), limits=None):
+    return measure_edge(TIME, volts, charge, "fall", EDGES.fall, (EDGES.fall[0], EDGES.window),
+                        currents, (SWING, 0.0), 0.5, limits or Limits())
 
 
 def resistor_for(share):
@@ -78,39 +83,233 @@ def test_correction_past():
     assert not isinstance(caught.value, NotSettled)
 
 
-def tail(time, begin, tau=1e-9):
+def tail(time, begin, tau):
     """Unit charge that flows in from begin on and dies away with tau."""
     return np.where(time > begin, 1.0 - np.exp(-(time - begin) / tau), 0.0)
 
 
-def tailed_charge(residual, where):
-    """Capacitor charge plus a tail whose flow in the window's last quarter is the given share of the edge charge."""
-    volts = pin_volts(TIME)
-    begin = EDGES.rise[1] if where == "after" else EDGES.edge(1)[1]
-    quarter_end = EDGES.rise[2] if where == "after" else EDGES.rise[0]
-    unit = tail(TIME, begin)
-    start, _, end = EDGES.rise
+def window_end(where):
+    """End of the settle window after the rise, or of the one ahead of it, and when its tail begins."""
+    if where == "after":
+        return EDGES.rise[2], EDGES.rise[1]
+    return EDGES.rise[0], EDGES.edge(1)[1]
 
-    flow = np.interp(quarter_end, TIME, unit) - np.interp(quarter_end - EDGES.window / 4, TIME, unit)
-    gained = np.interp(end, TIME, unit) - np.interp(start, TIME, unit)
-    amplitude = residual * FARAD * SWING / (flow - residual * gained)
+
+def tailed_charge(share, where, tau=1e-9):
+    """Capacitor charge plus a tail whose charge past the window is the given share of the rise's charge."""
+    volts = pin_volts(TIME)
+    end, begin = window_end(where)
+    unit = tail(TIME, begin, tau)
+    start, _, rise_end = EDGES.rise
+
+    beyond = np.exp(-(end - begin) / tau)
+    gained = np.interp(rise_end, TIME, unit) - np.interp(start, TIME, unit)
+    amplitude = share * FARAD * SWING / (beyond - share * gained)
     return volts, FARAD * volts + amplitude * unit
 
 
 @pytest.mark.parametrize("where", ["after", "before"])
 def test_settled_inside(where):
-    volts, charge = tailed_charge(0.004, where)
+    volts, charge = tailed_charge(0.0049, where)
     result = rise_edge(volts, charge)
-    end = EDGES.rise[2] if where == "after" else EDGES.rise[0]
-    assert residual_flow(TIME, charge, end, EDGES.window, 0.0) / result.q == pytest.approx(0.004, rel=1e-3)
+    end, _ = window_end(where)
+    estimate = settle_tail(TIME, charge, end, EDGES.window, 0.0, 0.0)
+
+    assert estimate.remaining / result.q == pytest.approx(0.0049, rel=1e-6)
+    assert estimate.tau == pytest.approx(1e-9, rel=1e-6)
     assert result.c > FARAD
 
 
 @pytest.mark.parametrize("where", ["after", "before"])
 def test_settled_past(where):
-    volts, charge = tailed_charge(0.006, where)
-    with pytest.raises(NotSettled, match=f"{where} the edge \\(0.60%"):
+    volts, charge = tailed_charge(0.0051, where)
+    with pytest.raises(NotSettled, match=f"{where} the edge is about 0.51% .*time constant 1 ns") as caught:
         rise_edge(volts, charge)
+    assert caught.value.needed == pytest.approx(2 * EDGES.window)
+
+
+def rc_charge(time, volts, pin, behind, tau):
+    """Charge into a capacitor at the pin and one behind a resistor, for volts linear between points."""
+    inner = np.zeros_like(volts)
+    steps = np.diff(time)
+    slopes = np.diff(volts) / steps
+    decay = np.exp(-steps / tau)
+    for k in range(steps.size):
+        lag = slopes[k] * tau
+        inner[k + 1] = volts[k + 1] - lag + (inner[k] - volts[k] + lag) * decay[k]
+    return pin * volts + behind * inner
+
+
+def ramp_grid(edges, window_points=4000, ramp_points=100):
+    """Time points dense on the ramps and sparse in the settle windows."""
+    pieces = []
+    for index in range(4):
+        start, ramp_end, _ = edges.edge(index)
+        pieces.append(np.linspace(start - edges.window, start, window_points, endpoint=False))
+        pieces.append(np.linspace(start, ramp_end, ramp_points, endpoint=False))
+    pieces.append(np.linspace(edges.fall[1], edges.stop, window_points + 1))
+    return np.concatenate(pieces)
+
+
+def test_microsecond_tail():
+    pin = behind = 100e-15
+    volts = pin_volts(TIME)
+    charge = rc_charge(TIME, volts, pin, behind, 1e-6)
+    with pytest.raises(NotSettled, match="time constant 1000 ns") as caught:
+        measure_probe(TIME, volts, charge, EDGES, SWING, THRESHOLDS, Limits(), (0.0, 0.0))
+    needed = caught.value.needed
+    assert 4e-6 < needed < 6e-6
+
+    edges = Edges(ramp=EDGES.ramp, window=needed)
+    time = ramp_grid(edges)
+    volts = pin_volts(time, edges)
+    charge = rc_charge(time, volts, pin, behind, 1e-6)
+    rise, fall = measure_probe(time, volts, charge, edges, SWING, THRESHOLDS, Limits(), (0.0, 0.0))
+    assert rise.c == pytest.approx(pin + behind, rel=0.01)
+    assert fall.c == pytest.approx(pin + behind, rel=0.01)
+
+
+def test_leak_settles():
+    farad, resistance = 100e-15, 20e6
+    volts = pin_volts(TIME)
+    charge = farad * volts + integral(TIME, volts / resistance)
+    rise, fall = measure_probe(TIME, volts, charge, EDGES, SWING, THRESHOLDS, Limits(),
+                               (0.0, SWING / resistance))
+
+    assert rise.c == pytest.approx(farad, rel=1e-3)
+    assert fall.c == pytest.approx(farad, rel=1e-3)
+    assert 0 < rise.correction < Limits().correction
+
+
+def steady_charge(share):
+    """Capacitor charge plus a constant current, not in the static currents, whose flow in a quarter
+    window is the given share of the rise's charge."""
+    volts = pin_volts(TIME)
+    start, _, end = EDGES.rise
+    quarter = EDGES.window / 4
+    current = share * FARAD * SWING / (quarter - share * (end - start))
+    return volts, FARAD * volts + current * TIME
+
+
+def test_steady_flow_under_floor():
+    volts, charge = steady_charge(0.00049)
+    result = rise_edge(volts, charge)
+    assert result.c > FARAD
+
+
+def test_steady_flow_over_floor():
+    # on this grid the two flows come out equal to the last bit; a ratio a rounding under one
+    # would read as a tail of milliseconds
+    volts, charge = steady_charge(0.00051)
+    with pytest.raises(NotSettled, match="does not die away \\(0.051% .* against 0.051%") as caught:
+        rise_edge(volts, charge)
+    assert caught.value.needed == pytest.approx(2 * EDGES.window, rel=1e-9)
+
+
+def test_flow_turns_round():
+    volts = pin_volts(TIME)
+    _, _, end = EDGES.rise
+    quarter = EDGES.window / 4
+    # a tenth of a percent in, then the same out
+    step = 0.001 * FARAD * SWING
+    bump = np.interp(TIME, [end - 2 * quarter, end - quarter, end], [0.0, step, 0.0])
+    message = "after the edge does not die away \\(-0.1% .* against 0.1%"
+    with pytest.raises(NotSettled, match=message) as caught:
+        rise_edge(volts, FARAD * volts + bump)
+    assert caught.value.needed == pytest.approx(2 * EDGES.window, rel=1e-9)
+
+
+def window_needed(charge, q, where):
+    end, _ = window_end(where)
+    limits = Limits()
+    estimate = settle_tail(TIME, charge, end, EDGES.window, 0.0, limits.settle * abs(q) / 10)
+    assert estimate.remaining > limits.settle * abs(q)
+    return not_settled("rise", where, estimate, q, EDGES.window, limits).needed
+
+
+@pytest.mark.parametrize("worse", ["before", "after"])
+def test_worse_window(worse):
+    volts = pin_volts(TIME)
+    _, ahead = window_end("before")
+    _, behind = window_end("after")
+    # amounts past the window of 5% and 1% of the capacitor's charge, with 2 ns and 1 ns
+    if worse == "before":
+        tails = [(ahead, 2e-9, 0.05 / np.exp(-2.0)), (behind, 1e-9, 0.01 / np.exp(-4.0))]
+    else:
+        tails = [(ahead, 1e-9, 0.01 / np.exp(-4.0)), (behind, 2e-9, 0.05 / np.exp(-2.0))]
+    charge = FARAD * volts
+    for begin, tau, amplitude in tails:
+        charge = charge + amplitude * FARAD * SWING * tail(TIME, begin, tau)
+    start, _, end = EDGES.rise
+    q = np.interp(end, TIME, charge) - np.interp(start, TIME, charge)
+    needs = {where: window_needed(charge, q, where) for where in ("before", "after")}
+    other = "after" if worse == "before" else "before"
+    assert needs[worse] > needs[other] >= 2 * EDGES.window
+
+    with pytest.raises(NotSettled, match=f"{worse} the edge") as caught:
+        rise_edge(volts, charge)
+    assert caught.value.needed == pytest.approx(needs[worse], rel=1e-9)
+
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_worse_edge(worse):
+    volts = pin_volts(TIME)
+    _, ahead = window_end("before")
+    # the tail ahead of the rise must be settled again by the end of the rise's own window
+    rise_tail = (ahead, 2e-9, 0.0025 * np.exp(2.6) / np.exp(-2.0))
+    fall_tau, fall_share = (2e-9, 0.05) if worse == "fall" else (1.5e-9, 0.054)
+    beyond = np.exp(-EDGES.window / fall_tau)
+    fall_tail = (EDGES.fall[1], fall_tau, -fall_share / (beyond - fall_share * (1 - beyond)))
+    charge = FARAD * volts
+    for begin, tau, amplitude in (rise_tail, fall_tail):
+        charge = charge + amplitude * FARAD * SWING * tail(TIME, begin, tau)
+
+    errors = {}
+    for edge, measure in (("rise", rise_edge), ("fall", fall_edge)):
+        with pytest.raises(NotSettled, match=f"{edge}: charge still to come") as caught:
+            measure(volts, charge)
+        errors[edge] = caught.value
+    other = "fall" if worse == "rise" else "rise"
+    assert errors[worse].needed > errors[other].needed > 2 * EDGES.window
+
+    with pytest.raises(NotSettled) as caught:
+        measure_probe(TIME, volts, charge, EDGES, SWING, THRESHOLDS, Limits(), (0.0, 0.0))
+    assert str(caught.value) == str(errors[worse])
+    assert caught.value.needed == errors[worse].needed
+
+
+@pytest.mark.parametrize("place", [-1.3e-9, 0.03e-9, 2.7e-9])
+def test_charge_not_a_number(place):
+    volts = pin_volts(TIME)
+    charge = FARAD * volts
+    # ahead of the rise, on its ramp, and in the window after it
+    charge[np.searchsorted(TIME, EDGES.rise[0] + place)] = np.nan
+    with pytest.raises(MeasureError, match="not a number") as caught:
+        rise_edge(volts, charge)
+    assert not isinstance(caught.value, NotSettled)
+
+
+@pytest.mark.parametrize("where", ["before", "after"])
+def test_window_too_short(where):
+    volts = pin_volts(TIME)
+    start, ramp_end, end = EDGES.rise
+    span, before = (start, ramp_end, end), (start, EDGES.window)
+    if where == "before":
+        before = (start, 0.5e-12)
+    else:
+        span = (start, ramp_end, ramp_end + 0.5e-12)
+    with pytest.raises(MeasureError, match="fewer than two time points") as caught:
+        measure_edge(TIME, volts, FARAD * volts, "rise", span, before, (0.0, 0.0), (0.0, SWING), 0.5,
+                     Limits())
+    assert not isinstance(caught.value, NotSettled)
+
+
+def test_window_past_the_run():
+    kept = TIME <= EDGES.stop - 1e-9
+    volts = pin_volts(TIME)[kept]
+    with pytest.raises(MeasureError, match="outside the run") as caught:
+        measure_probe(TIME[kept], volts, FARAD * volts, EDGES, SWING, THRESHOLDS, Limits(), (0.0, 0.0))
+    assert not isinstance(caught.value, NotSettled)
 
 
 def edge_result(edge, farad):
