@@ -28,3 +28,34 @@ def select(frame, planned=None, value="c_ff"):
             "states": len(group),
         })
     return pd.DataFrame(rows)
+
+
+class SelectionError(Exception):
+    pass
+
+
+PARTS = {"c1": "c1_ff", "c2": "c2_ff", "c": "c_ff"}
+
+
+def receiver_pairs(frame):
+    """State of the largest C1 (max analysis) and of the smallest C1 (min analysis), with its own C2 and C."""
+    columns = ["cell", "pin", "corner", "edge"]
+    columns += [f"{analysis}_{name}" for analysis in ("max", "min") for name in ("state", *PARTS)]
+    for column in ("bench", "state", *PARTS.values()):
+        if column not in frame.columns:
+            raise SelectionError(f"results have no {column} column")
+    charge = frame[frame["bench"] == "charge"]
+    rows = []
+    for (cell, pin, corner, edge), group in charge.groupby(["cell", "pin", "corner", "edge"], sort=True):
+        values = group[list(PARTS.values())].apply(pd.to_numeric, errors="coerce")
+        if values.isna().any().any():
+            empty = [column for column in PARTS.values() if values[column].isna().any()]
+            raise SelectionError(f"{cell} {pin} at {corner}, {edge} edge: no value for {', '.join(empty)}")
+        ordered = group.assign(**values).sort_values(["c1_ff", "state"], kind="mergesort")
+        row = {"cell": cell, "pin": pin, "corner": corner, "edge": edge}
+        for analysis, chosen in (("max", ordered.iloc[-1]), ("min", ordered.iloc[0])):
+            row[f"{analysis}_state"] = chosen["state"]
+            for name, column in PARTS.items():
+                row[f"{analysis}_{name}"] = float(chosen[column])
+        rows.append(row)
+    return pd.DataFrame(rows, columns=columns)

@@ -4,7 +4,7 @@ import pandas as pd
 import pytest
 
 from imprint_pins.results import KEY, MissingRow
-from imprint_pins.selection import select
+from imprint_pins.selection import SelectionError, receiver_pairs, select
 
 CELL = "made_up_and3"
 
@@ -141,3 +141,83 @@ def test_duplicated_row():
 def test_planned_rows_all_present():
     frame = frame_of(UNEQUAL)
     assert len(select(frame, planned_of(frame))) == 1
+
+
+def parts_of(rows, edge="rise"):
+    return pd.DataFrame([
+        {"cell": CELL, "pin": "A", "corner": "tt", "edge": edge, "state": state,
+         "c_ff": c, "c1_ff": c1, "c2_ff": c2, "bench": "charge"}
+        for state, c1, c2, c in rows
+    ])
+
+
+# largest C1 is not the largest C, smallest C1 is not the smallest C
+PARTS = [
+    ("B=0,C=0", 1.0, 5.0, 3.0),
+    ("B=0,C=1", 4.0, 1.0, 2.5),
+    ("B=1,C=1", 2.0, 2.0, 2.0),
+]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))), ids=str)
+def test_receiver_pairs_unequal_states(order):
+    pairs = receiver_pairs(parts_of([PARTS[index] for index in order]))
+
+    assert len(pairs) == 1
+    row = pairs.iloc[0].to_dict()
+    assert (row["cell"], row["pin"], row["corner"], row["edge"]) == (CELL, "A", "tt", "rise")
+    assert (row["max_state"], row["max_c1"], row["max_c2"], row["max_c"]) == ("B=0,C=1", 4.0, 1.0, 2.5)
+    assert (row["min_state"], row["min_c1"], row["min_c2"], row["min_c"]) == ("B=0,C=0", 1.0, 5.0, 3.0)
+
+
+TIED_C1 = [
+    ("B=0,C=1", 1.0, 4.0, 2.5),
+    ("B=0,C=0", 1.0, 2.0, 1.5),
+    ("B=1,C=1", 3.0, 1.0, 2.0),
+    ("B=1,C=0", 3.0, 5.0, 4.0),
+]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "backward"])
+def test_receiver_pairs_tied_c1(reverse):
+    rows = TIED_C1[::-1] if reverse else TIED_C1
+    row = receiver_pairs(parts_of(rows)).iloc[0].to_dict()
+
+    assert (row["max_state"], row["max_c2"], row["max_c"]) == ("B=1,C=1", 1.0, 2.0)
+    assert (row["min_state"], row["min_c2"], row["min_c"]) == ("B=0,C=0", 2.0, 1.5)
+
+
+def test_receiver_pairs_per_edge_and_bench():
+    rise = parts_of(PARTS)
+    fall = parts_of([("B=0,C=0", 6.0, 1.0, 3.5), ("B=1,C=1", 5.0, 3.0, 4.0)], edge="fall")
+    other = parts_of([("B=1,C=0", 9.0, 9.0, 9.0)]).assign(bench="other")
+    pairs = receiver_pairs(pd.concat([rise, fall, other], ignore_index=True))
+
+    assert list(pairs["edge"]) == ["fall", "rise"]
+    falling = pairs.iloc[0]
+    assert (falling["max_state"], falling["max_c1"], falling["max_c2"]) == ("B=0,C=0", 6.0, 1.0)
+    assert (falling["min_state"], falling["min_c1"], falling["min_c2"]) == ("B=1,C=1", 5.0, 3.0)
+    assert pairs.iloc[1]["max_state"] == "B=0,C=1"
+
+
+@pytest.mark.parametrize("column", ["c1_ff", "c2_ff", "c_ff"])
+def test_receiver_pairs_nan(column):
+    frame = parts_of(PARTS)
+    frame.loc[2, column] = float("nan")
+    with pytest.raises(SelectionError) as caught:
+        receiver_pairs(frame)
+    message = str(caught.value)
+    for name in (CELL, " A ", "tt", "rise", column):
+        assert name in message
+
+
+def test_receiver_pairs_garbled_value():
+    frame = parts_of(PARTS).astype({"c2_ff": object})
+    frame.loc[0, "c2_ff"] = "5.0 fF"
+    with pytest.raises(SelectionError, match="c2_ff"):
+        receiver_pairs(frame)
+
+
+def test_receiver_pairs_missing_column():
+    with pytest.raises(SelectionError, match="c1_ff"):
+        receiver_pairs(parts_of(PARTS).drop(columns="c1_ff"))
