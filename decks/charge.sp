@@ -1,5 +1,5 @@
 * imprint-pins charge bench: $cell at $corner
-* one probe a pin and state, all on one pin waveform; fN copies the source's
+* one probe a pin and state, each ramped to its own supply; fN copies the source's
 * current into a 1 F capacitor, so v(qN) is the charge delivered, in fC
 
 .lib "$models" $section
@@ -7,8 +7,7 @@
 .temp $temperature
 .options $options
 
-vsupply vdd 0 $vdd
-vground vss 0 0
+$supplies
 
 $probes
 

@@ -6,17 +6,18 @@ from . import config as configuration
 from .charge import MeasureError
 from .corners import CornerError
 from .decks import DeckError
-from .liberty import LibertyError, write_library
+from .liberty import LibertyError, publish
 from .netlists import NetlistError, lef_area
 from .pending import PendingError, missed_gates, read_pending
 from .rawfile import RawError
+from .readback import ReadBackError
 from .results import MissingRow
 from .runner import RunError, characterise, planned_rows
-from .selection import select
+from .selection import SelectionError, receiver_pairs, select
 from .states import StateError, cell_view
 
 FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
-            MissingRow, RunError, StateError, MeasureError, PendingError)
+            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError)
 
 
 def run(arguments):
@@ -25,16 +26,21 @@ def run(arguments):
     jobs, frame = characterise(config)
     selected = select(frame, planned_rows(jobs))
     selected.to_csv(config["build"] / "selection.csv", index=False, float_format="%.6g")
+    pairs = receiver_pairs(frame)
+    pairs.to_csv(config["build"] / "receiver.csv", index=False, float_format="%.6g")
 
     for corner in {job.corner.name: job.corner for job in jobs}.values():
         cells = []
         for entry in config["cells"]:
             job = next(j for j in jobs if j.cell == entry["name"] and j.corner.name == corner.name)
-            cells.append({"view": cell_view(entry["name"], entry if "inputs" in entry else None), "area": lef_area(config["lef"], entry["name"]),
-                          "ports": job.ports})
+            cells.append({"view": cell_view(entry["name"], entry if "inputs" in entry else None),
+                          "area": lef_area(config["lef"], entry["name"]), "ports": job.ports,
+                          "supplies": {port: job.supplies[port] for port in job.ports if port in job.supplies},
+                          "related": job.related})
         path = config["build"] / config["liberty"]["file"].format(corner=corner.header.operating_conditions)
         name = config["liberty"]["name"].format(corner=corner.header.operating_conditions)
-        write_library(path, corner.header, name, corner.name, cells, selected, frame, f"{config['command']} (run {config['run']})")
+        publish(path, config["build"] / "candidates", corner.header, name, corner.name, cells, selected, frame,
+                f"{config['command']} (run {config['run']})")
         print(f"wrote {path}")
 
     print()
@@ -42,6 +48,12 @@ def run(arguments):
     for row in selected.itertuples():
         print(f"{row.cell:26} {row.pin:5} {row.corner:6} {row.edge:4} {row.smallest:9.4f} {row.average:9.4f} "
               f"{row.largest:9.4f}  {row.largest_state}")
+    print()
+    print(f"{'cell':26} {'pin':5} {'corner':6} {'edge':4} {'C1':>7} {'C2':>7}  largest C1 at   "
+          f"{'C1':>7} {'C2':>7}  smallest C1 at")
+    for row in pairs.itertuples():
+        print(f"{row.cell:26} {row.pin:5} {row.corner:6} {row.edge:4} {row.max_c1:7.4f} {row.max_c2:7.4f}  "
+              f"{row.max_state:15} {row.min_c1:7.4f} {row.min_c2:7.4f}  {row.min_state}")
     print(f"wall time {time.monotonic() - started:.1f} s")
     return 0
 

@@ -12,7 +12,7 @@ TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "charge", "
 CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
           "edge_agreement", "options", "step_ns"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
-CELL = {"name", "netlist", "inputs", "outputs", "three_state"}
+CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related"}
 LIBERTY = {"name", "file"}
 
 DEFAULTS = {

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .states import POWER, state_name
+from .states import state_name
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RAW = "out.raw"
@@ -17,6 +17,7 @@ class Probe:
     index: int
     pin: str
     levels: dict
+    swing: float = 0.0
 
     @property
     def state(self):
@@ -81,7 +82,8 @@ class Job:
     ports: list
     probes: list
     edges: Edges
-    swing: float
+    supplies: dict
+    related: dict
     netlist: Path
     options: str
     step: float
@@ -101,37 +103,44 @@ def template(name):
     return Template(path.read_text())
 
 
+def supply_node(port):
+    return f"s_{port.lower()}"
+
+
 def port_nodes(job, probe):
-    header = job.corner.header
+    """Nodes of one probe's instance: the pin's source, the supplies, tied inputs and open outputs."""
     nodes = []
     for port in job.ports:
         if port == probe.pin:
             nodes.append(f"p{probe.index}")
-        elif port in POWER:
-            if port not in header.voltage_map:
-                raise DeckError(f"{job.cell}: supply {port} has no voltage_map entry in {header.path}")
-            volts = header.voltage_map[port]
-            if volts == 0:
-                nodes.append("vss")
-            elif abs(volts - job.swing) < 1e-9:
-                nodes.append("vdd")
-            else:
-                raise DeckError(f"{job.cell}: supply {port} at {volts} V is not the corner's {job.swing} V")
+        elif port in job.supplies:
+            nodes.append(supply_node(port))
         elif port in probe.levels:
-            nodes.append("vdd" if probe.levels[port] else "vss")
-        else:
+            power, ground = job.related[port]
+            nodes.append(supply_node(power if probe.levels[port] else ground))
+        elif port in job.related:
             nodes.append(f"o{probe.index}_{port}")
+        else:
+            raise DeckError(f"{job.cell}: port {port} is neither a supply nor a pin of the cell view")
     return " ".join(nodes)
+
+
+def supply_lines(job):
+    lines = []
+    for port, volts in sorted(job.supplies.items()):
+        lines.append(f"v_{port.lower()} {supply_node(port)} 0 {volts:g}")
+    return "\n".join(lines)
 
 
 def render_charge(job, models, section):
     probe_template = template("charge_probe.sp")
     header = job.corner.header
-    wave = job.edges.wave(job.swing, {edge: header.threshold(edge) for edge in ("rise", "fall")})
+    thresholds = {edge: header.threshold(edge) for edge in ("rise", "fall")}
     probes = []
     for probe in job.probes:
         probes.append(probe_template.substitute(
-            n=probe.index, ports=port_nodes(job, probe), cell=job.cell, wave=wave,
+            n=probe.index, ports=port_nodes(job, probe), cell=job.cell,
+            wave=job.edges.wave(probe.swing, thresholds),
         ).rstrip())
     saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" for p in job.probes)
     initial = " ".join(f"v(q{p.index})=0" for p in job.probes)
@@ -139,8 +148,8 @@ def render_charge(job, models, section):
     def static(level):
         return "\n".join(f'let s{p.index} = i(v{p.index})\necho "static {level} {p.index} $&s{p.index}"' for p in job.probes)
 
-    def pins(volts):
-        return "\n".join(f"alter v{p.index} dc = {volts:g}" for p in job.probes)
+    def pins(high):
+        return "\n".join(f"alter v{p.index} dc = {p.swing if high else 0:g}" for p in job.probes)
 
     return template("charge.sp").substitute(
         cell=job.cell,
@@ -150,13 +159,13 @@ def render_charge(job, models, section):
         netlist=job.netlist.name,
         temperature=f"{job.corner.temperature:g}",
         options=job.options,
-        vdd=f"{job.swing:g}",
+        supplies=supply_lines(job),
         probes="\n\n".join(probes),
         initial=initial,
         static_low=static("low"),
         static_high=static("high"),
-        pins_high=pins(job.swing),
-        pins_low=pins(0),
+        pins_high=pins(True),
+        pins_low=pins(False),
         raw=RAW,
         saves=saves,
         step=f"{job.step:.9g}",

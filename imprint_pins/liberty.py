@@ -1,6 +1,8 @@
+import shutil
 from pathlib import Path
 
-from .states import POWER
+from .readback import check_receiver_sums
+from .selection import SelectionError, receiver_pairs
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -26,6 +28,10 @@ def pin_figures(selected, table, cell, pin, corner, farad):
     """Written figures of one pin, in the library's capacitive_load_unit."""
     unit = farad / 1e-15
     figures = {}
+    try:
+        pairs = receiver_pairs(table[(table.cell == cell) & (table.pin == pin) & (table.corner == corner)])
+    except SelectionError as error:
+        raise LibertyError(str(error)) from None
     for edge in ("rise", "fall"):
         row = selected[(selected.cell == cell) & (selected.pin == pin) & (selected.corner == corner) & (selected.edge == edge)]
         if len(row) != 1:
@@ -33,10 +39,14 @@ def pin_figures(selected, table, cell, pin, corner, farad):
         row = row.iloc[0]
         figures[f"{edge}_capacitance"] = row["largest"] / unit
         figures[f"{edge}_capacitance_range"] = (row["smallest"] / unit, row["largest"] / unit)
-        states = table[(table.cell == cell) & (table.pin == pin) & (table.corner == corner)
-                       & (table.edge == edge) & (table.bench == "charge")]
-        figures[f"receiver_capacitance1_{edge}"] = states["c1_ff"].max() / unit
-        figures[f"receiver_capacitance2_{edge}"] = states["c2_ff"].max() / unit
+
+        # both parts from the one state of the largest C1, so their weighted sum is a C that was measured
+        pair = pairs[pairs.edge == edge]
+        if len(pair) != 1:
+            raise LibertyError(f"{cell} {pin} at {corner}: no charge rows for the {edge} edge")
+        pair = pair.iloc[0]
+        figures[f"receiver_capacitance1_{edge}"] = pair["max_c1"] / unit
+        figures[f"receiver_capacitance2_{edge}"] = pair["max_c2"] / unit
     figures["capacitance"] = (figures["rise_capacitance"] + figures["fall_capacitance"]) / 2
     return figures
 
@@ -78,19 +88,25 @@ def header_lines(header, name, corner, supplies):
     return lines
 
 
+def pg_type(port, volts):
+    if port in PG_TYPES:
+        return PG_TYPES[port]
+    return "primary_power" if volts > 0 else "primary_ground"
+
+
 def cell_lines(cell, figures_of):
-    view, area, ports = cell["view"], cell["area"], cell["ports"]
+    view, area, ports, supplies = cell["view"], cell["area"], cell["ports"], cell["supplies"]
     lines = [f'    cell ("{view.name}") {{', f"        area : {number(area)};"]
     for port in ports:
-        if port in POWER:
+        if port in supplies:
             lines.append(f'        pg_pin ("{port}") {{')
-            lines.append(f'            pg_type : "{PG_TYPES[port]}";')
+            lines.append(f'            pg_type : "{pg_type(port, supplies[port])}";')
             lines.append(f'            voltage_name : "{port}";')
             if port in BIAS and BIAS[port] in ports:
                 lines.append(f'            related_bias_pin : "{BIAS[port]}";')
             lines.append("        }")
     for port in ports:
-        if port in POWER:
+        if port in supplies:
             continue
         if port in view.inputs:
             direction = "input"
@@ -104,8 +120,9 @@ def cell_lines(cell, figures_of):
             lines.append(f'            function : "{view.outputs[port]}";')
         if port in view.three_state:
             lines.append(f'            three_state : "{view.three_state[port]}";')
-        lines.append('            related_power_pin : "VPWR";')
-        lines.append('            related_ground_pin : "VGND";')
+        power, ground = cell["related"][port]
+        lines.append(f'            related_power_pin : "{power}";')
+        lines.append(f'            related_ground_pin : "{ground}";')
         if port in view.measured:
             f = figures_of(port)
             lines.append(f"            capacitance : {number(f['capacitance'])};")
@@ -126,7 +143,7 @@ def cell_lines(cell, figures_of):
 
 
 def write_library(path, header, name, corner, cells, selected, table, command):
-    supplies = sorted({port for cell in cells for port in cell["ports"] if port in POWER})
+    supplies = sorted({port for cell in cells for port in cell["ports"] if port in cell["supplies"]})
     for supply in supplies:
         if supply not in header.voltage_map:
             raise LibertyError(f"{header.path}: attribute voltage_map has no {supply}")
@@ -144,4 +161,20 @@ def write_library(path, header, name, corner, cells, selected, table, command):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def publish(path, candidates, header, name, corner, cells, selected, table, command):
+    """Write the library as a candidate, read it back, and only then copy it to its place.
+
+    A library that fails the read-back is left among the candidates, and its place is emptied,
+    so no earlier file stands in for it.
+    """
+    path = Path(path)
+    if path.exists():
+        path.unlink()
+    candidate = write_library(Path(candidates) / path.name, header, name, corner, cells, selected, table, command)
+    check_receiver_sums(candidate, table, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(candidate, path)
     return path

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -10,13 +11,14 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from . import charge as charge_bench
-from .corners import match_corner, read_header
+from .corners import match_corner, read_cell_pins, read_header
 from .decks import RAW, Edges, Job, Probe, ramp_time, render_charge
 from .netlists import write_copy
 from .rawfile import RawError, read_raw
 from .results import Table
 from .states import cell_view, plan
 
+SIMULATIONS = "simulations"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -82,6 +84,46 @@ def job_key(folder, deck_text):
     return digest.hexdigest()
 
 
+def related_pins(view, header):
+    """Each pin's related power and ground pin, held against the shipped cell where the header's file has it."""
+    shipped = read_cell_pins(header.path, view.name)
+    related = {}
+    for pin in view.pins:
+        power, ground = view.supplies(pin)
+        if shipped is not None:
+            if pin not in shipped:
+                raise RunError(f"{header.path}: cell {view.name} has no pin {pin}")
+            for attribute, ours in (("related_power_pin", power), ("related_ground_pin", ground)):
+                theirs = shipped[pin].get(attribute)
+                if theirs is not None and theirs != ours:
+                    raise RunError(f"{header.path}: {view.name} pin {pin} has {attribute} {theirs}, "
+                                   f"but the cell view gives {ours}")
+        for supply in (power, ground):
+            if supply not in header.voltage_map:
+                raise RunError(f"{header.path}: attribute voltage_map has no {supply}, the related pin of "
+                               f"{view.name} {pin}")
+        if header.voltage_map[ground] != 0:
+            raise RunError(f"{view.name} {pin}: related ground {ground} is at {header.voltage_map[ground]:g} V; "
+                           "the bench drives pins from 0 V")
+        related[pin] = (power, ground)
+    return related
+
+
+def supplies_of(view, ports, related, header, netlist):
+    """Volts of every supply the instance needs; a port that is neither a supply nor a pin stops the run."""
+    supplies = {}
+    for port in ports:
+        if port in header.voltage_map:
+            supplies[port] = header.voltage_map[port]
+        elif port not in view.pins:
+            raise RunError(f"{netlist}: port {port} of {view.name} is neither a supply of the voltage_map "
+                           f"in {header.path} nor a pin of the cell view")
+    for pair in related.values():
+        for supply in pair:
+            supplies[supply] = header.voltage_map[supply]
+    return supplies
+
+
 def prepare(config):
     """Resolve the configuration into one job per cell and corner, with every state inside it."""
     jobs = []
@@ -97,12 +139,13 @@ def prepare(config):
             (folder / ".spiceinit").write_text(SPICEINIT)
             netlist = folder / "cell.spice"
             ports = write_copy(cell_entry["netlist"], name, netlist)
-            missing = [pin for pin in view.inputs + list(view.outputs) if pin not in ports]
+            missing = [pin for pin in view.pins if pin not in ports]
             if missing:
                 raise RunError(f"{cell_entry['netlist']}: {name} has no port {missing[0]}")
-            if "VPWR" not in header.voltage_map:
-                raise RunError(f"{header.path}: attribute voltage_map has no VPWR")
-            probes = [Probe(index, pin, levels) for index, (pin, levels) in enumerate(plan(view), start=1)]
+            related = related_pins(view, header)
+            supplies = supplies_of(view, ports, related, header, cell_entry["netlist"])
+            probes = [Probe(index, pin, levels, header.voltage_map[related[pin][0]])
+                      for index, (pin, levels) in enumerate(plan(view), start=1)]
             ramp = ramp_time(settings["slew_ns"] * 1e-9, header)
             job = Job(
                 name=f"{name}__{corner.name}",
@@ -111,7 +154,8 @@ def prepare(config):
                 ports=ports,
                 probes=probes,
                 edges=Edges(ramp, settings["settle_ramps"] * ramp, settings["ramp_points"]),
-                swing=header.voltage_map["VPWR"],
+                supplies=supplies,
+                related=related,
                 netlist=netlist,
                 options=settings["options"],
                 step=settings["step_ns"] * 1e-9,
@@ -170,6 +214,7 @@ def measure_job(job, vectors, static, edges, limits):
     if time is None:
         raise RawError("raw file has no time vector")
     rows = []
+    unsettled = []
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
         try:
@@ -178,8 +223,11 @@ def measure_job(job, vectors, static, edges, limits):
         except KeyError as error:
             raise RawError(f"{where}: vector {error} is not in the raw file") from None
         try:
-            results = charge_bench.measure_probe(time, volts, charge, edges, job.swing, thresholds, limits,
+            results = charge_bench.measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits,
                                                   static[probe.index])
+        except charge_bench.NotSettled as error:
+            unsettled.append((error.needed or 0.0, f"{where}: {error}"))
+            continue
         except charge_bench.MeasureError as error:
             raise type(error)(f"{where}: {error}") from None
         for result in results:
@@ -197,69 +245,104 @@ def measure_job(job, vectors, static, edges, limits):
                 "q_fc": result.q / charge_bench.FEMTO,
                 "correction_pct": 100 * result.correction,
                 "window_ns": edges.window * 1e9,
-                "swing_v": job.swing,
+                "swing_v": probe.swing,
             })
+    if unsettled:
+        needed, message = max(unsettled, key=lambda item: item[0])
+        raise charge_bench.NotSettled(message, needed=needed or None)
     return rows
 
 
-def run_job(job, models, limits, doublings):
-    """One ngspice process; the settle window is doubled while any probe is still moving."""
+def cached(folder, key):
+    """Vectors and static currents of a clean simulation of this key, or None."""
+    record = Path(folder) / SIMULATIONS / f"{key}.json"
+    raw = Path(folder) / SIMULATIONS / f"{key}.raw"
+    if not (record.is_file() and raw.is_file()):
+        return None
+    try:
+        data = json.loads(record.read_text())
+    except json.JSONDecodeError:
+        return None
+    if data.get("status") != "ok" or data.get("key") != key:
+        return None
+    return read_raw(raw), {int(index): tuple(pair) for index, pair in data["static"].items()}
+
+
+def store(folder, key, static):
+    keep = Path(folder) / SIMULATIONS
+    keep.mkdir(exist_ok=True)
+    (Path(folder) / RAW).replace(keep / f"{key}.raw")
+    (keep / f"{key}.json").write_text(json.dumps({"status": "ok", "key": key, "static": static}))
+
+
+def prune(folder, used):
+    keep = Path(folder) / SIMULATIONS
+    for path in keep.glob("*"):
+        if path.stem not in used:
+            path.unlink()
+
+
+def run_job(job, models, limits, growths):
+    """Simulate where no clean run of the same key is kept, and measure every raw file afresh.
+
+    The settle window grows while any probe's tail is still to come, straight to the length its
+    time constant needs, and at least twice as long; the largest time step grows with it.
+    """
     folder = job.extra["folder"]
-    edges = job.edges
-    for attempt in range(doublings + 1):
-        deck = render_charge(replace(job, edges=edges), models, job.extra["section"])
-        vectors, static = simulate(folder, deck, job.probes)
+    edges, step = job.edges, job.step
+    used, simulated = [], 0
+    for _ in range(growths + 1):
+        current = replace(job, edges=edges, step=step)
+        deck = render_charge(current, models, job.extra["section"])
+        key = job_key(folder, deck)
+        used.append(key)
+        kept = cached(folder, key)
+        if kept is None:
+            vectors, static = simulate(folder, deck, job.probes)
+            store(folder, key, static)
+            simulated += 1
+        else:
+            vectors, static = kept
         try:
-            return measure_job(job, vectors, static, edges, limits), edges
+            rows = measure_job(job, vectors, static, edges, limits)
         except charge_bench.NotSettled as error:
             last = error
-            edges = Edges(edges.ramp, edges.window * 2, edges.points)
-    raise charge_bench.NotSettled(f"{last} after {doublings} doublings of the settle window")
+            needed = max(error.needed or 0.0, 2 * edges.window)
+            needed = edges.ramp * math.ceil(needed / edges.ramp - 1e-9)
+            step *= needed / edges.window
+            edges = Edges(edges.ramp, needed, edges.points)
+            continue
+        prune(folder, used)
+        return rows, edges, simulated, len(used) - simulated
+    raise charge_bench.NotSettled(f"{last} after {growths} growths of the settle window")
 
 
 def _worker(arguments):
-    job, models, limits, doublings, key = arguments
-    folder = job.extra["folder"]
-    done = folder / "done.json"
+    job, models, limits, growths = arguments
     try:
-        rows, edges = run_job(job, models, limits, doublings)
+        rows, edges, simulated, reused = run_job(job, models, limits, growths)
     except (RunError, RawError, charge_bench.MeasureError) as error:
-        done.write_text(json.dumps({"status": "failed", "key": key, "error": str(error)}))
-        return job.name, None, str(error)
-    done.write_text(json.dumps({"status": "ok", "key": key, "window_ns": edges.window * 1e9, "rows": rows}))
-    return job.name, rows, None
+        return job.name, None, str(error), 0, 0
+    return job.name, rows, None, simulated, reused
 
 
 def run_jobs(jobs, config, table, log=print):
-    """Run what changed, append each job's rows to the table as it ends; returns the failures."""
+    """Run every job, each measuring its raw files afresh; returns the failures."""
     settings = config["charge"]
     limits = charge_bench.Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"])
     models = str(config["models"])
-    pending = []
-    for job in jobs:
-        folder = job.extra["folder"]
-        key = job_key(folder, render_charge(job, models, job.extra["section"]))
-        done = folder / "done.json"
-        if done.exists():
-            record = json.loads(done.read_text())
-            if record.get("status") == "ok" and record.get("key") == key:
-                table.replace(job.name, record["rows"])
-                log(f"skip {job.name} (unchanged)")
-                continue
-        pending.append((job, models, limits, settings["settle_doublings"], key))
+    work = [(job, models, limits, settings["settle_doublings"]) for job in jobs]
 
     failures = {}
-    workers = max(1, min(config["workers"], len(pending)))
-    if pending:
-        with Pool(workers) as pool:
-            for name, rows, error in pool.imap_unordered(_worker, pending):
-                if error:
-                    failures[name] = error
-                    table.drop(name)
-                    log(f"FAILED {name}: {error}")
-                else:
-                    table.replace(name, rows)
-                    log(f"ran {name}: {len(rows)} rows")
+    workers = max(1, min(config["workers"], len(work)))
+    with Pool(workers) as pool:
+        for name, rows, error, simulated, reused in pool.imap_unordered(_worker, work):
+            if error:
+                failures[name] = error
+                log(f"FAILED {name}: {error}")
+            else:
+                table.replace(name, rows)
+                log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {reused} kept from before")
     return failures
 
 
@@ -268,10 +351,10 @@ def characterise(config, log=print):
     jobs = prepare(config)
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
         f"{config['workers']} workers")
-    table = Table(config["build"] / "results.csv")
-    for name in sorted(set(table.frame["job"]) - {job.name for job in jobs}):
-        log(f"drop {name} (no longer planned)")
-        table.drop(name)
+    results = config["build"] / "results.csv"
+    if results.exists():
+        results.unlink()
+    table = Table(results)
     failures = run_jobs(jobs, config, table, log)
     if failures:
         name, error = sorted(failures.items())[0]

@@ -4,7 +4,6 @@ import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
 
-POWER = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
 
 
 class StateError(Exception):
@@ -17,6 +16,17 @@ class CellView:
     inputs: list
     outputs: dict
     three_state: dict = field(default_factory=dict)
+    related: dict = field(default_factory=dict)
+
+    @property
+    def pins(self):
+        return list(self.inputs) + list(self.outputs)
+
+    def supplies(self, pin):
+        """Related power and ground pin of a signal pin."""
+        if pin not in self.related:
+            raise StateError(f"{self.name} {pin}: no related_power_pin and related_ground_pin in the cell view")
+        return self.related[pin]
 
     @property
     def measured(self):
@@ -33,7 +43,16 @@ def cell_view(name, entry=None):
     entry = entry if entry is not None else catalogue().get(name)
     if entry is None:
         raise StateError(f"cell {name} is not in the cell catalogue")
-    return CellView(name, list(entry["inputs"]), dict(entry["outputs"]), dict(entry.get("three_state", {})))
+    inputs, outputs = list(entry["inputs"]), dict(entry["outputs"])
+    related = {}
+    for pin in inputs + list(outputs):
+        pair = entry.get("related", {}).get(pin, [entry.get("related_power_pin"), entry.get("related_ground_pin")])
+        if pair == [None, None]:
+            continue
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(item, str) and item for item in pair):
+            raise StateError(f"{name} {pin}: related pins {pair!r} are not a power and a ground pin")
+        related[pin] = tuple(pair)
+    return CellView(name, inputs, outputs, dict(entry.get("three_state", {})), related)
 
 
 def evaluate(expression, levels):

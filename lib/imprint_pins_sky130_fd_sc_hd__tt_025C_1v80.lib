@@ -58,16 +58,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.006169197;
-            rise_capacitance : 0.006169253;
-            fall_capacitance : 0.006169142;
-            rise_capacitance_range (0.006169253, 0.006169253);
-            fall_capacitance_range (0.006169142, 0.006169142);
+            capacitance : 0.006169179;
+            rise_capacitance : 0.006169185;
+            fall_capacitance : 0.006169173;
+            rise_capacitance_range (0.006169185, 0.006169185);
+            fall_capacitance_range (0.006169173, 0.006169173);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.005732854"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.004899045"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.006605653"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.007439238"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.005732837"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.004899119"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.006605532"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.007439226"); }
             }
         }
         pin ("X") {
@@ -102,32 +102,32 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.001331157;
-            rise_capacitance : 0.001331167;
-            fall_capacitance : 0.001331148;
-            rise_capacitance_range (0.001331164, 0.001331167);
-            fall_capacitance_range (0.001331145, 0.001331148);
+            capacitance : 0.001331167;
+            rise_capacitance : 0.001331165;
+            fall_capacitance : 0.001331168;
+            rise_capacitance_range (0.001331163, 0.001331165);
+            fall_capacitance_range (0.001331159, 0.001331168);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.001229276"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.001061808"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.001433176"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.001601566"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.001229281"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.001061837"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.00143305"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.001600498"); }
             }
         }
         pin ("TE_B") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003210002;
-            rise_capacitance : 0.003210085;
-            fall_capacitance : 0.003209919;
-            rise_capacitance_range (0.00318544, 0.003210085);
-            fall_capacitance_range (0.003185213, 0.003209919);
+            capacitance : 0.003210516;
+            rise_capacitance : 0.003210521;
+            fall_capacitance : 0.00321051;
+            rise_capacitance_range (0.003188192, 0.003210521);
+            fall_capacitance_range (0.003188127, 0.00321051);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003589281"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.002407399"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.002830889"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.004050977"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003589258"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.002404631"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.002831784"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.00401639"); }
             }
         }
         pin ("Z") {
@@ -136,16 +136,16 @@ library ("imprint_pins_sky130_fd_sc_hd_tt_025C_1v80") {
             three_state : "TE_B";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.003051488;
-            rise_capacitance : 0.003051294;
-            fall_capacitance : 0.003051682;
-            rise_capacitance_range (0.002588104, 0.003051294);
-            fall_capacitance_range (0.002587813, 0.003051682);
+            capacitance : 0.003070672;
+            rise_capacitance : 0.003070616;
+            fall_capacitance : 0.003070728;
+            rise_capacitance_range (0.002601641, 0.003070616);
+            fall_capacitance_range (0.002601492, 0.003070728);
             receiver_capacitance () {
-                receiver_capacitance1_rise ("scalar") { values ("0.003237135"); }
-                receiver_capacitance1_fall ("scalar") { values ("0.004116445"); }
-                receiver_capacitance2_rise ("scalar") { values ("0.005024089"); }
-                receiver_capacitance2_fall ("scalar") { values ("0.004079487"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.003236983"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.00411599"); }
+                receiver_capacitance2_rise ("scalar") { values ("0.001966299"); }
+                receiver_capacitance2_fall ("scalar") { values ("0.002025465"); }
             }
         }
     }

@@ -13,6 +13,7 @@ def test_linear_capacitor(tmp_path):
     require_pdk()
     config = write_config(tmp_path, [{
         "name": "cap100f", "netlist": str(ROOT / "tests/cases/cap100f.spice"), "inputs": ["A"], "outputs": {},
+        "related_power_pin": "VPWR", "related_ground_pin": "VGND",
     }])
     _, frame = characterise(config, log=lambda text: None)
 
@@ -25,6 +26,7 @@ def test_switched_capacitor_split(tmp_path):
     require_pdk()
     config = write_config(tmp_path, [{
         "name": "capswitch", "netlist": str(ROOT / "tests/cases/capswitch.spice"), "inputs": ["A"], "outputs": {},
+        "related_power_pin": "VPWR", "related_ground_pin": "VGND",
     }])
     _, frame = characterise(config, log=lambda text: None)
     rise, fall = figures(frame)["rise"], figures(frame)["fall"]
@@ -38,26 +40,49 @@ def test_switched_capacitor_split(tmp_path):
     assert fall["c2_ff"] == pytest.approx(100.0, rel=0.01)
 
 
-def slow_cell():
-    return {"name": "slow_rc", "netlist": str(ROOT / "tests/cases/slow_rc.spice"), "inputs": ["A"], "outputs": {}}
+def case_cell(name):
+    return {"name": name, "netlist": str(ROOT / f"tests/cases/{name}.spice"), "inputs": ["A"], "outputs": {},
+            "related_power_pin": "VPWR", "related_ground_pin": "VGND"}
 
 
 def test_settle_window_grows(tmp_path):
     require_pdk()
-    config = write_config(tmp_path, [slow_cell()], charge={"settle_doublings": 4})
+    config = write_config(tmp_path, [case_cell("slow_rc")], charge={"settle_doublings": 4})
     _, frame = characterise(config, log=lambda text: None)
 
-    # 6.7 ns doubled four times; the last quarter then moves well under 0.5% of the charge
+    # 100 fF behind 100 kohm is a 10 ns tail against a first window of 6.7 ns
     for edge, row in figures(frame).items():
-        assert row["window_ns"] == pytest.approx(16 * 40 * 0.1 / 0.6, rel=1e-6), edge
+        assert row["window_ns"] > 2 * 40 * 0.1 / 0.6, edge
         assert row["c_ff"] == pytest.approx(200.0, rel=0.01), edge
 
 
 def test_settle_window_limit(tmp_path):
     require_pdk()
-    config = write_config(tmp_path, [slow_cell()], charge={"settle_doublings": 3})
-    with pytest.raises(RunError, match="still moving"):
+    config = write_config(tmp_path, [case_cell("slow_rc")], charge={"settle_doublings": 0})
+    with pytest.raises(RunError, match="still to come"):
         characterise(config, log=lambda text: None)
+
+
+def test_one_microsecond_tail(tmp_path):
+    require_pdk()
+    config = write_config(tmp_path, [case_cell("tail_1us")])
+    _, frame = characterise(config, log=lambda text: None)
+
+    # 100 fF at the pin reads 100.7 fF if the tail behind 10 Mohm is cut off
+    for edge, row in figures(frame).items():
+        assert row["c_ff"] == pytest.approx(200.0, rel=0.01), edge
+        assert row["window_ns"] > 1000.0, edge
+
+
+def test_capacitor_beside_leak(tmp_path):
+    require_pdk()
+    config = write_config(tmp_path, [case_cell("cap_leak")])
+    _, frame = characterise(config, log=lambda text: None)
+
+    for edge, row in figures(frame).items():
+        assert row["c_ff"] == pytest.approx(100.0, rel=0.01), edge
+        assert row["window_ns"] == pytest.approx(40 * 0.1 / 0.6, rel=1e-6), edge
+        assert 0 < row["correction_pct"] < 10, edge
 
 
 def test_second_simulation_at_one_picosecond(tmp_path):

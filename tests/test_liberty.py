@@ -12,6 +12,13 @@ CELL = "sky130_fd_sc_hd__ebufn_2"
 PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 
 
+def core_cell():
+    view = cell_view(CELL)
+    return {"view": view, "area": 11.2608, "ports": PORTS,
+            "supplies": {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
+            "related": {pin: view.supplies(pin) for pin in view.pins}}
+
+
 def frame():
     rows = []
     values = {
@@ -32,7 +39,7 @@ def frame():
 def written(tmp_path, header_path=HEADER):
     header = read_header(header_path)
     table = frame()
-    cells = [{"view": cell_view(CELL), "area": 11.2608, "ports": PORTS}]
+    cells = [core_cell()]
     path = write_library(tmp_path / "out.lib", header, "sample_tt", "tt", cells, select(table), table, "test")
     library = parse_liberty(path.read_text())
     return {str(pin.args[0]).strip('"'): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
@@ -52,10 +59,12 @@ def test_figures_in_picofarads(tmp_path):
     assert [float(x) for x in a["rise_capacitance_range"]] == pytest.approx([1.30e-3, 1.50e-3])
     assert [float(x) for x in a["fall_capacitance_range"]] == pytest.approx([1.31e-3, 1.51e-3])
     assert a["capacitance"] == pytest.approx(1.505e-3)
+
+    # TE_B=1 has the larger C1 on both edges, so both parts come from it
     assert scalar(a, "receiver_capacitance1_rise") == pytest.approx(1.60e-3)
     assert scalar(a, "receiver_capacitance1_fall") == pytest.approx(1.62e-3)
-    assert scalar(a, "receiver_capacitance2_rise") == pytest.approx(1.40e-3)
-    assert scalar(a, "receiver_capacitance2_fall") == pytest.approx(1.39e-3)
+    assert scalar(a, "receiver_capacitance2_rise") == pytest.approx(1.35e-3)
+    assert scalar(a, "receiver_capacitance2_fall") == pytest.approx(1.34e-3)
 
 
 def test_three_state_output(tmp_path):
@@ -65,7 +74,12 @@ def test_three_state_output(tmp_path):
     assert str(z["direction"]) == "output"
     assert str(z["three_state"]).strip('"') == "TE_B"
     assert z["rise_capacitance"] == pytest.approx(3.00e-3)
-    assert scalar(z, "receiver_capacitance2_rise") == pytest.approx(5.00e-3)
+
+    # A=0,TE_B=1 has the larger C1, A=1,TE_B=1 the larger C2 and C
+    assert scalar(z, "receiver_capacitance1_rise") == pytest.approx(3.00e-3)
+    assert scalar(z, "receiver_capacitance2_rise") == pytest.approx(2.00e-3)
+    assert scalar(z, "receiver_capacitance1_fall") == pytest.approx(3.02e-3)
+    assert scalar(z, "receiver_capacitance2_fall") == pytest.approx(1.99e-3)
 
 
 def test_unit_of_the_header(tmp_path):
@@ -81,9 +95,34 @@ def test_unit_of_the_header(tmp_path):
 def test_receiver_parts_in_both_orders(tmp_path):
     header = read_header(HEADER)
     table = frame()
-    cells = [{"view": cell_view(CELL), "area": 11.2608, "ports": PORTS}]
+    cells = [core_cell()]
     forward = write_library(tmp_path / "a.lib", header, "sample_tt", "tt", cells, select(table), table, "test")
     backward_table = table.iloc[::-1].reset_index(drop=True)
     backward = write_library(tmp_path / "b.lib", header, "sample_tt", "tt", cells, select(backward_table),
                              backward_table, "test")
     assert forward.read_text() == backward.read_text()
+
+
+EBUFN_Z = {
+    "A=0,TE_B=1": (2.588, 3.237, 1.939),
+    "A=1,TE_B=1": (3.051, 1.079, 5.024),
+}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "backward"])
+def test_receiver_pair_from_largest_c1_state(tmp_path, reverse):
+    table = frame()
+    for state, (c, c1, c2) in EBUFN_Z.items():
+        rows = (table.pin == "Z") & (table.state == state)
+        table.loc[rows, ["c_ff", "c1_ff", "c2_ff"]] = (c, c1, c2)
+    if reverse:
+        table = table.iloc[::-1].reset_index(drop=True)
+    header = read_header(HEADER)
+    cells = [core_cell()]
+    path = write_library(tmp_path / "out.lib", header, "sample_tt", "tt", cells, select(table), table, "test")
+    library = parse_liberty(path.read_text())
+    z = next(pin for pin in library.get_groups("cell")[0].get_groups("pin") if str(pin.args[0]).strip('"') == "Z")
+
+    for edge in ("rise", "fall"):
+        assert scalar(z, f"receiver_capacitance1_{edge}") == pytest.approx(3.237e-3)
+        assert scalar(z, f"receiver_capacitance2_{edge}") == pytest.approx(1.939e-3)
