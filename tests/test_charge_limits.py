@@ -363,3 +363,21 @@ def test_charge_split_at_threshold():
     assert fall.c2 == pytest.approx(FARAD, rel=5e-3)
     assert rise.c == pytest.approx(1.5 * FARAD, rel=5e-3)
     assert fall.c == pytest.approx(1.5 * FARAD, rel=5e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="a tail slower than exponential passes the geometric estimate; "
+                                       "listed as imprint-pins:review:scale_free_tail")
+def test_logarithmic_tail():
+    # charge that keeps coming as the log of time, like subthreshold charging of a floating node,
+    # until a thousand windows have passed: 4.5% of the edge's charge lies beyond the window, while
+    # the last two quarters look like an exponential with 0.46% still to come
+    volts = pin_volts(TIME)
+    start, ramp_end, end = EDGES.rise
+    share = 0.0065
+    elapsed = np.clip(TIME - ramp_end, 0.0, None)
+    late = share * FARAD * SWING * np.log1p(elapsed / 1e-12)
+    beyond = share * FARAD * SWING * (np.log1p(1000 * EDGES.window / 1e-12) - np.log1p(EDGES.window / 1e-12))
+    assert beyond / (FARAD * SWING) > 0.04
+
+    with pytest.raises(NotSettled):
+        rise_edge(volts, FARAD * volts + late)

@@ -1,0 +1,156 @@
+Design review
+=============
+
+The table below holds the findings of the reviews of the plan and of the first landed code, and one found while the latter were repaired (T1). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+
+A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - O1 resistor bench gated against Q/V
+     - On gpiov2 PAD, which is dominated by junctions and swings 3.3 V at tt, a single junction puts the resistor result 14% above Q/V rising and 16% below it falling, so a correct pin fails the 5% gate.
+     - major
+     - Each edge's resistor result is compared with Cpred, the charge bench's own prediction from that edge's charge-voltage curve, and Q/V against CR becomes a report column.
+     - The resistor bench is not built yet (``imprint-pins:bench:resistor``).
+   * - O2 rise and fall C equal, so the swap fault had no pin
+     - The rise and fall swap planted on gpiov2 OUT leaves 11.2 fF on both edges, and signoff reports the fault as not caught.
+     - critical
+     - Rise and fall C must agree within 1% as a self-check, and C1 and C2 carry the edge dependence. The swap fault goes on receiver_capacitance1_rise and _fall of a core pin whose C1 differs between edges by more than 5% or 5 fF.
+     - The 1% agreement gates every probe, in ``tests/test_charge_limits.py::test_agreement_inside`` and ``test_agreement_past`` with the rise larger and with the fall larger, and in run ci on every pin. The swap fault is not planted yet (``imprint-pins:fault:rise_fall_swap``).
+   * - O3 worst and best exchange could not fail
+     - With selection.py patched, rise_capacitance becomes the smallest state value together with its own state, and the resistor bench at that state agrees.
+     - critical
+     - The read-back check takes a plain max and min over the results table, and the fault names a pin with two or more state groups whose spread exceeds 5% or 5 fF.
+     - The selection is tested on unequal states in every order by ``tests/test_selection.py::test_unequal_states``, ``test_reversed_frame``, ``test_tied_ends`` and ``test_tied_average``. The read-back check and the exchange fault are not built yet (``imprint-pins:check:read_back``, ``imprint-pins:fault:worst_best_exchange``).
+   * - O4 alias pins held by sources
+     - gpiov2 PAD ramps against PAD_A_NOESD_H held by a source, the DC correction exceeds 10% in every state, and PAD is never written.
+     - major
+     - Alias groups are found from the device graph, the members not measured are left open, and the report names the series resistance.
+     - No pad is measured, and the device graph is not built yet (``imprint-pins:netlists:device_graph``).
+   * - O5 measured and shipped values paired wrongly
+     - gpiov2 PAD at tt ships only ``capacitance`` (1.117215 pF) and no rise or fall value, so the comparison crashes or drops the pin from the median.
+     - critical
+     - The written figures are compared with the shipped ones, with ``capacitance`` where that is all the shipped pin has and the header's default, labelled as such, where it has none.
+     - The comparison with the shipped Liberty is not built yet (``imprint-pins:compare:shipped``).
+   * - L1 CI built a sample but signed off everything
+     - On every landing Yosys cannot map the wrapper with two cells, signoff finds no Liberty for three cells and seven corners, and a gpiov2 Liberty with only sample pins fails the pin check.
+     - major
+     - CI characterises all five core cells and xres4v2 whole at tt, the CI signoff configurations name exactly that, a pad cell is written with every pin or not at all, and the release configurations name everything.
+     - ``tests/test_configs.py::test_signoff_libs_are_what_ci_writes``, and run ci, where signoff finds both cells that CI writes. The other core cells, xres4v2, the wrapper mapping and the release configurations are not built yet (``imprint-pins:cell:sky130_fd_sc_hd__mux2i_1``, ``imprint-pins:cell:sky130_fd_sc_hd__a222oi_1``, ``imprint-pins:cell:sky130_fd_sc_hd__sdfxtp_1``, ``imprint-pins:pad:sky130_fd_io__top_xres4v2``, ``imprint-pins:wrapper:mapping``, ``imprint-pins:signoff:release``).
+   * - L2 the 5 fF floor hid faults on core pins
+     - A pF value written under a fF unit turns ebufn_2 A from 1.82 fF into 0.0018 fF, an error under the 5 fF floor, and nothing fails.
+     - critical
+     - The read-back check compares every written figure with the results table within 1%, and a second simulation at one core pin checks C, C1 and C2 within 1% with no floor.
+     - ``tests/test_bench.py::test_second_simulation_at_one_picosecond`` holds ebufn_2 Z's C, C1 and C2 within 1% with no floor. The read-back check and the unit-slip faults are not built yet (``imprint-pins:check:read_back``, ``imprint-pins:fault:unit_slip``).
+   * - L3 skipping a job whose deck text is unchanged
+     - The buf_8 gate-length fault writes a new netlist, every buf_8 deck reads as before, the jobs are skipped, and the fault is not caught.
+     - critical
+     - The skip key hashes the deck, every included file and the ngspice version, only clean jobs are skipped, and a missing planned row stops the run. Since C3 the key skips only the simulation.
+     - ``tests/test_rerun.py::test_changed_length_runs_again`` and ``test_unclean_simulation_is_not_kept``, ``tests/test_selection.py::test_missing_row`` and ``test_duplicated_row``, and the buf_8_long_gate fault in run ci, caught by signoff's rebuilt check on buf_8 A. A stopped and resumed run is not yet compared with an uninterrupted one (``imprint-pins:review:resumed_run``).
+   * - L4 missing shipped data removed figures
+     - gpio_ovtv2 has no shipped Liberty and got no corners, no jobs and no cell, while its report read like a clean result.
+     - critical
+     - ovtv2 takes its corners from the configuration, its units and thresholds from the gpiov2 header of the same corner and its uncovered pins' supplies from the pad mode table, and a pad, pin or corner with no measured row fails the run.
+     - For the core library a missing or garbled header stops the run naming the file and the attribute, in ``tests/test_corners.py::test_missing_attribute``, ``test_garbled_header``, ``test_missing_file`` and ``test_library_name_disagrees``. The pad part is not built yet (``imprint-pins:pad:sky130_fd_io__top_gpio_ovtv2``).
+   * - L5 side-input rule missed pass gates and latches
+     - gpiov2 AMUXBUS_A was measured with the analog switch open (shipped 0.149 pF), while with ANALOG_EN high the bus also carries PAD, about 1.1 pF more, so the reported worst was optimistic by a factor of about 8.
+     - critical
+     - The region includes devices channel-connected through pass devices and resistors, latched controls are stored state, and each job sets them in its own preamble.
+     - Core cells are measured in every combination of their other inputs, each probe carrying its state in its own connections (``tests/test_states.py``). For pads it is not built yet (``imprint-pins:states:groups``).
+   * - B1 one ngspice process per point
+     - At about 9 s of model loading a process, about 4,600 processes per corner take 17.9 CPU-hours per corner and 18 hours on 8 cores for the release.
+     - major
+     - One process per cell and corner sweeps the grid points inside it, and setup and hold are searched with many flop copies in one transient.
+     - ``tests/test_configs.py::test_ci_runs_one_process_per_cell_at_tt`` counts two processes for the two cells built so far, and ``tests/run.sh`` prints each stage's wall time. The NLDM sweep is not built yet (``imprint-pins:nldm:tables``).
+   * - B2 every reachable state of PAD one by one
+     - gpiov2 PAD has 19 side inputs and 2^18 combinations with OE_N high, about 2,184 CPU-hours per corner at 30 s a state, so a capped run can never release.
+     - major
+     - A switch-level evaluation groups the combinations that leave the pin's region at the same levels and runs one per group, undecided combinations run alone, and only the pin, its source current and the integrator are saved.
+     - State groups are not built yet (``imprint-pins:states:groups``).
+   * - B3 signoff's pad simulations did not fit CI
+     - signoff's logic check walks up to 600 vectors per pad, about 18 minutes for gpiov2 and 25 for ovtv2 at one corner.
+     - major
+     - CI signs off xres4v2 whole at tt (6 signal inputs, 152 transistors), and gpiov2 and ovtv2 are signed off in the release run.
+     - Pad signoff is not built yet (``imprint-pins:signoff:pads``).
+   * - B4 the speed ratio ran a 10 ps reference beside every point
+     - Each reference point costs 243 s against 29 s, which adds 5.4 CPU-hours to the CI sample and about 8 times the pad cost to the release.
+     - major
+     - The ratio is measured once, on gpiov2 OUT at tt in one state, in configs/speed.toml outside CI and the release.
+     - ``tests/test_configs.py::test_ci_has_no_ten_picosecond_job`` holds the CI configuration to no 10 ps job. configs/speed.toml and the release configuration are not built yet (``imprint-pins:speed:ratio``, ``imprint-pins:signoff:release``).
+   * - R1 charge after the 50% crossing
+     - A 100 fF pad input whose Schmitt buffer switches at 60% rising and 40% falling takes its 40 fF of Miller charge after the crossing, so CR and Cpred are 100 fF on both edges whether C is reported as 100, 140 or 200 fF.
+     - critical
+     - The resistor bench also runs each edge until it settles, integrates its own pin current less the static current, and compares that charge over the swing with C within 5% or 5 fF.
+     - The settled-charge check of the resistor bench is not built yet (``imprint-pins:review:late_charge``).
+   * - R2 sampled state groups
+     - A gpiov2 pin has 90 groups with its largest C in group 80, only the first 64 run, and the planned-row and read-back checks both pass on the same sampled table.
+     - critical
+     - The group limit is a job size, further jobs run the rest, and a pad with a sampled pin is kept out of the written Liberty.
+     - Group jobs are not built yet (``imprint-pins:review:sampled_groups``).
+   * - R3 resistive pins of xres4v2
+     - The DC current of xres4v2 TIE_WEAK_HI_H flows through the whole window, its correction exceeds 10% at every point, and since a pad is written with every pin or none, xres4v2 is never written.
+     - major
+     - A zero-volt source in series with the known resistor in the netlist copy senses its current, which both benches remove before integration, and PULLUP_H is measured only with DISABLE_PULLUP_H high.
+     - The resistor sense is not built yet (``imprint-pins:review:resistive_pins``).
+   * - C1 receiver parts paired across states
+     - ebufn_2 Z rising at tt has C1 3.237 fF and C2 1.939 fF with A low and C1 1.079 fF and C2 5.024 fF with A high, so the written pair of 3.237 and 5.024 fF implies 4.13 fF over the swing, 35% above any real state.
+     - critical
+     - C1 and C2 come from one state, the one with the edge's largest C1 (as D5), and the threshold-weighted sum of the written pair must equal that state's own C within 1% on every pin.
+     - ``tests/test_liberty.py::test_receiver_pair_from_largest_c1_state``, and ``tests/test_readback.py``, where a written file with the mixed pair fails the weighted-sum check on its pin. Run ci rewrites the committed core sample.
+   * - C2 settle check did not bound the charge to come
+     - 100 fF at the pin plus 100 fF behind 10 MOhm reads 100.67 fF rising and 100.00 fF falling at the first 6.67 ns window against 200 fF settled, because only 0.2% of the charge moves in the window's last quarter.
+     - critical
+     - The remaining tail is estimated from the ratio of the last two quarter flows, and while the estimate exceeds the settle limit the window grows to the length that the estimated time constant needs, at least doubling, with the largest time step in proportion.
+     - ``tests/test_charge_limits.py`` has a tail just inside and just past the limit. ``tests/test_bench.py::test_one_microsecond_tail`` reads ``tests/cases/tail_1us.spice`` at 200 fF within 1% (199.5 fF after the window grew to 5987 ns). A tail slower than an exponential still passes the estimate (finding T1).
+   * - C3 run cache masked changes to the measuring code
+     - A copy with C1 and C2 exchanged in charge.py, run on the same build, skips both jobs and writes the clean values, and a tightened agreement limit passes on the stored build but fails on a fresh one.
+     - critical
+     - Only the simulation is skipped, and every raw file is measured afresh on every run.
+     - ``tests/test_rerun.py::test_patched_measure_on_stored_build`` and ``test_tightened_agreement_on_stored_build``.
+   * - C4 one supply and a header before the cells
+     - read_header stopped at the first cell, so gpiov2, whose tt file gives default_operating_conditions at line 4752 after its cells, failed with the attribute missing, and a port outside VPWR, VPB, VGND and VNB such as xres4v2's VDDIO was left floating without an error.
+     - critical
+     - The whole library group is read, each probe swings to its related power pin, and a port that is neither a mapped supply nor a pin of the cell view stops the run with its name.
+     - ``tests/test_corners.py`` reads the gpiov2 tt header from a fixture cut to one pin, with default_operating_conditions after the cell. ``tests/test_decks.py::test_unknown_port_fails``, ``test_deck_sources_every_supply``, ``test_probe_swings_to_related_power`` and ``test_related_pin_disagrees_with_shipped_cell``.
+   * - C5 charge-bench figures named no run
+     - The ramp_points = 1 comparison, the 5% rise and fall gap before the warm-up and the 1.2% tail removal named no configuration or commit, and the window4x paragraph left out a C2 shift of up to 3.6%.
+     - minor
+     - Every figure names a committed configuration and run, or is removed.
+     - ``doc/charge-bench.md``, every figure naming its configuration and run.
+   * - D1 no pad could be written from the plain netlists
+     - xres4v2 at tt on the plain netlist misses the 25% median, with TIE_WEAK_HI_H and PULLUP_H near 0 fF against about 100 fF, so it is withheld while pads_ci.toml names a file that CI never writes.
+     - major
+     - Every pad file is written as a candidate and read back before the gate decides, pads_ci.toml names only the pads that CI writes, the swap and exchange faults act on core pins, and the extraction built for ovtv2 is run on gpiov2 and xres4v2 too and judged at the 10% bound.
+     - ``tests/test_candidates.py::test_library_copied_after_check`` and ``test_failed_check_leaves_library_out``. No pad is built, so signoff/pads_ci.toml is not written, as ``imprint-pins:signoff:pads`` says. The extraction is not built yet (``imprint-pins:next:extraction``).
+   * - D2 tail estimate could not tell a slow tail from a leak
+     - xres4v2 PULLUP_H at ff 100 C with the pull-up disabled leaks through the off pfet, so the ratio of the last two quarters is 1 and the run stops unsettled although the DC rule passes, while removing the leak from an in-window reading takes the 1 us tail of C2 as static and reads 100 fF again.
+     - critical
+     - The ratio test runs on flows less the operating-point current at the new levels, and only while the last quarter's flow is above a tenth of the settle limit.
+     - ``tests/test_charge_limits.py`` has a flow under and over a tenth of the limit and a capacitor beside a constant leak. ``tests/test_bench.py::test_capacitor_beside_leak`` settles on ``tests/cases/cap_leak.spice``, and ``test_one_microsecond_tail`` reads 200 fF within 1%.
+   * - D3 two time constants settled on the faster one
+     - 100 fF at the pin, 50 fF behind 20 kOhm and 20 fF behind 50 MOhm read 150 fF against 170 fF settled, with rise and fall in agreement and a resistor bench that settled by the same rule.
+     - critical
+     - The resistor bench integrates over its own fixed long window, so the two benches disagree on late charge.
+     - Part of the resistor bench, which is not built yet (``imprint-pins:bench:resistor``).
+   * - D4 known resistor changes the resistor bench's drive
+     - 100 fF beside 5 kOhm to VDDIO with a 1 kOhm bench resistor at 3.3 V rests at 0.55 V, so CR is 61 fF rising and 110 fF falling while Cpred, solved with the bench resistor alone, is 100 fF.
+     - major
+     - Cpred is solved with the known resistor as a conductance to its supply, and the bench's swing comes from its own settled levels.
+     - Part of the resistor bench, which is not built yet (``imprint-pins:bench:resistor``).
+   * - D5 receiver pair left out the state that loads the driver most
+     - On ebufn_2 Z rising at tt, A high sets the largest C (3.051 fF) with C1 1.079 fF, while A low has C1 3.237 fF.
+     - critical
+     - The pair comes from the state with the largest C1, and the report gives the smallest-C1 pair for min analysis.
+     - ``tests/test_liberty.py::test_receiver_pair_from_largest_c1_state`` and ``tests/test_readback.py``, as for C1, with the committed core sample rewritten by run ci. The smallest-C1 pair is printed by every run and written to build/RUN/receiver.csv, and report.md is not built yet (``imprint-pins:report:report_md``).
+   * - T1 tail slower than an exponential passes the estimate
+     - On ebufn_2 Z at tt the subthreshold tail of the floating stack node is estimated at 0.49% at a 13.3 ns window (run ci) and 0.47% at 26.7 ns (run window4x), while the longer window adds 0.54% to C (3.071 to 3.087 fF with A high, falling). A tail that grows as the logarithm of time for a thousand windows is estimated at 0.43% with 4.5% still to come.
+     - critical
+     - None yet. The geometric series of the last two quarters assumes one time constant. A bound that holds for slower tails, such as a ratio that must not rise over three quarters, is open.
+     - ``tests/test_charge_limits.py::test_logarithmic_tail``, a listed miss (``imprint-pins:review:scale_free_tail``), and runs ci and window4x in ``doc/charge-bench.md``.

@@ -33,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
     imprint-pins run [CONFIG]          characterise and write Liberty (default: the embedded configuration)
     imprint-pins pending [FILE]        print signoff/pending, and fail on a missed accuracy gate
 
-A run writes everything under build/RUN/: one folder per ngspice job (deck, netlist copy, raw file, log), results.csv with one row per pin, state, edge, corner and bench, selection.csv, and lib/. A repeated run skips a job only when it ended cleanly and its key is unchanged. The key hashes the deck, every file it includes (the netlist copy and the model library, section by section) and the ngspice version.
+A run writes everything under build/RUN/: one folder per ngspice job (deck, netlist copy, the raw file of each simulation, log), results.csv with one row per pin, state, edge, corner and bench, selection.csv, receiver.csv (the receiver pairs of the largest-C1 and smallest-C1 states), candidates/ and lib/. Each library is written to candidates/ first and read back, and only a library that passes is copied to lib/. A repeated run skips ngspice for a deck that ran cleanly before with the same key, and measures every raw file afresh, so a change in the measuring code or a limit always reaches the results. The key hashes the deck, every file it includes (the netlist copy and the model library, section by section) and the ngspice version.
 
 ## Folders
 
@@ -41,8 +41,8 @@ A run writes everything under build/RUN/: one folder per ngspice job (deck, netl
 |---|---|
 | imprint_pins/ | the package, the cell catalogue (cells.toml) and the embedded default configuration |
 | decks/ | the charge bench deck templates |
-| configs/ | run configurations (ci) |
+| configs/ | run configurations (ci, and the probe runs window4x, step1ps and ramp1 quoted in doc/charge-bench.md) |
 | signoff/ | signoff configurations, the shared limits file and the pending list |
 | lib/ | the committed Liberty sample, written by `imprint-pins run configs/ci.toml` (run ci) |
 | tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from the kit), tests/faults (fault builds) |
-| docs/ | the reference manual |
+| doc/ | the reference manual and the design review table |

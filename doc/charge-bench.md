@@ -2,11 +2,13 @@
 
 The charge bench drives each measured pin with an ideal voltage source and integrates that source's current. A current-controlled source (fN) copies the pin current into a 1 F capacitor with a gain of 1e15, so the voltage of the integrator node qN is the charge delivered to the pin in fC. The integrator is part of the circuit, so ngspice's own step control keeps the charge accurate with coarse steps. Only the pin voltage, the source current and the integrator are saved.
 
-One ngspice process runs per cell and corner. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. The other inputs of a probe are tied to the supply or ground, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
+One ngspice process runs per cell and corner. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. Each supply port of the cell has its own source at its voltage_map value. The other inputs of a probe are tied to their related power or ground pin, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
+
+A port of the netlist that is neither a supply of the header's voltage_map nor a pin of the cell view stops the run with its name, so a supply never floats. The related power and ground pin of each signal pin come from the cell view (imprint_pins/cells.toml, or the configuration for a test cell). Where the corner's shipped Liberty has the cell, its related_power_pin and related_ground_pin must agree with the view, or the run stops.
 
 ## Waveform
 
-The ramp is taken from the shipped header of the corner: a configured slew (slew_ns, 0.1 ns by default) is the time between the header's slew thresholds, derated by slew_derate_from_library, so the full ramp is 0.1 ns / 0.6 = 0.167 ns at tt. Each edge is followed by a settle window of settle_ramps ramp times (40 by default).
+Each pin swings from 0 V to the voltage of its own related power pin at the corner, so a VDDIO pin of a pad swings 3.3 V at tt while a VCCD pin swings 1.8 V. The ramp is taken from the shipped header of the corner: a configured slew (slew_ns, 0.1 ns by default) is the time between the header's slew thresholds, derated by slew_derate_from_library, so the full ramp is 0.1 ns / 0.6 = 0.167 ns at tt. Each edge is followed by a settle window, settle_ramps ramp times long at first (40 by default).
 
 | Segment | Purpose |
 |---|---|
@@ -14,17 +16,24 @@ The ramp is taken from the shipped header of the corner: a configured slew (slew
 | measured rise, settle | rising C, C1 and C2 |
 | measured fall, settle | falling C, C1 and C2 |
 
-The warm-up cycle is needed on three-state outputs. On sky130_fd_sc_hd__ebufn_2 Z with the driver off, the stack node between the two series pfets follows Z up but stays near the pfet threshold when Z falls. Without the warm-up, the first rise charged that node from its operating-point level and the measured rise and fall differed by 5% (run ci, before the warm-up was added).
+The warm-up cycle is needed on three-state outputs. On sky130_fd_sc_hd__ebufn_2 Z with the driver off, the stack node between the two series pfets follows Z up but stays near the pfet threshold when Z falls. Without the warm-up, the first rise would charge that node from its operating-point level, and the measured rise and fall would move different charge.
 
-Each ramp is cut into ramp_points equal pieces (32 by default), and ngspice takes every PWL point as a breakpoint. This holds the time step to a thirty-second of the ramp while the cell switches, and leaves it free to grow in the settle windows. One more point lies on the input threshold, so a time step falls exactly on the split between C1 and C2. The integrator keeps C accurate with coarse steps, but not the split. With ramp_points = 1 (the ramps as single pieces, the 0.1 ns maximum step), C1 and C2 of ebufn_2 Z differed from the 1 ps run step1ps (configs/step1ps.toml, outside CI) by up to 3.6%, while C agreed within 0.03%. With the default 32 points, run ci agrees with step1ps within 0.04% on C1 and C2 and 0.005% on C.
+Each ramp is cut into ramp_points equal pieces (32 by default), and ngspice takes every PWL point as a breakpoint. This holds the time step to a thirty-second of the ramp while the cell switches, and leaves it free to grow in the settle windows. One more point lies on the input threshold, so a time step falls exactly on the split between C1 and C2. The integrator keeps C accurate with coarse steps, but not the split. The effect was measured on sky130_fd_sc_hd__ebufn_2 at tt against run step1ps (configs/step1ps.toml, a 1 ps maximum step):
+
+| Run | Configuration | Largest difference from step1ps |
+|---|---|---|
+| ci | configs/ci.toml (32 points a ramp) | C 0.009%, C1 0.019%, C2 0.024% |
+| ramp1 | configs/ramp1.toml (ramps as single pieces) | C 0.035%, C1 4.0% (Z, A=0, fall), C2 3.1% (Z, A=1, fall) |
 
 ## Static current and settling
 
-Before the transient, two operating points give each probe's static pin current with every pin low and with every pin high. The integrator carries a 1 Gohm resistor so that these operating points have a DC path; it leaks 1e-16 of the charge in 100 ns. The static current before the edge is removed up to the threshold crossing, and the static current after it from the crossing to the end of the window. A point whose correction exceeds 10% of its charge fails, because a DC path is not a capacitance.
+Before the transient, two operating points give each probe's static pin current with every pin low and with every pin high. The integrator carries a 1 Gohm resistor so that these operating points have a DC path; it leaks 1e-16 of the charge in 100 ns. The static current before the edge is removed up to the threshold crossing, and the static current after it from the crossing to the end of the window. A point whose correction exceeds 10% of its charge fails, because a DC path is not a capacitance. The static current is taken from operating points rather than from the slope at the end of the window, because a slow tail is charge that is still arriving and not a DC current.
 
-The static current is taken from operating points rather than from the slope at the end of the window. A slow tail (subthreshold conduction into a floating node) is charge that is still arriving, and treating its slope as a DC current removed 1.2% from the falling C of ebufn_2 Z, so the two edges disagreed.
+The settle check bounds the charge still to come after each window, for the window after the edge and for the window ahead of it. The flows of the window's last two quarters, each less the static current, give a ratio. While the ratio lies between 0 and 1, the charge beyond the window is estimated as a geometric series, and its time constant as the quarter over the logarithm of the ratio. The edge has settled when that estimate is at most settle_tolerance (0.5%) of the edge's charge. A last-quarter flow of at most a tenth of that limit counts as settled without a ratio, because such flows are noise, and a leak that the operating point sees is removed as a static current. A flow that does not shrink, or that turns round, cannot be bounded.
 
-An edge has settled when the charge that still moves in the last quarter of its window, less the static current, is at most 0.5% of the edge's charge (settle_tolerance). This is checked for the window after the edge and for the window before it. When any probe has not settled, the whole job runs again with the window doubled, up to settle_doublings times (4 by default), and a job that has still not settled fails.
+When any probe has not settled, the job runs again with a longer window. The new window is the one that would bring the estimated tail to half the limit, and at least twice the old one, or exactly twice the old one where the flow could not be bounded. The largest time step grows in proportion. The window grows at most settle_doublings times (4 by default), and a job that has still not settled fails.
+
+Only the simulation is kept between runs. A repeated run skips ngspice for a deck whose key (the deck, every file it includes and the ngspice version) matches a simulation that ended cleanly, and measures every kept raw file afresh, so a change in the measuring code, a limit or a header threshold always reaches the results. Each growth of the window is a deck of its own, so a repeated run walks the same windows as a fresh one.
 
 ## Figures
 
@@ -36,21 +45,36 @@ For each probe and edge the bench gives:
 | C1 | charge up to the input threshold crossing, over the threshold's share of the swing |
 | C2 | charge after the crossing, over the rest of the swing |
 
-The rising and falling C of a probe must agree within 1% of the larger. A larger gap means a DC path or a run that has not settled, and fails the job. The swing is the voltage_map value of the cell's related power pin (VPWR).
+The rising and falling C of a probe must agree within 1% of the larger. A larger gap means a DC path or a run that has not settled, and fails the job. For a rising edge with input threshold t, C = t C1 + (1 - t) C2, and for a falling edge C = (1 - t) C1 + t C2.
+
+The Liberty receiver_capacitance1 and receiver_capacitance2 of an edge are both taken from the state with the largest C1 on that edge, so the pair is one receiver that exists. Each library is first written under build/RUN/candidates/ and read back, and the threshold-weighted sum of every written pair must equal the C of that state within 1%, or the write stops with the pin's name and the library is not copied to its place. The pair of the smallest-C1 state, for min analysis, is printed by the run and written to build/RUN/receiver.csv.
 
 ## Measured values
 
-Run ci (`imprint-pins run configs/ci.toml`) gives these values at tt, 25 C, 1.80 V. Each is the largest over the states, in fF.
+Run ci (`imprint-pins run configs/ci.toml`) gives these values at tt, 25 C, 1.80 V, in fF. C is the largest over the states. C1 and C2 are the pair of the state with the largest C1 on each edge.
 
-| Pin | States | C rise | C fall | C1 rise | C2 rise | C1 fall | C2 fall |
-|---|---|---|---|---|---|---|---|
-| buf_8 A | 1 | 6.169 | 6.169 | 5.733 | 6.606 | 4.899 | 7.439 |
-| ebufn_2 A | TE_B 0, 1 | 1.331 | 1.331 | 1.229 | 1.433 | 1.062 | 1.602 |
-| ebufn_2 TE_B | A 0, 1 | 3.210 | 3.210 | 3.589 | 2.831 | 2.407 | 4.051 |
-| ebufn_2 Z (driver off) | A 0, 1 with TE_B 1 | 3.051 | 3.052 | 3.237 | 5.024 | 4.116 | 4.079 |
+| Pin | States | C rise | C fall | C1 rise | C2 rise | C1 fall | C2 fall | Largest-C1 state, rise and fall |
+|---|---|---|---|---|---|---|---|---|
+| buf_8 A | 1 | 6.169 | 6.169 | 5.733 | 6.606 | 4.899 | 7.439 | - |
+| ebufn_2 A | TE_B 0, 1 | 1.331 | 1.331 | 1.229 | 1.433 | 1.062 | 1.600 | TE_B=0 |
+| ebufn_2 TE_B | A 0, 1 | 3.211 | 3.211 | 3.589 | 2.832 | 2.405 | 4.016 | A=1 |
+| ebufn_2 Z (driver off) | A 0, 1 with TE_B 1 | 3.071 | 3.071 | 3.237 | 1.966 | 4.116 | 2.025 | A=0 rise, A=1 fall |
 
-The Z values depend on the settle window. With a window four times longer (run window4x, configs/window4x.toml, outside CI), both Z states rose by about 1% (3.051 to 3.087 fF with A high, 2.588 to 2.614 fF with A low), while A and TE_B moved by 0.2% or less. The difference is the subthreshold tail of the floating stack node, which stays under the settle limit.
+In run ci the ebufn_2 job grew its window once, from 6.67 ns to 13.3 ns, because the tail of Z was estimated at 0.51% rising with A low and 0.56% falling with A high. Its probes then gave 0.49% and 0.48%.
+
+The Z values still depend on the settle window. With a first window four times longer (run window4x, configs/window4x.toml, 26.7 ns), C of Z rose by up to 0.54% (3.071 to 3.087 fF with A high, falling), C2 by up to 1.6% (2.025 to 2.059 fF, the same state and edge) and C1 by up to 0.23%, while C of A and TE_B moved by 0.09% or less. The tail estimate of Z was 0.47% and 0.43% there, so each doubling of the window still adds about as much as the estimate allows. This is the subthreshold tail of the floating stack node, which decays more slowly than an exponential, and it is listed as imprint-pins:review:scale_free_tail.
 
 ## Checks of the bench
 
-A 100 fF capacitor (tests/cases/cap100f.spice) gives C, C1 and C2 of 100 fF within 1% on both edges. A 100 fF capacitor that a switch enlarges to 200 fF above 0.9 V (tests/cases/capswitch.spice) gives the calculated C of 150 fF, C1 of 100 fF and C2 of 200 fF rising, and C1 of 200 fF and C2 of 100 fF falling, within 1%. A pin with 100 fF behind 100 kohm (tests/cases/slow_rc.spice) needs four doublings of the settle window and then gives 200 fF. A second simulation of ebufn_2 with a 1 ps maximum step gives Z's C, C1 and C2 in the A low state within 1% of the default run, with no floor.
+These cases are run by the unit tests (tests/test_bench.py) on netlists in tests/cases.
+
+| Case | Netlist | Result |
+|---|---|---|
+| 100 fF capacitor | cap100f.spice | C, C1 and C2 of 100 fF within 1% on both edges |
+| 100 fF that a switch enlarges to 200 fF above 0.9 V | capswitch.spice | C 150 fF, C1 100 fF and C2 200 fF rising, C1 200 fF and C2 100 fF falling, within 1% |
+| 100 fF behind 100 kohm beside 100 fF | slow_rc.spice | the window grows, then 200 fF within 1% |
+| 100 fF behind 10 Mohm beside 100 fF (a 1 us tail) | tail_1us.spice | the window grows to 5987 ns, then 199.5 fF |
+| 100 fF beside 20 Mohm to ground | cap_leak.spice | 100 fF within 1% in the first window, the leak removed as a static current |
+| 100 fF on a core pin, 50 fF on a VDDIO pin | two_supplies.spice (tests/test_decks.py) | each within 1% at its own swing of 1.8 V and 3.3 V |
+
+A second simulation of ebufn_2 with a 1 ps maximum step gives Z's C, C1 and C2 in the A low state within 1% of the default run, with no floor.
