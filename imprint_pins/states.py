@@ -1,4 +1,3 @@
-import itertools
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -10,6 +9,17 @@ class StateError(Exception):
     pass
 
 
+FF_KEYS = ("state", "inverted", "clocked_on", "next_state")
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    state: str
+    inverted: str
+    clocked_on: str
+    next_state: str
+
+
 @dataclass
 class CellView:
     name: str
@@ -17,6 +27,7 @@ class CellView:
     outputs: dict
     three_state: dict = field(default_factory=dict)
     related: dict = field(default_factory=dict)
+    ff: FlipFlop | None = None
 
     @property
     def pins(self):
@@ -52,7 +63,41 @@ def cell_view(name, entry=None):
         if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(item, str) and item for item in pair):
             raise StateError(f"{name} {pin}: related pins {pair!r} are not a power and a ground pin")
         related[pin] = tuple(pair)
-    return CellView(name, inputs, outputs, dict(entry.get("three_state", {})), related)
+    ff = flip_flop(name, entry["ff"], inputs, outputs) if "ff" in entry else None
+    return CellView(name, inputs, outputs, dict(entry.get("three_state", {})), related, ff)
+
+
+def flip_flop(name, entry, inputs, outputs):
+    if not isinstance(entry, dict):
+        raise StateError(f"{name}: ff is {entry!r}, not a table of {', '.join(FF_KEYS)}")
+    for key in entry:
+        if key not in FF_KEYS:
+            raise StateError(f"{name}: ff has {key}, which is none of {', '.join(FF_KEYS)}")
+    for key in FF_KEYS:
+        if key not in entry:
+            raise StateError(f"{name}: ff has no {key}")
+        if not isinstance(entry[key], str) or not entry[key].strip():
+            raise StateError(f"{name}: ff {key} is {entry[key]!r}, not a name or an expression")
+    ff = FlipFlop(**{key: entry[key].strip() for key in FF_KEYS})
+
+    if ff.clocked_on not in inputs:
+        raise StateError(f"{name}: ff clocked_on {ff.clocked_on!r} is not an input of the cell")
+    taken = set(inputs) | set(outputs)
+    for key in ("state", "inverted"):
+        value = getattr(ff, key)
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value) or value in taken:
+            raise StateError(f"{name}: ff {key} {value!r} is not a new name")
+        taken.add(value)
+
+    data = [pin for pin in inputs if pin != ff.clocked_on]
+    strays = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*", ff.next_state)) - set(data))
+    if strays:
+        raise StateError(f"{name}: ff next_state names {strays[0]}, which is not an input other than {ff.clocked_on}")
+    try:
+        evaluate(ff.next_state, dict.fromkeys(data, 0))
+    except StateError as error:
+        raise StateError(f"{name}: ff next_state: {error}") from None
+    return ff
 
 
 def evaluate(expression, levels):
@@ -141,24 +186,113 @@ def gray(count):
     return [index ^ (index >> 1) for index in range(1 << count)]
 
 
-def pin_states(view, pin):
-    """Every combination of the other inputs, in Gray-code order; a three-state pin only where it is off."""
+def bits(names, code):
+    return {name: (code >> (len(names) - 1 - index)) & 1 for index, name in enumerate(names)}
+
+
+@dataclass
+class ProbePlan:
+    pin: str
+    levels: dict
+    stored: dict = field(default_factory=dict)
+    preamble: list = field(default_factory=list)
+
+    @property
+    def state(self):
+        return state_name({**self.levels, **self.stored})
+
+    def __iter__(self):
+        # callers that unpack (pin, levels) would drop the stored value and the preamble, so a flop row refuses
+        if self.stored:
+            raise StateError(f"{self.pin} at {self.state}: a state with a stored value does not unpack as (pin, levels)")
+        return iter((self.pin, self.levels))
+
+
+def blocked(view, pin, levels, stored):
+    """Why a combination can't be set up for the pin, or None."""
+    if pin in view.three_state and not evaluate(view.three_state[pin], {**levels, **stored}):
+        return f"{pin} drives at these levels, its three_state {view.three_state[pin]} being false"
+
+    # the warm-up rise of the clock loads next_state, and the measured rise loads the same value again
+    if view.ff and pin == view.ff.clocked_on:
+        loaded = int(evaluate(view.ff.next_state, levels))
+        if stored[view.ff.state] != loaded:
+            return f"the warm-up rise of {pin} loads {view.ff.state}={loaded} from next_state {view.ff.next_state}"
+    return None
+
+
+def combinations(view, pin):
+    """(levels, stored, reason) for every combination of the other inputs and the stored value, in Gray-code order."""
     others = [name for name in view.inputs if name != pin]
-    states = []
-    for code in gray(len(others)):
-        levels = {name: (code >> (len(others) - 1 - index)) & 1 for index, name in enumerate(others)}
-        if pin in view.three_state and not evaluate(view.three_state[pin], levels):
-            continue
-        states.append(levels)
-    if not states:
+    names = others + ([view.ff.state] if view.ff else [])
+    rows = []
+    for code in gray(len(names)):
+        values = bits(names, code)
+        levels = {name: values[name] for name in others}
+        stored = {view.ff.state: values[view.ff.state]} if view.ff else {}
+        rows.append((levels, stored, blocked(view, pin, levels, stored)))
+    return rows
+
+
+def reachable(view, pin):
+    rows = [(levels, stored) for levels, stored, reason in combinations(view, pin) if reason is None]
+    if not rows:
         raise StateError(f"{view.name} {pin}: no reachable state")
-    return states
+    return rows
+
+
+def pin_states(view, pin):
+    """Levels of every reachable state of a pin; a flop's states hold the stored value under the ff's state name."""
+    return [{**levels, **stored} for levels, stored in reachable(view, pin)]
+
+
+def loading_levels(view, pin, stored):
+    """Levels of the other data inputs that make next_state the stored value at either level of the pin."""
+    ff = view.ff
+    value = stored[ff.state]
+    free = [name for name in view.inputs if name not in (pin, ff.clocked_on)]
+    for code in gray(len(free)):
+        levels = bits(free, code)
+        if all(evaluate(ff.next_state, {**levels, pin: level}) == bool(value) for level in (0, 1)):
+            return levels
+    raise StateError(f"{view.name} {pin}: no levels of {', '.join(free) or 'the other inputs'} "
+                     f"load {ff.state}={value} while {pin} is free")
+
+
+def preamble(view, pin, levels, stored):
+    """Steps of {port: level} that leave the stored value in the flop and the side inputs at the state's levels.
+
+    In the kit's sdfxtp_1 the master pass gate conducts while CLK is low and the slave's while CLK
+    is high, each latch keeping its value through a clocked feedback inverter. So the side inputs
+    move under CLK high without touching the stored value, and with CLK low afterwards the master
+    follows the scan mux while the slave keeps the stored value.
+    """
+    if view.ff is None or pin == view.ff.clocked_on:
+        return []
+    clock = view.ff.clocked_on
+    side = {name: level for name, level in levels.items() if name != clock}
+    return [
+        {clock: 0, **loading_levels(view, pin, stored)},
+        {clock: 1},
+        {clock: 1, **side},
+        {clock: levels[clock]},
+    ]
 
 
 def plan(view):
-    """(pin, levels) for every measured pin and state of one cell."""
+    """A ProbePlan for every measured pin and reachable state of one cell."""
     rows = []
     for pin in view.measured:
-        for levels in pin_states(view, pin):
-            rows.append((pin, levels))
+        for levels, stored in reachable(view, pin):
+            rows.append(ProbePlan(pin, levels, stored, preamble(view, pin, levels, stored)))
+    return rows
+
+
+def unreachable(view):
+    """(pin, state, reason) for every combination that plan leaves out."""
+    rows = []
+    for pin in view.measured:
+        for levels, stored, reason in combinations(view, pin):
+            if reason is not None:
+                rows.append((pin, state_name({**levels, **stored}), reason))
     return rows
