@@ -1,0 +1,27 @@
+* imprint-pins resistor bench: $cell at $corner
+* one probe a pin and state; each pin is stepped through its own resistor, and fN copies the
+* source's current into a 1 F capacitor, so v(qN) is the charge delivered, in pC
+
+.lib "$models" $section
+.include "$netlist"
+.temp $temperature
+.options $options
+
+$supplies
+
+$probes
+
+.ic $initial
+
+.control
+* static pin currents with every source low, then high
+op
+$static_low
+$pins_high
+op
+$static_high
+$pins_low
+tran $step $stop
+write $raw $saves
+.endc
+.end

@@ -1,0 +1,251 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+from .charge import FEMTO, INTEGRATOR, MeasureError, crossing_time
+from .decks import render
+from .rawfile import RawError
+
+# a pin swing under this share of the source's step is read as a pin held by the cell
+LEAST_SWING = 0.01
+# a charge-bench curve may start this share of its swing off the start level
+CURVE_OFFSET = 1e-3
+HORIZON = 4.0
+TOLERANCE = 1e-10
+
+
+@dataclass
+class ResistorEdge:
+    edge: str
+    cr: float
+    settled: float
+    t50: float
+    levels: tuple
+
+
+def edge_name(start_level, end_level):
+    return "rise" if end_level > start_level else "fall"
+
+
+def finite_vectors(edge, *named):
+    arrays = []
+    for name, values in named:
+        array = np.asarray(values, dtype=float)
+        if array.ndim != 1 or array.size < 2:
+            raise MeasureError(f"{edge}: {name} holds fewer than two points")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{edge}: {name} is not a number at {np.count_nonzero(~np.isfinite(array))} points")
+        arrays.append(array)
+    if len({array.size for array in arrays}) > 1:
+        raise MeasureError(f"{edge}: " + " and ".join(name for name, _ in named) + " differ in length")
+    return arrays
+
+
+def source_wave(edge, source):
+    """The source as a function of time and the times where its slope may change."""
+    if callable(source):
+        return source, np.empty(0), None
+    try:
+        times, values = source
+    except (TypeError, ValueError):
+        raise MeasureError(f"{edge}: source is neither a callable nor a (times, values) pair") from None
+    times, values = finite_vectors(edge, ("source times", times), ("source values", values))
+    if times[0] != 0.0 or np.any(np.diff(times) < 0):
+        raise MeasureError(f"{edge}: source times must start at 0 s and never decrease")
+    return (lambda t: np.interp(t, times, values)), times[1:], (times, values)
+
+
+def source_crossing(edge, drive, table, level, latest):
+    """First time the source passes level, no later than latest."""
+    if table is not None:
+        try:
+            return crossing_time(table[0], table[1], 0.0, table[0][-1], level)
+        except MeasureError:
+            raise MeasureError(f"{edge}: source never passes its 50% level {level:.4g} V") from None
+
+    # a callable is sampled up to the pin's crossing, which the source must pass first
+    grid = np.linspace(0.0, latest, 4097)
+    offset = np.array([float(drive(t)) for t in grid]) - level
+    changes = np.nonzero(np.sign(offset[:-1]) * np.sign(offset[1:]) <= 0)[0]
+    if changes.size == 0:
+        raise MeasureError(f"{edge}: source never passes its 50% level {level:.4g} V before the pin does")
+    k = changes[0]
+    if offset[k] == 0.0:
+        return grid[k]
+    return brentq(lambda t: float(drive(t)) - level, grid[k], grid[k + 1], xtol=1e-12 * latest, rtol=1e-14)
+
+
+def predict(volts, charge, ohms, source, start_level, end_level):
+    """Cpred in farads, the resistor bench's CR as one edge's charge-voltage curve predicts it.
+
+    volts and charge are the charge bench's samples over the ramp, static current removed. The pin
+    is taken as that curve alone, driven from start_level by source through ohms. source is a
+    callable of time or a (times, values) pair from 0 s, held at its last value. A callable has no
+    breakpoints to integrate between, so it should reach its end level well within the pin's time
+    constant.
+    """
+    edge = edge_name(start_level, end_level)
+    volts, charge = finite_vectors(edge, ("pin voltage", volts), ("charge", charge))
+    swing = end_level - start_level
+    if not (math.isfinite(swing) and swing != 0.0):
+        raise MeasureError(f"{edge}: levels {start_level:g} V to {end_level:g} V give no swing")
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise MeasureError(f"{edge}: resistor {ohms} ohm is not a positive number")
+
+    # rise and fall both as progress from 0 toward the full swing
+    sign = math.copysign(1.0, swing)
+    half = abs(swing) / 2
+    along = sign * (volts - start_level)
+    delivered = sign * (charge - charge[0])
+    if abs(along[0]) > CURVE_OFFSET * abs(swing):
+        raise MeasureError(f"{edge}: charge-voltage curve starts at {volts[0]:.4g} V, off the start level "
+                           f"{start_level:.4g} V")
+    past = np.nonzero(along >= half)[0]
+    if past.size == 0:
+        raise MeasureError(f"{edge}: charge-voltage curve stops at {volts[-1]:.4g} V, short of the 50% level "
+                           f"{start_level + swing / 2:.4g} V")
+    along, delivered = along[:past[0] + 1], delivered[:past[0] + 1]
+    back = np.nonzero(np.diff(delivered) <= 0)[0]
+    if back.size:
+        k = back[0] + 1
+        raise MeasureError(f"{edge}: charge-voltage curve is not monotonic in charge over the first half of the "
+                           f"swing, the charge turns back at {start_level + sign * along[k]:.4g} V")
+
+    # charge at which the curve first reaches the 50% level, the end of the integration
+    share = (half - along[-2]) / (along[-1] - along[-2])
+    target = delivered[-2] + share * (delivered[-1] - delivered[-2])
+
+    drive, knots, table = source_wave(edge, source)
+    tau = ohms * target / half
+    # past the source's last corner the resistor carries at least half the swing until the pin
+    # reaches 50%, so the crossing comes within tau of that corner
+    end = (knots[-1] if knots.size else 0.0) + HORIZON * tau
+    bounds = np.unique(np.concatenate([[0.0], knots, [end]]))
+
+    def flow(t, x):
+        return [(sign * (drive(t) - start_level) - np.interp(x[0], delivered, along)) / ohms]
+
+    def middle(t, x):
+        return x[0] - target
+    middle.terminal = True
+    middle.direction = 1
+
+    # integrate between the source's breakpoints, so no solver step straddles a corner of the source
+    x = 0.0
+    crossing = None
+    for begin, finish in zip(bounds[:-1], bounds[1:]):
+        solution = solve_ivp(flow, (begin, finish), [x], method="DOP853", events=middle, rtol=TOLERANCE,
+                             atol=TOLERANCE * delivered[-1], first_step=min(finish - begin, 1e-6 * tau),
+                             max_step=tau / 20)
+        if not solution.success:
+            raise MeasureError(f"{edge}: prediction failed at {begin:g} s, {solution.message}")
+        if solution.t_events[0].size:
+            crossing = solution.t_events[0][0]
+            break
+        x = solution.y[0, -1]
+    if crossing is None:
+        raise MeasureError(f"{edge}: predicted pin never reaches its 50% level {start_level + swing / 2:.4g} V "
+                           f"within {end:.4g} s")
+
+    source50 = source_crossing(edge, drive, table, start_level + swing / 2, crossing)
+    return (crossing - source50) / (ohms * math.log(2))
+
+
+def measure_edge(time, volts, charge, source_times, span, currents, ohms):
+    """CR and the settled C of one resistor-bench edge.
+
+    The window is the bench's own and fixed, and no settle rule applies to it: charge that is still
+    to come at its end shows as a disagreement with the charge bench, which is what the bench is for.
+
+    source_times is the source's (times, values) in the run's time, span is (start, step end,
+    window end) and currents are the static pin currents (A, into the pin) before and after the edge.
+    """
+    start, step_end, end = span
+    times, values = finite_vectors(f"edge at {start:g} s", ("source times", source_times[0]),
+                                   ("source values", source_times[1]))
+    source_start, source_end = np.interp([start, end], times, values)
+    if source_start == source_end:
+        raise MeasureError(f"edge at {start:g} s: source does not step between {start:g} and {end:g} s")
+    edge = f"{edge_name(source_start, source_end)} at {start:g} s"
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise MeasureError(f"{edge}: resistor {ohms} ohm is not a positive number")
+
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{edge}: fewer than two time points between {start:g} and {end:g} s")
+    if not np.all(np.isfinite(volts[inside])):
+        raise MeasureError(f"{edge}: pin voltage is not a number between {start:g} and {end:g} s")
+    levels = tuple(float(level) for level in np.interp([start, end], time, volts))
+    swing = levels[1] - levels[0]
+    step = source_end - source_start
+    if swing / step < LEAST_SWING:
+        raise MeasureError(f"{edge}: pin swings {swing:.4g} V against the source's {step:.4g} V "
+                           f"(least {LEAST_SWING:.0%} of it, same direction)")
+
+    level = (levels[0] + levels[1]) / 2
+    try:
+        crossing = crossing_time(time, volts, start, end, level)
+        source50 = crossing_time(times, values, start, end, (source_start + source_end) / 2)
+    except MeasureError as error:
+        raise MeasureError(f"{edge}: {error}") from None
+    t50 = crossing - source50
+    if t50 <= 0:
+        raise MeasureError(f"{edge}: pin passes its 50% level {-t50:.4g} s ahead of the source")
+
+    at = np.interp([start, crossing, end], time, charge)
+    if not (np.all(np.isfinite(charge[inside])) and np.all(np.isfinite(at))):
+        raise MeasureError(f"{edge}: charge is not a number between {start:g} and {end:g} s")
+    current_before, current_after = currents
+    q = at[2] - at[0] - current_before * (crossing - start) - current_after * (end - crossing)
+    if q / swing <= 0:
+        raise MeasureError(f"{edge}: charge {q:.4g} C has the wrong sign for the edge")
+
+    return ResistorEdge(edge, t50 / (ohms * math.log(2)), q / swing, t50, levels)
+
+
+def measure(job, vectors, static):
+    """CR and the settled C of every probe and edge of one resistor-bench run."""
+    time = vectors.get("time")
+    if time is None:
+        raise RawError("raw file has no time vector")
+    edges = job.edges
+    rows = []
+    for probe in job.probes:
+        where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}, resistor bench"
+        try:
+            volts = vectors[f"v(p{probe.index})"]
+            charge = vectors[f"v(q{probe.index})"] * INTEGRATOR
+            source = vectors[f"v(s{probe.index})"]
+        except KeyError as error:
+            raise RawError(f"{where}: vector {error} is not in the raw file") from None
+        low, high = static[probe.index]
+        for edge, span, currents in (("rise", edges.rise, (low, high)), ("fall", edges.fall, (high, low))):
+            try:
+                result = measure_edge(time, volts, charge, (time, source), span, currents, probe.ohms)
+            except MeasureError as error:
+                raise type(error)(f"{where}: {error}") from None
+            rows.append({
+                "job": job.name,
+                "cell": job.cell,
+                "pin": probe.pin,
+                "corner": job.corner.name,
+                "state": probe.state,
+                "edge": edge,
+                "bench": "resistor",
+                "c_ff": result.cr / FEMTO,
+                "settled_ff": result.settled / FEMTO,
+                "r_ohm": probe.ohms,
+                "t50_ps": result.t50 * 1e12,
+                "window_ns": edges.window * 1e9,
+                "swing_v": result.levels[1] - result.levels[0],
+            })
+    return rows
+
+
+def run(job, simulate, settings):
+    """One simulation over the bench's own fixed window."""
+    vectors, static, ran = simulate(render(job, job.extra["models"], job.extra["section"]))
+    return measure(job, vectors, static), int(ran), int(not ran)

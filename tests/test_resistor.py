@@ -1,0 +1,284 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from imprint_pins.charge import MeasureError, NotSettled
+from imprint_pins.resistor import CURVE_OFFSET, LEAST_SWING, measure_edge, predict
+
+OHMS = 20e3
+FARAD = 1e-12
+SWING = 3.3
+STEP = 1e-12
+WINDOW = 10e-6
+GRADING = 0.45
+BUILT_IN = 0.8
+
+
+def junction_charge(volts):
+    """Charge of a junction whose Q/V over the swing is 1 pF."""
+    shape = BUILT_IN / (1 - GRADING) * ((1 + volts / BUILT_IN) ** (1 - GRADING) - 1)
+    full = BUILT_IN / (1 - GRADING) * ((1 + SWING / BUILT_IN) ** (1 - GRADING) - 1)
+    return FARAD * SWING * shape / full
+
+
+def junction_capacitance(volts):
+    zero_bias = FARAD * SWING * (1 - GRADING) / BUILT_IN / ((1 + SWING / BUILT_IN) ** (1 - GRADING) - 1)
+    return zero_bias * (1 + volts / BUILT_IN) ** -GRADING
+
+
+def closed_form(edge):
+    """CR of the junction behind the resistor for an ideal step."""
+    if edge == "rise":
+        value, _ = quad(lambda v: junction_capacitance(v) / (SWING - v), 0.0, SWING / 2, epsabs=0, epsrel=1e-12)
+    else:
+        value, _ = quad(lambda v: junction_capacitance(v) / v, SWING / 2, SWING, epsabs=0, epsrel=1e-12)
+    return value / math.log(2)
+
+
+def curve(edge, charge_of):
+    volts = np.linspace(0.0, SWING, 2001)
+    charge = charge_of(volts)
+    if edge == "rise":
+        return volts, charge, 0.0, SWING
+    return volts[::-1], charge[::-1] - charge[-1], SWING, 0.0
+
+
+def step(start_level, end_level, ramp=STEP):
+    return [0.0, ramp], [start_level, end_level]
+
+
+# Q/V is 1 pF, and the closed form gives 1.1364 pF rising (+13.6%) and 0.8431 pF falling (-15.7%)
+@pytest.mark.parametrize("edge, expected", [("rise", 1.1364e-12), ("fall", 0.8431e-12)])
+def test_junction_prediction(edge, expected):
+    volts, charge, start_level, end_level = curve(edge, junction_charge)
+    exact = closed_form(edge)
+    # a femtosecond ramp stands for the ideal step
+    cpred = predict(volts, charge, OHMS, step(start_level, end_level, 1e-15), start_level, end_level)
+
+    assert exact == pytest.approx(expected, rel=1e-4)
+    assert cpred == pytest.approx(exact, rel=0.005)
+    assert abs(cpred - FARAD) / FARAD >= 0.13
+    assert (cpred > FARAD) == (edge == "rise")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitor_prediction(edge):
+    volts, charge, start_level, end_level = curve(edge, lambda v: FARAD * v)
+    table = predict(volts, charge, OHMS, step(start_level, end_level), start_level, end_level)
+
+    def drive(t):
+        return start_level + (end_level - start_level) * min(t / STEP, 1.0)
+    function = predict(volts, charge, OHMS, drive, start_level, end_level)
+
+    assert table == pytest.approx(FARAD, rel=0.01)
+    assert function == pytest.approx(table, rel=1e-6)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_prediction_turns_back(edge):
+    volts, charge, start_level, end_level = curve(edge, lambda v: FARAD * v)
+    # a dent in the charge at 47% of the swing, then one at 53%
+    along = np.abs(volts - start_level) / SWING
+    dent = 0.005 * FARAD * SWING * np.exp(-((along - 0.47) / 0.003) ** 2)
+    sign = 1 if edge == "rise" else -1
+    with pytest.raises(MeasureError, match=f"{edge}: .* not monotonic in charge over the first half"):
+        predict(volts, charge - sign * dent, OHMS, step(start_level, end_level), start_level, end_level)
+
+    late = 0.005 * FARAD * SWING * np.exp(-((along - 0.53) / 0.003) ** 2)
+    assert np.any(np.diff(sign * (charge - sign * late)) < 0)
+    cpred = predict(volts, charge - sign * late, OHMS, step(start_level, end_level), start_level, end_level)
+    assert cpred == pytest.approx(FARAD, rel=0.01)
+
+
+@pytest.mark.parametrize("vector", ["volts", "charge"])
+def test_prediction_not_a_number(vector):
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    if vector == "volts":
+        volts[100] = np.nan
+    else:
+        charge[100] = np.nan
+    with pytest.raises(MeasureError, match="is not a number"):
+        predict(volts, charge, OHMS, step(start_level, end_level), start_level, end_level)
+
+
+@pytest.mark.parametrize("offset, fails", [(CURVE_OFFSET * 0.95, False), (CURVE_OFFSET * 1.05, True)])
+def test_curve_start(offset, fails):
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    shifted = volts + offset * SWING
+    if fails:
+        with pytest.raises(MeasureError, match="rise: .* curve starts at 0.003465 V, off the start level 0 V"):
+            predict(shifted, charge, OHMS, step(start_level, end_level), start_level, end_level)
+    else:
+        cpred = predict(shifted, charge, OHMS, step(start_level, end_level), start_level, end_level)
+        assert cpred == pytest.approx(FARAD, rel=0.01)
+
+
+@pytest.mark.parametrize("source, message", [
+    ("1ps", "neither a callable nor a"),
+    (([1e-12, 2e-12], [0.0, SWING]), "must start at 0 s"),
+    (([0.0, 2e-12, 1e-12], [0.0, SWING, SWING]), "never decrease"),
+    (([0.0, 1e-12], [0.0, np.nan]), "source values is not a number"),
+    (([0.0, 1e-12, 2e-12], [0.0, SWING]), "differ in length"),
+])
+def test_source_garbled(source, message):
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    with pytest.raises(MeasureError, match=message):
+        predict(volts, charge, OHMS, source, start_level, end_level)
+
+
+def test_prediction_curve_short():
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    kept = volts < 0.45 * SWING
+    with pytest.raises(MeasureError, match="short of the 50% level"):
+        predict(volts[kept], charge[kept], OHMS, step(start_level, end_level), start_level, end_level)
+
+
+def test_source_short_of_half():
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    with pytest.raises(MeasureError, match="never reaches its 50% level"):
+        predict(volts, charge, OHMS, step(start_level, 0.45 * SWING), start_level, end_level)
+
+
+@pytest.mark.parametrize("ohms", [0.0, -OHMS, np.nan])
+def test_prediction_bad_resistor(ohms):
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    with pytest.raises(MeasureError, match="not a positive number"):
+        predict(volts, charge, ohms, step(start_level, end_level), start_level, end_level)
+
+
+def step_response(elapsed, tau):
+    """Share of the step reached by a node behind tau, for a linear step of STEP from elapsed 0."""
+    elapsed = np.clip(elapsed, 0.0, None)
+    during = (elapsed - tau * -np.expm1(-np.minimum(elapsed, STEP) / tau)) / STEP
+    after = 1 - tau / STEP * np.expm1(STEP / tau) * np.exp(-elapsed / tau)
+    return np.where(elapsed <= STEP, during, after)
+
+
+def bench_grid(start):
+    return np.unique(np.concatenate([
+        np.linspace(0.0, start, 200),
+        np.linspace(start, start + STEP, 101),
+        start + STEP + np.geomspace(1e-16, WINDOW, 20000),
+    ]))
+
+
+def integral(time, current):
+    steps = (current[1:] + current[:-1]) / 2 * np.diff(time)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def bench_edge(edge, farad=FARAD, leak=None):
+    """The resistor bench's vectors for one edge of a capacitor, with a leak to ground beside it."""
+    start = WINDOW
+    span = (start, start + STEP, start + STEP + WINDOW)
+    time = bench_grid(start)
+    source_start, source_end = (0.0, SWING) if edge == "rise" else (SWING, 0.0)
+    share = 1.0 if leak is None else leak / (OHMS + leak)
+    conductance = 0.0 if leak is None else 1 / leak
+    tau = farad * OHMS * share
+    volts = share * (source_start + (source_end - source_start) * step_response(time - start, tau))
+    source = (np.array([0.0, start, start + STEP, span[2]]),
+              np.array([source_start, source_start, source_end, source_end]))
+    charge = farad * volts + integral(time, volts * conductance)
+    currents = (share * source_start * conductance, share * source_end * conductance)
+    return time, volts, charge, source, span, currents
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitor_bench(edge):
+    time, volts, charge, source, span, currents = bench_edge(edge)
+    result = measure_edge(time, volts, charge, source, span, currents, OHMS)
+
+    assert result.edge.startswith(edge)
+    assert result.cr == pytest.approx(FARAD, rel=0.01)
+    assert result.settled == pytest.approx(FARAD, rel=0.01)
+    assert result.t50 == pytest.approx(OHMS * FARAD * math.log(2), rel=0.01)
+    assert result.levels == pytest.approx((0.0, SWING) if edge == "rise" else (SWING, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_leak_moves_levels(edge):
+    # 100 Mohm to ground leaves the pin 6.6 mV short of the supply and carries 10% of the charge
+    time, volts, charge, source, span, currents = bench_edge(edge, leak=100e6)
+    result = measure_edge(time, volts, charge, source, span, currents, OHMS)
+    high = SWING * 100e6 / (100e6 + OHMS)
+
+    assert result.levels == pytest.approx((0.0, high) if edge == "rise" else (high, 0.0), abs=1e-9)
+    assert result.cr == pytest.approx(FARAD, rel=0.01)
+    assert result.settled == pytest.approx(FARAD, rel=0.01)
+
+
+@pytest.mark.parametrize("share, fails", [(LEAST_SWING * 0.95, True), (LEAST_SWING * 1.05, False)])
+def test_least_swing(share, fails):
+    leak = OHMS * share / (1 - share)
+    time, volts, charge, source, span, currents = bench_edge("rise", leak=leak)
+    if fails:
+        with pytest.raises(MeasureError, match=f"rise at 1e-05 s: pin swings {share * SWING:.4g} V against"):
+            measure_edge(time, volts, charge, source, span, currents, OHMS)
+    else:
+        result = measure_edge(time, volts, charge, source, span, currents, OHMS)
+        assert result.levels == pytest.approx((0.0, share * SWING), rel=1e-9)
+
+
+def test_pin_held():
+    time, volts, charge, source, span, currents = bench_edge("rise")
+    with pytest.raises(MeasureError, match="rise at 1e-05 s: pin swings 0 V"):
+        measure_edge(time, np.zeros_like(volts), charge, source, span, currents, OHMS)
+
+
+def test_pin_against_source():
+    time, volts, charge, source, span, currents = bench_edge("rise")
+    with pytest.raises(MeasureError, match="rise at 1e-05 s: pin swings -3.3 V"):
+        measure_edge(time, SWING - volts, charge, source, span, currents, OHMS)
+
+
+def test_pin_ahead_of_source():
+    time, volts, charge, source, span, currents = bench_edge("rise")
+    # a source ramp of a microsecond puts its 50% point well after the pin's crossing
+    late = (np.array([0.0, span[0], span[0] + 1e-6, span[2]]), source[1])
+    with pytest.raises(MeasureError, match="ahead of the source"):
+        measure_edge(time, volts, charge, late, span, currents, OHMS)
+
+
+def test_source_flat():
+    time, volts, charge, source, span, currents = bench_edge("rise")
+    with pytest.raises(MeasureError, match="source does not step"):
+        measure_edge(time, volts, charge, (source[0], np.zeros(4)), span, currents, OHMS)
+
+
+@pytest.mark.parametrize("vector, place", [("volts", 1e-9), ("charge", 0.0), ("charge", 1e-9), ("charge", 5e-6)])
+def test_bench_not_a_number(vector, place):
+    time, volts, charge, source, span, currents = bench_edge("fall")
+    # at the step, at the crossing's time scale, and in the window
+    index = np.searchsorted(time, span[1] + place)
+    (volts if vector == "volts" else charge)[index] = np.nan
+    name = "pin voltage" if vector == "volts" else "charge"
+    with pytest.raises(MeasureError, match=f"fall at 1e-05 s: {name} is not a number") as caught:
+        measure_edge(time, volts, charge, source, span, currents, OHMS)
+    assert not isinstance(caught.value, NotSettled)
+
+
+def slow_farad(share):
+    """A capacitor whose charge past the window is the given share of the edge's charge."""
+    return (WINDOW + STEP / 2) / math.log((1 + share) / share) / OHMS
+
+
+def test_settled_inside():
+    farad = slow_farad(0.0049)
+    result = measure_edge(*bench_edge("rise", farad=farad), OHMS)
+
+    # the window's own swing falls short by the same share, and its 50% level with it
+    short = 0.0049 / 1.0049
+    assert result.settled == pytest.approx(farad, rel=1e-6)
+    assert result.levels[1] == pytest.approx(SWING * (1 - short), rel=1e-6)
+    assert result.cr == pytest.approx(farad * -math.log((1 + short) / 2) / math.log(2), rel=1e-4)
+
+
+def test_unsettled_window_is_measured():
+    # no settle rule on the resistor bench's own window: what is still to come shows as a
+    # disagreement with the charge bench, so the edge is measured and not refused
+    farad = slow_farad(0.0051)
+    result = measure_edge(*bench_edge("rise", farad=farad), OHMS)
+    assert result.settled == pytest.approx(farad, rel=1e-6)
