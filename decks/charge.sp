@@ -1,6 +1,6 @@
 * imprint-pins charge bench: $cell at $corner
 * one probe a pin and state, each ramped to its own supply; fN copies the source's
-* current into a 1 F capacitor, so v(qN) is the charge delivered, in fC
+* current into a 1 F capacitor, so v(qN) is the charge delivered, in pC
 
 .lib "$models" $section
 .include "$netlist"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan and of the first landed code, and one found while the latter were repaired (T1). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+The table below holds the findings of the reviews of the plan and of the first landed code, and three found while the latter were repaired and the resistor bench was built (T1 to T3). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -18,17 +18,17 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - On gpiov2 PAD, which is dominated by junctions and swings 3.3 V at tt, a single junction puts the resistor result 14% above Q/V rising and 16% below it falling, so a correct pin fails the 5% gate.
      - major
      - Each edge's resistor result is compared with Cpred, the charge bench's own prediction from that edge's charge-voltage curve, and Q/V against CR becomes a report column.
-     - The resistor bench is not built yet (``imprint-pins:bench:resistor``).
+     - ``tests/test_resistor.py::test_junction_prediction`` (Cpred within 0.5% of the closed form, 13.6% above Q/V rising and 15.7% below falling), ``tests/test_bench.py::test_one_picofarad_in_both_benches``, and run ci, where every core pin passes the gate (``doc/resistor-bench.md``). The CI run on a PAD pin waits for the pads (``imprint-pins:pad:sky130_fd_io__top_xres4v2``).
    * - O2 rise and fall C equal, so the swap fault had no pin
      - The rise and fall swap planted on gpiov2 OUT leaves 11.2 fF on both edges, and signoff reports the fault as not caught.
      - critical
      - Rise and fall C must agree within 1% as a self-check, and C1 and C2 carry the edge dependence. The swap fault goes on receiver_capacitance1_rise and _fall of a core pin whose C1 differs between edges by more than 5% or 5 fF.
-     - The 1% agreement gates every probe, in ``tests/test_charge_limits.py::test_agreement_inside`` and ``test_agreement_past`` with the rise larger and with the fall larger, and in run ci on every pin. The swap fault is not planted yet (``imprint-pins:fault:rise_fall_swap``).
+     - The 1% agreement gates every probe, in ``tests/test_charge_limits.py::test_agreement_inside`` and ``test_agreement_past`` with the rise larger and with the fall larger, and in run ci on every pin. The swap fault is planted on buf_8 A, whose C1 is 5.733 fF rising against 4.899 fF falling in run ci, by ``tests/faults/rise_fall_swap.patch``, and signoff's faults check finds the read-back refusing that pin. ``tests/test_faults.py::test_rise_fall_swap`` asserts the precondition on its own table.
    * - O3 worst and best exchange could not fail
      - With selection.py patched, rise_capacitance becomes the smallest state value together with its own state, and the resistor bench at that state agrees.
      - critical
      - The read-back check takes a plain max and min over the results table, and the fault names a pin with two or more state groups whose spread exceeds 5% or 5 fF.
-     - The selection is tested on unequal states in every order by ``tests/test_selection.py::test_unequal_states``, ``test_reversed_frame``, ``test_tied_ends`` and ``test_tied_average``. The read-back check and the exchange fault are not built yet (``imprint-pins:check:read_back``, ``imprint-pins:fault:worst_best_exchange``).
+     - The selection is tested on unequal states in every order by ``tests/test_selection.py::test_unequal_states``, ``test_reversed_frame``, ``test_tied_ends`` and ``test_tied_average``. The read-back check takes its own plain max and min (``tests/test_readback.py::test_three_states_in_any_order``, ``test_worst_best_exchange``), and the exchange fault is planted on ebufn_2 Z (2.601 and 3.071 fF in run ci) by ``tests/faults/worst_best_exchange.patch``, which signoff's faults check finds refused on that pin.
    * - O4 alias pins held by sources
      - gpiov2 PAD ramps against PAD_A_NOESD_H held by a source, the DC correction exceeds 10% in every state, and PAD is never written.
      - major
@@ -43,17 +43,17 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - On every landing Yosys cannot map the wrapper with two cells, signoff finds no Liberty for three cells and seven corners, and a gpiov2 Liberty with only sample pins fails the pin check.
      - major
      - CI characterises all five core cells and xres4v2 whole at tt, the CI signoff configurations name exactly that, a pad cell is written with every pin or not at all, and the release configurations name everything.
-     - ``tests/test_configs.py::test_signoff_libs_are_what_ci_writes``, and run ci, where signoff finds both cells that CI writes. The other core cells, xres4v2, the wrapper mapping and the release configurations are not built yet (``imprint-pins:cell:sky130_fd_sc_hd__mux2i_1``, ``imprint-pins:cell:sky130_fd_sc_hd__a222oi_1``, ``imprint-pins:cell:sky130_fd_sc_hd__sdfxtp_1``, ``imprint-pins:pad:sky130_fd_io__top_xres4v2``, ``imprint-pins:wrapper:mapping``, ``imprint-pins:signoff:release``).
+     - ``tests/test_configs.py::test_signoff_libs_are_what_ci_writes``, and run ci, where signoff finds all five core cells that CI writes. xres4v2, the wrapper mapping and the release configurations are not built yet (``imprint-pins:pad:sky130_fd_io__top_xres4v2``, ``imprint-pins:wrapper:mapping``, ``imprint-pins:signoff:release``).
    * - L2 the 5 fF floor hid faults on core pins
      - A pF value written under a fF unit turns ebufn_2 A from 1.82 fF into 0.0018 fF, an error under the 5 fF floor, and nothing fails.
      - critical
      - The read-back check compares every written figure with the results table within 1%, and a second simulation at one core pin checks C, C1 and C2 within 1% with no floor.
-     - ``tests/test_bench.py::test_second_simulation_at_one_picosecond`` holds ebufn_2 Z's C, C1 and C2 within 1% with no floor. The read-back check and the unit-slip faults are not built yet (``imprint-pins:check:read_back``, ``imprint-pins:fault:unit_slip``).
+     - ``tests/test_bench.py::test_second_simulation_at_one_picosecond`` holds ebufn_2 Z's C, C1 and C2 within 1% with no floor. ``tests/test_readback.py::test_rise_and_fall_exchanged`` (a pin 1.5% apart) and ``test_femtofarads_labelled_picofarads`` fail as they must, and the unit-slip faults in both directions (``tests/faults/unit_slip_ff_as_pf.patch``, ``unit_slip_pf_as_ff.patch``) are refused on buf_8 A in signoff's faults check.
    * - L3 skipping a job whose deck text is unchanged
      - The buf_8 gate-length fault writes a new netlist, every buf_8 deck reads as before, the jobs are skipped, and the fault is not caught.
      - critical
      - The skip key hashes the deck, every included file and the ngspice version, only clean jobs are skipped, and a missing planned row stops the run. Since C3 the key skips only the simulation.
-     - ``tests/test_rerun.py::test_changed_length_runs_again`` and ``test_unclean_simulation_is_not_kept``, ``tests/test_selection.py::test_missing_row`` and ``test_duplicated_row``, and the buf_8_long_gate fault in run ci, caught by signoff's rebuilt check on buf_8 A. A stopped and resumed run is not yet compared with an uninterrupted one (``imprint-pins:review:resumed_run``).
+     - ``tests/test_rerun.py::test_changed_length_runs_again`` and ``test_unclean_simulation_is_not_kept``, ``tests/test_selection.py::test_missing_row`` and ``test_duplicated_row``, and the buf_8_long_gate fault in run ci, caught by signoff's rebuilt check on buf_8 A. ``tests/test_rerun.py::test_stopped_and_resumed_run`` kills a run after its first job and resumes it, and the table equals an uninterrupted one.
    * - L4 missing shipped data removed figures
      - gpio_ovtv2 has no shipped Liberty and got no corners, no jobs and no cell, while its report read like a clean result.
      - critical
@@ -68,7 +68,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - At about 9 s of model loading a process, about 4,600 processes per corner take 17.9 CPU-hours per corner and 18 hours on 8 cores for the release.
      - major
      - One process per cell and corner sweeps the grid points inside it, and setup and hold are searched with many flop copies in one transient.
-     - ``tests/test_configs.py::test_ci_runs_one_process_per_cell_at_tt`` counts two processes for the two cells built so far, and ``tests/run.sh`` prints each stage's wall time. The NLDM sweep is not built yet (``imprint-pins:nldm:tables``).
+     - ``tests/test_configs.py::test_ci_processes_by_bench_and_job_size`` counts one process per bench and cell, with a222oi_1's 192 probes in three jobs of 64, and ``tests/run.sh`` prints each stage's wall time. The NLDM sweep is not built yet (``imprint-pins:nldm:tables``).
    * - B2 every reachable state of PAD one by one
      - gpiov2 PAD has 19 side inputs and 2^18 combinations with OE_N high, about 2,184 CPU-hours per corner at 30 s a state, so a capped run can never release.
      - major
@@ -88,7 +88,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - A 100 fF pad input whose Schmitt buffer switches at 60% rising and 40% falling takes its 40 fF of Miller charge after the crossing, so CR and Cpred are 100 fF on both edges whether C is reported as 100, 140 or 200 fF.
      - critical
      - The resistor bench also runs each edge until it settles, integrates its own pin current less the static current, and compares that charge over the swing with C within 5% or 5 fF.
-     - The settled-charge check of the resistor bench is not built yet (``imprint-pins:review:late_charge``).
+     - ``tests/test_bench.py::test_late_charge_seen_by_settled_charge`` on ``tests/cases/schmitt_miller.spice``: C and the settled charge read 140 fF, CR under 125 fF, and a charge bench patched to leave out the late charge fails the gate.
    * - R2 sampled state groups
      - A gpiov2 pin has 90 groups with its largest C in group 80, only the first 64 run, and the planned-row and read-back checks both pass on the same sampled table.
      - critical
@@ -138,12 +138,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - 100 fF at the pin, 50 fF behind 20 kOhm and 20 fF behind 50 MOhm read 150 fF against 170 fF settled, with rise and fall in agreement and a resistor bench that settled by the same rule.
      - critical
      - The resistor bench integrates over its own fixed long window, so the two benches disagree on late charge.
-     - Part of the resistor bench, which is not built yet (``imprint-pins:bench:resistor``).
+     - ``tests/test_bench.py::test_two_time_constants`` on ``tests/cases/two_tails.spice``: the settled charge reads 170 fF and the gate fails while the charge bench reads 150 fF.
    * - D4 known resistor changes the resistor bench's drive
      - 100 fF beside 5 kOhm to VDDIO with a 1 kOhm bench resistor at 3.3 V rests at 0.55 V, so CR is 61 fF rising and 110 fF falling while Cpred, solved with the bench resistor alone, is 100 fF.
      - major
      - Cpred is solved with the known resistor as a conductance to its supply, and the bench's swing comes from its own settled levels.
-     - Part of the resistor bench, which is not built yet (``imprint-pins:bench:resistor``).
+     - The resistor bench takes its swing and 50% level from its own settled levels (``tests/test_resistor.py::test_leak_moves_levels``). The known resistor as a conductance in Cpred waits for the resistive pins of xres4v2 (``imprint-pins:review:resistive_pins``).
    * - D5 receiver pair left out the state that loads the driver most
      - On ebufn_2 Z rising at tt, A high sets the largest C (3.051 fF) with C1 1.079 fF, while A low has C1 3.237 fF.
      - critical
@@ -153,4 +153,14 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - On ebufn_2 Z at tt the subthreshold tail of the floating stack node is estimated at 0.49% at a 13.3 ns window (run ci) and 0.47% at 26.7 ns (run window4x), while the longer window adds 0.54% to C (3.071 to 3.087 fF with A high, falling). A tail that grows as the logarithm of time for a thousand windows is estimated at 0.43% with 4.5% still to come.
      - critical
      - None yet. The geometric series of the last two quarters assumes one time constant. A bound that holds for slower tails, such as a ratio that must not rise over three quarters, is open.
-     - ``tests/test_charge_limits.py::test_logarithmic_tail``, a listed miss (``imprint-pins:review:scale_free_tail``), and runs ci and window4x in ``doc/charge-bench.md``.
+     - ``tests/test_charge_limits.py::test_logarithmic_tail``, a listed miss (``imprint-pins:review:scale_free_tail``), runs ci and window4x in ``doc/charge-bench.md``, and the resistor bench's settled charge of Z, 3.4% to 3.8% above C in run ci.
+   * - T2 Cpred assumes a quasi-static charge curve
+     - 100 fF with 20 fF of Miller charge to a node on 10 kohm (``tests/cases/schmitt_miller_slow.spice``): on the charge bench's 0.17 ns ramp the node follows the pin, through the resistor it does not, and CR lies about 14% above Cpred rising with both benches correct. On the core pins of run ci the two differ by up to 15% (sdfxtp_1 D), inside the gate only through its 5 fF floor.
+     - major
+     - None yet. A charge curve taken at the resistor bench's own slew, or a bench resistor per pin chosen so its time constant matches the ramp, is open.
+     - ``tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant``, a listed miss (``imprint-pins:review:slew_dependent_curve``).
+   * - T3 integrator noise set the time step
+     - With the integrator counting in fC, its value before the first edge and after every falling edge sat at ngspice's absolute charge tolerance, so quiet settle windows ran in steps of a few picoseconds, the 10 us windows of the resistor bench did not finish in CI's time, and method=gear stopped with "Timestep too small" within 4 ps on the a222oi_1 and sdfxtp_1 decks.
+     - major
+     - The integrator counts in pC (gain 1e12 into 1 F), where its noise lies far below that tolerance.
+     - Run ci, where all fourteen jobs end with method=gear, and the second simulation at 1 ps in ``tests/test_bench.py::test_second_simulation_at_one_picosecond``.

@@ -1,8 +1,15 @@
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 import numpy as np
 
+from .decks import render
+from .rawfile import RawError
+
 FEMTO = 1e-15
+# the integrator counts in pC: in fC its charge would sit near the default chgtol before the first
+# edge, and ngspice would take picosecond steps through every quiet window
+INTEGRATOR = 1e-12
 
 
 class MeasureError(Exception):
@@ -182,3 +189,105 @@ def measure_probe(time, volts, charge, edges, swing, thresholds, limits, static)
     rise, fall = results
     check_agreement(rise, fall, limits)
     return rise, fall
+
+
+def predicted(job, probe, time, volts, charge, edges, static, edge):
+    """Cpred of one edge from its charge-voltage curve over the ramp, for the probe's resistor and step."""
+    ramp = job.extra.get("source_ramp")
+    if ramp is None:
+        return math.nan
+    # resistor.py builds on this module, so it is imported here and not at the top
+    from .resistor import predict
+
+    start, ramp_end, _ = edges.rise if edge == "rise" else edges.fall
+    before = static[0] if edge == "rise" else static[1]
+    inside = (time > start) & (time <= ramp_end)
+    times = np.concatenate([[start], time[inside]])
+    pin = np.concatenate([[np.interp(start, time, volts)], volts[inside]])
+    curve = np.concatenate([[np.interp(start, time, charge)], charge[inside]])
+    curve = curve - curve[0] - before * (times - start)
+    levels = (0.0, probe.swing) if edge == "rise" else (probe.swing, 0.0)
+
+    # time points at which the source has not moved on carry no new point of the curve
+    progress = (pin - pin[0]) * (1 if edge == "rise" else -1)
+    ahead = np.concatenate([[True], progress[1:] > np.maximum.accumulate(progress)[:-1]])
+    pin, curve = pin[ahead], curve[ahead]
+    try:
+        return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *levels)
+    except MeasureError as error:
+        raise MeasureError(f"{edge}: Cpred: {error}") from None
+
+
+def measure(job, vectors, static, edges, limits):
+    thresholds = {edge: job.corner.header.threshold(edge) for edge in ("rise", "fall")}
+    time = vectors.get("time")
+    if time is None:
+        raise RawError("raw file has no time vector")
+    rows = []
+    unsettled = []
+    for probe in job.probes:
+        where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
+        try:
+            volts = vectors[f"v(p{probe.index})"]
+            charge = vectors[f"v(q{probe.index})"] * INTEGRATOR
+        except KeyError as error:
+            raise RawError(f"{where}: vector {error} is not in the raw file") from None
+        try:
+            results = measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits,
+                                                  static[probe.index])
+        except NotSettled as error:
+            unsettled.append((error.needed or 0.0, f"{where}: {error}"))
+            continue
+        except MeasureError as error:
+            raise type(error)(f"{where}: {error}") from None
+        cpred = {result.edge: predicted(job, probe, time, volts, charge, edges, static[probe.index], result.edge)
+                 for result in results}
+        for result in results:
+            rows.append({
+                "job": job.name,
+                "cell": job.cell,
+                "pin": probe.pin,
+                "corner": job.corner.name,
+                "state": probe.state,
+                "edge": result.edge,
+                "bench": "charge",
+                "c_ff": result.c / FEMTO,
+                "c1_ff": result.c1 / FEMTO,
+                "c2_ff": result.c2 / FEMTO,
+                "cpred_ff": cpred[result.edge] / FEMTO,
+                "q_fc": result.q / FEMTO,
+                "correction_pct": 100 * result.correction,
+                "window_ns": edges.window * 1e9,
+                "swing_v": probe.swing,
+            })
+    if unsettled:
+        needed, message = max(unsettled, key=lambda item: item[0])
+        raise NotSettled(message, needed=needed or None)
+    return rows
+
+
+def run(job, simulate, settings):
+    """Measure every probe, growing the settle window while any tail is still to come.
+
+    The window grows straight to the length the estimated time constant needs, and at least twice
+    as long; the largest time step grows with it. simulate(deck) returns the raw vectors and the
+    static currents of one deck and whether ngspice ran.
+    """
+    limits = Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"])
+    edges, step = job.edges, job.step
+    simulated = kept = 0
+    for _ in range(settings["settle_doublings"] + 1):
+        current = replace(job, edges=edges, step=step)
+        vectors, static, ran = simulate(render(current, job.extra["models"], job.extra["section"]))
+        simulated, kept = simulated + ran, kept + (not ran)
+        try:
+            rows = measure(job, vectors, static, edges, limits)
+        except NotSettled as error:
+            last = error
+            needed = max(error.needed or 0.0, 2 * edges.window)
+            needed = edges.ramp * math.ceil(needed / edges.ramp - 1e-9)
+            step *= needed / edges.window
+            edges = replace(edges, window=needed)
+            continue
+        return rows, simulated, kept
+    raise NotSettled(f"{last} after {settings['settle_doublings']} growths of the settle window")

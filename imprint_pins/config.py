@@ -8,11 +8,14 @@ class ConfigError(Exception):
     pass
 
 
-TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "charge", "corner", "cell", "liberty"}
+TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "job_size", "benches", "charge", "resistor", "corner",
+       "cell", "liberty"}
+BENCHES = ("charge", "resistor")
 CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
           "edge_agreement", "options", "step_ns"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
 CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related"}
+RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
 LIBERTY = {"name", "file"}
 
 DEFAULTS = {
@@ -25,6 +28,13 @@ DEFAULTS = {
     "edge_agreement": 0.01,
     "options": "method=gear",
     "step_ns": 0.1,
+}
+
+# a step much shorter than R times the pin's C, and a window long enough for any late charge
+RESISTOR_DEFAULTS = {
+    "ohms": 20000.0,
+    "step_ps": 1.0,
+    "window_us": 10.0,
 }
 
 
@@ -69,6 +79,21 @@ def load(path=None, root=None):
     check_keys(raw.get("charge", {}), CHARGE, f"{source} [charge]")
     charge.update(raw.get("charge", {}))
 
+    resistor = dict(RESISTOR_DEFAULTS)
+    check_keys(raw.get("resistor", {}), RESISTOR, f"{source} [resistor]")
+    resistor.update({key: value for key, value in raw.get("resistor", {}).items() if key != "pins"})
+    for pin, ohms in raw.get("resistor", {}).get("pins", {}).items():
+        if len(pin.split()) != 2 or not isinstance(ohms, (int, float)) or ohms <= 0:
+            raise ConfigError(f"{source} [resistor.pins]: {pin!r} = {ohms!r} is not 'CELL PIN' = ohms")
+        resistor[pin] = float(ohms)
+
+    benches = raw.get("benches", ["charge"])
+    for bench in benches:
+        if bench not in BENCHES:
+            raise ConfigError(f"{source}: unknown bench {bench}")
+    if "charge" not in benches:
+        raise ConfigError(f"{source}: the charge bench must run")
+
     corners = raw.get("corner", [])
     if not corners:
         raise ConfigError(f"{source}: no [[corner]]")
@@ -93,6 +118,9 @@ def load(path=None, root=None):
     check_keys(liberty, LIBERTY, f"{source} [liberty]")
 
     workers = int(raw.get("workers", 0)) or (os.cpu_count() or 1)
+    job_size = raw.get("job_size", 64)
+    if not isinstance(job_size, int) or job_size < 1:
+        raise ConfigError(f"{source}: job_size {job_size!r} is not a whole number of probes")
     return {
         "source": source,
         "command": command,
@@ -103,7 +131,10 @@ def load(path=None, root=None):
         "lef": expand(raw["lef"], root),
         "build": expand(raw.get("build", "build"), root) / raw["run"],
         "workers": workers,
+        "job_size": job_size,
+        "benches": list(benches),
         "charge": charge,
+        "resistor": resistor,
         "corners": corners,
         "cells": cells,
         "liberty": {

@@ -18,10 +18,13 @@ class Probe:
     pin: str
     levels: dict
     swing: float = 0.0
+    ohms: float = 0.0
+    stored: dict = field(default_factory=dict)
+    preamble: list = field(default_factory=list)
 
     @property
     def state(self):
-        return state_name(self.levels)
+        return state_name({**self.levels, **self.stored})
 
 
 @dataclass
@@ -35,9 +38,11 @@ class Edges:
     ramp: float
     window: float
     points: int = 32
+    lead: float = 0.0
+    after: tuple = ()
 
     def edge(self, index):
-        start = self.window + index * (self.window + self.ramp)
+        start = self.lead + self.window + index * (self.window + self.ramp)
         return start, start + self.ramp, start + self.ramp + self.window
 
     @property
@@ -69,6 +74,9 @@ class Edges:
             fractions = sorted({k / self.points for k in range(self.points + 1)} | {share})
             for fraction in fractions:
                 points.append((start + fraction * self.ramp, level + fraction * (target - level)))
+            for delay in self.after:
+                if delay < self.window:
+                    points.append((start + self.ramp + delay, target))
             level = target
         points.append((self.stop, level))
         return " ".join(f"{time:.9g} {volts:.9g}" for time, volts in points)
@@ -87,6 +95,7 @@ class Job:
     netlist: Path
     options: str
     step: float
+    bench: str = "charge"
     extra: dict = field(default_factory=dict)
 
 
@@ -115,6 +124,8 @@ def port_nodes(job, probe):
             nodes.append(f"p{probe.index}")
         elif port in job.supplies:
             nodes.append(supply_node(port))
+        elif port in probe.levels and probe.preamble:
+            nodes.append(f"i{probe.index}_{port.lower()}")
         elif port in probe.levels:
             power, ground = job.related[port]
             nodes.append(supply_node(power if probe.levels[port] else ground))
@@ -125,6 +136,42 @@ def port_nodes(job, probe):
     return " ".join(nodes)
 
 
+PREAMBLE_STEP = 2e-9
+
+
+def preamble_lead(probes):
+    """Time the longest preamble takes before the first settle window, one step a change."""
+    steps = max((len(probe.preamble) for probe in probes), default=0)
+    return (steps + 1) * PREAMBLE_STEP if steps else 0.0
+
+
+def preamble_lines(job, probe, ramp):
+    """Sources of the side inputs of a probe that sets its stored value before the measurement.
+
+    Each side input follows the preamble one step at a time, with the bench's own ramp, and then
+    holds the state's level. The dc value is that level too, so the operating points of the
+    static currents see the state and not the first step.
+    """
+    if not probe.preamble:
+        return []
+    lines = []
+    for port, final in probe.levels.items():
+        power, ground = job.related[port]
+        high = job.supplies[power] - job.supplies[ground]
+        level = probe.preamble[0].get(port, final)
+        points = [(0.0, level)]
+        for number, step in enumerate(probe.preamble[1:] + [probe.levels], start=1):
+            wanted = step.get(port, level)
+            if wanted != level:
+                time = number * PREAMBLE_STEP
+                points += [(time, level), (time + ramp, wanted)]
+                level = wanted
+        wave = " ".join(f"{time:.9g} {value * high:.9g}" for time, value in points)
+        node = f"i{probe.index}_{port.lower()}"
+        lines.append(f"vi{probe.index}_{port.lower()} {node} {supply_node(ground)} dc {final * high:g} pwl({wave})")
+    return lines
+
+
 def supply_lines(job):
     lines = []
     for port, volts in sorted(job.supplies.items()):
@@ -132,16 +179,18 @@ def supply_lines(job):
     return "\n".join(lines)
 
 
-def render_charge(job, models, section):
-    probe_template = template("charge_probe.sp")
+def render(job, models, section):
+    """The deck of a job's bench, from decks/BENCH.sp and decks/BENCH_probe.sp."""
+    probe_template = template(f"{job.bench}_probe.sp")
     header = job.corner.header
     thresholds = {edge: header.threshold(edge) for edge in ("rise", "fall")}
     probes = []
     for probe in job.probes:
-        probes.append(probe_template.substitute(
+        text = probe_template.substitute(
             n=probe.index, ports=port_nodes(job, probe), cell=job.cell,
-            wave=job.edges.wave(probe.swing, thresholds),
-        ).rstrip())
+            wave=job.edges.wave(probe.swing, thresholds), ohms=f"{probe.ohms:g}",
+        ).rstrip()
+        probes.append("\n".join([text] + preamble_lines(job, probe, job.edges.ramp)))
     saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" for p in job.probes)
     initial = " ".join(f"v(q{p.index})=0" for p in job.probes)
 
@@ -151,7 +200,7 @@ def render_charge(job, models, section):
     def pins(high):
         return "\n".join(f"alter v{p.index} dc = {p.swing if high else 0:g}" for p in job.probes)
 
-    return template("charge.sp").substitute(
+    return template(f"{job.bench}.sp").substitute(
         cell=job.cell,
         corner=job.corner.name,
         models=models,
@@ -167,7 +216,7 @@ def render_charge(job, models, section):
         pins_high=pins(True),
         pins_low=pins(False),
         raw=RAW,
-        saves=saves,
+        saves=saves + (" " + " ".join(f"v(s{p.index})" for p in job.probes) if job.bench == "resistor" else ""),
         step=f"{job.step:.9g}",
         stop=f"{job.edges.stop:.9g}",
     )

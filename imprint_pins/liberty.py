@@ -1,7 +1,7 @@
 import shutil
 from pathlib import Path
 
-from .readback import check_receiver_sums
+from .readback import check_library
 from .selection import SelectionError, receiver_pairs
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
@@ -97,6 +97,13 @@ def pg_type(port, volts):
 def cell_lines(cell, figures_of):
     view, area, ports, supplies = cell["view"], cell["area"], cell["ports"], cell["supplies"]
     lines = [f'    cell ("{view.name}") {{', f"        area : {number(area)};"]
+    if view.ff:
+        lines += [
+            f'        ff ("{view.ff.state}", "{view.ff.inverted}") {{',
+            f'            clocked_on : "{view.ff.clocked_on}";',
+            f'            next_state : "{view.ff.next_state}";',
+            "        }",
+        ]
     for port in ports:
         if port in supplies:
             lines.append(f'        pg_pin ("{port}") {{')
@@ -116,6 +123,8 @@ def cell_lines(cell, figures_of):
             raise LibertyError(f"{view.name}: port {port} is neither an input nor an output of the cell catalogue")
         lines.append(f'        pin ("{port}") {{')
         lines.append(f"            direction : {direction};")
+        if view.ff and port == view.ff.clocked_on:
+            lines.append("            clock : true;")
         if port in view.outputs:
             lines.append(f'            function : "{view.outputs[port]}";')
         if port in view.three_state:
@@ -164,7 +173,7 @@ def write_library(path, header, name, corner, cells, selected, table, command):
     return path
 
 
-def publish(path, candidates, header, name, corner, cells, selected, table, command):
+def publish(path, candidates, header, name, corner, cells, selected, table, command, withheld=()):
     """Write the library as a candidate, read it back, and only then copy it to its place.
 
     A library that fails the read-back is left among the candidates, and its place is emptied,
@@ -174,7 +183,7 @@ def publish(path, candidates, header, name, corner, cells, selected, table, comm
     if path.exists():
         path.unlink()
     candidate = write_library(Path(candidates) / path.name, header, name, corner, cells, selected, table, command)
-    check_receiver_sums(candidate, table, corner)
+    check_library(candidate, table, corner, withheld)
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(candidate, path)
     return path

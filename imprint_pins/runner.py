@@ -1,4 +1,5 @@
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -11,13 +12,15 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from . import charge as charge_bench
+from . import resistor as resistor_bench
 from .corners import match_corner, read_cell_pins, read_header
-from .decks import RAW, Edges, Job, Probe, ramp_time, render_charge
+from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .netlists import write_copy
 from .rawfile import RawError, read_raw
 from .results import Table
 from .states import cell_view, plan
 
+BENCHES = {"charge": charge_bench, "resistor": resistor_bench}
 SIMULATIONS = "simulations"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -124,50 +127,82 @@ def supplies_of(view, ports, related, header, netlist):
     return supplies
 
 
+def probes_of(view, related, header, resistors):
+    probes = []
+    for index, row in enumerate(plan(view), start=1):
+        pin, levels = (row.pin, row.levels) if hasattr(row, "pin") else row
+        probes.append(Probe(index, pin, levels, header.voltage_map[related[pin][0]],
+                            ohms=resistors.get(f"{view.name} {pin}", resistors["ohms"]),
+                            stored=dict(getattr(row, "stored", {}) or {}),
+                            preamble=list(getattr(row, "preamble", []) or [])))
+    return probes
+
+
+def bench_edges(bench, config, header, probes):
+    """The pin waveform of a bench: the charge bench's settle window grows, the resistor bench's is fixed."""
+    lead = preamble_lead(probes)
+    if bench == "charge":
+        settings = config["charge"]
+        ramp = ramp_time(settings["slew_ns"] * 1e-9, header)
+        return Edges(ramp, settings["settle_ramps"] * ramp, settings["ramp_points"], lead), settings["step_ns"] * 1e-9
+    settings = config["resistor"]
+    ramp = settings["step_ps"] * 1e-12
+    window = settings["window_us"] * 1e-6
+    # breakpoints at a quarter octave after each step keep the time step fine through the crossing
+    after = tuple(ramp * 2 ** (k / 4) for k in range(4 * int(math.log2(window / ramp))))
+    return Edges(ramp, window, 1, lead, after), window / 100
+
+
 def prepare(config):
-    """Resolve the configuration into one job per cell and corner, with every state inside it."""
+    """Resolve the configuration into one job per bench, cell and corner, with every state inside it."""
     jobs = []
-    settings = config["charge"]
     for entry in config["corners"]:
         header = read_header(entry["liberty"])
         corner = match_corner(entry, header)
         for cell_entry in config["cells"]:
             name = cell_entry["name"]
             view = cell_view(name, cell_entry if "inputs" in cell_entry else None)
-            folder = config["build"] / "jobs" / f"{name}__{corner.name}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            netlist = folder / "cell.spice"
-            ports = write_copy(cell_entry["netlist"], name, netlist)
-            missing = [pin for pin in view.pins if pin not in ports]
-            if missing:
-                raise RunError(f"{cell_entry['netlist']}: {name} has no port {missing[0]}")
             related = related_pins(view, header)
-            supplies = supplies_of(view, ports, related, header, cell_entry["netlist"])
-            probes = [Probe(index, pin, levels, header.voltage_map[related[pin][0]])
-                      for index, (pin, levels) in enumerate(plan(view), start=1)]
-            ramp = ramp_time(settings["slew_ns"] * 1e-9, header)
-            job = Job(
-                name=f"{name}__{corner.name}",
-                cell=name,
-                corner=corner,
-                ports=ports,
-                probes=probes,
-                edges=Edges(ramp, settings["settle_ramps"] * ramp, settings["ramp_points"]),
-                supplies=supplies,
-                related=related,
-                netlist=netlist,
-                options=settings["options"],
-                step=settings["step_ns"] * 1e-9,
-                extra={"folder": folder, "section": entry["section"]},
-            )
-            jobs.append(job)
+            every = probes_of(view, related, header, config["resistor"])
+            size = config["job_size"]
+            parts = [every[first:first + size] for first in range(0, len(every), size)]
+            for bench, (part, probes) in itertools.product(config["benches"], enumerate(parts, start=1)):
+                job_name = (f"{name}__{corner.name}" + ("" if bench == "charge" else f"__{bench}")
+                            + (f"__part{part}" if len(parts) > 1 else ""))
+                folder = config["build"] / "jobs" / job_name
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / ".spiceinit").write_text(SPICEINIT)
+                netlist = folder / "cell.spice"
+                ports = write_copy(cell_entry["netlist"], name, netlist)
+                missing = [pin for pin in view.pins if pin not in ports]
+                if missing:
+                    raise RunError(f"{cell_entry['netlist']}: {name} has no port {missing[0]}")
+                supplies = supplies_of(view, ports, related, header, cell_entry["netlist"])
+                probes = [replace(probe, index=index) for index, probe in enumerate(probes, start=1)]
+                edges, step = bench_edges(bench, config, header, probes)
+                jobs.append(Job(
+                    name=job_name,
+                    cell=name,
+                    corner=corner,
+                    ports=ports,
+                    probes=probes,
+                    edges=edges,
+                    supplies=supplies,
+                    related=related,
+                    netlist=netlist,
+                    options=config["charge"]["options"],
+                    step=step,
+                    bench=bench,
+                    extra={"folder": folder, "section": entry["section"], "models": str(config["models"]),
+                           "source_ramp": config["resistor"]["step_ps"] * 1e-12
+                           if "resistor" in config["benches"] else None},
+                ))
     return jobs
 
 
 def planned_rows(jobs):
     return [
-        (job.cell, probe.pin, probe.state, edge, job.corner.name, "charge")
+        (job.cell, probe.pin, probe.state, edge, job.corner.name, job.bench)
         for job in jobs for probe in job.probes for edge in ("rise", "fall")
     ]
 
@@ -208,51 +243,6 @@ def simulate(folder, deck_text, probes):
     return read_raw(raw), {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
 
 
-def measure_job(job, vectors, static, edges, limits):
-    thresholds = {edge: job.corner.header.threshold(edge) for edge in ("rise", "fall")}
-    time = vectors.get("time")
-    if time is None:
-        raise RawError("raw file has no time vector")
-    rows = []
-    unsettled = []
-    for probe in job.probes:
-        where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
-        try:
-            volts = vectors[f"v(p{probe.index})"]
-            charge = vectors[f"v(q{probe.index})"] * charge_bench.FEMTO
-        except KeyError as error:
-            raise RawError(f"{where}: vector {error} is not in the raw file") from None
-        try:
-            results = charge_bench.measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits,
-                                                  static[probe.index])
-        except charge_bench.NotSettled as error:
-            unsettled.append((error.needed or 0.0, f"{where}: {error}"))
-            continue
-        except charge_bench.MeasureError as error:
-            raise type(error)(f"{where}: {error}") from None
-        for result in results:
-            rows.append({
-                "job": job.name,
-                "cell": job.cell,
-                "pin": probe.pin,
-                "corner": job.corner.name,
-                "state": probe.state,
-                "edge": result.edge,
-                "bench": "charge",
-                "c_ff": result.c / charge_bench.FEMTO,
-                "c1_ff": result.c1 / charge_bench.FEMTO,
-                "c2_ff": result.c2 / charge_bench.FEMTO,
-                "q_fc": result.q / charge_bench.FEMTO,
-                "correction_pct": 100 * result.correction,
-                "window_ns": edges.window * 1e9,
-                "swing_v": probe.swing,
-            })
-    if unsettled:
-        needed, message = max(unsettled, key=lambda item: item[0])
-        raise charge_bench.NotSettled(message, needed=needed or None)
-    return rows
-
-
 def cached(folder, key):
     """Vectors and static currents of a clean simulation of this key, or None."""
     record = Path(folder) / SIMULATIONS / f"{key}.json"
@@ -282,67 +272,50 @@ def prune(folder, used):
             path.unlink()
 
 
-def run_job(job, models, limits, growths):
-    """Simulate where no clean run of the same key is kept, and measure every raw file afresh.
-
-    The settle window grows while any probe's tail is still to come, straight to the length its
-    time constant needs, and at least twice as long; the largest time step grows with it.
-    """
+def run_job(job, settings):
+    """One bench on one cell and corner; ngspice runs only for a deck with no clean simulation kept."""
     folder = job.extra["folder"]
-    edges, step = job.edges, job.step
-    used, simulated = [], 0
-    for _ in range(growths + 1):
-        current = replace(job, edges=edges, step=step)
-        deck = render_charge(current, models, job.extra["section"])
+    used = []
+
+    def simulate_kept(deck):
         key = job_key(folder, deck)
         used.append(key)
         kept = cached(folder, key)
-        if kept is None:
-            vectors, static = simulate(folder, deck, job.probes)
-            store(folder, key, static)
-            simulated += 1
-        else:
-            vectors, static = kept
-        try:
-            rows = measure_job(job, vectors, static, edges, limits)
-        except charge_bench.NotSettled as error:
-            last = error
-            needed = max(error.needed or 0.0, 2 * edges.window)
-            needed = edges.ramp * math.ceil(needed / edges.ramp - 1e-9)
-            step *= needed / edges.window
-            edges = Edges(edges.ramp, needed, edges.points)
-            continue
-        prune(folder, used)
-        return rows, edges, simulated, len(used) - simulated
-    raise charge_bench.NotSettled(f"{last} after {growths} growths of the settle window")
+        if kept is not None:
+            return (*kept, False)
+        vectors, static = simulate(folder, deck, job.probes)
+        store(folder, key, static)
+        return vectors, static, True
+
+    rows, simulated, kept = BENCHES[job.bench].run(job, simulate_kept, settings[job.bench])
+    prune(folder, used)
+    return rows, simulated, kept
 
 
 def _worker(arguments):
-    job, models, limits, growths = arguments
+    job, settings = arguments
     try:
-        rows, edges, simulated, reused = run_job(job, models, limits, growths)
+        rows, simulated, kept = run_job(job, settings)
     except (RunError, RawError, charge_bench.MeasureError) as error:
         return job.name, None, str(error), 0, 0
-    return job.name, rows, None, simulated, reused
+    return job.name, rows, None, simulated, kept
 
 
 def run_jobs(jobs, config, table, log=print):
     """Run every job, each measuring its raw files afresh; returns the failures."""
-    settings = config["charge"]
-    limits = charge_bench.Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"])
-    models = str(config["models"])
-    work = [(job, models, limits, settings["settle_doublings"]) for job in jobs]
+    settings = {"charge": config["charge"], "resistor": {**config["resistor"], **config["charge"]}}
+    work = [(job, settings) for job in jobs]
 
     failures = {}
     workers = max(1, min(config["workers"], len(work)))
     with Pool(workers) as pool:
-        for name, rows, error, simulated, reused in pool.imap_unordered(_worker, work):
+        for name, rows, error, simulated, kept in pool.imap_unordered(_worker, work):
             if error:
                 failures[name] = error
                 log(f"FAILED {name}: {error}")
             else:
                 table.replace(name, rows)
-                log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {reused} kept from before")
+                log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before")
     return failures
 
 

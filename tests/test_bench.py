@@ -1,6 +1,14 @@
+import io
+import os
+import shutil
+import subprocess
+import sys
+
+import pandas as pd
 import pytest
 
 from conftest import ROOT, require_pdk, write_config
+from imprint_pins.compare import bench_gate
 from imprint_pins.runner import RunError, characterise
 
 
@@ -100,3 +108,78 @@ def test_second_simulation_at_one_picosecond(tmp_path):
     for edge in ("rise", "fall"):
         for column in ("c_ff", "c1_ff", "c2_ff"):
             assert coarse.loc[row + (edge,), column] == pytest.approx(fine.loc[row + (edge,), column], rel=0.01)
+
+
+def both_benches(tmp_path, name, ohms=None, run="test"):
+    config = write_config(tmp_path, [case_cell(name)], run=run)
+    config["benches"] = ["charge", "resistor"]
+    if ohms:
+        config["resistor"]["ohms"] = ohms
+    return config
+
+
+def test_one_picofarad_in_both_benches(tmp_path):
+    require_pdk()
+    _, frame = characterise(both_benches(tmp_path, "cap1p", ohms=1000), log=lambda text: None)
+    gates = bench_gate(frame)
+
+    assert len(gates) == 2
+    for column in ("c_ff", "cpred_ff", "cr_ff", "settled_ff"):
+        assert gates[column].to_numpy() == pytest.approx(1000.0, rel=0.01), column
+    charge = frame[frame.bench == "charge"]
+    for column in ("c1_ff", "c2_ff"):
+        assert charge[column].to_numpy() == pytest.approx(1000.0, rel=0.01), column
+
+
+def test_late_charge_seen_by_settled_charge(tmp_path):
+    require_pdk()
+    config = both_benches(tmp_path, "schmitt_miller")
+    _, frame = characterise(config, log=lambda text: None)
+    gates = bench_gate(frame).set_index("edge")
+
+    # 100 fF and 20 fF to a node that swings the other way after the crossing: 100 + 2 x 20 fF
+    for edge in ("rise", "fall"):
+        assert gates.loc[edge, "c_ff"] == pytest.approx(140.0, rel=0.01), edge
+        assert gates.loc[edge, "settled_ff"] == pytest.approx(140.0, rel=0.01), edge
+        assert gates.loc[edge, "cr_ff"] < 125.0, edge
+    assert gates["passed"].all()
+
+    # the same stored runs measured by a charge bench that leaves out the late charge
+    copy = tmp_path / "project"
+    for part in ("imprint_pins", "decks"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "charge_drops_late_charge.patch"
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    script = ("from imprint_pins import config as c; from imprint_pins.runner import characterise; "
+              "from imprint_pins.compare import bench_gate; "
+              f"loaded = c.load({str(tmp_path / 'test.toml')!r}, root={str(ROOT)!r}); "
+              "loaded['benches'] = ['charge', 'resistor']; "
+              "_, frame = characterise(loaded, log=lambda text: None); "
+              "print(bench_gate(frame)[['edge', 'c_ff', 'settled_ff', 'passed']].to_csv(index=False))")
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    patched = pd.read_csv(io.StringIO(result.stdout)).set_index("edge")
+    for edge in ("rise", "fall"):
+        assert patched.loc[edge, "c_ff"] < 125.0, edge
+        assert not patched.loc[edge, "passed"], edge
+
+
+def test_two_time_constants(tmp_path):
+    require_pdk()
+    _, frame = characterise(both_benches(tmp_path, "two_tails"), log=lambda text: None)
+    gates = bench_gate(frame)
+
+    # the 1 us tail flows under the charge bench's noise floor, and only the 10 us window sees it
+    for row in gates.itertuples():
+        assert row.settled_ff == pytest.approx(170.0, rel=0.01), row.edge
+        assert row.c_ff == pytest.approx(170.0, rel=0.01) or not row.passed, row.edge
+
+
+@pytest.mark.xfail(strict=True, reason="Cpred takes the charge-voltage curve of the bench's fast ramp as quasi-static; "
+                                       "listed as imprint-pins:review:slew_dependent_curve")
+def test_prediction_of_a_pin_with_an_internal_time_constant(tmp_path):
+    require_pdk()
+    _, frame = characterise(both_benches(tmp_path, "schmitt_miller_slow"), log=lambda text: None)
+    assert bench_gate(frame)["passed"].all()

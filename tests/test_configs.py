@@ -7,16 +7,26 @@ from imprint_pins.corners import read_header
 from imprint_pins.runner import prepare
 
 
-def test_ci_runs_one_process_per_cell_at_tt(tmp_path):
+def test_ci_processes_by_bench_and_job_size(tmp_path):
     require_pdk()
     config = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
     config["build"] = tmp_path
     jobs = prepare(config)
 
-    assert sorted(job.name for job in jobs) == [
-        "sky130_fd_sc_hd__buf_8__tt",
-        "sky130_fd_sc_hd__ebufn_2__tt",
-    ]
+    # one process per bench, cell and corner, and a222oi_1's 192 probes in jobs of 64
+    cells = ["sky130_fd_sc_hd__a222oi_1__tt__part1", "sky130_fd_sc_hd__a222oi_1__tt__part2",
+             "sky130_fd_sc_hd__a222oi_1__tt__part3", "sky130_fd_sc_hd__buf_8__tt", "sky130_fd_sc_hd__ebufn_2__tt",
+             "sky130_fd_sc_hd__mux2i_1__tt", "sky130_fd_sc_hd__sdfxtp_1__tt"]
+    resistor = [name.replace("__tt", "__tt__resistor") for name in cells]
+    assert sorted(job.name for job in jobs) == sorted(cells + resistor)
+    assert config["job_size"] == 64
+    counts = {}
+    for job in jobs:
+        counts[job.cell] = counts.get(job.cell, 0) + len(job.probes)
+    assert counts == {
+        "sky130_fd_sc_hd__buf_8": 2, "sky130_fd_sc_hd__ebufn_2": 12, "sky130_fd_sc_hd__mux2i_1": 24,
+        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112,
+    }
 
 
 def test_ci_has_no_ten_picosecond_job():

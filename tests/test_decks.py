@@ -2,7 +2,7 @@ import pytest
 
 from conftest import HEADER, ROOT, require_pdk, write_config
 from imprint_pins import config as configuration
-from imprint_pins.decks import render_charge
+from imprint_pins.charge import render as render_charge
 from imprint_pins.runner import RunError, characterise, prepare
 from imprint_pins.states import StateError
 

@@ -126,3 +126,63 @@ def test_receiver_pair_from_largest_c1_state(tmp_path, reverse):
     for edge in ("rise", "fall"):
         assert scalar(z, f"receiver_capacitance1_{edge}") == pytest.approx(3.237e-3)
         assert scalar(z, f"receiver_capacitance2_{edge}") == pytest.approx(1.939e-3)
+
+
+FLOP = "sky130_fd_sc_hd__sdfxtp_1"
+FLOP_PORTS = ["CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def flop_cell():
+    view = cell_view(FLOP)
+    return {"view": view, "area": 1.0, "ports": FLOP_PORTS,
+            "supplies": {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
+            "related": {pin: view.supplies(pin) for pin in view.pins}}
+
+
+def flop_frame():
+    rows = []
+    for pin, state in (("CLK", "D=0,SCD=0,SCE=0,IQ=0"), ("D", "CLK=0,SCD=0,SCE=0,IQ=1"),
+                       ("SCD", "CLK=1,D=0,SCE=1,IQ=0"), ("SCE", "CLK=0,D=1,SCD=0,IQ=1")):
+        for edge in ("rise", "fall"):
+            rows.append({"cell": FLOP, "pin": pin, "corner": "tt", "state": state, "edge": edge, "bench": "charge",
+                         "c_ff": 2.0, "c1_ff": 2.2, "c2_ff": 1.8})
+    return pd.DataFrame(rows)
+
+
+def written_flop(tmp_path):
+    header = read_header(HEADER)
+    table = pd.concat([frame(), flop_frame()], ignore_index=True)
+    path = write_library(tmp_path / "out.lib", header, "sample_tt", "tt", [core_cell(), flop_cell()],
+                         select(table), table, "test")
+    return path, {str(cell.args[0]).strip('"'): cell for cell in parse_liberty(path.read_text()).get_groups("cell")}
+
+
+def test_flop_group(tmp_path):
+    _, cells = written_flop(tmp_path)
+    groups = cells[FLOP].get_groups("ff")
+
+    assert len(groups) == 1
+    assert [str(name).strip('"') for name in groups[0].args] == ["IQ", "IQ_N"]
+    assert str(groups[0]["clocked_on"]).strip('"') == "CLK"
+    assert str(groups[0]["next_state"]).strip('"') == "(D&!SCE) | (SCD&SCE)"
+    assert cells[CELL].get_groups("ff") == []
+
+
+def test_flop_group_before_pins(tmp_path):
+    path, _ = written_flop(tmp_path)
+    text = path.read_text()
+    cell = text.index(f'cell ("{FLOP}")')
+
+    assert cell < text.index('ff ("IQ", "IQ_N")', cell) < text.index("pg_pin (", cell) < text.index("pin (\"CLK\")", cell)
+
+
+def test_clock_attribute(tmp_path):
+    _, cells = written_flop(tmp_path)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cells[FLOP].get_groups("pin")}
+
+    assert str(pins["CLK"]["clock"]) == "true"
+    assert [name for name in pins if pins[name]["clock"] is not None] == ["CLK"]
+    assert str(pins["Q"]["function"]).strip('"') == "IQ"
+    assert str(pins["Q"]["direction"]) == "output"
+    assert pins["Q"].get_groups("receiver_capacitance") == []
+    assert scalar(pins["D"], "receiver_capacitance1_rise") == pytest.approx(2.2e-3)

@@ -125,3 +125,49 @@ def test_tightened_agreement_on_stored_build(tmp_path):
             characterise(config, log=lambda text: None)
         errors.append(str(caught.value))
     assert errors[0] == errors[1]
+
+
+def test_stopped_and_resumed_run(tmp_path):
+    require_pdk()
+    cells = [switched_cell(), {**switched_cell(), "name": "slow_rc", "netlist": str(ROOT / "tests/cases/slow_rc.spice")}]
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    _, uninterrupted = characterise(write_config(whole, cells), log=lambda text: None)
+
+    # stop the run once its first job has been measured, with the second one under way
+    parted = tmp_path / "parted"
+    parted.mkdir()
+    config = write_config(parted, cells)
+    text = (parted / "test.toml").read_text().replace("workers = 2", "workers = 1")
+    (parted / "test.toml").write_text(text)
+    script = ("from imprint_pins import config; from imprint_pins.runner import characterise; "
+              f"characterise(config.load({str(parted / 'test.toml')!r}, root={str(ROOT)!r}))")
+    process = subprocess.Popen([sys.executable, "-u", "-c", script], stdout=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    first = process.stdout.readline()
+    while first and not first.startswith("measured "):
+        first = process.stdout.readline()
+    os.killpg(process.pid, 9)
+    process.wait()
+    assert first.startswith("measured ")
+    assert not (config["build"] / "results.csv").exists() or len(pd.read_csv(config["build"] / "results.csv")) < 4
+
+    messages = []
+    _, resumed = characterise(config, log=messages.append)
+    assert any("0 simulations run" in text for text in messages)
+    key = ["cell", "pin", "state", "edge"]
+    pd.testing.assert_frame_equal(
+        resumed.drop(columns="job").sort_values(key).reset_index(drop=True),
+        uninterrupted.drop(columns="job").sort_values(key).reset_index(drop=True),
+    )
+
+
+def test_garbled_kept_raw_file_fails(tmp_path):
+    require_pdk()
+    config = write_config(tmp_path, [switched_cell()])
+    characterise(config, log=lambda text: None)
+    raw = next((config["build"] / "jobs" / "capswitch__tt" / "simulations").glob("*.raw"))
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
+
+    with pytest.raises(RunError, match="binary data cut short"):
+        characterise(config, log=lambda text: None)

@@ -1,8 +1,8 @@
 # imprint-pins
 
-imprint-pins measures the input and bidirectional pin capacitance of sky130 cells with ngspice by the charge method, and writes it as Liberty. Each pin is stepped from 0 to its supply and back in every state of the other inputs, and the pin current is integrated. The tool reports the smallest, average and largest capacitance over the states, with the state that sets each, and splits each edge's charge at the input threshold into the two receiver parts.
+imprint-pins measures the input and bidirectional pin capacitance of sky130 cells with ngspice by the charge method, and writes it as Liberty. Each pin is stepped from 0 to its supply and back in every state of the other inputs (and of the stored value of a flip-flop), and the pin current is integrated. The tool reports the smallest, average and largest capacitance over the states, with the state that sets each, and splits each edge's charge at the input threshold into the two receiver parts. A second bench drives every pin through a resistor, and each written library is read back against the results.
 
-This release measures sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_2 at tt (25 C, 1.80 V) and writes one core Liberty file with their pin capacitance. The pads, the other core cells and corners, the resistor bench and the NLDM tables are not built yet. Each of them has a row in signoff/pending.
+This release measures the five core cells sky130_fd_sc_hd__buf_8, __ebufn_2, __mux2i_1, __a222oi_1 and __sdfxtp_1 at tt (25 C, 1.80 V) with both benches, and writes one core Liberty file with their pin capacitance and the flip-flop's ff group. The pads, the other corners and the NLDM tables are not built yet. Each of them has a row in signoff/pending.
 
 ## Set-up
 
@@ -33,14 +33,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
     imprint-pins run [CONFIG]          characterise and write Liberty (default: the embedded configuration)
     imprint-pins pending [FILE]        print signoff/pending, and fail on a missed accuracy gate
 
-A run writes everything under build/RUN/: one folder per ngspice job (deck, netlist copy, the raw file of each simulation, log), results.csv with one row per pin, state, edge, corner and bench, selection.csv, receiver.csv (the receiver pairs of the largest-C1 and smallest-C1 states), candidates/ and lib/. Each library is written to candidates/ first and read back, and only a library that passes is copied to lib/. A repeated run skips ngspice for a deck that ran cleanly before with the same key, and measures every raw file afresh, so a change in the measuring code or a limit always reaches the results. The key hashes the deck, every file it includes (the netlist copy and the model library, section by section) and the ngspice version.
+A run writes everything under build/RUN/: one folder per ngspice job (deck, netlist copy, the raw file of each simulation, log), results.csv with one row per pin, state, edge, corner and bench, selection.csv, receiver.csv (the receiver pairs of the largest-C1 and smallest-C1 states), gates.csv (every charge-bench edge against its resistor-bench partner), candidates/ and lib/. Each library is written to candidates/ first and read back, and only a library that passes is copied to lib/. A cell that misses the bench gate is left out of the library, and the run ends with an error that names it. A repeated run skips ngspice for a deck that ran cleanly before with the same key, and measures every raw file afresh, so a change in the measuring code or a limit always reaches the results. The key hashes the deck, every file it includes (the netlist copy and the model library, section by section) and the ngspice version.
 
 ## Folders
 
 | Folder | Contains |
 |---|---|
 | imprint_pins/ | the package, the cell catalogue (cells.toml) and the embedded default configuration |
-| decks/ | the charge bench deck templates |
+| decks/ | the charge and resistor bench deck templates |
 | configs/ | run configurations (ci, and the probe runs window4x, step1ps and ramp1 quoted in doc/charge-bench.md) |
 | signoff/ | signoff configurations, the shared limits file and the pending list |
 | lib/ | the committed Liberty sample, written by `imprint-pins run configs/ci.toml` (run ci) |

@@ -1,8 +1,12 @@
 # Charge bench
 
-The charge bench drives each measured pin with an ideal voltage source and integrates that source's current. A current-controlled source (fN) copies the pin current into a 1 F capacitor with a gain of 1e15, so the voltage of the integrator node qN is the charge delivered to the pin in fC. The integrator is part of the circuit, so ngspice's own step control keeps the charge accurate with coarse steps. Only the pin voltage, the source current and the integrator are saved.
+The charge bench drives each measured pin with an ideal voltage source and integrates that source's current. A current-controlled source (fN) copies the pin current into a 1 F capacitor with a gain of 1e12, so the voltage of the integrator node qN is the charge delivered to the pin in pC. The integrator is part of the circuit, so ngspice's own step control keeps the charge accurate with coarse steps. Only the pin voltage, the source current and the integrator are saved.
 
-One ngspice process runs per cell and corner. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. Each supply port of the cell has its own source at its voltage_map value. The other inputs of a probe are tied to their related power or ground pin, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
+The integrator counts in pC and not in fC because of ngspice's absolute charge tolerance (chgtol, 1e-14). Counted in fC, the integrator's value before the first edge and after each falling edge sits at the level of that tolerance, its numerical noise sets the time step, and ngspice took steps of a few picoseconds through quiet settle windows. With method=gear the same decks stopped with "Timestep too small" within the first 4 ps on a222oi_1 and sdfxtp_1, and both run in pC.
+
+One ngspice process runs per cell and corner, with at most job_size probes (64 by default), so a222oi_1's 192 probes run as three jobs. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. Each supply port of the cell has its own source at its voltage_map value. The other inputs of a probe are tied to their related power or ground pin, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
+
+A flip-flop's stored value is part of the state (sky130_fd_sc_hd__sdfxtp_1, IQ). Each probe of D, SCD or SCE sets it in its own preamble before the first settle window: the scan mux is set so that a path whose data is the wanted value is selected without touching the measured pin, CLK rises to load it, the other inputs take the state's levels, and CLK takes its own level. Each step lasts 2 ns. With CLK low the master follows D and the slave holds the value, and with CLK high the master holds it. The probes of CLK have no preamble, because the warm-up rise of CLK loads next_state at the state's levels; the other stored value is unreachable for them and is listed as such by states.unreachable().
 
 A port of the netlist that is neither a supply of the header's voltage_map nor a pin of the cell view stops the run with its name, so a supply never floats. The related power and ground pin of each signal pin come from the cell view (imprint_pins/cells.toml, or the configuration for a test cell). Where the corner's shipped Liberty has the cell, its related_power_pin and related_ground_pin must agree with the view, or the run stops.
 
@@ -23,7 +27,7 @@ Each ramp is cut into ramp_points equal pieces (32 by default), and ngspice take
 | Run | Configuration | Largest difference from step1ps |
 |---|---|---|
 | ci | configs/ci.toml (32 points a ramp) | C 0.009%, C1 0.019%, C2 0.024% |
-| ramp1 | configs/ramp1.toml (ramps as single pieces) | C 0.035%, C1 4.0% (Z, A=0, fall), C2 3.1% (Z, A=1, fall) |
+| ramp1 | configs/ramp1.toml (ramps as single pieces) | C 0.012%, C1 3.6% (Z, A=0, fall), C2 3.0% (Z, A=1, fall) |
 
 ## Static current and settling
 
@@ -51,14 +55,27 @@ The Liberty receiver_capacitance1 and receiver_capacitance2 of an edge are both 
 
 ## Measured values
 
-Run ci (`imprint-pins run configs/ci.toml`) gives these values at tt, 25 C, 1.80 V, in fF. C is the largest over the states. C1 and C2 are the pair of the state with the largest C1 on each edge.
+Run ci (`imprint-pins run configs/ci.toml`) gives these values at tt, 25 C, 1.80 V, in fF. C rise and C fall are the largest over the states, and C smallest the smallest on either edge. C1 and C2 are the pair of the state with the largest C1 on each edge; build/ci/receiver.csv names that state and gives the smallest-C1 pair as well.
 
-| Pin | States | C rise | C fall | C1 rise | C2 rise | C1 fall | C2 fall | Largest-C1 state, rise and fall |
+| Pin | States | C smallest | C rise | C fall | C1 rise | C2 rise | C1 fall | C2 fall |
 |---|---|---|---|---|---|---|---|---|
-| buf_8 A | 1 | 6.169 | 6.169 | 5.733 | 6.606 | 4.899 | 7.439 | - |
-| ebufn_2 A | TE_B 0, 1 | 1.331 | 1.331 | 1.229 | 1.433 | 1.062 | 1.600 | TE_B=0 |
-| ebufn_2 TE_B | A 0, 1 | 3.211 | 3.211 | 3.589 | 2.832 | 2.405 | 4.016 | A=1 |
-| ebufn_2 Z (driver off) | A 0, 1 with TE_B 1 | 3.071 | 3.071 | 3.237 | 1.966 | 4.116 | 2.025 | A=0 rise, A=1 fall |
+| buf_8 A | 1 | 6.169 | 6.169 | 6.169 | 5.733 | 6.606 | 4.899 | 7.439 |
+| ebufn_2 A | 2 | 1.331 | 1.331 | 1.331 | 1.229 | 1.433 | 1.062 | 1.601 |
+| ebufn_2 TE_B | 2 | 3.188 | 3.211 | 3.211 | 3.589 | 2.832 | 2.405 | 4.016 |
+| ebufn_2 Z (driver off) | 2 | 2.601 | 3.071 | 3.071 | 3.237 | 1.966 | 4.116 | 2.025 |
+| mux2i_1 A0 | 4 | 1.263 | 2.056 | 2.056 | 1.853 | 2.259 | 1.600 | 2.513 |
+| mux2i_1 A1 | 4 | 1.263 | 2.056 | 2.056 | 1.854 | 2.259 | 1.600 | 2.513 |
+| mux2i_1 S | 4 | 3.831 | 4.032 | 4.032 | 3.822 | 4.242 | 3.278 | 4.427 |
+| a222oi_1 A1 | 32 | 1.452 | 2.010 | 2.010 | 1.915 | 1.694 | 1.668 | 1.942 |
+| a222oi_1 A2 | 32 | 1.783 | 1.958 | 1.958 | 1.917 | 1.693 | 1.672 | 1.938 |
+| a222oi_1 B1 | 32 | 1.253 | 2.013 | 2.013 | 1.870 | 1.719 | 1.785 | 1.645 |
+| a222oi_1 B2 | 32 | 1.254 | 1.961 | 1.961 | 1.881 | 2.042 | 1.797 | 1.635 |
+| a222oi_1 C1 | 32 | 1.257 | 2.041 | 2.041 | 1.836 | 2.247 | 1.588 | 2.495 |
+| a222oi_1 C2 | 32 | 1.258 | 1.990 | 1.990 | 1.830 | 2.150 | 1.622 | 1.946 |
+| sdfxtp_1 CLK | 8 | 1.331 | 1.331 | 1.331 | 1.229 | 1.433 | 1.061 | 1.601 |
+| sdfxtp_1 D | 16 | 0.809 | 1.331 | 1.331 | 1.194 | 1.469 | 1.040 | 1.622 |
+| sdfxtp_1 SCD | 16 | 1.150 | 1.278 | 1.278 | 1.228 | 1.328 | 1.053 | 1.248 |
+| sdfxtp_1 SCE | 16 | 2.163 | 2.645 | 2.645 | 2.456 | 2.541 | 2.108 | 2.889 |
 
 In run ci the ebufn_2 job grew its window once, from 6.67 ns to 13.3 ns, because the tail of Z was estimated at 0.51% rising with A low and 0.56% falling with A high. Its probes then gave 0.49% and 0.48%.
 
