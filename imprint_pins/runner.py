@@ -128,14 +128,10 @@ def supplies_of(view, ports, related, header, netlist):
 
 
 def probes_of(view, related, header, resistors):
-    probes = []
-    for index, row in enumerate(plan(view), start=1):
-        pin, levels = (row.pin, row.levels) if hasattr(row, "pin") else row
-        probes.append(Probe(index, pin, levels, header.voltage_map[related[pin][0]],
-                            ohms=resistors.get(f"{view.name} {pin}", resistors["ohms"]),
-                            stored=dict(getattr(row, "stored", {}) or {}),
-                            preamble=list(getattr(row, "preamble", []) or [])))
-    return probes
+    return [Probe(index, row.pin, row.levels, header.voltage_map[related[row.pin][0]],
+                  ohms=resistors.get(f"{view.name} {row.pin}", resistors["ohms"]),
+                  stored=dict(row.stored), preamble=list(row.preamble))
+            for index, row in enumerate(plan(view), start=1)]
 
 
 def bench_edges(bench, config, header, probes):

@@ -3,20 +3,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import HEADER
+from test_readback import core_cell
 from imprint_pins.corners import read_header
 from imprint_pins.liberty import write_library
 from imprint_pins.selection import select
 from imprint_pins.states import cell_view
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
-PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
-
-
-def core_cell():
-    view = cell_view(CELL)
-    return {"view": view, "area": 11.2608, "ports": PORTS,
-            "supplies": {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
-            "related": {pin: view.supplies(pin) for pin in view.pins}}
 
 
 def frame():
