@@ -1,5 +1,12 @@
+import math
+from pathlib import Path
+from typing import NamedTuple
+
 import numpy as np
 import pandas as pd
+from liberty.parser import parse_liberty
+
+from .corners import header_text, library_layout, read_cell_pins, read_header
 
 SHARE = 0.05
 FLOOR_FF = 5.0
@@ -99,3 +106,192 @@ def worst_by_cell(gates):
     worst = ranked.groupby("cell", sort=True).head(1).copy()
     worst["passed"] = worst["margin_ff"] <= 0
     return worst.reset_index(drop=True)
+
+
+ATTRIBUTES = {"rise": "rise_capacitance", "fall": "fall_capacitance", "capacitance": "capacitance"}
+DEFAULTS = {"input": "default_input_pin_cap", "inout": "default_inout_pin_cap"}
+EDGES = ("rise", "fall")
+FIGURE_EDGES = {"rise_capacitance": ("rise",), "fall_capacitance": ("fall",), "capacitance": EDGES}
+PLAIN_BOUND_PCT = 25.0
+EXTRACTED_BOUND_PCT = 10.0
+SHIPPED_COLUMNS = [
+    "cell", "pin", "corner", "figure", "written_ff", "shipped_ff", "source", "error_pct",
+    "smallest_ff", "smallest_state", "smallest_edge", "average_ff", "largest_ff", "largest_state", "largest_edge",
+    "optimistic_max", "optimistic_min",
+]
+
+
+class ShippedError(Exception):
+    pass
+
+
+class Shipped(NamedTuple):
+    path: Path
+    cell: str
+    pins: dict
+    defaults: dict
+
+
+def shipped_number(values, where):
+    """One plain, finite, non-negative number, or None when the attribute is absent."""
+    if not values:
+        return None
+    if len(values) > 1:
+        raise ShippedError(f"{where} is given {len(values)} times")
+    value = values[0]
+    # the parser hands back text for anything that does not read as a number, a bare semicolon included
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ShippedError(f"{where} ({value}) is not a number")
+    if value < 0:
+        raise ShippedError(f"{where} ({value:g}) is not a capacitance")
+    return float(value)
+
+
+def pin_groups(group):
+    for child in group.groups:
+        if child.group_name == "pin":
+            for argument in child.args:
+                yield str(argument).strip('"'), child
+        elif child.group_name in ("bus", "bundle"):
+            yield from pin_groups(child)
+
+
+def shipped_pins(path, cell):
+    """Shipped pin capacitance of one cell in fF, None where absent, with the header's default pin capacitance."""
+    path = Path(path)
+    header = read_header(path)
+    directions = read_cell_pins(path, cell)
+    if directions is None:
+        raise ShippedError(f"{path}: cell {cell} is not in the file")
+    femto = header.farad / 1e-15
+
+    layout = library_layout(path)
+    start, end = layout.cells[cell]
+    pins = {}
+    for name, group in pin_groups(parse_liberty(layout.text[start:end])):
+        entry = {"direction": directions[name]["direction"]}
+        for figure, attribute in ATTRIBUTES.items():
+            value = shipped_number(group.get_attributes(attribute), f"{path}: cell {cell} pin {name}: attribute {attribute}")
+            entry[figure] = None if value is None else value * femto
+        pins[name] = entry
+
+    library = parse_liberty(header_text(path))
+    defaults = {}
+    for direction, attribute in DEFAULTS.items():
+        value = shipped_number(library.get_attributes(attribute), f"{path}: attribute {attribute}")
+        defaults[direction] = None if value is None else value * femto
+    return Shipped(path, cell, pins, defaults)
+
+
+def measured_edges(measured, cell, pin, corner):
+    """The selected rise and fall rows of one pin, each figure a positive number."""
+    rows = measured[measured["pin"] == pin]
+    edges = {}
+    for edge in EDGES:
+        row = rows[rows["edge"] == edge]
+        if len(row) != 1:
+            raise ShippedError(f"{cell} {pin} at {corner}: {len(row)} measured rows for the {edge} edge, not one")
+        edges[edge] = row.iloc[0]
+    others = sorted(set(rows["edge"].astype(str)) - set(EDGES))
+    if others:
+        raise ShippedError(f"{cell} {pin} at {corner}: measured rows for unknown edge {', '.join(others)}")
+    for edge, row in edges.items():
+        for key in ("smallest", "average", "largest"):
+            try:
+                value = float(row[key])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not (math.isfinite(value) and value > 0):
+                raise ShippedError(f"{cell} {pin} at {corner}, {edge} edge: measured {key} {row[key]} is not a capacitance")
+    return edges
+
+
+def shipped_figures(shipped, pin, entry):
+    """Each compared figure with its shipped value in fF and where that value comes from."""
+    where = f"{shipped.path}: cell {shipped.cell} pin {pin}"
+    if entry["rise"] is not None and entry["fall"] is not None:
+        return [("rise_capacitance", entry["rise"], "shipped"), ("fall_capacitance", entry["fall"], "shipped")]
+    for have, lack in (("rise", "fall"), ("fall", "rise")):
+        if entry[have] is not None and entry[lack] is None:
+            raise ShippedError(f"{where} has {have}_capacitance but no {lack}_capacitance")
+    if entry["capacitance"] is not None:
+        return [("capacitance", entry["capacitance"], "shipped")]
+
+    direction = entry["direction"]
+    if direction not in DEFAULTS:
+        raise ShippedError(f"{where} is an {direction} pin with no capacitance and no default to stand for it")
+    default = shipped.defaults[direction]
+    if default is None:
+        raise ShippedError(f"{where} has no capacitance, and the header has no {DEFAULTS[direction]}")
+    return [("capacitance", default, "library default")]
+
+
+def error_pct(written, shipped):
+    # an error against a shipped 0 is taken as unbounded, because the fd_io headers default pin capacitance to 0
+    if shipped == 0:
+        return math.inf
+    return 100 * (written - shipped) / shipped
+
+
+def compare_shipped(selected, shipped, cell, corner):
+    """One row per compared figure of each measured pin, written against shipped, with the measured range.
+
+    A shipped value below the largest measured one is optimistic for max analysis, and one above the
+    smallest is optimistic for min analysis.
+    """
+    measured = selected[(selected["cell"] == cell) & (selected["corner"] == corner)]
+    if measured.empty:
+        raise ShippedError(f"no measured rows for {cell} at {corner}")
+    measured_pins = sorted(set(measured["pin"]))
+    where = f"{shipped.path}: cell {cell}"
+    for pin in measured_pins:
+        if pin not in shipped.pins:
+            raise ShippedError(f"{where} has no pin {pin}, which was measured at {corner}")
+    for pin, entry in shipped.pins.items():
+        if entry["direction"] in DEFAULTS and pin not in measured_pins:
+            raise ShippedError(f"{where} {entry['direction']} pin {pin} has no measured row at {corner}")
+
+    rows = []
+    for pin in measured_pins:
+        edges = measured_edges(measured, cell, pin, corner)
+        for figure, shipped_ff, source in shipped_figures(shipped, pin, shipped.pins[pin]):
+            names = FIGURE_EDGES[figure]
+
+            # min and max keep the first edge named on a tie
+            low = min(names, key=lambda edge: float(edges[edge]["smallest"]))
+            high = max(names, key=lambda edge: float(edges[edge]["largest"]))
+            written = float(np.mean([float(edges[edge]["largest"]) for edge in names]))
+            smallest = float(edges[low]["smallest"])
+            largest = float(edges[high]["largest"])
+            rows.append({
+                "cell": cell, "pin": pin, "corner": corner, "figure": figure,
+                "written_ff": written, "shipped_ff": shipped_ff, "source": source,
+                "error_pct": error_pct(written, shipped_ff),
+                "smallest_ff": smallest, "smallest_state": edges[low]["smallest_state"], "smallest_edge": low,
+                "average_ff": float(np.mean([float(edges[edge]["average"]) for edge in names])),
+                "largest_ff": largest, "largest_state": edges[high]["largest_state"], "largest_edge": high,
+                "optimistic_max": bool(shipped_ff < largest),
+                "optimistic_min": bool(shipped_ff > smallest),
+            })
+    return pd.DataFrame(rows, columns=SHIPPED_COLUMNS)
+
+
+def kit_median(rows, bound):
+    """Median absolute error over the compared figures of one pad at one corner, and whether it is at most bound, in percent."""
+    if rows is None or len(rows) == 0:
+        raise ShippedError("no comparison rows for the kit gate")
+    missing = [column for column in ("cell", "pin", "corner", "figure", "error_pct") if column not in rows]
+    if missing:
+        raise ShippedError(f"comparison rows have no column {', '.join(missing)}")
+    for column in ("cell", "corner"):
+        names = sorted(set(rows[column].astype(str)))
+        if len(names) > 1:
+            raise ShippedError(f"kit gate rows hold more than one {column}: {', '.join(names)}")
+
+    errors = pd.to_numeric(rows["error_pct"], errors="coerce").to_numpy(dtype=float)
+    if np.isnan(errors).any():
+        bad = rows[np.isnan(errors)].iloc[0]
+        raise ShippedError(f"{bad['cell']} {bad['pin']} {bad['figure']} at {bad['corner']}: "
+                           f"error {bad['error_pct']} is not a number")
+    median = float(np.median(np.abs(errors)))
+    return median, bool(median <= bound)
