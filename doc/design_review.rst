@@ -33,12 +33,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - gpiov2 PAD ramps against PAD_A_NOESD_H held by a source, the DC correction exceeds 10% in every state, and PAD is never written.
      - major
      - Alias groups are found from the device graph, the members not measured are left open, and the report names the series resistance.
-     - No pad is measured, and the device graph is not built yet (``imprint-pins:netlists:device_graph``).
+     - ``tests/test_graph.py::test_xres4v2`` finds exactly {PAD, PAD_A_ESD_H} at 249.7 ohm, and ``test_resistor_pair`` and ``test_parallel_resistors`` check the series resistance. No pad is measured yet, so no deck leaves an alias open (``imprint-pins:netlists:device_graph``).
    * - O5 measured and shipped values paired wrongly
      - gpiov2 PAD at tt ships only ``capacitance`` (1.117215 pF) and no rise or fall value, so the comparison crashes or drops the pin from the median.
      - critical
      - The written figures are compared with the shipped ones, with ``capacitance`` where that is all the shipped pin has and the header's default, labelled as such, where it has none.
-     - The comparison with the shipped Liberty is not built yet (``imprint-pins:compare:shipped``).
+     - ``tests/test_shipped.py``: a fixture cut to xres4v2 DISABLE_PULLUP_H (rise and fall) and one cut to gpiov2 PAD (only ``capacitance``) both give error rows, the PAD fixture without its value falls back to the labelled header default, and ``test_error_by_hand`` checks one error (6.7863%). No pad is measured yet, so the kit median has not run on one (``imprint-pins:compare:shipped``).
    * - L1 CI built a sample but signed off everything
      - On every landing Yosys cannot map the wrapper with two cells, signoff finds no Liberty for three cells and seven corners, and a gpiov2 Liberty with only sample pins fails the pin check.
      - major
@@ -63,7 +63,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - gpiov2 AMUXBUS_A was measured with the analog switch open (shipped 0.149 pF), while with ANALOG_EN high the bus also carries PAD, about 1.1 pF more, so the reported worst was optimistic by a factor of about 8.
      - critical
      - The region includes devices channel-connected through pass devices and resistors, latched controls are stored state, and each job sets them in its own preamble.
-     - Core cells are measured in every combination of their other inputs, each probe carrying its state in its own connections (``tests/test_states.py``). For pads it is not built yet (``imprint-pins:states:groups``).
+     - Core cells are measured in every combination of their other inputs, each probe carrying its state in its own connections, and sdfxtp_1's stored value is set in each probe's own preamble (``tests/test_states.py::test_preamble_loads_stored_value``). ``tests/test_graph.py::test_transmission_gate_enable`` finds a transmission gate's enable as a side input, and ``test_latch_clock_and_data`` a latch's clock. On pads the groups are not built yet (``imprint-pins:states:groups``).
    * - B1 one ngspice process per point
      - At about 9 s of model loading a process, about 4,600 processes per corner take 17.9 CPU-hours per corner and 18 hours on 8 cores for the release.
      - major
