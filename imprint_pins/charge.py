@@ -218,20 +218,23 @@ def predicted(job, probe, time, volts, charge, edges, static, edge):
         raise MeasureError(f"{edge}: Cpred: {error}") from None
 
 
+def probe_vectors(vectors, probe, where, extra=()):
+    """Time, pin voltage and charge (C) of one probe, and any further vectors named, from a raw file."""
+    names = ["time", f"v(p{probe.index})", f"v(q{probe.index})"] + [name.format(n=probe.index) for name in extra]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise RawError(f"{where}: vector {missing[0]} is not in the raw file")
+    time, volts, charge, *rest = (vectors[name] for name in names)
+    return (time, volts, charge * INTEGRATOR, *rest)
+
+
 def measure(job, vectors, static, edges, limits):
     thresholds = {edge: job.corner.header.threshold(edge) for edge in ("rise", "fall")}
-    time = vectors.get("time")
-    if time is None:
-        raise RawError("raw file has no time vector")
     rows = []
     unsettled = []
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
-        try:
-            volts = vectors[f"v(p{probe.index})"]
-            charge = vectors[f"v(q{probe.index})"] * INTEGRATOR
-        except KeyError as error:
-            raise RawError(f"{where}: vector {error} is not in the raw file") from None
+        time, volts, charge = probe_vectors(vectors, probe, where)
         try:
             results = measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits,
                                                   static[probe.index])

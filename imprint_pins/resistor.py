@@ -5,9 +5,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from .charge import FEMTO, INTEGRATOR, MeasureError, crossing_time
+from .charge import FEMTO, MeasureError, crossing_time, probe_vectors
 from .decks import render
-from .rawfile import RawError
 
 # a pin swing under this share of the source's step is read as a pin held by the cell
 LEAST_SWING = 0.01
@@ -208,19 +207,11 @@ def measure_edge(time, volts, charge, source_times, span, currents, ohms):
 
 def measure(job, vectors, static):
     """CR and the settled C of every probe and edge of one resistor-bench run."""
-    time = vectors.get("time")
-    if time is None:
-        raise RawError("raw file has no time vector")
     edges = job.edges
     rows = []
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}, resistor bench"
-        try:
-            volts = vectors[f"v(p{probe.index})"]
-            charge = vectors[f"v(q{probe.index})"] * INTEGRATOR
-            source = vectors[f"v(s{probe.index})"]
-        except KeyError as error:
-            raise RawError(f"{where}: vector {error} is not in the raw file") from None
+        time, volts, charge, source = probe_vectors(vectors, probe, where, ["v(s{n})"])
         low, high = static[probe.index]
         for edge, span, currents in (("rise", edges.rise, (low, high)), ("fall", edges.fall, (high, low))):
             try:

@@ -10,7 +10,13 @@ HEADER = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.header.lib
 KIT = "$PDK_ROOT/sky130A"
 
 
-def write_config(folder, cells, run="test", liberty=None, charge=None):
+def toml_value(value):
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return f'"{value}"'
+
+
+def write_config(folder, cells, run="test", liberty=None, charge=None, benches=None, resistor=None):
     """A run configuration in folder, at tt, with its build folder beside it."""
     lines = [
         f'run = "{run}"',
@@ -20,6 +26,10 @@ def write_config(folder, cells, run="test", liberty=None, charge=None):
         f'netlist = "{KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
         f'build = "{folder / "build"}"',
         "workers = 2",
+    ]
+    if benches:
+        lines.append("benches = [" + ", ".join(f'"{bench}"' for bench in benches) + "]")
+    lines += [
         "",
         "[[corner]]",
         'name = "tt"',
@@ -28,6 +38,8 @@ def write_config(folder, cells, run="test", liberty=None, charge=None):
     ]
     if charge:
         lines += ["", "[charge]"] + [f"{key} = {value}" for key, value in charge.items()]
+    if resistor:
+        lines += ["", "[resistor]"] + [f"{key} = {value}" for key, value in resistor.items()]
     for cell in cells:
         lines += ["", "[[cell]]"]
         for key, value in cell.items():
@@ -36,7 +48,7 @@ def write_config(folder, cells, run="test", liberty=None, charge=None):
             elif isinstance(value, list):
                 lines.append(f"{key} = [" + ", ".join(f'"{item}"' for item in value) + "]")
             elif isinstance(value, dict):
-                lines.append(f"{key} = {{" + ", ".join(f'{k} = "{v}"' for k, v in value.items()) + "}")
+                lines.append(f"{key} = {{" + ", ".join(f"{k} = {toml_value(v)}" for k, v in value.items()) + "}")
     path = folder / f"{run}.toml"
     path.write_text("\n".join(lines) + "\n")
     return configuration.load(path, root=ROOT)

@@ -110,12 +110,9 @@ def test_second_simulation_at_one_picosecond(tmp_path):
             assert coarse.loc[row + (edge,), column] == pytest.approx(fine.loc[row + (edge,), column], rel=0.01)
 
 
-def both_benches(tmp_path, name, ohms=None, run="test"):
-    config = write_config(tmp_path, [case_cell(name)], run=run)
-    config["benches"] = ["charge", "resistor"]
-    if ohms:
-        config["resistor"]["ohms"] = ohms
-    return config
+def both_benches(tmp_path, name, ohms=None):
+    return write_config(tmp_path, [case_cell(name)], benches=["charge", "resistor"],
+                        resistor={"ohms": ohms} if ohms else None)
 
 
 def test_one_picofarad_in_both_benches(tmp_path):
@@ -154,7 +151,6 @@ def test_late_charge_seen_by_settled_charge(tmp_path):
     script = ("from imprint_pins import config as c; from imprint_pins.runner import characterise; "
               "from imprint_pins.compare import bench_gate; "
               f"loaded = c.load({str(tmp_path / 'test.toml')!r}, root={str(ROOT)!r}); "
-              "loaded['benches'] = ['charge', 'resistor']; "
               "_, frame = characterise(loaded, log=lambda text: None); "
               "print(bench_gate(frame)[['edge', 'c_ff', 'settled_ff', 'passed']].to_csv(index=False))")
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),

@@ -1,7 +1,6 @@
 import pytest
 
 from conftest import HEADER, ROOT, require_pdk, write_config
-from imprint_pins import config as configuration
 from imprint_pins.charge import render as render_charge
 from imprint_pins.runner import RunError, characterise, prepare
 from imprint_pins.states import StateError
@@ -10,32 +9,11 @@ PAD_HEADER = ROOT / "tests" / "fixtures" / "sky130_fd_io__top_gpiov2_tt_tt_025C_
 CORE_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
-def two_supplies_config(folder, liberty=PAD_HEADER, related=None):
-    related = related or {"A": ["VCCD", "VSSD"], "B": ["VDDIO", "VSSIO"]}
-    pairs = ", ".join(f'{pin} = ["{power}", "{ground}"]' for pin, (power, ground) in related.items())
-    lines = [
-        'run = "two"',
-        'kit = "$PDK_ROOT/sky130A"',
-        'models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"',
-        'lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"',
-        f'netlist = "{ROOT / "tests/cases/two_supplies.spice"}"',
-        f'build = "{folder / "build"}"',
-        "workers = 2",
-        "",
-        "[[corner]]",
-        'name = "tt"',
-        'process = "tt"',
-        f'liberty = "{liberty}"',
-        "",
-        "[[cell]]",
-        'name = "two_supplies"',
-        'inputs = ["A", "B"]',
-        "outputs = {}",
-        f"related = {{{pairs}}}",
-    ]
-    path = folder / "two.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return configuration.load(path, root=ROOT)
+def two_supplies_config(folder, liberty=PAD_HEADER):
+    return write_config(folder, [{
+        "name": "two_supplies", "netlist": str(ROOT / "tests/cases/two_supplies.spice"), "inputs": ["A", "B"],
+        "outputs": {}, "related": {"A": ["VCCD", "VSSD"], "B": ["VDDIO", "VSSIO"]},
+    }], run="two", liberty=liberty)
 
 
 def test_unknown_port_fails(tmp_path):
