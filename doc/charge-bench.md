@@ -2,7 +2,7 @@
 
 The charge bench drives each measured pin with an ideal voltage source and integrates that source's current. A current-controlled source (fN) copies the pin current into a 1 F capacitor with a gain of 1e12, so the voltage of the integrator node qN is the charge delivered to the pin in pC. The integrator is part of the circuit, so ngspice's own step control keeps the charge accurate with coarse steps. Only the pin voltage, the source current and the integrator are saved.
 
-The integrator counts in pC and not in fC because of ngspice's absolute charge tolerance (chgtol, 1e-14). Counted in fC, the integrator's value before the first edge and after each falling edge sits at the level of that tolerance, its numerical noise sets the time step, and ngspice took steps of a few picoseconds through quiet settle windows. With method=gear the same decks stopped with "Timestep too small" within the first 4 ps on a222oi_1 and sdfxtp_1, and both run in pC.
+The integrator counts in pC and not in fC because of ngspice's absolute charge tolerance (chgtol, 1e-14). Counted in fC, the integrator's value before the first edge and after each falling edge sits at the level of that tolerance, its numerical noise sets the time step, and ngspice took steps of a few picoseconds through quiet settle windows. In run ci with the fC integrator (configs/ci.toml as committed now, before the change to pC), method=gear stopped with "Timestep too small" within the first 4 ps on a222oi_1 and sdfxtp_1, and both run in pC.
 
 One ngspice process runs per cell and corner, with at most job_size probes (64 by default), so a222oi_1's 192 probes run as three jobs. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. Each supply port of the cell has its own source at its voltage_map value. The other inputs of a probe are tied to their related power or ground pin, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
 

@@ -6,7 +6,7 @@ From the pin's 50% crossing the bench gives CR = t50 / (R ln 2). t50 runs from t
 
 ## Cpred
 
-CR equals the full-swing C only for a linear capacitor, because the crossing weights C(v) by 1/(V - v) over the first half of the swing. For a single junction (grading coefficient 0.45, built-in potential 0.8 V) over 3.3 V, CR is 13.6% above Q/V rising and 15.7% below falling, with both benches correct. Each edge's CR is therefore compared with Cpred, the charge bench's prediction of the resistor bench from that edge's own charge-voltage curve. The charge delivered over the charge bench's ramp, less the static current, is tabulated against the pin voltage, and dQ/dt = (Vs(t) - v(Q)) / R is solved for the same resistor and the same 1 ps step until the pin reaches 50% of its swing.
+CR equals the full-swing C only for a linear capacitor, because the crossing weights C(v) by 1/(V - v) over the first half of the swing. For a single junction (grading coefficient 0.45, built-in potential 0.8 V) over 3.3 V, CR is 13.6% above Q/V rising and 15.7% below falling, with both benches correct (tests/test_resistor.py::test_junction_prediction, by quadrature of the closed form). Each edge's CR is therefore compared with Cpred, the charge bench's prediction of the resistor bench from that edge's own charge-voltage curve. The charge delivered over the charge bench's ramp, less the static current, is tabulated against the pin voltage, and dQ/dt = (Vs(t) - v(Q)) / R is solved for the same resistor and the same 1 ps step until the pin reaches 50% of its swing.
 
 Cpred treats the curve as quasi-static. A pin whose internal nodes follow it on the charge bench's 0.17 ns ramp but not through the resistor (or the reverse) gives a CR that differs from Cpred with both benches correct. This is listed as imprint-pins:review:slew_dependent_curve.
 
