@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan and of the first landed code, and three found while the latter were repaired and the resistor bench was built (T1 to T3). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), and four found while the first pad was built (X1 to X4). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -18,7 +18,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - On gpiov2 PAD, which is dominated by junctions and swings 3.3 V at tt, a single junction puts the resistor result 14% above Q/V rising and 16% below it falling, so a correct pin fails the 5% gate.
      - major
      - Each edge's resistor result is compared with Cpred, the charge bench's own prediction from that edge's charge-voltage curve, and Q/V against CR becomes a report column.
-     - ``tests/test_resistor.py::test_junction_prediction`` (Cpred within 0.5% of the closed form, 13.6% above Q/V rising and 15.7% below falling), ``tests/test_bench.py::test_one_picofarad_in_both_benches``, and run ci, where every core pin passes the gate (``doc/resistor-bench.md``). The CI run on a PAD pin waits for the pads (``imprint-pins:pad:sky130_fd_io__top_xres4v2``).
+     - ``tests/test_resistor.py::test_junction_prediction`` (Cpred within 0.5% of the closed form, 13.6% above Q/V rising and 15.7% below falling), ``tests/test_bench.py::test_one_picofarad_in_both_benches``, and run ci, where every core pin passes the gate (``doc/resistor-bench.md``). The CI run on PAD is in finding P1.
    * - O2 rise and fall C equal, so the swap fault had no pin
      - The rise and fall swap planted on gpiov2 OUT leaves 11.2 fF on both edges, and signoff reports the fault as not caught.
      - critical
@@ -33,12 +33,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - gpiov2 PAD ramps against PAD_A_NOESD_H held by a source, the DC correction exceeds 10% in every state, and PAD is never written.
      - major
      - Alias groups are found from the device graph, the members not measured are left open, and the report names the series resistance.
-     - ``tests/test_graph.py::test_xres4v2`` finds exactly {PAD, PAD_A_ESD_H} at 249.7 ohm, and ``test_resistor_pair`` and ``test_parallel_resistors`` check the series resistance. No pad is measured yet, so no deck leaves an alias open (``imprint-pins:netlists:device_graph``).
+     - ``tests/test_graph.py::test_xres4v2`` finds exactly {PAD, PAD_A_ESD_H} at 249.7 ohm, and ``test_resistor_pair`` and ``test_parallel_resistors`` check the series resistance. ``tests/test_pads.py::test_pad_decks_leave_alias_members_open`` renders every deck of the xres4v2 jobs and finds no source on an open member, and ``test_case_table_holding_both_alias_members`` refuses a table that holds two. In run ci no PAD state fails the DC rule (results.csv gives each correction_pct).
    * - O5 measured and shipped values paired wrongly
      - gpiov2 PAD at tt ships only ``capacitance`` (1.117215 pF) and no rise or fall value, so the comparison crashes or drops the pin from the median.
      - critical
      - The written figures are compared with the shipped ones, with ``capacitance`` where that is all the shipped pin has and the header's default, labelled as such, where it has none.
-     - ``tests/test_shipped.py``: a fixture cut to xres4v2 DISABLE_PULLUP_H (rise and fall) and one cut to gpiov2 PAD (only ``capacitance``) both give error rows, the PAD fixture without its value falls back to the labelled header default, and ``test_error_by_hand`` checks one error (6.7863%). No pad is measured yet, so the kit median has not run on one (``imprint-pins:compare:shipped``).
+     - ``tests/test_shipped.py``: a fixture cut to xres4v2 DISABLE_PULLUP_H (rise and fall) and one cut to gpiov2 PAD (only ``capacitance``) both give error rows, the PAD fixture without its value falls back to the labelled header default, and ``test_error_by_hand`` checks one error (6.7863%). In run ci the kit median of xres4v2 is taken over every measured pin, and one row of the report is compared with a hand calculation in ``tests/test_report.py``.
    * - L1 CI built a sample but signed off everything
      - On every landing Yosys cannot map the wrapper with two cells, signoff finds no Liberty for three cells and seven corners, and a gpiov2 Liberty with only sample pins fails the pin check.
      - major
@@ -58,7 +58,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - gpio_ovtv2 has no shipped Liberty and got no corners, no jobs and no cell, while its report read like a clean result.
      - critical
      - ovtv2 takes its corners from the configuration, its units and thresholds from the gpiov2 header of the same corner and its uncovered pins' supplies from the pad mode table, and a pad, pin or corner with no measured row fails the run.
-     - For the core library a missing or garbled header stops the run naming the file and the attribute, in ``tests/test_corners.py::test_missing_attribute``, ``test_garbled_header``, ``test_missing_file`` and ``test_library_name_disagrees``. The pad part is not built yet (``imprint-pins:pad:sky130_fd_io__top_gpio_ovtv2``).
+     - For the core library a missing or garbled header stops the run naming the file and the attribute, in ``tests/test_corners.py::test_missing_attribute``, ``test_garbled_header``, ``test_missing_file`` and ``test_library_name_disagrees``. A pad with no shipped Liberty for a configured corner stops naming the pad (``tests/test_pads.py::test_pad_liberty_missing_corner``), and a shipped file missing a pin that the netlist has stops naming the pin (``test_shipped_file_missing_a_netlist_pin``). ovtv2 is not built yet (``imprint-pins:pad:sky130_fd_io__top_gpio_ovtv2``).
    * - L5 side-input rule missed pass gates and latches
      - gpiov2 AMUXBUS_A was measured with the analog switch open (shipped 0.149 pF), while with ANALOG_EN high the bus also carries PAD, about 1.1 pF more, so the reported worst was optimistic by a factor of about 8.
      - critical
@@ -78,7 +78,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - signoff's logic check walks up to 600 vectors per pad, about 18 minutes for gpiov2 and 25 for ovtv2 at one corner.
      - major
      - CI signs off xres4v2 whole at tt (6 signal inputs, 152 transistors), and gpiov2 and ovtv2 are signed off in the release run.
-     - Pad signoff is not built yet (``imprint-pins:signoff:pads``).
+     - CI measures xres4v2 whole at tt, but the pad is withheld, so there is no pad file for signoff to judge (``imprint-pins:signoff:pads``).
    * - B4 the speed ratio ran a 10 ps reference beside every point
      - Each reference point costs 243 s against 29 s, which adds 5.4 CPU-hours to the CI sample and about 8 times the pad cost to the release.
      - major
@@ -98,7 +98,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - The DC current of xres4v2 TIE_WEAK_HI_H flows through the whole window, its correction exceeds 10% at every point, and since a pad is written with every pin or none, xres4v2 is never written.
      - major
      - A zero-volt source in series with the known resistor in the netlist copy senses its current, which both benches remove before integration, and PULLUP_H is measured only with DISABLE_PULLUP_H high.
-     - The resistor sense is not built yet (``imprint-pins:review:resistive_pins``).
+     - The resistor sense is not built yet (``imprint-pins:review:resistive_pins``). PULLUP_H is measured only with DISABLE_PULLUP_H high, and TIE_WEAK_HI_H is listed as resistive and not measured (``tests/test_pads.py::test_xres4v2_plan``).
    * - C1 receiver parts paired across states
      - ebufn_2 Z rising at tt has C1 3.237 fF and C2 1.939 fF with A low and C1 1.079 fF and C2 5.024 fF with A high, so the written pair of 3.237 and 5.024 fF implies 4.13 fF over the swing, 35% above any real state.
      - critical
@@ -157,10 +157,55 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - T2 Cpred assumes a quasi-static charge curve
      - 100 fF with 20 fF of Miller charge to a node on 10 kohm (``tests/cases/schmitt_miller_slow.spice``): on the charge bench's 0.17 ns ramp the node follows the pin, through the resistor it does not, and CR lies about 14% above Cpred rising with both benches correct. On the core pins of run ci the two differ by up to 15% (sdfxtp_1 D), inside the gate only through its 5 fF floor.
      - major
-     - None yet. A charge curve taken at the resistor bench's own slew, or a bench resistor per pin chosen so its time constant matches the ramp, is open.
+     - In part. Charge that comes after the ramp is modelled as branches behind resistances (P1), and a pin may get its own bench resistor so its time constant is near the ramp, as PAD does. A node that follows the pin on the ramp and is clamped before the ramp ends leaves nothing to fit, so schmitt_miller_slow still misses, and the branch model misreads the switching tails of core pins, which keep the quasi-static curve.
      - ``tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant``, a listed miss (``imprint-pins:review:slew_dependent_curve``).
    * - T3 integrator noise set the time step
      - With the integrator counting in fC, its value before the first edge and after every falling edge sat at ngspice's absolute charge tolerance, so quiet settle windows ran in steps of a few picoseconds, the 10 us windows of the resistor bench did not finish in CI's time, and method=gear stopped with "Timestep too small" within 4 ps on the a222oi_1 and sdfxtp_1 decks.
      - major
      - The integrator counts in pC (gain 1e12 into 1 F), where its noise lies far below that tolerance.
      - Run ci, where all fourteen jobs end with method=gear, and the second simulation at 1 ps in ``tests/test_bench.py::test_second_simulation_at_one_picosecond``.
+   * - P1 CR against Cpred behind series resistance
+     - On xres4v2 the pad pins sit in front of series resistance (250 ohm from PAD_A_ESD_H to PAD, about 200 kohm of filter behind FILT_IN_H with INP_SEL_H high), so part of their charge arrives after the charge bench's ramp. Cpred, taken from the ramp's charge-voltage curve as quasi-static, then parts from CR with both benches right, and the bench gate fails on PAD, PAD_A_ESD_H and FILT_IN_H.
+     - critical
+     - Cpred models the charge that flows after the ramp as linear branches behind resistances, fitted by non-negative least squares on a grid of time constants, beside the ramp's near curve (``doc/resistor-bench.md``). Pads take this model and core cells keep the quasi-static curve, whose late charge comes from switching transistors. PAD and PAD_A_ESD_H get a bench resistor of 700 ohm, so the resistor bench's time constant is near the charge bench's ramp, because at 20 kohm the input stage switches before the crossing in the states with EN_VDDIO_SIG_H high, which no linear branch carries.
+     - ``tests/test_resistor.py::test_branch_prediction`` (closed form within 0.5%), ``tests/test_bench.py::test_rc_ladder`` (both benches within 1% where the quasi-static model misses the 20 kohm ladder by more than 5%), and run ci, where every xres4v2 row passes the bench gate. schmitt_miller_slow stays a listed miss (T2).
+   * - P2 AMUXBUS pins joined to nothing
+     - AMUXBUS_A and AMUXBUS_B of xres4v2 reach no device in the kit's netlist, while the shipped file gives them 50.1 and 45.9 fF. Leaving them out of the kit median removes four figures whose error would be -100%.
+     - minor
+     - None. A pin joined to no device has no charge to measure on the plain netlist, so it is listed with that reason, kept out of the median and keeps the pad out of the written library. The median of run ci already misses its bound without them, and counting them would only raise it. The extraction of the next release gives these pins their wiring.
+     - ``tests/test_pads.py::test_xres4v2_plan`` (the two pins listed), the report of run ci and ``imprint-pins:pad:sky130_fd_io__top_xres4v2``.
+   * - P3 read-back of pins with no figures
+     - The candidate of a withheld pad carries TIE_WEAK_HI_H, AMUXBUS_A and AMUXBUS_B with no capacitance and no results rows, which a one-to-one pin check would refuse before any value is judged.
+     - minor
+     - None needed. The read-back check refuses a pin with figures and no results rows, and a pin in the results with no figures, and passes a pin with neither, as it does for the core cells' outputs.
+     - ``tests/test_readback.py`` (both refusals), and run ci, where the xres4v2 candidate is read back.
+   * - P4 run key and the section library
+     - models.lib names the kit's model files by absolute path, so a key that hashed models.lib alone would not change when a kit file changes.
+     - minor
+     - None needed. The key follows every include of the deck, models.lib's included, into the kit's files.
+     - ``tests/test_section.py::test_run_key_follows_the_copy_into_the_kit``.
+   * - P5 CI budget of the pad
+     - FILT_IN_H with INP_SEL_H high settles near 1 us, about eight doublings of a 7 ns window, and the budget left out those windows.
+     - major
+     - The window grows straight to the length that the estimated time constant needs, at least twice the last, so FILT_IN_H's states settle in two growths from the pad's first window of 200 ramps. The two-core CI run gives the wall time of the whole.
+     - Run ci, where every FILT_IN_H state settles, and the two-core CI run quoted in the closing note.
+   * - X1 section library
+     - A deck naming the kit's combined library with ``.lib`` spends several seconds a process reading every section's includes before it keeps the one asked for, which made one pad probe cost about three times its simulation.
+     - major
+     - Each job folder gets models.lib, the selected section's own lines with absolute paths (``doc/models.md``).
+     - ``tests/test_section.py`` and ``tests/test_padnet.py::test_esd_copy_effect_on_pad``, which gives the same figures as before to 0.02%.
+   * - X2 pad probes batched in one deck
+     - Eight xres4v2 probes in one deck made every probe take every other probe's time steps in a matrix eight times as large, which cost far more than the model loading it saved.
+     - major
+     - A pad job holds one probe (``job_size = 1`` of a ``[[pad]]``).
+     - ``tests/test_configs.py::test_ci_processes_by_bench_and_job_size`` (452 pad jobs of one probe).
+   * - X3 Newton iterations at the kit's gmin
+     - In the resistor bench's INP_SEL_H states with PAD high, ngspice took about 21 Newton iterations a time point at gmin 1e-12 over the 10 us windows, and one job ran for minutes.
+     - major
+     - The pad runs at gmin 1e-10. The static current that gmin adds is removed as every static current is.
+     - ``tests/test_padnet.py::test_pad_gmin_leaves_charge``: C, C1 and C2 of PAD at both gmin values agree within 0.1% (within 0.004% in its printout).
+   * - X4 pad states unsettled past the estimate
+     - PAD_A_ESD_H carries a tail of about 100 ns that the estimate from a 6.7 ns first window missed, and in the eight states of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, rise and fall C differ by 1.1% with a 33 ns first window. This is T1 on a pad.
+     - major
+     - The pad's first window is 200 ramps (33 ns), which settles PAD_A_ESD_H. The eight states stay failed: a failing pad state is a listed miss that keeps the pad out of the written library, and no default stands in for it.
+     - Run ci (the eight states in the report and in ``imprint-pins:pad:sky130_fd_io__top_xres4v2``), and ``tests/test_misses.py`` for the rows left out.

@@ -191,16 +191,23 @@ def measure_probe(time, volts, charge, edges, swing, thresholds, limits, static)
     return rise, fall
 
 
-def predicted(job, probe, time, volts, charge, edges, static, edge):
-    """Cpred of one edge from its charge-voltage curve over the ramp, for the probe's resistor and step."""
+def predicted(job, probe, time, volts, charge, edges, static, edge, late=True):
+    """Cpred of one edge for the probe's resistor and step.
+
+    The model is the edge's charge-voltage curve over the ramp, with the charge that still flows
+    after the ramp as branches behind resistances beside it. late=False leaves the branches out,
+    so the curve is taken as quasi-static.
+    """
     ramp = job.extra.get("source_ramp")
     if ramp is None:
         return math.nan
     # resistor.py builds on this module, so it is imported here and not at the top
-    from .resistor import predict
+    from .resistor import NO_BRANCHES, late_branches, near_charge, predict
 
-    start, ramp_end, _ = edges.rise if edge == "rise" else edges.fall
+    span = edges.rise if edge == "rise" else edges.fall
+    start, ramp_end, _ = span
     before = static[0] if edge == "rise" else static[1]
+    currents = (static[0], static[1]) if edge == "rise" else (static[1], static[0])
     inside = (time > start) & (time <= ramp_end)
     times = np.concatenate([[start], time[inside]])
     pin = np.concatenate([[np.interp(start, time, volts)], volts[inside]])
@@ -208,12 +215,15 @@ def predicted(job, probe, time, volts, charge, edges, static, edge):
     curve = curve - curve[0] - before * (times - start)
     levels = (0.0, probe.swing) if edge == "rise" else (probe.swing, 0.0)
 
-    # time points at which the source has not moved on carry no new point of the curve
-    progress = (pin - pin[0]) * (1 if edge == "rise" else -1)
-    ahead = np.concatenate([[True], progress[1:] > np.maximum.accumulate(progress)[:-1]])
-    pin, curve = pin[ahead], curve[ahead]
     try:
-        return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *levels)
+        branches = late_branches(time, volts, charge, span, levels, currents) if late else NO_BRANCHES
+        curve = near_charge(times, pin, curve, branches, *levels)
+
+        # time points at which the source has not moved on carry no new point of the curve
+        progress = (pin - pin[0]) * (1 if edge == "rise" else -1)
+        ahead = np.concatenate([[True], progress[1:] > np.maximum.accumulate(progress)[:-1]])
+        pin, curve = pin[ahead], curve[ahead]
+        return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *levels, branches=branches)
     except MeasureError as error:
         raise MeasureError(f"{edge}: Cpred: {error}") from None
 
@@ -243,7 +253,8 @@ def measure(job, vectors, static, edges, limits):
             continue
         except MeasureError as error:
             raise type(error)(f"{where}: {error}") from None
-        cpred = {result.edge: predicted(job, probe, time, volts, charge, edges, static[probe.index], result.edge)
+        cpred = {result.edge: predicted(job, probe, time, volts, charge, edges, static[probe.index], result.edge,
+                                        late=job.extra.get("late", True))
                  for result in results}
         for result in results:
             rows.append({

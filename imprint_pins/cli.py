@@ -1,4 +1,5 @@
 import argparse
+import copy
 import sys
 import time
 
@@ -8,24 +9,29 @@ from .corners import CornerError
 from .decks import DeckError
 from .liberty import LibertyError, publish
 from .netlists import NetlistError, lef_area
-from .pending import PendingError, missed_gates, read_pending
+from .pending import PendingError, missed_gates, read_pending, unlisted
 from .rawfile import RawError
 from .readback import ReadBackError
 from .results import MissingRow, check_planned
-from .runner import RunError, characterise, planned_rows
+from .runner import RunError, characterise, without_misses
 from .selection import SelectionError, receiver_pairs, select
-from .compare import GateError, bench_gate, worst_by_cell
+from .compare import PLAIN_BOUND_PCT, GateError, ShippedError, bench_gate, compare_shipped, kit_median, shipped_pins, \
+    worst_by_cell
+from .pads import PadError
+from .report import ReportError, write_report
 from .states import StateError, cell_view
 
 FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
-            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError)
+            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError)
 
 
 def run(arguments):
     started = time.monotonic()
     config = configuration.load(arguments.config)
-    jobs, frame = characterise(config)
-    check_planned(frame, planned_rows(jobs))
+    misses = {}
+    jobs, frame = characterise(config, misses=misses)
+    planned, frame = without_misses(jobs, frame, misses)
+    check_planned(frame, planned)
     selected = select(frame[frame.bench == "charge"])
     selected.to_csv(config["build"] / "selection.csv", index=False, float_format="%.6g")
     pairs = receiver_pairs(frame)
@@ -41,7 +47,10 @@ def run(arguments):
                 withheld[row.cell] = (f"{row.pin} [{row.state}] {row.edge} at {row.corner}: {row.comparison} off by "
                                       f"{row.error_ff:.3f} fF ({row.error_pct:.2f}%), allowed {row.allowed_ff:.3f} fF")
 
-    for corner in {job.corner.name: job.corner for job in jobs}.values():
+    pads = {entry["name"] for entry in config["pads"]}
+    core = frame[~frame.cell.isin(pads)]
+    unread = []
+    for corner in {job.corner.name: job.corner for job in jobs if job.cell not in pads}.values():
         cells = []
         for entry in config["cells"]:
             if entry["name"] in withheld:
@@ -53,9 +62,16 @@ def run(arguments):
                           "related": job.related})
         path = config["build"] / config["liberty"]["file"].format(corner=corner.header.operating_conditions)
         name = config["liberty"]["name"].format(corner=corner.header.operating_conditions)
-        publish(path, config["build"] / "candidates", corner.header, name, corner.name, cells, selected, frame,
-                f"{config['command']} (run {config['run']})", withheld=set(withheld))
-        print(f"wrote {path}")
+        # a library that fails its read-back is not written, and the others are still written and read back
+        try:
+            publish(path, config["build"] / "candidates", corner.header, name, corner.name, cells, selected, core,
+                    f"{config['command']} (run {config['run']})", withheld=set(withheld) - pads)
+            print(f"wrote {path}")
+        except ReadBackError as error:
+            unread.append(str(error))
+
+    unlisted_pads = publish_pads(config, jobs, frame, selected, gates if "resistor" in config["benches"] else None,
+                                 withheld, unread, misses)
 
     print()
     print(f"{'cell':26} {'pin':5} {'corner':6} {'edge':4} {'smallest':>9} {'average':>9} {'largest':>9}  largest at")
@@ -77,7 +93,93 @@ def run(arguments):
     print(f"wall time {time.monotonic() - started:.1f} s")
     for cell, reason in sorted(withheld.items()):
         print(f"error: accuracy gate missed, {cell} left out of the library: {reason}", file=sys.stderr)
-    return 1 if withheld else 0
+    for problem in unlisted_pads:
+        print(f"error: {problem}", file=sys.stderr)
+    for error in unread:
+        print(f"error: {error}", file=sys.stderr)
+    return 1 if withheld or unlisted_pads or unread else 0
+
+
+def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses):
+    """Compare, report and write each pad at each corner; a pad kept out must stand on the pending list.
+
+    The candidate of every pad is written and read back, and only a pad with every pin measured,
+    the bench gate met and the kit median within its bound is copied into the written library.
+    Returns the withheld pads that the pending list does not give with their measured figures.
+    """
+    if not config["pads"]:
+        return []
+    rows = read_pending(config["pending"])
+    problems = []
+    command = f"{config['command']} (run {config['run']})"
+    corners = {}
+    for job in jobs:
+        if job.bench == "charge" and "pad" in job.extra:
+            corners.setdefault(job.corner.name, {}).setdefault(job.cell, job)
+    for corner_name, found in corners.items():
+        cells, kept_out, header = [], set(), None
+        for entry in config["pads"]:
+            name = entry["name"]
+            job = found[name]
+            header = header or job.corner.header
+            plan, view = copy.deepcopy(job.extra["pad"]), job.extra["view"]
+            failed = sorted((probe.pin, probe.state, misses[other.name]) for other in jobs
+                            if other.cell == name and other.corner.name == corner_name and other.name in misses
+                            for probe in other.probes)
+            plan.listed += [(pin, state, f"failed: {message}") for pin, state, message in failed]
+            plan.rows = [row for row in plan.rows if (row.pin, row.state) not in {(p, s) for p, s, _ in failed}]
+            unmeasured = plan.unmeasured()
+            shipped = shipped_pins(job.corner.header.path, name)
+            comparison = compare_shipped(selected, shipped, name, corner_name, unmeasured=unmeasured)
+            comparison.to_csv(config["build"] / f"shipped__{name}__{corner_name}.csv", index=False,
+                              float_format="%.6g")
+            median, passed = kit_median(comparison, PLAIN_BOUND_PCT)
+
+            reasons, figures = [], []
+            if name in withheld:
+                reasons.append(f"bench gate missed: {withheld[name]}")
+            for pin, reason in sorted(unmeasured.items()):
+                reasons.append(f"{pin} {reason}")
+            for pin in sorted({pin for pin, _, _ in failed}):
+                count = sum(other == pin for other, _, _ in failed)
+                figure = f"{count} states of {pin}"
+                figures.append(figure)
+                first = next(message for other, _, message in failed if other == pin)
+                reasons.append(f"{figure} fail the benches' own checks, the first: {first}")
+            if not passed:
+                figure = f"{median:.1f}%"
+                figures.append(figure)
+                reasons.append(f"kit median error {figure} at {corner_name}, over the specification's "
+                               f"{PLAIN_BOUND_PCT:g}% for plain netlists")
+            pad_gates = None if gates is None else gates[gates.cell == name]
+            report = write_report(config["build"] / "reports", name, corner_name, comparison,
+                                  selected[selected.cell == name], pad_gates, plan, median, PLAIN_BOUND_PCT,
+                                  reasons, command)
+            print(f"{name} at {corner_name}: kit median error {median:.1f}% (bound {PLAIN_BOUND_PCT:g}%), "
+                  f"report {report}")
+            if reasons:
+                kept_out.add(name)
+                for reason in reasons:
+                    print(f"{name} at {corner_name} withheld: {reason}")
+                problem = unlisted(rows, f"imprint-pins:pad:{name}", figures)
+                if problem:
+                    problems.append(f"{name} is withheld at {corner_name}, and {problem}")
+            cells.append({"view": view, "area": lef_area(entry["lef"], name), "ports": job.ports,
+                          "supplies": {port: job.supplies[port] for port in job.ports if port in job.supplies},
+                          "related": job.related, "unmeasured": unmeasured})
+
+        path = config["build"] / config["liberty"]["pad_file"].format(corner=header.operating_conditions)
+        name = config["liberty"]["pad_name"].format(corner=header.operating_conditions)
+        table = frame[frame.cell.isin([cell["view"].name for cell in cells])]
+        try:
+            written = publish(path, config["build"] / "candidates", header, name, corner_name, cells, selected, table,
+                              command, copy=not kept_out)
+        except ReadBackError as error:
+            unread.append(str(error))
+            continue
+        print(f"wrote {path}" if written else f"read back the candidate of {path.name}; not written, "
+              f"{', '.join(sorted(kept_out))} withheld")
+    return problems
 
 
 def show_pending(path):

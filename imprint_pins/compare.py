@@ -233,11 +233,12 @@ def error_pct(written, shipped):
     return 100 * (written - shipped) / shipped
 
 
-def compare_shipped(selected, shipped, cell, corner):
+def compare_shipped(selected, shipped, cell, corner, unmeasured=()):
     """One row per compared figure of each measured pin, written against shipped, with the measured range.
 
     A shipped value below the largest measured one is optimistic for max analysis, and one above the
-    smallest is optimistic for min analysis.
+    smallest is optimistic for min analysis. Pins named in unmeasured are listed elsewhere with their
+    reason and have no row; any other shipped input or inout pin must have measured rows.
     """
     measured = selected[(selected["cell"] == cell) & (selected["corner"] == corner)]
     if measured.empty:
@@ -247,8 +248,11 @@ def compare_shipped(selected, shipped, cell, corner):
     for pin in measured_pins:
         if pin not in shipped.pins:
             raise ShippedError(f"{where} has no pin {pin}, which was measured at {corner}")
+    for pin in unmeasured:
+        if pin in measured_pins:
+            raise ShippedError(f"{cell} {pin} at {corner} is listed as not measured, but has measured rows")
     for pin, entry in shipped.pins.items():
-        if entry["direction"] in DEFAULTS and pin not in measured_pins:
+        if entry["direction"] in DEFAULTS and pin not in measured_pins and pin not in unmeasured:
             raise ShippedError(f"{where} {entry['direction']} pin {pin} has no measured row at {corner}")
 
     rows = []

@@ -9,14 +9,18 @@ class ConfigError(Exception):
 
 
 TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "job_size", "benches", "charge", "resistor", "corner",
-       "cell", "liberty"}
+       "cell", "pad", "liberty", "pending"}
 BENCHES = ("charge", "resistor")
 CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
           "edge_agreement", "options", "step_ns"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
-CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related"}
+CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related",
+        "cpred"}
+CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
-LIBERTY = {"name", "file"}
+PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred"}
+PAD_CHARGE = {"options", "settle_ramps"}
+LIBERTY = {"name", "file", "pad_name", "pad_file"}
 
 DEFAULTS = {
     "slew_ns": 0.1,
@@ -51,6 +55,13 @@ def check_keys(table, allowed, where):
     unknown = set(table) - allowed
     if unknown:
         raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]}")
+
+
+def cpred_model(entry, default, source):
+    model = entry.get("cpred", default)
+    if model not in CPRED:
+        raise ConfigError(f"{source}: {entry['name']}: cpred {model!r} is none of {', '.join(CPRED)}")
+    return model
 
 
 def load(path=None, root=None):
@@ -106,13 +117,42 @@ def load(path=None, root=None):
         entry.setdefault("section", entry.get("process", entry["name"]))
 
     cells = raw.get("cell", [])
-    if not cells:
-        raise ConfigError(f"{source}: no [[cell]]")
+    pads = raw.get("pad", [])
+    if not cells and not pads:
+        raise ConfigError(f"{source}: no [[cell]] and no [[pad]]")
     for entry in cells:
         check_keys(entry, CELL, f"{source} [[cell]]")
         if "name" not in entry:
             raise ConfigError(f"{source}: a [[cell]] has no name")
         entry["netlist"] = expand(entry.get("netlist", raw["netlist"]), root)
+        entry["cpred"] = cpred_model(entry, "curve", source)
+
+    names = [entry["name"] for entry in corners]
+    for entry in pads:
+        check_keys(entry, PAD, f"{source} [[pad]]")
+        for key in ("name", "netlist", "lef"):
+            if key not in entry:
+                raise ConfigError(f"{source}: a [[pad]] has no {key}")
+        entry["netlist"] = expand(entry["netlist"], root)
+        entry["lef"] = expand(entry["lef"], root)
+        shipped = entry.get("liberty", {})
+        if not isinstance(shipped, dict):
+            raise ConfigError(f"{source}: pad {entry['name']}: liberty is not a table of corner = file")
+        for corner in shipped:
+            if corner not in names:
+                raise ConfigError(f"{source}: pad {entry['name']} gives a shipped Liberty for {corner}, "
+                                  "which is no [[corner]]")
+        missing = [corner for corner in names if corner not in shipped]
+        if missing:
+            raise ConfigError(f"{source}: pad {entry['name']} has no shipped Liberty for corner {missing[0]}, "
+                              "so it has no header, units or pins there")
+        entry["liberty"] = {corner: expand(path, root) for corner, path in shipped.items()}
+        check_keys(entry.get("charge", {}), PAD_CHARGE, f"{source} [[pad]] {entry['name']} charge")
+        entry["cpred"] = cpred_model(entry, "branches", source)
+        size = entry.get("job_size", 1)
+        if not isinstance(size, int) or isinstance(size, bool) or size < 1:
+            raise ConfigError(f"{source}: pad {entry['name']}: job_size {size!r} is not a whole number of probes")
+        entry["job_size"] = size
 
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")
@@ -137,8 +177,12 @@ def load(path=None, root=None):
         "resistor": resistor,
         "corners": corners,
         "cells": cells,
+        "pads": pads,
+        "pending": expand(raw.get("pending", "signoff/pending"), root),
         "liberty": {
             "name": liberty.get("name", "imprint_pins_sky130_fd_sc_hd_{corner}"),
             "file": liberty.get("file", "lib/imprint_pins_sky130_fd_sc_hd__{corner}.lib"),
+            "pad_name": liberty.get("pad_name", "imprint_pins_sky130_fd_io_{corner}"),
+            "pad_file": liberty.get("pad_file", "lib/imprint_pins_sky130_fd_io__{corner}.lib"),
         },
     }

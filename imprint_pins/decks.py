@@ -21,6 +21,7 @@ class Probe:
     ohms: float = 0.0
     stored: dict = field(default_factory=dict)
     preamble: list = field(default_factory=list)
+    held: dict = field(default_factory=dict)
 
     @property
     def state(self):
@@ -126,9 +127,9 @@ def port_nodes(job, probe):
             nodes.append(supply_node(port))
         elif port in probe.levels and probe.preamble:
             nodes.append(f"i{probe.index}_{port.lower()}")
-        elif port in probe.levels:
+        elif port in probe.levels or port in probe.held:
             power, ground = job.related[port]
-            nodes.append(supply_node(power if probe.levels[port] else ground))
+            nodes.append(supply_node(power if {**probe.held, **probe.levels}[port] else ground))
         elif port in job.related:
             nodes.append(f"o{probe.index}_{port}")
         else:

@@ -115,7 +115,9 @@ def cell_lines(cell, figures_of):
     for port in ports:
         if port in supplies:
             continue
-        if port in view.inputs:
+        if port in view.directions:
+            direction = view.directions[port]
+        elif port in view.inputs:
             direction = "input"
         elif port in view.outputs:
             direction = "output"
@@ -125,14 +127,16 @@ def cell_lines(cell, figures_of):
         lines.append(f"            direction : {direction};")
         if view.ff and port == view.ff.clocked_on:
             lines.append("            clock : true;")
-        if port in view.outputs:
+        if view.outputs.get(port) is not None:
             lines.append(f'            function : "{view.outputs[port]}";')
         if port in view.three_state:
             lines.append(f'            three_state : "{view.three_state[port]}";')
         power, ground = cell["related"][port]
         lines.append(f'            related_power_pin : "{power}";')
         lines.append(f'            related_ground_pin : "{ground}";')
-        if port in view.measured:
+        if port in cell.get("unmeasured", {}):
+            lines.append(f"            /* no capacitance: {cell['unmeasured'][port]} */")
+        elif port in view.measured:
             f = figures_of(port)
             lines.append(f"            capacitance : {number(f['capacitance'])};")
             for edge in ("rise", "fall"):
@@ -173,17 +177,19 @@ def write_library(path, header, name, corner, cells, selected, table, command):
     return path
 
 
-def publish(path, candidates, header, name, corner, cells, selected, table, command, withheld=()):
+def publish(path, candidates, header, name, corner, cells, selected, table, command, withheld=(), copy=True):
     """Write the library as a candidate, read it back, and only then copy it to its place.
 
     A library that fails the read-back is left among the candidates, and its place is emptied,
-    so no earlier file stands in for it.
+    so no earlier file stands in for it. With copy false the candidate is only read back.
     """
     path = Path(path)
     if path.exists():
         path.unlink()
     candidate = write_library(Path(candidates) / path.name, header, name, corner, cells, selected, table, command)
     check_library(candidate, table, corner, withheld)
+    if not copy:
+        return None
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(candidate, path)
     return path

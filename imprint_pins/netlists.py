@@ -214,6 +214,42 @@ def section_files(models, section):
     return [(path, lines) for (path, _), lines in files]
 
 
+def section_library(models, section, destination):
+    """A library of one section, the corner's own lines with their paths made absolute.
+
+    ngspice reads the includes of every section of a library named by .lib before it keeps the
+    one asked for, which costs about 6 s a process with the kit's combined library. The copy
+    holds the section's lines unchanged otherwise, so every model and parameter is the kit's.
+    """
+    path = Path(models).resolve()
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such model library")
+    lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    heads = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()] == [".lib", section.lower()]]
+    if len(heads) != 1:
+        raise NetlistError(f"{path}: {len(heads)} .lib sections named {section}, not one")
+    body = []
+    for line in lines[heads[0] + 1:]:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".endl":
+            break
+        if head == ".include" and len(words) >= 2:
+            line = f'.include "{(path.parent / words[1].strip(chr(34) + chr(39))).resolve()}"'
+        elif head == ".lib" and len(words) >= 3:
+            line = f'.lib "{(path.parent / words[1].strip(chr(34) + chr(39))).resolve()}" {words[2]}'
+        elif head in (".include", ".lib"):
+            raise NetlistError(f"{path}: section {section} has a {head} line with no file: {line.strip()}")
+        body.append(line)
+    else:
+        raise NetlistError(f"{path}: section {section} has no .endl")
+    destination = Path(destination)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    destination.write_text("\n".join([f"* section {section} of {path}, its paths made absolute", f".lib {section}"]
+                                      + body + [f".endl {section}"]) + "\n")
+    return destination
+
+
 def raw_subckt(lines, name, origin):
     """First and last line index of a subcircuit's block in a file's raw lines, or None."""
     start = None

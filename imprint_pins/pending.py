@@ -40,3 +40,18 @@ def read_pending(path):
 
 def missed_gates(rows):
     return [row for row in rows if row.key.startswith(GATE)]
+
+
+def unlisted(rows, key, figures):
+    """Why a withheld part is not on the list as it must be, or None.
+
+    The row of a withheld pad or cell must give every measured figure that keeps it out, as the run
+    printed it, so the list can't go stale while the run moves on.
+    """
+    row = next((row for row in rows if row.key == key), None)
+    if row is None:
+        return f"the pending list has no row {key}"
+    missing = [figure for figure in figures if figure not in row.reason]
+    if missing:
+        return f"row {key} of the pending list does not give the measured {missing[0]}"
+    return None

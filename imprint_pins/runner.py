@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import replace
@@ -15,7 +16,9 @@ from . import charge as charge_bench
 from . import resistor as resistor_bench
 from .corners import match_corner, read_cell_pins, read_header
 from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
-from .netlists import write_copy
+from .graph import flatten
+from .netlists import esd_model_copy, section_library, write_copy, write_pad_copy
+from .pads import mode_table, pad_plan, pad_view
 from .rawfile import RawError, read_raw
 from .results import Table
 from .states import cell_view, plan
@@ -53,6 +56,16 @@ def included_files(path, section=None, seen=None):
     if not path.is_file():
         raise RunError(f"{path}: included file is missing")
     seen.append((path, section))
+    status = path.stat()
+    for target, inner in file_includes(path, section, status.st_mtime_ns, status.st_size):
+        included_files(target, inner, seen)
+    return seen
+
+
+@lru_cache(maxsize=4096)
+def file_includes(path, section, modified, size):
+    """The files one file reads, in order, with the .lib section of each; kept while the file is unchanged."""
+    found = []
     inside = section is None
     for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
         words = line.split()
@@ -69,10 +82,15 @@ def included_files(path, section=None, seen=None):
         if not inside:
             continue
         if head == ".include" and len(words) >= 2:
-            included_files(path.parent / words[1].strip("\"'"), None, seen)
+            found.append((path.parent / words[1].strip("\"'"), None))
         elif head == ".lib" and len(words) >= 3:
-            included_files(path.parent / words[1].strip("\"'"), words[2], seen)
-    return seen
+            found.append((path.parent / words[1].strip("\"'"), words[2]))
+    return tuple(found)
+
+
+@lru_cache(maxsize=4096)
+def file_digest(path, modified, size):
+    return hashlib.sha256(Path(path).read_bytes()).digest()
 
 
 def job_key(folder, deck_text):
@@ -82,8 +100,9 @@ def job_key(folder, deck_text):
     deck = Path(folder) / "deck.sp"
     deck.write_text(deck_text)
     for path in [Path(folder) / ".spiceinit"] + [p for p, _ in included_files(deck)][1:]:
+        status = path.stat()
         digest.update(str(path.name).encode())
-        digest.update(path.read_bytes())
+        digest.update(file_digest(path, status.st_mtime_ns, status.st_size))
     return digest.hexdigest()
 
 
@@ -127,18 +146,18 @@ def supplies_of(view, ports, related, header, netlist):
     return supplies
 
 
-def probes_of(view, related, header, resistors):
+def probes_of(view, rows, related, header, resistors):
     return [Probe(index, row.pin, row.levels, header.voltage_map[related[row.pin][0]],
                   ohms=resistors.get(f"{view.name} {row.pin}", resistors["ohms"]),
-                  stored=dict(row.stored), preamble=list(row.preamble))
-            for index, row in enumerate(plan(view), start=1)]
+                  stored=dict(row.stored), preamble=list(row.preamble), held=dict(row.held))
+            for index, row in enumerate(rows, start=1)]
 
 
-def bench_edges(bench, config, header, probes):
+def bench_edges(bench, config, header, probes, charge=None):
     """The pin waveform of a bench: the charge bench's settle window grows, the resistor bench's is fixed."""
     lead = preamble_lead(probes)
     if bench == "charge":
-        settings = config["charge"]
+        settings = charge or config["charge"]
         ramp = ramp_time(settings["slew_ns"] * 1e-9, header)
         return Edges(ramp, settings["settle_ramps"] * ramp, settings["ramp_points"], lead), settings["step_ns"] * 1e-9
     settings = config["resistor"]
@@ -149,49 +168,90 @@ def bench_edges(bench, config, header, probes):
     return Edges(ramp, window, 1, lead, after), window / 100
 
 
+def cell_units(config, entry, header):
+    """Each core cell of a corner: its view, probes, and how its netlist copy is written."""
+    for cell_entry in config["cells"]:
+        name = cell_entry["name"]
+        view = cell_view(name, cell_entry if "inputs" in cell_entry else None)
+        related = related_pins(view, header)
+        probes = probes_of(view, plan(view), related, header, config["resistor"])
+
+        def write(folder, source=cell_entry["netlist"], name=name):
+            return write_copy(source, name, folder / "cell.spice")
+
+        yield (name, view, header, related, probes, cell_entry["netlist"], write, config["job_size"], config["charge"],
+               {"late": cell_entry.get("cpred", "curve") == "branches"})
+
+
+def pad_units(config, entry):
+    """Each pad of a corner, from its own shipped Liberty, with the ESD model copy beside its netlist."""
+    for pad_entry in config["pads"]:
+        name = pad_entry["name"]
+        header = read_header(pad_entry["liberty"][entry["name"]])
+        view = pad_view(name, header.path)
+        related = related_pins(view, header)
+        circuit = flatten(pad_entry["netlist"], name)
+        rails = [port for port in circuit.ports if port in header.voltage_map]
+        pad = pad_plan(view, mode_table(name), circuit, rails)
+        probes = probes_of(view, pad.rows, related, header, config["resistor"])
+
+        # every job of the pad gets the same two files, so they are made once and copied
+        first = {}
+
+        def write(folder, source=pad_entry["netlist"], name=name, first=first):
+            if first:
+                for file in ("esd_model.spice", "cell.spice"):
+                    shutil.copyfile(first["folder"] / file, folder / file)
+                return first["ports"]
+            model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
+            first.update(folder=folder, ports=write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy))
+            return first["ports"]
+
+        yield (name, view, header, related, probes, pad_entry["netlist"], write,
+               pad_entry.get("job_size", config["job_size"]), {**config["charge"], **pad_entry.get("charge", {})},
+               {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
+
+
 def prepare(config):
-    """Resolve the configuration into one job per bench, cell and corner, with every state inside it."""
+    """Resolve the configuration into one job per bench, cell or pad and corner, with every state inside it."""
     jobs = []
     for entry in config["corners"]:
-        header = read_header(entry["liberty"])
-        corner = match_corner(entry, header)
-        for cell_entry in config["cells"]:
-            name = cell_entry["name"]
-            view = cell_view(name, cell_entry if "inputs" in cell_entry else None)
-            related = related_pins(view, header)
-            every = probes_of(view, related, header, config["resistor"])
-            size = config["job_size"]
+        core = read_header(entry["liberty"])
+        corner = match_corner(entry, core)
+        units = itertools.chain(cell_units(config, entry, core), pad_units(config, entry))
+        for name, view, header, related, every, source, write, size, charge, extra in units:
+            unit_corner = corner if header is core else match_corner(entry, header)
             parts = [every[first:first + size] for first in range(0, len(every), size)]
             for bench, (part, probes) in itertools.product(config["benches"], enumerate(parts, start=1)):
-                job_name = (f"{name}__{corner.name}" + ("" if bench == "charge" else f"__{bench}")
+                job_name = (f"{name}__{unit_corner.name}" + ("" if bench == "charge" else f"__{bench}")
                             + (f"__part{part}" if len(parts) > 1 else ""))
                 folder = config["build"] / "jobs" / job_name
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / ".spiceinit").write_text(SPICEINIT)
-                netlist = folder / "cell.spice"
-                ports = write_copy(cell_entry["netlist"], name, netlist)
+                ports = write(folder)
+                models = section_library(config["models"], entry["section"], folder / "models.lib")
                 missing = [pin for pin in view.pins if pin not in ports]
                 if missing:
-                    raise RunError(f"{cell_entry['netlist']}: {name} has no port {missing[0]}")
-                supplies = supplies_of(view, ports, related, header, cell_entry["netlist"])
+                    raise RunError(f"{source}: {name} has no port {missing[0]}")
+                supplies = supplies_of(view, ports, related, header, source)
                 probes = [replace(probe, index=index) for index, probe in enumerate(probes, start=1)]
-                edges, step = bench_edges(bench, config, header, probes)
+                edges, step = bench_edges(bench, config, header, probes, charge)
                 jobs.append(Job(
                     name=job_name,
                     cell=name,
-                    corner=corner,
+                    corner=unit_corner,
                     ports=ports,
                     probes=probes,
                     edges=edges,
                     supplies=supplies,
                     related=related,
-                    netlist=netlist,
-                    options=config["charge"]["options"],
+                    netlist=folder / "cell.spice",
+                    options=charge["options"],
                     step=step,
                     bench=bench,
-                    extra={"folder": folder, "section": entry["section"], "models": str(config["models"]),
+                    extra={"folder": folder, "section": entry["section"], "models": models.name,
                            "source_ramp": config["resistor"]["step_ps"] * 1e-12
-                           if "resistor" in config["benches"] else None},
+                           if "resistor" in config["benches"] else None, **extra},
                 ))
     return jobs
 
@@ -290,11 +350,16 @@ def run_job(job, settings):
 
 def _worker(arguments):
     job, settings = arguments
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         rows, simulated, kept = run_job(job, settings)
-    except (RunError, RawError, charge_bench.MeasureError) as error:
-        return job.name, None, str(error), 0, 0
-    return job.name, rows, None, simulated, kept
+    except charge_bench.MeasureError as error:
+        return job.name, None, ("measure", str(error)), 0, 0, 0.0
+    except (RunError, RawError) as error:
+        return job.name, None, ("run", str(error)), 0, 0, 0.0
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return job.name, rows, None, simulated, kept, seconds
 
 
 def run_jobs(jobs, config, table, log=print):
@@ -305,18 +370,24 @@ def run_jobs(jobs, config, table, log=print):
     failures = {}
     workers = max(1, min(config["workers"], len(work)))
     with Pool(workers) as pool:
-        for name, rows, error, simulated, kept in pool.imap_unordered(_worker, work):
+        for name, rows, error, simulated, kept, seconds in pool.imap_unordered(_worker, work):
             if error:
                 failures[name] = error
-                log(f"FAILED {name}: {error}")
+                log(f"FAILED {name}: {error[1]}")
             else:
                 table.replace(name, rows)
-                log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before")
+                log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before, "
+                    f"{seconds:.1f} s of ngspice CPU time")
     return failures
 
 
-def characterise(config, log=print):
-    """Prepare and run every job of a configuration; the jobs and the results table."""
+def characterise(config, log=print, misses=None):
+    """Prepare and run every job of a configuration; the jobs and the results table.
+
+    Given a dict as misses, a pad job whose measurement fails one of the bench's own checks is put
+    in it by job name with its message, as a miss of that pin and state that keeps the pad out of
+    the written library. Any other failed job stops the run.
+    """
     jobs = prepare(config)
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
         f"{config['workers']} workers")
@@ -325,8 +396,27 @@ def characterise(config, log=print):
         results.unlink()
     table = Table(results)
     failures = run_jobs(jobs, config, table, log)
-    if failures:
-        name, error = sorted(failures.items())[0]
-        more = f" (and {len(failures) - 1} more failed jobs)" if len(failures) > 1 else ""
+    pads = {job.name for job in jobs if "pad" in job.extra} if misses is not None else set()
+    for name, (kind, message) in failures.items():
+        if kind == "measure" and name in pads:
+            misses[name] = message
+    stops = {name: message for name, (kind, message) in failures.items() if name not in (misses or {})}
+    if stops:
+        name, error = sorted(stops.items())[0]
+        more = f" (and {len(stops) - 1} more failed jobs)" if len(stops) > 1 else ""
         raise RunError(f"{name}: {error}{more}")
     return jobs, table.frame
+
+
+def missed_probes(jobs, misses):
+    """(cell, pin, state, corner) of every probe in a missed job."""
+    return {(job.cell, probe.pin, probe.state, job.corner.name) for job in jobs if job.name in misses
+            for probe in job.probes}
+
+
+def without_misses(jobs, frame, misses):
+    """The jobs' planned rows and the results, less every bench's rows of the missed probes."""
+    missed = missed_probes(jobs, misses)
+    planned = [row for row in planned_rows(jobs) if (row[0], row[1], row[2], row[4]) not in missed]
+    keys = list(zip(frame["cell"], frame["pin"], frame["state"], frame["corner"]))
+    return planned, frame[[key not in missed for key in keys]].reset_index(drop=True)

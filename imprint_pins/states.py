@@ -28,6 +28,7 @@ class CellView:
     three_state: dict = field(default_factory=dict)
     related: dict = field(default_factory=dict)
     ff: FlipFlop | None = None
+    directions: dict = field(default_factory=dict)
 
     @property
     def pins(self):
@@ -196,6 +197,7 @@ class ProbePlan:
     levels: dict
     stored: dict = field(default_factory=dict)
     preamble: list = field(default_factory=list)
+    held: dict = field(default_factory=dict)
 
     @property
     def state(self):
@@ -203,8 +205,8 @@ class ProbePlan:
 
     def __iter__(self):
         # callers that unpack (pin, levels) would drop the stored value and the preamble, so a flop row refuses
-        if self.stored:
-            raise StateError(f"{self.pin} at {self.state}: a state with a stored value does not unpack as (pin, levels)")
+        if self.stored or self.held:
+            raise StateError(f"{self.pin} at {self.state}: a state with a stored value or held inputs does not unpack as (pin, levels)")
         return iter((self.pin, self.levels))
 
 

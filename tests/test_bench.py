@@ -3,13 +3,16 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import pandas as pd
 import pytest
 
 from conftest import ROOT, require_pdk, write_config
+from imprint_pins.charge import predicted, probe_vectors
 from imprint_pins.compare import bench_gate
-from imprint_pins.runner import RunError, characterise
+from imprint_pins.rawfile import read_raw
+from imprint_pins.runner import RunError, cached, characterise
 
 
 def figures(frame, pin="A"):
@@ -110,9 +113,9 @@ def test_second_simulation_at_one_picosecond(tmp_path):
             assert coarse.loc[row + (edge,), column] == pytest.approx(fine.loc[row + (edge,), column], rel=0.01)
 
 
-def both_benches(tmp_path, name, ohms=None):
-    return write_config(tmp_path, [case_cell(name)], benches=["charge", "resistor"],
-                        resistor={"ohms": ohms} if ohms else None)
+def both_benches(tmp_path, name, ohms=None, cpred=None):
+    cell = {**case_cell(name), **({"cpred": cpred} if cpred else {})}
+    return write_config(tmp_path, [cell], benches=["charge", "resistor"], resistor={"ohms": ohms} if ohms else None)
 
 
 def test_one_picofarad_in_both_benches(tmp_path):
@@ -173,9 +176,47 @@ def test_two_time_constants(tmp_path):
         assert row.c_ff == pytest.approx(170.0, rel=0.01) or not row.passed, row.edge
 
 
-@pytest.mark.xfail(strict=True, reason="Cpred takes the charge-voltage curve of the bench's fast ramp as quasi-static; "
+@pytest.mark.xfail(strict=True, reason="Cpred takes the charge-voltage curve of the bench's fast ramp as quasi-static, "
+                                       "and CR lies 14% above it rising; the model with late-charge branches "
+                                       "(cpred = branches) misses too, because the switch acts within the ramp; "
                                        "listed as imprint-pins:review:slew_dependent_curve")
 def test_prediction_of_a_pin_with_an_internal_time_constant(tmp_path):
     require_pdk()
     _, frame = characterise(both_benches(tmp_path, "schmitt_miller_slow"), log=lambda text: None)
     assert bench_gate(frame)["passed"].all()
+
+
+def quasi_static(jobs, frame, cell):
+    """Cpred of each edge of a one-probe case with the late-charge branches left out, from its kept run."""
+    job = next(job for job in jobs if job.cell == cell and job.bench == "charge")
+    probe = job.probes[0]
+    rows = frame[(frame.bench == "charge") & (frame.cell == cell)]
+    window = job.edges.ramp * round(rows["window_ns"].iloc[0] * 1e-9 / job.edges.ramp)
+    edges = replace(job.edges, window=window)
+    folder = job.extra["folder"]
+    for raw in sorted((folder / "simulations").glob("*.raw")):
+        if read_raw(raw)["time"][-1] == pytest.approx(edges.stop, rel=1e-6):
+            vectors, static = cached(folder, raw.stem)
+            break
+    else:
+        pytest.fail(f"{folder}: no kept run ends at {edges.stop:g} s")
+    time, volts, charge = probe_vectors(vectors, probe, cell)
+    return {edge: predicted(job, probe, time, volts, charge, edges, static[probe.index], edge, late=False) * 1e15
+            for edge in ("rise", "fall")}
+
+
+# 100 fF at the pin and 150 fF behind 250 ohm (37.5 ps) or 20 kohm (3 ns), through the default 20 kohm
+@pytest.mark.parametrize("name, quasi_static_miss", [("rc_ladder", False), ("rc_ladder_slow", True)])
+def test_rc_ladder(tmp_path, name, quasi_static_miss):
+    require_pdk()
+    jobs, frame = characterise(both_benches(tmp_path, name, cpred="branches"), log=lambda text: None)
+    gates = bench_gate(frame).set_index("edge")
+    old = quasi_static(jobs, frame, name)
+
+    for edge in ("rise", "fall"):
+        row = gates.loc[edge]
+        assert row["c_ff"] == pytest.approx(250.0, rel=0.01), edge
+        assert abs(row["cr_ff"] - row["cpred_ff"]) <= max(0.01 * row["cpred_ff"], 0.05), edge
+        if quasi_static_miss:
+            assert abs(row["cr_ff"] - old[edge]) > 0.05 * old[edge], edge
+    assert gates["passed"].all()

@@ -18,15 +18,21 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
              "sky130_fd_sc_hd__a222oi_1__tt__part3", "sky130_fd_sc_hd__buf_8__tt", "sky130_fd_sc_hd__ebufn_2__tt",
              "sky130_fd_sc_hd__mux2i_1__tt", "sky130_fd_sc_hd__sdfxtp_1__tt"]
     resistor = [name.replace("__tt", "__tt__resistor") for name in cells]
-    assert sorted(job.name for job in jobs) == sorted(cells + resistor)
+    pad = "sky130_fd_io__top_xres4v2"
+    assert sorted(job.name for job in jobs if job.cell != pad) == sorted(cells + resistor)
     assert config["job_size"] == 64
     counts = {}
     for job in jobs:
         counts[job.cell] = counts.get(job.cell, 0) + len(job.probes)
     assert counts == {
         "sky130_fd_sc_hd__buf_8": 2, "sky130_fd_sc_hd__ebufn_2": 12, "sky130_fd_sc_hd__mux2i_1": 24,
-        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112,
+        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452,
     }
+
+    # the pad's 226 probes one a process, in each bench
+    pad_jobs = [job for job in jobs if job.cell == pad]
+    assert len(pad_jobs) == 452 and all(len(job.probes) == 1 for job in pad_jobs)
+    assert sorted({job.bench for job in pad_jobs}) == ["charge", "resistor"]
 
 
 def test_ci_has_no_ten_picosecond_job():

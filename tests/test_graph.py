@@ -103,7 +103,10 @@ def test_inout_port_stops_the_trace():
 # alias groups
 
 def test_resistor_pair():
-    assert alias_groups(case("graph_resistors", "graph_pair"), ["VGND"]) == [[("A", 0.0), ("B", 250.0)]]
+    # the solve's last bit depends on how many cores the linear algebra library takes
+    [[first, second]] = alias_groups(case("graph_resistors", "graph_pair"), ["VGND"])
+    assert first == ("A", 0.0)
+    assert second[0] == "B" and second[1] == pytest.approx(250.0, rel=1e-12)
 
 
 def test_resistor_pair_first_port_leads():

@@ -376,3 +376,126 @@ def test_xres4v2_operating_point(tmp_path):
     assert printed(text, "v(tie_hi_esd)") == pytest.approx(volts["VDDIO"], abs=1e-3)
     assert printed(text, "v(tie_lo_esd)") == pytest.approx(0, abs=1e-3)
     assert printed(text, "v(xres_h_n)") == pytest.approx(0, abs=0.1)
+
+
+# effect of the ESD copy on PAD
+
+XRES_CONFIG = """run = "esd"
+kit = "$PDK_ROOT/sky130A"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+build = "{build}"
+benches = ["charge"]
+
+[[corner]]
+name = "tt"
+process = "tt"
+temperature = 25
+voltage = 1.8
+liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+[[pad]]
+name = "sky130_fd_io__top_xres4v2"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
+lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lef/sky130_fd_io.lef"
+liberty = {{ tt = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib" }}
+job_size = 1
+charge = {{ options = "method=gear gmin={gmin}", settle_ramps = 200 }}
+"""
+
+
+def test_esd_copy_effect_on_pad(tmp_path):
+    import shutil
+    from imprint_pins import config as configuration
+    from imprint_pins.netlists import subckt_blocks
+    from imprint_pins.runner import prepare, run_job
+
+    require_pdk()
+    clamp = "sky130_fd_io__signal_5_sym_hv_local_5term"
+    all_low = "ENABLE_H=0,ENABLE_VDDIO=0,EN_VDDIO_SIG_H=0,FILT_IN_H=0,INP_SEL_H=0"
+
+    def callers(path):
+        return sorted(name for name, body in subckt_blocks(path).values()
+                      for line in body if line[:1] in ("x", "X") and instance_target(line) == ESD_DEVICE)
+
+    path = tmp_path / "esd.toml"
+    path.write_text(XRES_CONFIG.format(build=tmp_path / "build", gmin="1e-10"))
+    config = configuration.load(path, root=ROOT)
+    settings = {"charge": config["charge"], "resistor": {**config["resistor"], **config["charge"]}}
+    [job] = [job for job in prepare(config) if [(p.pin, p.state) for p in job.probes] == [("PAD", all_low)]]
+    folder = job.extra["folder"]
+    cell = folder / "cell.spice"
+
+    # with the copy, as prepared
+    rows, simulated, _ = run_job(job, settings)
+    assert simulated >= 1
+    measured = {"with": {row["edge"]: row for row in rows}}
+
+    # without the device in the clamp
+    assert callers(cell) == [clamp]
+    lines = cell.read_text().splitlines()
+    kept, inside = [], None
+    for number, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1]
+        elif head == ".ends":
+            inside = None
+        elif inside == clamp and head.startswith("x") and instance_target(line) == ESD_DEVICE:
+            assert not lines[number + 1].startswith("+"), line
+            continue
+        kept.append(line)
+    assert len(lines) - len(kept) >= 1
+    cell.write_text("\n".join(kept) + "\n")
+    assert callers(cell) == []
+
+    # the kept simulations would answer for the old netlist, so they go before the second run
+    shutil.rmtree(folder / "simulations")
+    rows, simulated, kept_runs = run_job(job, settings)
+    assert simulated >= 1 and kept_runs == 0
+    measured["without"] = {row["edge"]: row for row in rows}
+
+    print()
+    print(f"{'edge':5} {'copy':8} {'C fF':>10} {'C1 fF':>10} {'C2 fF':>10}")
+    for edge in ("rise", "fall"):
+        for way in ("with", "without"):
+            row = measured[way][edge]
+            assert (row["pin"], row["state"]) == ("PAD", all_low)
+            print(f"{edge:5} {way:8} {row['c_ff']:10.3f} {row['c1_ff']:10.3f} {row['c2_ff']:10.3f}")
+    for edge in ("rise", "fall"):
+        whole, rest = measured["with"][edge]["c_ff"], measured["without"][edge]["c_ff"]
+        share = whole - rest
+        print(f"{edge}: device share {share:.3f} fF, {100 * share / whole:.2f}% of {whole:.3f} fF")
+        assert 0 < share < whole, edge
+
+
+# the pad's gmin
+
+def test_pad_gmin_leaves_charge(tmp_path):
+    """PAD with every side input low at the kit's gmin of 1e-12 and at the pad's 1e-10."""
+    from imprint_pins import config as configuration
+    from imprint_pins.runner import prepare, run_job
+
+    require_pdk()
+    all_low = "ENABLE_H=0,ENABLE_VDDIO=0,EN_VDDIO_SIG_H=0,FILT_IN_H=0,INP_SEL_H=0"
+    measured = {}
+    for gmin in ("1e-12", "1e-10"):
+        path = tmp_path / f"gmin{gmin}.toml"
+        path.write_text(XRES_CONFIG.format(build=tmp_path / gmin, gmin=gmin))
+        config = configuration.load(path, root=ROOT)
+        settings = {"charge": config["charge"], "resistor": {**config["resistor"], **config["charge"]}}
+        [job] = [job for job in prepare(config) if [(p.pin, p.state) for p in job.probes] == [("PAD", all_low)]]
+        assert f"gmin={gmin}" in job.options
+        rows, _, _ = run_job(job, settings)
+        measured[gmin] = {row["edge"]: row for row in rows}
+
+    print()
+    for edge in ("rise", "fall"):
+        for gmin, rows in measured.items():
+            row = rows[edge]
+            print(f"{edge:5} gmin {gmin:6} C {row['c_ff']:9.3f} fF  C1 {row['c1_ff']:9.3f}  C2 {row['c2_ff']:9.3f}  "
+                  f"correction {row['correction_pct']:.3f}%")
+        for figure in ("c_ff", "c1_ff", "c2_ff"):
+            assert measured["1e-10"][edge][figure] == pytest.approx(measured["1e-12"][edge][figure], rel=1e-3)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from imprint_pins.pending import GATE, PendingError, Row, missed_gates, read_pending
+from imprint_pins.pending import GATE, PendingError, Row, missed_gates, read_pending, unlisted
 
 PROJECT_PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
@@ -87,3 +87,19 @@ def test_project_pending_holds_no_gate():
     assert PROJECT_PENDING.is_file(), f"{PROJECT_PENDING} is missing"
     rows = read_pending(PROJECT_PENDING)
     assert missed_gates(rows) == []
+
+
+WITHHELD = [Row("imprint-pins:pad:sky130_fd_io__top_xres4v2", "withheld at tt: kit median error 61.3% over 25%")]
+
+
+def test_withheld_pad_listed_with_its_figure():
+    assert unlisted(WITHHELD, "imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.3%"]) is None
+
+
+@pytest.mark.parametrize("key, figures, message", [
+    ("imprint-pins:pad:sky130_fd_io__top_gpiov2", ["61.3%"], "has no row imprint-pins:pad:sky130_fd_io__top_gpiov2"),
+    ("imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.4%"], "does not give the measured 61.4%"),
+    ("imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.3%", "2.0%"], "does not give the measured 2.0%"),
+])
+def test_withheld_pad_not_listed(key, figures, message):
+    assert message in unlisted(WITHHELD, key, figures)

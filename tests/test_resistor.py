@@ -3,9 +3,12 @@ import math
 import numpy as np
 import pytest
 from scipy.integrate import quad
+from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from imprint_pins.charge import MeasureError, NotSettled
-from imprint_pins.resistor import CURVE_OFFSET, LEAST_SWING, measure_edge, predict
+from imprint_pins.resistor import (CURVE_OFFSET, LATE_FLOOR, LEAST_SWING, NEAR_LEAST, Branches, late_branches,
+                                   measure_edge, near_charge, predict, rising_near)
 
 OHMS = 20e3
 FARAD = 1e-12
@@ -282,3 +285,194 @@ def test_unsettled_window_is_measured():
     farad = slow_farad(0.0051)
     result = measure_edge(*bench_edge("rise", farad=farad), OHMS)
     assert result.settled == pytest.approx(farad, rel=1e-6)
+
+
+# the charge bench's ramp at 0.1 ns of slew between 20% and 80%
+RAMP = 1.667e-10
+
+
+def branch_edge(edge, near, farad, tau, window=None):
+    """The charge bench's vectors for one edge of near at the pin with farad behind tau beside it."""
+    start = 1e-9
+    window = window or max(40 * RAMP, 20 * tau)
+    span = (start, start + RAMP, start + RAMP + window)
+    time = np.unique(np.concatenate([np.linspace(0.0, start, 20), np.linspace(start, span[1], 201),
+                                     span[1] + np.geomspace(1e-15, window, 2000)]))
+    elapsed = np.clip(time - start, 0.0, None)
+    during = np.minimum(elapsed, RAMP)
+    slope = SWING / RAMP
+    ramp_end = slope * (RAMP + tau * np.expm1(-RAMP / tau))
+    behind = np.where(elapsed <= RAMP, slope * (during + tau * np.expm1(-during / tau)),
+                      SWING - (SWING - ramp_end) * np.exp(-(elapsed - RAMP) / tau))
+    volts = slope * during
+    charge = near * volts + farad * behind
+    if edge == "rise":
+        return time, volts, charge, span, (0.0, SWING)
+    return time, SWING - volts, -charge, span, (SWING, 0.0)
+
+
+def branch_cpred(time, volts, charge, span, levels, late=True):
+    """Cpred of a charge-bench edge for an ideal step, as charge.predicted builds it."""
+    start, ramp_end, _ = span
+    branches = late_branches(time, volts, charge, span, levels, (0.0, 0.0)) if late else None
+    inside = (time >= start) & (time <= ramp_end)
+    times, pin, curve = time[inside], volts[inside], charge[inside] - np.interp(start, time, charge)
+    if branches is not None:
+        curve = near_charge(times, pin, curve, branches, *levels)
+    return predict(pin, curve, OHMS, step(*levels, 1e-15), *levels, branches=branches), branches
+
+
+def ladder_cr(near, farad, tau):
+    """CR of near at the pin and farad behind tau, for an ideal step through OHMS."""
+    behind = tau / farad
+    matrix = np.array([[-(1 / OHMS + 1 / behind) / near, 1 / (behind * near)], [1 / tau, -1 / tau]])
+
+    def short(t):
+        return 0.5 - (expm(matrix * t) @ np.ones(2))[0]
+    late = OHMS * (near + farad)
+    t50 = brentq(short, 0.0, late, xtol=1e-6 * OHMS * near, rtol=1e-12)
+    return t50 / (OHMS * math.log(2))
+
+
+# a branch inside the ramp and one well past it, with more and with less charge than the pin's own
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("near, farad, tau, quasi_static", [
+    (100e-15, 150e-15, 37.5e-12, 0.1966e-12),
+    (100e-15, 150e-15, 3e-9, 0.1023e-12),
+    (200e-15, 20e-15, 3e-9, 0.2003e-12),
+])
+def test_branch_prediction(edge, near, farad, tau, quasi_static):
+    vectors = branch_edge(edge, near, farad, tau)
+    cpred, branches = branch_cpred(*vectors)
+    exact = ladder_cr(near, farad, tau)
+
+    assert branches.taus.size > 0
+    assert cpred == pytest.approx(exact, rel=0.005)
+    assert branch_cpred(*vectors, late=False)[0] == pytest.approx(quasi_static, rel=0.001)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_branch_removed(edge):
+    vectors = branch_edge(edge, 100e-15, 0.0, 3e-9)
+    cpred, branches = branch_cpred(*vectors)
+
+    assert branches.taus.size == 0
+    assert cpred == branch_cpred(*vectors, late=False)[0]
+    assert cpred == pytest.approx(100e-15, rel=0.005)
+
+
+def floor_farad(share, near, tau):
+    """Capacitance behind tau whose charge after the ramp is the given share of the edge's charge."""
+    lacking = SWING * tau / RAMP * -math.expm1(-RAMP / tau)
+    return share * near * SWING / (lacking - share * SWING)
+
+
+@pytest.mark.parametrize("share, found", [(LATE_FLOOR * 0.95, False), (LATE_FLOOR * 1.05, True)])
+def test_late_floor(share, found):
+    vectors = branch_edge("rise", 100e-15, floor_farad(share, 100e-15, 3e-9), 3e-9)
+    cpred, branches = branch_cpred(*vectors)
+    quasi_static = branch_cpred(*vectors, late=False)[0]
+
+    assert (branches.taus.size > 0) == found
+    if found:
+        assert cpred != quasi_static
+    assert cpred == pytest.approx(quasi_static, rel=0.005)
+
+
+def test_late_not_a_number():
+    time, volts, charge, span, levels = branch_edge("rise", 100e-15, 150e-15, 3e-9)
+    charge[np.searchsorted(time, span[1] + 1e-9)] = np.nan
+    with pytest.raises(MeasureError, match="rise: pin voltage or charge is not a number"):
+        late_branches(time, volts, charge, span, levels, (0.0, 0.0))
+
+
+def test_late_tail_short():
+    time, volts, charge, span, levels = branch_edge("rise", 100e-15, 150e-15, 3e-9)
+    kept = (time <= span[1]) | (time == time[-1])
+    with pytest.raises(MeasureError, match="rise: fewer than two time points between the ramp's end"):
+        late_branches(time[kept], volts[kept], charge[kept], span, levels, (0.0, 0.0))
+
+
+@pytest.mark.parametrize("shift, message", [(0, "window -1e-12 s must both"), (1, "ramp -1e-12 s and")])
+def test_late_negative_span(shift, message):
+    time, volts, charge, span, levels = branch_edge("rise", 100e-15, 150e-15, 3e-9)
+    start, ramp_end, _ = span
+    bad = (start, ramp_end, ramp_end - 1e-12) if shift == 0 else (start, start - 1e-12, ramp_end)
+    with pytest.raises(MeasureError, match=message):
+        late_branches(time, volts, charge, bad, levels, (0.0, 0.0))
+
+
+def test_late_lengths_differ():
+    time, volts, charge, span, levels = branch_edge("rise", 100e-15, 150e-15, 3e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        late_branches(time, volts[:-1], charge, span, levels, (0.0, 0.0))
+
+
+def test_late_wrong_sign():
+    time, volts, charge, span, levels = branch_edge("rise", 100e-15, 150e-15, 3e-9)
+    with pytest.raises(MeasureError, match="wrong sign for the edge"):
+        late_branches(time, volts, -charge, span, levels, (0.0, 0.0))
+
+
+# the larger excursion first and then last in the window, once just inside the limit and once past it
+@pytest.mark.parametrize("early, late", [(1.05, 0.5), (0.5, 1.05), (0.95, 0.5), (0.5, 0.95)])
+def test_pin_leaves_end_level(early, late):
+    time, volts, charge, span, levels = branch_edge("fall", 100e-15, 150e-15, 3e-9)
+    tail = np.nonzero(time > span[1])[0]
+    volts[tail[10]] += early * CURVE_OFFSET * SWING
+    volts[tail[-10]] -= late * CURVE_OFFSET * SWING
+    largest = max(early, late)
+    if largest > 1:
+        with pytest.raises(MeasureError, match=f"fall: pin moves {largest * CURVE_OFFSET * SWING:.4g} V off"):
+            late_branches(time, volts, charge, span, levels, (0.0, 0.0))
+    else:
+        assert late_branches(time, volts, charge, span, levels, (0.0, 0.0)).taus.size > 0
+
+
+def test_near_curve_held_rising():
+    # 5 fF at the pin, with a tail as if 250 fF behind 62 ps had taken its share of the ramp's
+    # charge, which the ramp's curve leaves out: a series resistance that falls toward the end level
+    time, volts, charge, span, levels = branch_edge("rise", 5e-15, 250e-15, 62e-12)
+    start, ramp_end, _ = span
+    ramp = time <= ramp_end
+    charge[ramp] = 5e-15 * volts[ramp]
+    charge[~ramp] -= np.interp(ramp_end, time, charge) - 5e-15 * SWING
+    branches = late_branches(time, volts, charge, span, levels, (0.0, 0.0))
+
+    inside = (time >= start) & (time <= ramp_end)
+    times, pin, curve = time[inside], volts[inside], charge[inside] - np.interp(start, time, charge)
+    near = near_charge(times, pin, curve, branches, *levels)
+    first = pin <= SWING / 2
+    steps = np.diff(near[first]) / np.diff(curve[first])
+    assert branches.taus.size > 0
+    assert steps.min() >= NEAR_LEAST * (1 - 1e-6)
+    assert steps.min() <= 2 * NEAR_LEAST
+    assert predict(pin, near, OHMS, step(*levels, 1e-15), *levels, branches=branches) > 5e-15
+
+
+# the tighter of the two steps of the first half first and then second
+@pytest.mark.parametrize("curve", [np.array([0.0, 1.0, 3.0, 4.0]), np.array([0.0, 2.0, 3.0, 4.0])])
+@pytest.mark.parametrize("share, held", [(0.99, False), (1.01, True)])
+def test_rising_near_limit(curve, share, held):
+    # one branch that takes the given share of what the near curve can give up at its tighter step
+    along = np.array([0.0, 1.0, 2.0, 3.0])
+    charges = np.array([[0.0], [1.0], [2.0], [2.5]])
+    amplitude = share * (1 - NEAR_LEAST)
+    shapes, target = np.array([[1.0]]), np.array([amplitude])
+    result = rising_near("rise", np.array([amplitude]), shapes, target, along, curve, charges, 4.0)
+    if held:
+        assert result[0] == pytest.approx(1 - NEAR_LEAST, rel=1e-6)
+    else:
+        assert result[0] == amplitude
+
+
+@pytest.mark.parametrize("branches", [
+    Branches(np.array([-1e-15]), np.array([1e-9])),
+    Branches(np.array([1e-15]), np.array([0.0])),
+    Branches(np.array([1e-15, 2e-15]), np.array([1e-9])),
+    Branches(np.array([np.nan]), np.array([1e-9])),
+])
+def test_prediction_branches_garbled(branches):
+    volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
+    with pytest.raises(MeasureError, match="branches need one finite capacitance"):
+        predict(volts, charge, OHMS, step(start_level, end_level), start_level, end_level, branches=branches)

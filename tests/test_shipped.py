@@ -264,17 +264,37 @@ def test_measured_pin_missing_from_shipped():
         compare_shipped(selected, shipped_pins(XRES, XRES_CELL), XRES_CELL, "tt")
 
 
-def test_shipped_pin_not_measured(tmp_path):
+def with_inp_sel_h(tmp_path):
+    """The xres4v2 fixture with DISABLE_PULLUP_H's pin group copied as INP_SEL_H."""
     text = XRES.read_text()
     start = text.index('\t\tpin ("DISABLE_PULLUP_H") {')
     end = text.index("\t}\n\t default_operating_conditions")
     copy = text[start:end].replace("DISABLE_PULLUP_H", "INP_SEL_H")
     path = tmp_path / XRES.name
     path.write_text(text[:end] + copy + text[end:])
+    return path
 
+
+def test_shipped_pin_not_measured(tmp_path):
+    path = with_inp_sel_h(tmp_path)
     selected = pullup(rise=(17.5, 20.0), fall=(18.5, 16.0))
     with pytest.raises(ShippedError, match="input pin INP_SEL_H has no measured row at tt"):
         compare_shipped(selected, shipped_pins(path, XRES_CELL), XRES_CELL, "tt")
+
+
+def test_shipped_pin_listed_as_unmeasured(tmp_path):
+    path = with_inp_sel_h(tmp_path)
+    selected = pullup(rise=(17.5, 20.0), fall=(18.5, 16.0))
+    rows = compare_shipped(selected, shipped_pins(path, XRES_CELL), XRES_CELL, "tt",
+                           unmeasured={"INP_SEL_H": "resistive"})
+    assert sorted(set(rows["pin"])) == ["DISABLE_PULLUP_H"]
+
+
+def test_measured_pin_listed_as_unmeasured():
+    selected = pullup(rise=(17.5, 20.0), fall=(18.5, 16.0))
+    with pytest.raises(ShippedError, match="DISABLE_PULLUP_H at tt is listed as not measured, but has measured rows"):
+        compare_shipped(selected, shipped_pins(XRES, XRES_CELL), XRES_CELL, "tt",
+                        unmeasured={"DISABLE_PULLUP_H": "resistive"})
 
 
 def test_no_measured_rows():

@@ -1,0 +1,371 @@
+import math
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+import pandas as pd
+from matplotlib.ticker import MaxNLocator
+
+from .compare import COMPARISONS, EDGES, SHIPPED_COLUMNS
+
+SOURCES = ("shipped", "library default")
+CAPACITANCES = ["written_ff", "shipped_ff", "smallest_ff", "average_ff", "largest_ff"]
+SELECTED_COLUMNS = ["cell", "pin", "corner", "edge", "states"]
+GATE_COLUMNS = ["cell", "pin", "state", "edge", "corner", "cr_ff", "cpred_ff", "c_ff", "settled_ff", "cr_vs_c_pct",
+                "passed"]
+GATE_NUMBERS = ["cr_ff", "cpred_ff", "c_ff", "settled_ff", "cr_vs_c_pct"]
+NAMES = {"cr_ff": "CR", "cpred_ff": "Cpred", "c_ff": "C", "settled_ff": "settled"}
+OVER_PCT = 100.0
+BIN_PCT = 10.0
+
+
+class ReportError(Exception):
+    pass
+
+
+def number(value):
+    """Four significant figures, with no exponent and no trailing zeros."""
+    value = float(value)
+    if value == 0:
+        return "0"
+    value = round(value, 3 - math.floor(math.log10(abs(value))))
+    if value == 0:
+        return "0"
+
+    # rounding can carry into the next decade (9.99996 to 10), so the places are counted again
+    places = 3 - math.floor(math.log10(abs(value)))
+    text = f"{value:.{max(places, 0)}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text
+
+
+def percent(value):
+    return "unbounded" if value == math.inf else f"{number(value)}%"
+
+
+def counted(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def measured_state(state):
+    return "no side input" if state == "-" else state
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell(item) for item in row) + " |" for row in rows]
+    return lines
+
+
+# inputs
+
+def plain_numbers(frame, columns, what, finite=True):
+    for column in columns:
+        values = pd.to_numeric(frame[column], errors="coerce").to_numpy(dtype=float)
+        bad = np.isnan(values) | (~np.isfinite(values) if finite else False)
+        if bad.any():
+            row = frame[bad].iloc[0]
+            raise ReportError(f"{what} {row['pin']} has {column} {row[column]!r}, not a number")
+
+
+def yes_or_no(frame, column, what):
+    bad = frame[[not isinstance(value, (bool, np.bool_)) for value in frame[column]]]
+    if not bad.empty:
+        raise ReportError(f"{what} {bad.iloc[0]['pin']} has {column} {bad.iloc[0][column]!r}, not yes or no")
+
+
+def check_comparison(comparison, pad, corner):
+    if not isinstance(comparison, pd.DataFrame) or comparison.empty:
+        raise ReportError(f"{pad} at {corner}: no comparison rows to report")
+    missing = [column for column in SHIPPED_COLUMNS if column not in comparison]
+    if missing:
+        raise ReportError(f"{pad} at {corner}: comparison has no column {', '.join(missing)}")
+    for column, name in (("cell", pad), ("corner", corner)):
+        others = sorted(set(comparison[column].astype(str)) - {name})
+        if others:
+            raise ReportError(f"{pad} at {corner}: comparison holds rows of {column} {', '.join(others)}")
+
+    what = f"{pad} at {corner}: comparison row of pin"
+    plain_numbers(comparison, CAPACITANCES, what)
+    plain_numbers(comparison, ["error_pct"], what, finite=False)
+    errors = comparison["error_pct"].astype(float)
+    shipped = comparison["shipped_ff"].astype(float)
+    bad = comparison[(errors == -math.inf) | ((errors == math.inf) & (shipped != 0))]
+    if not bad.empty:
+        row = bad.iloc[0]
+        raise ReportError(f"{what} {row['pin']} has error_pct {row['error_pct']} against shipped "
+                          f"{row['shipped_ff']} fF, and only a shipped 0 leaves the error unbounded")
+    bad = comparison[~comparison["source"].isin(SOURCES)]
+    if not bad.empty:
+        raise ReportError(f"{what} {bad.iloc[0]['pin']} has source {bad.iloc[0]['source']!r}")
+    for column in ("optimistic_max", "optimistic_min"):
+        yes_or_no(comparison, column, what)
+    twice = comparison[comparison.duplicated(["pin", "figure"], keep=False)]
+    if not twice.empty:
+        raise ReportError(f"{what} {twice.iloc[0]['pin']} gives {twice.iloc[0]['figure']} twice")
+    return comparison.astype({column: float for column in CAPACITANCES + ["error_pct"]})
+
+
+def pad_rows(frame, columns, what, pad, corner):
+    if not isinstance(frame, pd.DataFrame):
+        raise ReportError(f"{pad} at {corner}: {what} is not a table")
+    missing = [column for column in columns if column not in frame]
+    if missing:
+        raise ReportError(f"{pad} at {corner}: {what} has no column {', '.join(missing)}")
+    return frame[(frame["cell"] == pad) & (frame["corner"] == corner)]
+
+
+def check_selected(selected, pins, pad, corner):
+    rows = pad_rows(selected, SELECTED_COLUMNS, "selection", pad, corner)
+    for pin in pins:
+        if pin not in set(rows["pin"]):
+            raise ReportError(f"{pad} at {corner}: pin {pin} of the comparison has no selected row")
+    extra = sorted(set(rows["pin"]) - set(pins))
+    if extra:
+        raise ReportError(f"{pad} at {corner}: pin {extra[0]} was selected but has no comparison row")
+    twice = rows[rows.duplicated(["pin", "edge"], keep=False)]
+    if not twice.empty:
+        raise ReportError(f"{pad} at {corner}: pin {twice.iloc[0]['pin']} has more than one selected row "
+                          f"for the {twice.iloc[0]['edge']} edge")
+    states = pd.to_numeric(rows["states"], errors="coerce")
+    bad = rows[~(states >= 1) | (states != states.round())]
+    if not bad.empty:
+        raise ReportError(f"{pad} at {corner}: selected row of pin {bad.iloc[0]['pin']} has states "
+                          f"{bad.iloc[0]['states']!r}, not a count")
+    return rows
+
+
+def check_gates(gates, selected, pad, corner):
+    rows = pad_rows(gates, GATE_COLUMNS, "gate table", pad, corner)
+    plain_numbers(rows, GATE_NUMBERS, f"{pad} at {corner}: gate row of pin")
+    yes_or_no(rows, "passed", f"{pad} at {corner}: gate row of pin")
+    edges = set(zip(selected["pin"], selected["edge"]))
+    for pin, edge in sorted(edges):
+        if rows[(rows["pin"] == pin) & (rows["edge"] == edge)].empty:
+            raise ReportError(f"{pad} at {corner}: pin {pin}, {edge} edge, has no gate row")
+    extra = sorted(set(zip(rows["pin"], rows["edge"])) - edges)
+    if extra:
+        raise ReportError(f"{pad} at {corner}: gate rows for pin {extra[0][0]}, {extra[0][1]} edge, "
+                          f"which has no selected row")
+    return rows.astype({column: float for column in GATE_NUMBERS})
+
+
+def check_plan(plan, pins, pad, corner):
+    where = f"{pad} at {corner}: pad plan"
+    for name in ("rows", "listed", "side", "aliases"):
+        if not hasattr(plan, name):
+            raise ReportError(f"{where} has no {name}")
+    for entry in plan.listed:
+        if (not isinstance(entry, tuple) or len(entry) != 3
+                or not all(isinstance(item, str) and item.strip() for item in entry)):
+            raise ReportError(f"{where} lists {entry!r}, not a pin, a state and a reason")
+    for pin in pins:
+        if pin not in plan.side:
+            raise ReportError(f"{where} gives no side inputs for pin {pin}")
+    probed = sorted({row.pin for row in plan.rows} - set(pins))
+    if probed:
+        raise ReportError(f"{where} measures pin {probed[0]}, which has no comparison row")
+    for pin in plan.unmeasured():
+        if pin in pins:
+            raise ReportError(f"{where} gives pin {pin} no measured state, but the comparison has it")
+    for group in plan.aliases:
+        for member in group:
+            ohms = member[1] if isinstance(member, tuple) and len(member) == 2 else math.nan
+            if ohms is not None and (isinstance(ohms, bool) or not isinstance(ohms, (int, float))
+                                     or not math.isfinite(ohms) or ohms < 0):
+                raise ReportError(f"{where} has alias member {member!r}, not a port with its ohms or None")
+
+
+def check_verdict(median, bound, withheld, command, pad, corner):
+    where = f"{pad} at {corner}"
+    if isinstance(median, bool) or not isinstance(median, (int, float)) or math.isnan(median) or median < 0:
+        raise ReportError(f"{where}: kit median {median!r} is not a percentage")
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound <= 0:
+        raise ReportError(f"{where}: bound {bound!r} is not a percentage")
+    if not isinstance(withheld, (list, tuple)) or not all(isinstance(reason, str) and reason.strip()
+                                                          for reason in withheld):
+        raise ReportError(f"{where}: withheld {withheld!r} is not a list of reasons")
+    if not withheld and median > bound:
+        raise ReportError(f"{where}: median error {percent(median)} is above the bound of {number(bound)}%, "
+                          f"yet no reason withholds the pad")
+    if not isinstance(command, str) or not command.strip():
+        raise ReportError(f"{where}: no command names the run")
+
+
+# sections
+
+def comparison_lines(comparison):
+    lines = ["## Written against shipped", "",
+             "A shipped value below the largest measured one is optimistic for max analysis, and one above "
+             "the smallest is optimistic for min analysis.", ""]
+    rows = []
+    for row in comparison.itertuples():
+        shipped = number(row.shipped_ff)
+        if row.source == "library default":
+            shipped += " (library default)"
+        error = "unbounded (shipped 0)" if row.error_pct == math.inf else number(row.error_pct)
+        rows.append([
+            row.pin, row.figure, shipped, number(row.written_ff), error,
+            f"{number(row.smallest_ff)} ({measured_state(row.smallest_state)}, {row.smallest_edge})",
+            number(row.average_ff),
+            f"{number(row.largest_ff)} ({measured_state(row.largest_state)}, {row.largest_edge})",
+            "yes" if row.optimistic_max else "no", "yes" if row.optimistic_min else "no",
+        ])
+    header = ["Pin", "Figure", "Shipped (fF)", "Written (fF)", "Error (%)", "Smallest (fF)", "Average (fF)",
+              "Largest (fF)", "Optimistic for max", "Optimistic for min"]
+    return lines + table(header, rows)
+
+
+def widest(rows, measured, reference):
+    """The row with the largest gap between two columns, the first state in name order on a tie."""
+    gap = (rows[measured] - rows[reference]).abs()
+    ordered = rows.assign(gap=gap).sort_values(["gap", "state"], ascending=[False, True], kind="mergesort")
+    return ordered.iloc[0]
+
+
+def gate_lines(gates, pins):
+    lines = ["## CR beside C", ""]
+    if gates is None:
+        return lines + ["The resistor bench did not run, so there is no CR to set beside C."]
+    lines += ["For each pin and edge, the table gives the state with the largest gap between CR and Cpred, "
+              "and the state with the largest gap between the settled charge and C.", ""]
+    rows = []
+    for pin in pins:
+        edges = set(gates.loc[gates["pin"] == pin, "edge"])
+        for edge in [edge for edge in EDGES if edge in edges] + sorted(edges - set(EDGES)):
+            part = gates[(gates["pin"] == pin) & (gates["edge"] == edge)]
+            for _, measured, reference in COMPARISONS:
+                row = widest(part, measured, reference)
+                rows.append([pin, edge, f"{NAMES[measured]} against {NAMES[reference]}",
+                             measured_state(row["state"]), number(row["cr_ff"]), number(row["cpred_ff"]),
+                             number(row["c_ff"]), number(row["settled_ff"]), number(row["cr_vs_c_pct"]),
+                             "passed" if bool(row["passed"]) else "failed"])
+    header = ["Pin", "Edge", "Largest gap", "State", "CR (fF)", "Cpred (fF)", "C (fF)", "Settled (fF)",
+              "CR against C (%)", "Gate"]
+    return lines + table(header, rows)
+
+
+def left_out_lines(plan):
+    lines = ["## Pins and states left out", ""]
+    unmeasured = plan.unmeasured()
+    if unmeasured:
+        lines += ["These pins have no measured state.", ""]
+        lines += table(["Pin", "Reason"], [[pin, reason] for pin, reason in unmeasured.items()])
+    else:
+        lines += ["Every pin in the plan has at least one measured state."]
+    lines.append("")
+    if plan.listed:
+        lines += ["These states are left out of the measurement.", ""]
+        rows = [[pin, "every state" if state == "-" else state, reason] for pin, state, reason in plan.listed]
+        lines += table(["Pin", "State", "Reason"], rows)
+    else:
+        lines += ["No state is left out of the measurement."]
+    return lines
+
+
+def side_lines(plan, selected, pins):
+    lines = ["## Side inputs and alias groups", ""]
+    rows = []
+    for pin in pins:
+        counts = {edge: int(count) for edge, count in
+                  selected.loc[selected["pin"] == pin, ["edge", "states"]].itertuples(index=False)}
+        if len(set(counts.values())) == 1:
+            states = str(next(iter(counts.values())))
+        else:
+            states = ", ".join(f"{edge} {count}" for edge, count in sorted(counts.items()))
+        rows.append([pin, ", ".join(plan.side[pin]) or "none", states])
+    lines += table(["Pin", "Side inputs", "States measured"], rows)
+    lines.append("")
+
+    if not plan.aliases:
+        return lines + ["The pad has no alias groups."]
+    lines += ["Ports joined by resistors only form an alias group. While one member of a group is measured, "
+              "the members not measured are left open.", ""]
+    rows = []
+    for index, group in enumerate(plan.aliases, start=1):
+        first = group[0][0]
+        for port, ohms in group:
+            rows.append([str(index), port, first, "unknown" if ohms is None else number(ohms),
+                         "yes" if port in pins else "no"])
+    return lines + table(["Group", "Port", "From", "Series resistance (ohm)", "Measured"], rows)
+
+
+def clipped(errors):
+    """Errors above the plotted span moved into the span's last bin, so one outlier can't squeeze the rest."""
+    return [min(error, OVER_PCT + BIN_PCT / 2) for error in errors]
+
+
+def bin_edges(errors):
+    """Edges of 10% bins on multiples of 10%, wide enough for every error once clipped."""
+    errors = clipped(errors)
+    if not errors:
+        return np.array([0.0, BIN_PCT])
+    low = math.floor(min(errors) / BIN_PCT) * BIN_PCT
+    high = (math.floor(max(errors) / BIN_PCT) + 1) * BIN_PCT
+    return np.arange(low, high + BIN_PCT / 2, BIN_PCT)
+
+
+def histogram(path, errors, title):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    try:
+        axes.hist(clipped(errors), bins=bin_edges(errors), edgecolor="black")
+        axes.set_xlabel("error against shipped (%)")
+        axes.set_ylabel("figures")
+        axes.set_title(title)
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        figure.tight_layout()
+        figure.savefig(path, dpi=100)
+    finally:
+        plt.close(figure)
+
+
+def write_report(folder, pad, corner, comparison, selected, gates, plan, median, bound, withheld, command):
+    """Write PAD__CORNER.md and its error histogram into folder, and return the path of the .md."""
+    comparison = check_comparison(comparison, pad, corner)
+    pins = list(dict.fromkeys(comparison["pin"]))
+    selected = check_selected(selected, pins, pad, corner)
+    if gates is not None:
+        gates = check_gates(gates, selected, pad, corner)
+    check_plan(plan, pins, pad, corner)
+    check_verdict(median, bound, withheld, command, pad, corner)
+
+    title = f"{pad} at {corner}"
+    errors = [float(value) for value in comparison["error_pct"] if math.isfinite(float(value))]
+    unbounded = len(comparison) - len(errors)
+    folder = Path(folder)
+    report = folder / f"{pad}__{corner}.md"
+    picture = folder / f"{pad}__{corner}_histogram.png"
+
+    verdict = "written"
+    if withheld:
+        verdict = f"withheld ({'; '.join(reason.strip() for reason in withheld)})"
+    lines = [f"# {title}", "", f"This report comes from {command.strip()}.", "",
+             f"Verdict: {verdict}, median error {percent(median)} against the specification's {number(bound)}%.",
+             ""]
+    lines += comparison_lines(comparison) + [""]
+    lines += gate_lines(gates, pins) + [""]
+    lines += left_out_lines(plan) + [""]
+    lines += side_lines(plan, selected, pins) + [""]
+    lines += ["## Error histogram", "",
+              f"The histogram plots the error of {counted(len(errors), 'figure')} in bins of {number(BIN_PCT)}%, "
+              f"and leaves out {counted(unbounded, 'figure')} whose shipped value is 0. "
+              f"{counted(sum(error > OVER_PCT for error in errors), 'figure')} above {number(OVER_PCT)}% "
+              f"{'is' if sum(error > OVER_PCT for error in errors) == 1 else 'are'} drawn in the bin just above "
+              f"{number(OVER_PCT)}%.", "",
+              f"![error histogram of {title}]({picture.name})", ""]
+
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        histogram(picture, errors, title)
+        report.write_text("\n".join(lines))
+    except OSError as error:
+        raise ReportError(f"{title}: cannot write the report into {folder}: {error}") from error
+    return report

@@ -1,0 +1,40 @@
+from types import SimpleNamespace
+
+import pandas as pd
+
+from imprint_pins.decks import Probe
+from imprint_pins.runner import missed_probes, without_misses
+
+
+def job(name, pin, state_level, bench="charge"):
+    corner = SimpleNamespace(name="tt")
+    probe = Probe(1, pin, {"EN": state_level})
+    return SimpleNamespace(name=name, cell="pad", corner=corner, probes=[probe], bench=bench, extra={"pad": None})
+
+
+JOBS = [job("pad__tt__part1", "PAD", 0), job("pad__tt__part2", "PAD", 1),
+        job("pad__tt__resistor__part1", "PAD", 0, "resistor"), job("pad__tt__resistor__part2", "PAD", 1, "resistor")]
+
+
+def frame():
+    return pd.DataFrame([{"cell": "pad", "pin": "PAD", "state": f"EN={level}", "corner": "tt", "edge": edge,
+                          "bench": bench} for level in (0, 1) for edge in ("rise", "fall")
+                         for bench in ("charge", "resistor")])
+
+
+def test_missed_probe_leaves_both_benches():
+    planned, kept = without_misses(JOBS, frame(), {"pad__tt__part2": "rise and fall differ"})
+    assert missed_probes(JOBS, {"pad__tt__part2": "x"}) == {("pad", "PAD", "EN=1", "tt")}
+    assert set(kept["state"]) == {"EN=0"} and len(kept) == 4
+    assert {row[2] for row in planned} == {"EN=0"} and len(planned) == 4
+
+
+def test_no_miss_keeps_everything():
+    planned, kept = without_misses(JOBS, frame(), {})
+    assert len(kept) == 8 and len(planned) == 8
+
+
+def test_missed_resistor_job_drops_the_charge_rows_too():
+    planned, kept = without_misses(JOBS, frame(), {"pad__tt__resistor__part1": "unsettled"})
+    assert set(kept["state"]) == {"EN=1"}
+    assert {(row[2], row[5]) for row in planned} == {("EN=1", "charge"), ("EN=1", "resistor")}

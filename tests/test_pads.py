@@ -1,0 +1,437 @@
+import os
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, require_pdk, write_config
+from imprint_pins import config as configuration
+from imprint_pins import runner
+from imprint_pins.charge import MeasureError, render
+from imprint_pins.config import ConfigError
+from imprint_pins.corners import CornerError, read_cell_pins, read_header
+from imprint_pins.graph import flatten
+from imprint_pins.pads import PadError, mode_table, pad_plan, pad_view
+from imprint_pins.runner import RunError, prepare, run_job
+from imprint_pins.states import CellView
+
+CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
+XRES = "sky130_fd_io__top_xres4v2"
+XRES_LIBERTY = "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib"
+NO_AMUXBUS_B = FIXTURES / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.no_amuxbus_b.lib"
+PAD_NO_POWER = FIXTURES / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.pad_no_power.lib"
+IO_HEADER = FIXTURES / "sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.cut.lib"
+
+
+def kit(relative):
+    require_pdk()
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / relative
+
+
+def kit_liberty():
+    return kit(f"libs.ref/sky130_fd_io/lib/{XRES_LIBERTY}")
+
+
+def kit_netlist():
+    return kit("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice")
+
+
+# mode table
+
+def test_shipped_table_loads():
+    table = mode_table(XRES)
+
+    assert table.held == {"ENABLE_H": 1, "ENABLE_VDDIO": 1, "EN_VDDIO_SIG_H": 0, "INP_SEL_H": 0, "FILT_IN_H": 0,
+                          "DISABLE_PULLUP_H": 1, "PAD": 0, "AMUXBUS_A": 0, "AMUXBUS_B": 0}
+    assert table.open == ["PULLUP_H", "TIE_WEAK_HI_H"]
+    assert [(rule.pin, rule.when) for rule in table.resistive] == [
+        ("TIE_WEAK_HI_H", {}), ("PULLUP_H", {"DISABLE_PULLUP_H": 0})]
+    assert all(rule.reason for rule in table.resistive)
+    assert table.unreachable == []
+
+
+TABLE = {
+    "held": {"EN": 1, "DIS": 1, "PAD": 0},
+    "open": ["RES"],
+    "resistive": [{"pin": "RES", "when": {"DIS": 0}, "reason": "the pull-up conducts"}],
+    "unreachable": [{"when": {"DIS": 0, "PAD": 1}, "reason": "PAD is held low while the pull-up is on"}],
+}
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"held": {"EN": 2}}, "held EN is 2, not 0 or 1"),
+    ({"held": {"EN": True}}, "held EN is True, not 0 or 1"),
+    ({"colour": "red"}, "unknown key colour"),
+    ({"resistive": [{"pin": "RES", "when": {"DIS": 0}}]}, "resistive entry 1 gives no reason"),
+    ({"resistive": [{"pin": "RES", "reason": "  "}]}, "resistive entry 1 gives no reason"),
+    ({"held": {"EN": 1, "RES": 0}}, "RES is both held and open"),
+    ({"unreachable": [{"when": {}, "reason": "never"}]}, "unreachable entry 1: when must be a table of levels"),
+    ({"unreachable": [{"reason": "never"}]}, "unreachable entry 1: when must be a table of levels"),
+    ({"resistive": [{"when": {"DIS": 0}, "reason": "on"}]}, "resistive entry 1 names no pin"),
+    ({"resistive": [{"pin": "RES", "when": {"DIS": 2}, "reason": "on"}]}, "resistive entry 1 when DIS is 2"),
+    ({"resistive": [{"pin": "RES", "when": "DIS=0", "reason": "on"}]}, "resistive entry 1: when must be"),
+    ({"resistive": [{"pin": "RES", "pins": ["DIS"], "reason": "on"}]}, "resistive entry 1 has unknown key pins"),
+    ({"resistive": {"pin": "RES", "reason": "on"}}, "resistive is not a list of tables"),
+    ({"open": "RES"}, "open is not a list of pin names"),
+    ({"held": ["EN", "DIS"]}, "held is not a table"),
+    ({"modes": "EN"}, "modes is not a table"),
+])
+def test_garbled_table(change, words):
+    with pytest.raises(PadError, match=re.escape(f"pad mode table of pad_alias: {words}")):
+        mode_table("pad_alias", {**TABLE, **change})
+
+
+def test_pad_without_table():
+    with pytest.raises(PadError, match="pad nokit has no pad mode table"):
+        mode_table("nokit")
+
+
+# pad view
+
+def test_pad_view_of_xres4v2():
+    view = pad_view(XRES, kit_liberty())
+
+    assert view.inputs == ["DISABLE_PULLUP_H", "INP_SEL_H", "EN_VDDIO_SIG_H", "ENABLE_VDDIO", "ENABLE_H",
+                           "FILT_IN_H", "PAD", "PULLUP_H", "TIE_WEAK_HI_H", "PAD_A_ESD_H", "AMUXBUS_A",
+                           "AMUXBUS_B"]
+    assert list(view.outputs) == ["XRES_H_N", "TIE_LO_ESD", "TIE_HI_ESD"]
+    assert view.directions == {
+        **dict.fromkeys(["DISABLE_PULLUP_H", "INP_SEL_H", "EN_VDDIO_SIG_H", "ENABLE_VDDIO", "ENABLE_H",
+                         "FILT_IN_H"], "input"),
+        **dict.fromkeys(["PAD", "PULLUP_H", "TIE_WEAK_HI_H", "PAD_A_ESD_H", "AMUXBUS_A", "AMUXBUS_B"], "inout"),
+        **dict.fromkeys(["XRES_H_N", "TIE_LO_ESD", "TIE_HI_ESD"], "output"),
+    }
+    special = {"ENABLE_VDDIO": ("VCCHIB", "VSSD"), "XRES_H_N": ("VDDIO_Q", "VSSD"),
+               "AMUXBUS_A": ("VDDA", "VSSA"), "AMUXBUS_B": ("VDDA", "VSSA")}
+    assert view.related == {pin: special.get(pin, ("VDDIO", "VSSIO")) for pin in view.pins}
+    assert view.three_state == {}
+
+
+def test_pad_view_pin_without_related_power():
+    pins = read_cell_pins(PAD_NO_POWER, XRES)
+    assert pins["DISABLE_PULLUP_H"]["related_power_pin"] == "VDDIO"
+    assert pins["PAD"]["related_power_pin"] is None
+    with pytest.raises(PadError, match=f"{XRES} pin PAD has no related_power_pin"):
+        pad_view(XRES, PAD_NO_POWER)
+
+
+def test_pad_view_missing_cell_or_file(tmp_path):
+    with pytest.raises(PadError, match="cell nokit is not in the file"):
+        pad_view("nokit", PAD_NO_POWER)
+    with pytest.raises(CornerError, match="no such Liberty file"):
+        pad_view(XRES, tmp_path / "absent.lib")
+
+
+# pad plan on a case
+
+PINS = ["PAD", "PAD_A", "EN", "RES", "DIS"]
+CASE_RAILS = ["VDDIO", "VSSIO", "VCCD", "VSSD"]
+
+
+def case_view(extra=()):
+    pins = PINS + list(extra)
+    related = {**{pin: ("VDDIO", "VSSIO") for pin in pins}, "Y": ("VCCD", "VSSD")}
+    directions = {**{pin: "input" if pin in ("EN", "DIS") else "inout" for pin in pins}, "Y": "output"}
+    return CellView("pad_alias", pins, {"Y": None}, {}, related, directions=directions)
+
+
+def case_plan(table=None, view=None):
+    circuit = flatten(CASES / "pad_alias.spice", "pad_alias")
+    return pad_plan(view or case_view(), mode_table("pad_alias", table or TABLE), circuit, CASE_RAILS)
+
+
+def rows_of(plan, pin):
+    return [row for row in plan.rows if row.pin == pin]
+
+
+def test_case_alias_group():
+    plan = case_plan()
+    assert plan.aliases == [[("PAD", 0.0), ("PAD_A", 250.0)]]
+    assert plan.side == {"PAD": ["EN"], "PAD_A": ["EN"], "EN": ["DIS", "PAD"], "RES": ["DIS", "EN"],
+                         "DIS": ["EN"]}
+
+
+def test_case_alias_partner_left_open():
+    plan = case_plan()
+    for pin, partner in (("PAD", "PAD_A"), ("PAD_A", "PAD")):
+        rows = rows_of(plan, pin)
+        assert len(rows) == 2
+        for row in rows:
+            assert partner not in row.levels and partner not in row.held
+            assert row.held == {"DIS": 1}
+
+
+def test_case_side_input_drives_pad_alone():
+    rows = rows_of(case_plan(), "EN")
+    assert rows
+    for row in rows:
+        assert "PAD" in row.levels
+        assert "PAD_A" not in row.levels and "PAD_A" not in row.held
+
+
+def test_case_resistive_when():
+    plan = case_plan()
+    resistive = [(pin, state) for pin, state, reason in plan.listed if reason.startswith("resistive: ")]
+    assert resistive == [("RES", "DIS=0,EN=0"), ("RES", "DIS=0,EN=1")]
+    assert [row.levels for row in rows_of(plan, "RES")] == [{"DIS": 1, "EN": 1}, {"DIS": 1, "EN": 0}]
+    assert all(row.held == {"PAD": 0} for row in rows_of(plan, "RES"))
+
+
+def test_case_resistive_whole_pin():
+    table = {**TABLE, "resistive": [{"pin": "RES", "reason": "the pull-up conducts"}]}
+    plan = case_plan(table)
+    assert [item for item in plan.listed if item[0] == "RES"] == [("RES", "-", "resistive: the pull-up conducts")]
+    assert rows_of(plan, "RES") == []
+    assert len(plan.rows) == 9
+
+
+def test_case_unreachable_listed():
+    plan = case_plan()
+    assert [item for item in plan.listed if item[2].startswith("unreachable: ")] == [
+        ("EN", "DIS=0,PAD=1", "unreachable: PAD is held low while the pull-up is on")]
+
+
+def test_case_gray_order_and_count():
+    plan = case_plan()
+    assert [row.levels for row in rows_of(plan, "EN")] == [
+        {"DIS": 0, "PAD": 0}, {"DIS": 1, "PAD": 1}, {"DIS": 1, "PAD": 0}]
+    assert [row.levels for row in rows_of(plan, "PAD")] == [{"EN": 0}, {"EN": 1}]
+
+    table = {key: value for key, value in TABLE.items() if key not in ("resistive", "unreachable")}
+    full = case_plan(table)
+    assert [row.levels for row in rows_of(full, "RES")] == [
+        {"DIS": 0, "EN": 0}, {"DIS": 0, "EN": 1}, {"DIS": 1, "EN": 1}, {"DIS": 1, "EN": 0}]
+    assert full.listed == []
+    assert len(full.rows) == 2 + 2 + 4 + 4 + 2
+    assert len(plan.rows) == 2 + 2 + 3 + 2 + 2
+    assert len(plan.listed) == 3
+
+
+def test_case_table_holding_both_alias_members():
+    table = {**TABLE, "held": {**TABLE["held"], "PAD_A": 0}}
+    with pytest.raises(PadError, match="holds PAD and PAD_A, which are joined by resistors only"):
+        case_plan(table)
+
+
+@pytest.mark.parametrize("change", [
+    {"held": {**TABLE["held"], "SLEEP": 0}},
+    {"open": ["RES", "SLEEP"]},
+    {"resistive": [{"pin": "SLEEP", "reason": "on"}]},
+    {"unreachable": [{"when": {"SLEEP": 1}, "reason": "never"}]},
+])
+def test_check_table_unknown_pin(change):
+    with pytest.raises(PadError, match="pad_alias names SLEEP, which is not a pin of its shipped Liberty"):
+        case_plan({**TABLE, **change})
+
+
+def test_check_table_loose_input():
+    held = {pin: level for pin, level in TABLE["held"].items() if pin != "DIS"}
+    with pytest.raises(PadError, match="pad_alias neither holds nor opens DIS"):
+        case_plan({**TABLE, "held": held})
+
+
+def test_check_table_pin_missing_from_netlist():
+    table = {**TABLE, "held": {**TABLE["held"], "SLEEP": 0}}
+    with pytest.raises(PadError, match="the netlist has no port SLEEP"):
+        case_plan(table, case_view(["SLEEP"]))
+
+
+def test_plan_with_nothing_left():
+    table = {"open": PINS[2:], "resistive": [{"pin": pin, "reason": "on"} for pin in PINS]}
+    with pytest.raises(PadError, match="no pin has a combination left to measure"):
+        case_plan(table)
+
+
+# xres4v2 plan from the kit
+
+def test_xres4v2_plan():
+    liberty = kit_liberty()
+    header = read_header(liberty)
+    view = pad_view(XRES, liberty)
+    circuit = flatten(kit_netlist(), XRES)
+    rails = [port for port in circuit.ports if port in header.voltage_map]
+    plan = pad_plan(view, mode_table(XRES), circuit, rails)
+
+    assert len(plan.rows) == 226
+    assert [(pin, state) for pin, state, _ in plan.listed] == [
+        ("PULLUP_H", "DISABLE_PULLUP_H=0"), ("TIE_WEAK_HI_H", "-"), ("AMUXBUS_A", "-"), ("AMUXBUS_B", "-")]
+    assert plan.listed[1][2].startswith("resistive: ")
+    assert plan.listed[0][2].startswith("resistive: ")
+    assert plan.side["PAD"] == ["ENABLE_H", "ENABLE_VDDIO", "EN_VDDIO_SIG_H", "FILT_IN_H", "INP_SEL_H"]
+    assert [[port for port, _ in group] for group in plan.aliases] == [["PAD", "PAD_A_ESD_H"]]
+
+
+# configurations with a pad
+
+def pad_config(folder, liberty="kit", cells=False, pads=True):
+    lines = [
+        'run = "pads"',
+        'kit = "$PDK_ROOT/sky130A"',
+        'models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"',
+        'lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"',
+        'netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
+        'benches = ["charge"]',
+        f'build = "{folder / "build"}"',
+        "job_size = 64",
+        "",
+        "[[corner]]",
+        'name = "tt"',
+        'process = "tt"',
+        "temperature = 25",
+        "voltage = 1.8",
+        'liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"',
+    ]
+    if cells:
+        lines += ["", "[[cell]]", 'name = "sky130_fd_sc_hd__buf_8"']
+    if pads:
+        lines += [
+            "",
+            "[[pad]]",
+            f'name = "{XRES}"',
+            'netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"',
+            'lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lef/sky130_fd_io.lef"',
+        ]
+        if liberty == "kit":
+            lines.append(f'liberty = {{ tt = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/{XRES_LIBERTY}" }}')
+        elif liberty is not None:
+            lines.append(f"liberty = {liberty}")
+    path = folder / "pads.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return configuration.load(path, root=ROOT)
+
+
+def instance_nodes(deck, job):
+    """Node of every port of each probe's instance, by probe index."""
+    nodes = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"x\d+", words[0]):
+            assert words[-1] == job.cell
+            assert len(words) == len(job.ports) + 2, line
+            nodes[int(words[0][1:])] = dict(zip(job.ports, words[1:-1]))
+    return nodes
+
+
+def test_pad_decks_leave_alias_members_open(tmp_path):
+    require_pdk()
+    config = pad_config(tmp_path)
+    jobs = prepare(config)
+
+    assert [job.name for job in jobs] == [f"{XRES}__tt__part{part}" for part in range(1, 227)]
+    pins = {"PAD": 0, "PAD_A_ESD_H": 0}
+    for job in jobs:
+        deck = render(job, job.extra["models"], job.extra["section"])
+        lines = deck.splitlines()
+        sources = [line.split() for line in lines if line.startswith("v")]
+        words = deck.split()
+        nodes = instance_nodes(deck, job)
+        groups = [[port for port, _ in group] for group in job.extra["pad"].aliases]
+        assert groups == [["PAD", "PAD_A_ESD_H"]]
+        assert sorted(nodes) == [probe.index for probe in job.probes]
+
+        for probe in job.probes:
+            n = probe.index
+            ports = nodes[n]
+            assert ports[probe.pin] == f"p{n}"
+            for group in groups:
+                opened = [member for member in group if ports[member] == f"o{n}_{member}"]
+                assert len(group) - len(opened) == 1, (probe.pin, probe.state, ports)
+                for member in opened:
+                    node = ports[member]
+                    assert not any(node in source for source in sources), (probe.pin, node)
+                    assert words.count(node) == 1, (probe.pin, node)
+            for pin, partner in (("PAD", "PAD_A_ESD_H"), ("PAD_A_ESD_H", "PAD")):
+                if probe.pin == pin:
+                    pins[pin] += 1
+                    assert ports[partner] == f"o{n}_{partner}"
+            for port, level in {**probe.held, **probe.levels}.items():
+                power, ground = job.related[port]
+                supply = power if level else ground
+                assert ports[port] == f"s_{supply.lower()}", (probe.pin, probe.state, port)
+                assert f"v_{supply.lower()} s_{supply.lower()} 0 {job.supplies[supply]:g}" in lines
+    assert pins == {"PAD": 32, "PAD_A_ESD_H": 32}
+    assert sum(len(job.probes) for job in jobs) == len(jobs[0].extra["pad"].rows)
+
+
+@pytest.mark.parametrize("liberty", [None, "{}"])
+def test_pad_liberty_missing_corner(tmp_path, liberty):
+    require_pdk()
+    with pytest.raises(ConfigError, match=f"pad {XRES} has no shipped Liberty for corner tt"):
+        pad_config(tmp_path, liberty=liberty)
+
+
+def test_configuration_without_cells_or_pads(tmp_path):
+    require_pdk()
+    with pytest.raises(ConfigError, match=re.escape("no [[cell]] and no [[pad]]")):
+        pad_config(tmp_path, pads=False)
+
+
+def test_shipped_file_missing_a_netlist_pin(tmp_path):
+    require_pdk()
+    header = read_header(NO_AMUXBUS_B)
+    assert header.voltage_map["VDDIO"] == 3.3
+    pins = read_cell_pins(NO_AMUXBUS_B, XRES)
+    assert "AMUXBUS_A" in pins and "AMUXBUS_B" not in pins
+    assert "AMUXBUS_B" in flatten(kit_netlist(), XRES).ports
+
+    config = pad_config(tmp_path, liberty=f'{{ tt = "{NO_AMUXBUS_B}" }}')
+    with pytest.raises((RunError, PadError), match="AMUXBUS_B"):
+        prepare(config)
+
+
+def test_netlist_pin_missing_from_shipped_file_and_table(tmp_path, monkeypatch):
+    require_pdk()
+    shipped = mode_table(XRES)
+    held = {pin: level for pin, level in shipped.held.items() if pin != "AMUXBUS_B"}
+    monkeypatch.setattr(runner, "mode_table", lambda name: replace(shipped, held=held))
+
+    config = pad_config(tmp_path, liberty=f'{{ tt = "{NO_AMUXBUS_B}" }}')
+    with pytest.raises(RunError, match=f"port AMUXBUS_B of {XRES} is neither a supply"):
+        prepare(config)
+
+
+# static correction on a pad pin
+
+LEAK_FARAD = 1e-12
+
+
+@pytest.mark.parametrize("cell, ohms, share", [("pad_leak_over", 64e3, 0.1055), ("pad_leak_under", 71e3, 0.0951)])
+def test_pad_pin_leak(tmp_path, cell, ohms, share):
+    require_pdk()
+    netlist = CASES / "pad_leak.spice"
+    assert [device.value for device in flatten(netlist, cell).devices if device.kind == "resistor"] == [ohms]
+    config = write_config(tmp_path, [{
+        "name": cell, "netlist": str(netlist), "inputs": ["PAD"], "outputs": {},
+        "related_power_pin": "VDDIO", "related_ground_pin": "VSSIO",
+    }], run=cell, liberty=IO_HEADER)
+    [job] = prepare(config)
+    [probe] = job.probes
+    assert probe.swing == 3.3
+
+    start, ramp_end, end = job.edges.rise
+    crossing = start + job.corner.header.threshold("rise") * (ramp_end - start)
+    assert (end - crossing) / (ohms * LEAK_FARAD) == pytest.approx(share, abs=5e-4)
+
+    settings = {"charge": config["charge"]}
+    if share > config["charge"]["correction_limit"]:
+        with pytest.raises(MeasureError, match=r"PAD .* rise: static current correction is 10\.\d% of the charge"):
+            run_job(job, settings)
+        return
+    rows, _, _ = run_job(job, settings)
+    rise = next(row for row in rows if row["edge"] == "rise")
+    assert rise["correction_pct"] == pytest.approx(100 * share, abs=0.05)
+    assert rise["swing_v"] == 3.3
+    for row in rows:
+        assert row["c_ff"] == pytest.approx(1000.0, rel=0.01), row["edge"]
+
+
+def test_decks_name_no_path_of_the_build(tmp_path):
+    # a copy of the project, such as a fault run's, must find its kept simulations under the same keys
+    require_pdk()
+    config = pad_config(tmp_path)
+    for job in prepare(config)[:3]:
+        deck = render(job, job.extra["models"], job.extra["section"])
+        assert str(tmp_path) not in deck
+        assert '.lib "models.lib" tt' in deck

@@ -1,0 +1,339 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from imprint_pins.compare import SHIPPED_COLUMNS, bench_gate, compare_shipped, shipped_pins
+from imprint_pins.pads import PadPlan
+from imprint_pins.report import ReportError, bin_edges, number, write_report
+from imprint_pins.selection import select
+from imprint_pins.states import ProbePlan
+
+XRES = Path(__file__).parent / "fixtures" / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.disable_pullup.lib"
+PAD = "sky130_fd_io__top_xres4v2"
+COMMAND = "imprint-pins run configs/ci.toml (run ci)"
+PNG = b"\x89PNG\r\n\x1a\n"
+
+# pin, state, edge, C, Cpred, CR, settled, in fF
+BENCHES = [
+    ("DISABLE_PULLUP_H", "ENABLE_H=0", "rise", 17.5, 17.8, 18.9, 17.6),
+    ("DISABLE_PULLUP_H", "ENABLE_H=1", "rise", 21.0, 21.2, 21.5, 22.4),
+    ("DISABLE_PULLUP_H", "ENABLE_H=0", "fall", 16.2, 16.2, 16.2, 16.2),
+    ("DISABLE_PULLUP_H", "ENABLE_H=1", "fall", 15.4, 15.4, 15.4, 15.4),
+    ("PAD", "INP_SEL_H=0", "rise", 900.0, 900.0, 900.0, 900.0),
+    ("PAD", "INP_SEL_H=1", "rise", 905.0, 905.0, 905.0, 905.0),
+    ("PAD", "INP_SEL_H=0", "fall", 898.0, 898.0, 898.0, 898.0),
+    ("PAD", "INP_SEL_H=1", "fall", 903.0, 903.0, 903.0, 903.0),
+]
+
+LISTED = [
+    ("TIE_WEAK_HI_H", "-", "resistive: tied to VDDIO through the weak pull-up's resistor in every state"),
+    ("PULLUP_H", "DISABLE_PULLUP_H=0", "resistive: the enabled pull-up joins it to VDDIO"),
+    ("PULLUP_H", "DISABLE_PULLUP_H=1", "unreachable: a made-up reason that leaves PULLUP_H unmeasured"),
+    ("PAD", "INP_SEL_H=1,FILT_IN_H=1", "unreachable: a made-up state left out of a measured pin"),
+]
+
+
+def results():
+    rows = []
+    for pin, state, edge, c, cpred, cr, settled in BENCHES:
+        where = {"cell": PAD, "pin": pin, "corner": "tt", "state": state, "edge": edge}
+        rows.append(dict(where, bench="charge", c_ff=c, cpred_ff=cpred, settled_ff=np.nan))
+        rows.append(dict(where, bench="resistor", c_ff=cr, cpred_ff=np.nan, settled_ff=settled))
+    return pd.DataFrame(rows)
+
+
+def pad_row():
+    # PAD has no shipped capacitance and takes the header's default of 0
+    return {"cell": PAD, "pin": "PAD", "corner": "tt", "figure": "capacitance", "written_ff": 904.0,
+            "shipped_ff": 0.0, "source": "library default", "error_pct": math.inf,
+            "smallest_ff": 898.0, "smallest_state": "INP_SEL_H=0", "smallest_edge": "fall", "average_ff": 901.5,
+            "largest_ff": 905.0, "largest_state": "INP_SEL_H=1", "largest_edge": "rise",
+            "optimistic_max": True, "optimistic_min": False}
+
+
+def inputs(tmp_path):
+    frame = results()
+    selected = select(frame[frame["bench"] == "charge"])
+    pullup = compare_shipped(selected[selected["pin"] == "DISABLE_PULLUP_H"], shipped_pins(XRES, PAD), PAD, "tt")
+    comparison = pd.concat([pullup, pd.DataFrame([pad_row()])], ignore_index=True)
+    plan = PadPlan(
+        rows=[ProbePlan("DISABLE_PULLUP_H", {"ENABLE_H": level}) for level in (0, 1)]
+        + [ProbePlan("PAD", {"INP_SEL_H": level}) for level in (0, 1)],
+        listed=list(LISTED),
+        side={"DISABLE_PULLUP_H": ["ENABLE_H"], "PAD": ["INP_SEL_H"], "PULLUP_H": ["DISABLE_PULLUP_H"]},
+        # the second group is made up, with a resistance the graph could not settle
+        aliases=[[("PAD", 0.0), ("PAD_A_ESD_H", 249.7)], [("FILT_IN_H", 0.0), ("INP_SEL_H", None)]],
+    )
+    return {"folder": tmp_path / "report", "pad": PAD, "corner": "tt", "comparison": comparison,
+            "selected": selected, "gates": bench_gate(frame), "plan": plan, "median": 10.85, "bound": 25.0,
+            "withheld": [], "command": COMMAND}
+
+
+def report(tmp_path, **changes):
+    arguments = inputs(tmp_path)
+    arguments.update(changes)
+    path = write_report(**arguments)
+    return path, path.read_text().splitlines()
+
+
+def row_of(lines, *cells):
+    start = "| " + " | ".join(cells) + " |"
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, f"{start} is in the report {len(found)} times"
+    return found[0]
+
+
+# the report
+
+def test_written(tmp_path):
+    path, lines = report(tmp_path)
+
+    assert path == tmp_path / "report" / f"{PAD}__tt.md"
+    assert lines[0] == f"# {PAD} at tt"
+    assert [line for line in lines[1:] if line][:2] == [
+        f"This report comes from {COMMAND}.",
+        "Verdict: written, median error 10.85% against the specification's 25%.",
+    ]
+
+
+def test_withheld(tmp_path):
+    reasons = ["PULLUP_H has no measured state", "median error 61.2% above the bound"]
+    _, lines = report(tmp_path, median=61.2, withheld=reasons)
+
+    assert ("Verdict: withheld (PULLUP_H has no measured state; median error 61.2% above the bound), "
+            "median error 61.2% against the specification's 25%.") in lines
+
+
+def test_error_by_hand(tmp_path):
+    _, lines = report(tmp_path)
+
+    # (21.000 - 18.729) / 18.729 = 2.271 / 18.729 = 12.13 %
+    assert row_of(lines, "DISABLE_PULLUP_H", "rise_capacitance") == (
+        "| DISABLE_PULLUP_H | rise_capacitance | 18.73 | 21 | 12.13 | 17.5 (ENABLE_H=0, rise) | 19.25 "
+        "| 21 (ENABLE_H=1, rise) | yes | yes |")
+    # (16.200 - 17.917) / 17.917 = -1.717 / 17.917 = -9.583 %
+    assert "| 16.2 | -9.583 |" in row_of(lines, "DISABLE_PULLUP_H", "fall_capacitance")
+
+
+def test_library_default_unbounded(tmp_path):
+    _, lines = report(tmp_path)
+
+    assert row_of(lines, "PAD", "capacitance") == (
+        "| PAD | capacitance | 0 (library default) | 904 | unbounded (shipped 0) | 898 (INP_SEL_H=0, fall) "
+        "| 901.5 | 905 (INP_SEL_H=1, rise) | yes | no |")
+    assert ("The histogram plots the error of 2 figures in bins of 10%, "
+            "and leaves out 1 figure whose shipped value is 0. "
+            "0 figures above 100% are drawn in the bin just above 100%.") in lines
+
+
+def test_every_listed_row(tmp_path):
+    _, lines = report(tmp_path)
+
+    for pin, state, reason in LISTED:
+        row_of(lines, pin, "every state" if state == "-" else state, reason)
+    unmeasured = lines.index("These pins have no measured state.")
+    assert lines[unmeasured + 4:unmeasured + 6] == [
+        f"| TIE_WEAK_HI_H | {LISTED[0][2]} |",
+        f"| PULLUP_H | {LISTED[1][2]} |",
+    ]
+
+
+def test_side_inputs_and_aliases(tmp_path):
+    _, lines = report(tmp_path)
+
+    assert row_of(lines, "DISABLE_PULLUP_H", "ENABLE_H") == "| DISABLE_PULLUP_H | ENABLE_H | 2 |"
+    assert row_of(lines, "1", "PAD_A_ESD_H") == "| 1 | PAD_A_ESD_H | PAD | 249.7 | no |"
+    assert row_of(lines, "1", "PAD") == "| 1 | PAD | PAD | 0 | yes |"
+    assert row_of(lines, "2", "INP_SEL_H") == "| 2 | INP_SEL_H | FILT_IN_H | unknown | no |"
+    assert any("the members not measured are left open" in line for line in lines)
+
+
+def test_histogram_file(tmp_path):
+    path, lines = report(tmp_path)
+
+    picture = path.parent / f"{PAD}__tt_histogram.png"
+    assert picture.stat().st_size > 1000
+    assert picture.read_bytes()[:8] == PNG
+    assert f"![error histogram of {PAD} at tt]({picture.name})" in lines
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_widest_gap_rows(tmp_path, order):
+    gates = inputs(tmp_path)["gates"]
+    if order == "reversed":
+        gates = gates.iloc[::-1]
+    _, lines = report(tmp_path, gates=gates)
+
+    # CR is 1.1 fF off Cpred at ENABLE_H=0 and 0.3 fF at ENABLE_H=1, settled is 0.1 fF off C and 1.4 fF
+    assert row_of(lines, "DISABLE_PULLUP_H", "rise", "CR against Cpred") == (
+        "| DISABLE_PULLUP_H | rise | CR against Cpred | ENABLE_H=0 | 18.9 | 17.8 | 17.5 | 17.6 | 8 | passed |")
+    assert row_of(lines, "DISABLE_PULLUP_H", "rise", "settled against C") == (
+        "| DISABLE_PULLUP_H | rise | settled against C | ENABLE_H=1 | 21.5 | 21.2 | 21 | 22.4 | 2.381 | passed |")
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_tied_gap_takes_first_state(tmp_path, order):
+    gates = inputs(tmp_path)["gates"]
+    pad = gates["pin"] == "PAD"
+    gates.loc[pad, "cr_ff"] = gates.loc[pad, "cpred_ff"] + 2.0
+    if order == "reversed":
+        gates = gates.iloc[::-1]
+    _, lines = report(tmp_path, gates=gates)
+
+    assert "| INP_SEL_H=0 | 902 | 900 | 900 |" in row_of(lines, "PAD", "rise", "CR against Cpred")
+
+
+def test_without_resistor_bench(tmp_path):
+    _, lines = report(tmp_path, gates=None)
+
+    section = lines.index("## CR beside C")
+    assert lines[section + 2] == "The resistor bench did not run, so there is no CR to set beside C."
+    assert lines[section + 4].startswith("## ")
+
+
+def test_median_at_bound(tmp_path):
+    _, lines = report(tmp_path, median=25.0)
+    assert "Verdict: written, median error 25% against the specification's 25%." in lines
+
+
+# numbers and bins
+
+@pytest.mark.parametrize("value, text", [
+    (1117.215, "1117"), (249.7, "249.7"), (18.729, "18.73"), (-9.583077, "-9.583"), (0.0123456, "0.01235"),
+    (9.99996, "10"), (12346.0, "12350"), (0.0, "0"), (25.0, "25"),
+])
+def test_four_figures(value, text):
+    assert number(value) == text
+
+
+def test_bins_clip_an_outlier():
+    errors = [-73.3, 12.0, 18240.0]
+    edges = bin_edges(errors)
+
+    assert edges[0] == -80.0 and edges[-1] == 110.0
+    assert list(np.histogram([min(e, 105.0) for e in errors], bins=edges)[0])[-1] == 1
+
+
+def test_bins_on_tens():
+    errors = [-9.583, 12.13, 19.99, 20.0]
+    edges = bin_edges(errors)
+
+    assert list(edges) == [-10.0, 0.0, 10.0, 20.0, 30.0]
+    assert list(np.histogram(errors, bins=edges)[0]) == [1, 0, 2, 1]
+
+
+# inputs that must fail
+
+def test_empty_comparison(tmp_path):
+    comparison = inputs(tmp_path)["comparison"].iloc[0:0]
+    with pytest.raises(ReportError, match="no comparison rows"):
+        report(tmp_path, comparison=comparison)
+
+
+@pytest.mark.parametrize("column", SHIPPED_COLUMNS)
+def test_missing_column(tmp_path, column):
+    comparison = inputs(tmp_path)["comparison"].drop(columns=column)
+    with pytest.raises(ReportError, match=f"comparison has no column {column}"):
+        report(tmp_path, comparison=comparison)
+
+
+def test_pin_missing_from_selection(tmp_path):
+    selected = inputs(tmp_path)["selected"]
+    with pytest.raises(ReportError, match="pin PAD of the comparison has no selected row"):
+        report(tmp_path, selected=selected[selected["pin"] != "PAD"])
+
+
+@pytest.mark.parametrize("column", ["written_ff", "shipped_ff", "error_pct"])
+@pytest.mark.parametrize("value", [math.nan, "n/a"])
+def test_not_a_number(tmp_path, column, value):
+    comparison = inputs(tmp_path)["comparison"].astype({column: object})
+    comparison.loc[1, column] = value
+    with pytest.raises(ReportError, match=f"DISABLE_PULLUP_H has {column} .*, not a number"):
+        report(tmp_path, comparison=comparison)
+
+
+def test_unbounded_error_against_nonzero_shipped(tmp_path):
+    comparison = inputs(tmp_path)["comparison"]
+    comparison.loc[0, "error_pct"] = math.inf
+    with pytest.raises(ReportError, match="only a shipped 0 leaves the error unbounded"):
+        report(tmp_path, comparison=comparison)
+
+
+def test_median_past_bound_unwithheld(tmp_path):
+    with pytest.raises(ReportError, match="above the bound of 25%, yet no reason withholds"):
+        report(tmp_path, median=25.01)
+
+
+@pytest.mark.parametrize("where", ["under a file", "a file"])
+def test_folder_not_writable(tmp_path, where):
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    folder = taken / "report" if where == "under a file" else taken
+    with pytest.raises(ReportError, match="cannot write the report"):
+        report(tmp_path, folder=folder)
+
+
+def test_every_error_unbounded(tmp_path):
+    comparison = inputs(tmp_path)["comparison"]
+    comparison["shipped_ff"] = 0.0
+    comparison["error_pct"] = math.inf
+    path, lines = report(tmp_path, comparison=comparison, median=math.inf, withheld=["no shipped value"])
+
+    assert "Verdict: withheld (no shipped value), median error unbounded against the specification's 25%." in lines
+    assert ("The histogram plots the error of 0 figures in bins of 10%, "
+            "and leaves out 3 figures whose shipped value is 0. "
+            "0 figures above 100% are drawn in the bin just above 100%.") in lines
+    assert (path.parent / f"{PAD}__tt_histogram.png").read_bytes()[:8] == PNG
+
+
+def other_corner(arguments):
+    arguments["comparison"].loc[0, "corner"] = "ss"
+
+
+def pin_not_compared(arguments):
+    arguments["comparison"] = arguments["comparison"][arguments["comparison"]["pin"] != "PAD"]
+
+
+def gate_pin_missing(arguments):
+    arguments["gates"] = arguments["gates"][arguments["gates"]["pin"] != "PAD"]
+
+
+def gate_garbled(arguments):
+    arguments["gates"] = arguments["gates"].astype({"passed": object})
+    arguments["gates"].loc[0, "passed"] = "maybe"
+
+
+def side_missing(arguments):
+    del arguments["plan"].side["PAD"]
+
+
+def alias_garbled(arguments):
+    arguments["plan"].aliases[0][1] = ("PAD_A_ESD_H", math.nan)
+
+
+def listed_garbled(arguments):
+    arguments["plan"].listed.append(("PULLUP_H", "DISABLE_PULLUP_H=1"))
+
+
+def no_command(arguments):
+    arguments["command"] = " "
+
+
+@pytest.mark.parametrize("change, message", [
+    (other_corner, "comparison holds rows of corner ss"),
+    (pin_not_compared, "pin PAD was selected but has no comparison row"),
+    (gate_pin_missing, "pin PAD, fall edge, has no gate row"),
+    (gate_garbled, "has passed 'maybe', not yes or no"),
+    (side_missing, "gives no side inputs for pin PAD"),
+    (alias_garbled, "alias member .*PAD_A_ESD_H"),
+    (listed_garbled, "not a pin, a state and a reason"),
+    (no_command, "no command names the run"),
+], ids=lambda item: getattr(item, "__name__", ""))
+def test_garbled_input(tmp_path, change, message):
+    arguments = inputs(tmp_path)
+    change(arguments)
+    with pytest.raises(ReportError, match=message):
+        write_report(**arguments)

@@ -24,8 +24,19 @@ The deck reads the kit's library first and the cell's netlist after it, so the c
 
 imprint_pins.netlists.write_pad_copy therefore writes the pad's whole hierarchy and places an `.include` of the copy as the first statement of each subcircuit that calls the device. In sky130_fd_io__top_xres4v2 that is only sky130_fd_io__signal_5_sym_hv_local_5term. It also drops m=1 from those calls, since a call with m= stops the run as in the last row of the table. A multiplier of 1 is the default, so the circuit is unchanged, and any other multiplier on such a call stops write_pad_copy with an error.
 
-With the copy, an operating point of the whole pad at tt converges. The supplies are at the voltage_map of the shipped tt header, and the inputs and PAD are tied low. The ngspice run of tests/test_padnet.py::test_xres4v2_operating_point took 10 to 11 s on its own, about as long as a deck with the single device, so most of it goes to reading the kit's library.
+With the copy, an operating point of the whole pad at tt converges. The supplies are at the voltage_map of the shipped tt header, and the inputs and PAD are tied low. 
 
-## Not measured yet: effect on a pin
+## Effect on a pin
 
-The effect of the copy on the capacitance of a pin has not been measured. The runner does not yet prepare pad jobs with write_pad_copy (prepare() writes the single cell with write_copy), so no charge bench has run on sky130_fd_io__top_xres4v2 PAD. Without the copy the pad does not simulate at all, so there is no run without it to compare against. The reference for that pin is the shipped library sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib, which gives PAD a capacitance of 0.932414 pF.
+The device's share of a pin was measured on sky130_fd_io__top_xres4v2 PAD at tt, in the state with every side input low (ENABLE_H, ENABLE_VDDIO, EN_VDDIO_SIG_H, FILT_IN_H and INP_SEL_H at 0). The charge bench ran the job with the pad's settings of configs/ci.toml (gmin 1e-10, a first window of 200 ramps) once as prepared and once with the call of the copied device taken out of sky130_fd_io__signal_5_sym_hv_local_5term. The pad calls that clamp four times, in sky130_fd_io__gpio_buf_localesd, so the second run has none of the four devices. With the call gone, the copy is read but used nowhere.
+
+| Edge | C with the device (fF) | C without it (fF) | Difference (fF) | Share of C |
+|---|---|---|---|---|
+| rise | 246.059 | 242.326 | 3.734 | 1.52% |
+| fall | 245.968 | 242.235 | 3.733 | 1.52% |
+
+The share is taken of the C with the device. The numbers were printed by tests/test_padnet.py::test_esd_copy_effect_on_pad, which also prints C1 and C2 of each edge. The comparison of the measured PAD capacitance with the 0.932414 pF of the shipped library sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib is in the pad report (Pads, section Report).
+
+## Section library
+
+Each job folder also holds models.lib, a library of one section, which is the selected corner's section of the kit's combined library with its include paths made absolute. ngspice reads the includes of every section of a file named by `.lib` before it keeps the one asked for, so a deck that names sky130.lib.spice spends several seconds a process on sections it never uses. The copy holds the section's own lines, so every model and parameter is the kit's, and the run key still follows each include into the kit's files. It is written by imprint_pins.netlists.section_library.

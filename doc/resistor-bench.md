@@ -8,7 +8,13 @@ From the pin's 50% crossing the bench gives CR = t50 / (R ln 2). t50 runs from t
 
 CR equals the full-swing C only for a linear capacitor, because the crossing weights C(v) by 1/(V - v) over the first half of the swing. For a single junction (grading coefficient 0.45, built-in potential 0.8 V) over 3.3 V, CR is 13.6% above Q/V rising and 15.7% below falling, with both benches correct (tests/test_resistor.py::test_junction_prediction, by quadrature of the closed form). Each edge's CR is therefore compared with Cpred, the charge bench's prediction of the resistor bench from that edge's own charge-voltage curve. The charge delivered over the charge bench's ramp, less the static current, is tabulated against the pin voltage, and dQ/dt = (Vs(t) - v(Q)) / R is solved for the same resistor and the same 1 ps step until the pin reaches 50% of its swing.
 
-Cpred treats the curve as quasi-static. A pin whose internal nodes follow it on the charge bench's 0.17 ns ramp but not through the resistor (or the reverse) gives a CR that differs from Cpred with both benches correct. This is listed as imprint-pins:review:slew_dependent_curve.
+A curve taken alone is quasi-static. Charge that sits behind a resistance comes partly after the charge bench's 0.17 ns ramp, while the resistor bench's slower edge lets much of it in before the crossing, so Cpred also models that charge. The charge that flows after the ramp, less the static current, is fitted by non-negative least squares as a sum of relaxations a_j tau_j (1 - exp(-t/tau_j)) on a fixed grid of time constants, 8 a decade from a tenth of the ramp to three times the settle window. Each point of the fit is weighted by the inverse of the charge come so far, because the first picoseconds after the ramp decide how much of the ramp's charge the fast relaxations took. Each relaxation is read as a branch, a linear capacitance C_j behind a resistance with time constant tau_j, which follows the measured ramp from rest, and C_j is the capacitance that leaves a_j tau_j still to come at the ramp's end. The near curve is the ramp's curve less the branches' own charge, and the resistor bench is solved with the near curve and the branches side by side. Late charge of no more than 0.05% of the edge's charge is read as none, and Cpred is then the quasi-static figure.
+
+The model assumes that the late charge comes from linear branches that follow the pin from the start of the edge. For a capacitor with a second one behind a resistor, at 37.5 ps and at 3 ns, Cpred is within 0.03% of the closed form where the quasi-static curve misses by 4% to 38% (tests/test_resistor.py::test_branch_prediction, which allows 0.5%), and a pin with no late charge keeps the quasi-static figure (test_branch_removed, test_late_floor). A series resistance that changes with the pin voltage (a pass transistor) can give a tail that asks more of the ramp's charge than reached the pin. The fit is then held so that the near curve keeps at least 1% of every rise of the measured curve over the first half of the swing (test_near_curve_held_rising).
+
+Two kinds of pin still break the assumption. Charge set off by a switching event late in the ramp, such as the Miller charge of a stage that switches or a node that a switch lets go, is read as a branch that followed the pin from the start of the edge, so Cpred puts too much of it into the first half of the swing. A node that follows the pin on the ramp but is clamped before the ramp ends leaves no late charge to fit, so its Cpred stays quasi-static. The Miller node of schmitt_miller_slow shows both (tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant). Recomputed from the kept simulations of run ci, the largest |CR - Cpred| of a core cell grows from 0.19 fF to 0.70 fF with the branches (ebufn_2 Z), because the late charge of a core pin comes from its transistors switching. A `[[cell]]` therefore keeps the quasi-static curve unless its entry sets `cpred = "branches"`, and a `[[pad]]`, whose late charge sits behind poly and filter resistors, takes the branches unless it sets `cpred = "curve"`. The table under Measured values was taken with the quasi-static Cpred. The miss remains listed as imprint-pins:review:slew_dependent_curve.
+
+The bench resistor is 20 kohm unless the configuration gives a pin its own. configs/ci.toml gives xres4v2 PAD and PAD_A_ESD_H 700 ohm, so that R times their capacitance on the plain netlist (about 250 fF) is near the charge bench's ramp. At 20 kohm the pin takes some nanoseconds to its crossing, the input stage switches on the way in the states with EN_VDDIO_SIG_H high, and CR falls below a Cpred that the fast ramp cannot tell of (design review P1). A bench resistor chosen this way is set in the configuration before any run, as every bench resistor is.
 
 ## Settled charge
 
@@ -40,5 +46,7 @@ The settled charge of ebufn_2 Z lies 3.4% to 3.8% above the charge bench's C in 
 | 1 pF capacitor (cap1p.spice), 1 kohm | tests/test_bench.py::test_one_picofarad_in_both_benches | C, C1, C2, Cpred, CR and the settled charge within 1% of 1 pF |
 | 100 fF with 2 x 20 fF of Miller charge after the crossing on both edges (schmitt_miller.spice) | tests/test_bench.py::test_late_charge_seen_by_settled_charge | C and the settled charge 140 fF, CR under 125 fF; a charge bench patched to leave out the late charge (tests/faults/charge_drops_late_charge.patch) fails the gate |
 | 100 fF, 50 fF behind 20 kohm and 20 fF behind 50 Mohm (two_tails.spice) | tests/test_bench.py::test_two_time_constants | the settled charge reads 170 fF, and the gate fails while the charge bench reads less |
-| the Miller node of schmitt_miller on 10 kohm (schmitt_miller_slow.spice) | tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant | a listed miss: CR and Cpred disagree by 14% rising |
+| the Miller node of schmitt_miller on 10 kohm (schmitt_miller_slow.spice) | tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant | a listed miss: CR is 14% above the quasi-static Cpred rising, and with the branches also 16% below it falling |
+| 100 fF at the pin and 150 fF behind 250 ohm or 20 kohm (rc_ladder.spice, rc_ladder_slow.spice) | tests/test_bench.py::test_rc_ladder | CR and Cpred within 1% or 0.05 fF, and the quasi-static Cpred misses the 20 kohm ladder by more than 5% |
+| a capacitor with a second one behind a resistor, 37.5 ps and 3 ns, closed form | tests/test_resistor.py::test_branch_prediction | Cpred within 0.5% of the closed form |
 | gate limits | tests/test_gate.py::test_gate_limit | just inside and just past 5% on a 200 fF reference and 5 fF on a 20 fF one, both signs |
