@@ -200,12 +200,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - A pad job holds one probe (``job_size = 1`` of a ``[[pad]]``).
      - ``tests/test_configs.py::test_ci_processes_by_bench_and_job_size`` (452 pad jobs of one probe).
    * - X3 Newton iterations at the kit's gmin
-     - In the resistor bench's INP_SEL_H states with PAD high, ngspice took about 21 Newton iterations a time point at gmin 1e-12 over the 10 us windows, and one job ran for minutes.
+     - In the resistor bench's INP_SEL_H states with PAD high, ngspice needed many Newton iterations a time point at gmin 1e-12 over the 10 us windows (single-deck probes outside the repository), and such a job took minutes where the others took seconds.
      - major
      - The pad runs at gmin 1e-10. The static current that gmin adds is removed as every static current is.
      - ``tests/test_padnet.py::test_pad_gmin_leaves_charge``: C, C1 and C2 of PAD at both gmin values agree within 0.1% (within 0.004% in its printout).
    * - X4 pad states unsettled past the estimate
-     - PAD_A_ESD_H carries a tail of about 100 ns that the estimate from a 6.7 ns first window missed, and in the eight states of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, rise and fall C differ by 1.1% with a 33 ns first window. This is T1 on a pad.
+     - PAD_A_ESD_H carries a tail far longer than a 6.7 ns first window, which the estimate from that window missed, and in the eight states of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, rise and fall C differ by 1.1% with a 33 ns first window. This is T1 on a pad.
      - major
      - The pad's first window is 200 ramps (33 ns), which settles PAD_A_ESD_H. The eight states stay failed: a failing pad state is a listed miss that keeps the pad out of the written library, and no default stands in for it.
      - Run ci (the eight states in the report and in ``imprint-pins:pad:sky130_fd_io__top_xres4v2``), and ``tests/test_misses.py`` for the rows left out.

@@ -8,7 +8,7 @@ The pad's whole hierarchy is copied from sky130_fd_io.spice into each job folder
 
 A pad job holds one probe. With several probes in one deck every probe takes the time steps of all the others in a matrix that many times larger, which in trials here cost far more than the model loading it saves. The `job_size` of a `[[pad]]` entry sets this, and it is 1 unless given.
 
-A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` for that pad alone. configs/ci.toml runs xres4v2 at gmin 1e-10, because at the kit's 1e-12 ngspice took about twenty Newton iterations a time point in the resistor bench's 10 us windows of some INP_SEL_H states, and one job ran for minutes. The static current that gmin adds across the junctions is removed like any static current, and PAD's C, C1 and C2 at the two values agree within 0.1% (tests/test_padnet.py::test_pad_gmin_leaves_charge). The first settle window is 200 ramps (33 ns), because PAD_A_ESD_H carries a tail of about 100 ns that the estimate from a 6.7 ns window misses (design review finding X4). From there the window grows as for any pin.
+A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` for that pad alone. configs/ci.toml runs xres4v2 at gmin 1e-10, because at the kit's 1e-12 ngspice needed many Newton iterations a time point in the resistor bench's 10 us windows of some INP_SEL_H states, in single-deck probes outside the repository, and such a job took minutes where the others took seconds. The static current that gmin adds across the junctions is removed like any static current, and PAD's C, C1 and C2 at the two values agree within 0.1% (tests/test_padnet.py::test_pad_gmin_leaves_charge). The first settle window is 200 ramps (33 ns), because PAD_A_ESD_H carries a tail far longer than a 6.7 ns window, which the estimate from that window misses (design review finding X4). From there the window grows as for any pin.
 
 ## Pad mode table
 
