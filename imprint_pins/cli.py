@@ -127,7 +127,8 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses)
                             if other.cell == name and other.corner.name == corner_name and other.name in misses
                             for probe in other.probes)
             plan.listed += [(pin, state, f"failed: {message}") for pin, state, message in failed]
-            plan.rows = [row for row in plan.rows if (row.pin, row.state) not in {(p, s) for p, s, _ in failed}]
+            gone = {(pin, state) for pin, state, _ in failed}
+            plan.rows = [row for row in plan.rows if (row.pin, row.state) not in gone]
             unmeasured = plan.unmeasured()
             shipped = shipped_pins(job.corner.header.path, name)
             comparison = compare_shipped(selected, shipped, name, corner_name, unmeasured=unmeasured)

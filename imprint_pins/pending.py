@@ -51,7 +51,9 @@ def unlisted(rows, key, figures):
     row = next((row for row in rows if row.key == key), None)
     if row is None:
         return f"the pending list has no row {key}"
-    missing = [figure for figure in figures if figure not in row.reason]
+    # a figure counts only standing whole, so "4 states of PAD" is not found in "14 states of PAD_A_ESD_H"
+    missing = [figure for figure in figures
+               if not re.search(rf"(?<![\w.]){re.escape(figure)}(?!\w)", row.reason)]
     if missing:
         return f"row {key} of the pending list does not give the measured {missing[0]}"
     return None

@@ -100,6 +100,19 @@ def test_withheld_pad_listed_with_its_figure():
     ("imprint-pins:pad:sky130_fd_io__top_gpiov2", ["61.3%"], "has no row imprint-pins:pad:sky130_fd_io__top_gpiov2"),
     ("imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.4%"], "does not give the measured 61.4%"),
     ("imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.3%", "2.0%"], "does not give the measured 2.0%"),
+    ("imprint-pins:pad:sky130_fd_io__top_xres4v2", ["1.3%"], "does not give the measured 1.3%"),
 ])
 def test_withheld_pad_not_listed(key, figures, message):
     assert message in unlisted(WITHHELD, key, figures)
+
+
+STATES = [Row("imprint-pins:pad:sky130_fd_io__top_xres4v2", "14 states of PAD_A_ESD_H fail, median 73.3%")]
+
+
+@pytest.mark.parametrize("figure", ["4 states of PAD", "14 states of PAD", "4 states of PAD_A_ESD_H", "3.3%"])
+def test_figure_found_only_whole(figure):
+    assert "does not give the measured" in unlisted(STATES, STATES[0].key, [figure])
+
+
+def test_whole_figures_found():
+    assert unlisted(STATES, STATES[0].key, ["14 states of PAD_A_ESD_H", "73.3%"]) is None
