@@ -190,7 +190,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - The window grows straight to the length that the estimated time constant needs, at least twice the last, so FILT_IN_H's states settle in two growths from the pad's first window of 200 ramps. The two-core CI run gives the wall time of the whole.
      - Run ci, where every FILT_IN_H state settles, and the two-core CI run quoted in the closing note.
    * - X1 section library
-     - A deck naming the kit's combined library with ``.lib`` spends several seconds a process reading every section's includes before it keeps the one asked for, which made one pad probe cost about three times its simulation.
+     - A deck naming the kit's combined library with ``.lib`` spends most of a short process's time reading every section's includes before it keeps the one asked for, as single-deck probes outside the repository showed for a pad probe.
      - major
      - Each job folder gets models.lib, the selected section's own lines with absolute paths (``doc/models.md``).
      - ``tests/test_section.py`` and ``tests/test_padnet.py::test_esd_copy_effect_on_pad``, which gives the same figures as before to 0.02%.

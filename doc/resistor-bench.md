@@ -12,7 +12,7 @@ A curve taken alone is quasi-static. Charge that sits behind a resistance comes 
 
 The model assumes that the late charge comes from linear branches that follow the pin from the start of the edge. For a capacitor with a second one behind a resistor, at 37.5 ps and at 3 ns, Cpred is within 0.03% of the closed form where the quasi-static curve misses by 4% to 38% (tests/test_resistor.py::test_branch_prediction, which allows 0.5%), and a pin with no late charge keeps the quasi-static figure (test_branch_removed, test_late_floor). A series resistance that changes with the pin voltage (a pass transistor) can give a tail that asks more of the ramp's charge than reached the pin. The fit is then held so that the near curve keeps at least 1% of every rise of the measured curve over the first half of the swing (test_near_curve_held_rising).
 
-Two kinds of pin still break the assumption. Charge set off by a switching event late in the ramp, such as the Miller charge of a stage that switches or a node that a switch lets go, is read as a branch that followed the pin from the start of the edge, so Cpred puts too much of it into the first half of the swing. A node that follows the pin on the ramp but is clamped before the ramp ends leaves no late charge to fit, so its Cpred stays quasi-static. The Miller node of schmitt_miller_slow shows both (tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant). Recomputed from the kept simulations of run ci, the largest |CR - Cpred| of a core cell grows from 0.19 fF to 0.70 fF with the branches (ebufn_2 Z), because the late charge of a core pin comes from its transistors switching. A `[[cell]]` therefore keeps the quasi-static curve unless its entry sets `cpred = "branches"`, and a `[[pad]]`, whose late charge sits behind poly and filter resistors, takes the branches unless it sets `cpred = "curve"`. The table under Measured values was taken with the quasi-static Cpred. The miss remains listed as imprint-pins:review:slew_dependent_curve.
+Two kinds of pin still break the assumption. Charge set off by a switching event late in the ramp, such as the Miller charge of a stage that switches or a node that a switch lets go, is read as a branch that followed the pin from the start of the edge, so Cpred puts too much of it into the first half of the swing. A node that follows the pin on the ramp but is clamped before the ramp ends leaves no late charge to fit, so its Cpred stays quasi-static. The Miller node of schmitt_miller_slow shows both (tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant). The largest |CR - Cpred| of a core cell is 0.19 fF in run ci with the quasi-static curve, and a recomputation of run ci's kept simulations with the branches, by a script outside the repository, put it at 0.70 fF (ebufn_2 Z), because the late charge of a core pin comes from its transistors switching. A `[[cell]]` therefore keeps the quasi-static curve unless its entry sets `cpred = "branches"`, and a `[[pad]]`, whose late charge sits behind poly and filter resistors, takes the branches unless it sets `cpred = "curve"`. The table under Measured values was taken with the quasi-static Cpred. The miss remains listed as imprint-pins:review:slew_dependent_curve.
 
 The bench resistor is 20 kohm unless the configuration gives a pin its own. configs/ci.toml gives xres4v2 PAD and PAD_A_ESD_H 700 ohm, so that R times their capacitance on the plain netlist (about 250 fF) is near the charge bench's ramp. At 20 kohm the pin takes some nanoseconds to its crossing, the input stage switches on the way in the states with EN_VDDIO_SIG_H high, and CR falls below a Cpred that the fast ramp cannot tell of (design review P1). A bench resistor chosen this way is set in the configuration before any run, as every bench resistor is.
 
