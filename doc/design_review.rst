@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), and four found while the first pad was built (X1 to X4). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), and six found while gpiov2 was built (G1 to G6). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -209,3 +209,73 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - The pad's first window is 200 ramps (33 ns), which settles PAD_A_ESD_H. The eight states stay failed: a failing pad state is a listed miss that keeps the pad out of the written library, and no default stands in for it.
      - Run ci (the eight states in the report and in ``imprint-pins:pad:sky130_fd_io__top_xres4v2``), and ``tests/test_misses.py`` for the rows left out.
+   * - V1 bench resistor picked after a run
+     - On gpiov2 PAD at the held levels, 700 ohm put CR 8.3% below Cpred on the rising edge, over the gate; 280 ohm, the 0.17 ns ramp over PAD's 610 fF, was then chosen and passes. A bench whose result depends on R this way is either wrong or mispredicted.
+     - critical
+     - Not met. The rule (ramp over C) is written in configs/ci.toml, but it was applied after the miss, and the branch model of Cpred is not shown to hold over a range of resistors on a pad pin (``imprint-pins:review:resistor_rule``). A linear capacitor gives the same C at any resistor (``tests/test_bench.py::test_one_picofarad_in_both_benches``).
+     - Run ci (gpiov2 PAD at 280 ohm passes the gate), and the closing note of issue 9 for the 700 ohm run, which was made outside the repository.
+   * - V2 drive summed wrongly
+     - Three on nfets in series against one pfet, or one nfet against three parallel pfet fingers, read as decided where ngspice puts the node between the rails.
+     - critical
+     - Devices in series now add their resistances. Parallel fingers on the other side of a fight still count as their strongest path only (``imprint-pins:review:stack_and_fingers``).
+     - ``tests/test_grouping.py`` (the series stack, added with this table).
+   * - V3 group members checked on the largest groups only
+     - A far input that moves PAD's C by 3% inside a small group (the analog switch on) passes the check of the three largest groups, and the reported worst is optimistic for max.
+     - major
+     - Not built (``imprint-pins:review:group_members``).
+     - Run gpiov2_tt, for the three largest groups of PAD.
+   * - V4 driven decided at switch level only
+     - A state the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, its DC current enters the charge.
+     - major
+     - A representative that the evaluation, with the preamble, finds driven is listed and not measured. An undecided one runs, and the charge bench's own checks (the static currents and the 1% agreement of rise and fall) then fail it, which lists it as failed and keeps the pad out.
+     - Run gpiov2_tt (its failed states are in the report).
+   * - V5 key of logic levels only
+     - A near node at a full 1 and one at a 1 passed through an nfet share a key, though the charge the pin sees differs by about Cgd times Vt.
+     - major
+     - Not built (``imprint-pins:review:voltage_levels``).
+     - None yet.
+   * - V6 average not weighted by combinations
+     - A group of 1000 combinations at 600 fF and one of 8 at 900 fF average to 750 fF where the reachable states average near 602 fF.
+     - major
+     - Not built (``imprint-pins:review:weighted_average``). The report gives each group's combination count.
+     - None yet.
+   * - V7 CI runs none of the grouping
+     - OUT, OE_N and PAD run at the held levels only in CI, so the cubes, the hold preamble and the driven listing never run in ngspice there.
+     - major
+     - The grouping runs in the unit tests on tests/cases netlists and on gpiov2's own netlist (``tests/test_split.py`` plans ENABLE_H's groups), and whole in run gpiov2_tt. No CI pin runs a hold preamble in ngspice.
+     - ``tests/test_grouping.py``, ``tests/test_split.py``, run gpiov2_tt.
+   * - V8 states left out
+     - The measured pin's own latched level under hold is always 0, and PAD was left open for the other pins, so the input path floated.
+     - minor
+     - PAD is now a side input of the other pins, driven at 0 or 1, with its alias members and the analog buses left open. The pin's own latched level stays 0 (``imprint-pins:review:own_latched_level``).
+     - ``imprint_pins/pads.toml`` and run gpiov2_tt.
+   * - G1 latch written by the data it should hold
+     - With HOLD and D changing in one step, the inverter of HOLD was read at its old level while the pass gate was settled, so the current D overwrote D@hold, and the result depended on the order of the netlist.
+     - critical
+     - The evaluation, and the deck's preamble, set the hold one step before the latched inputs move. A single step that moves both still races, as a real latch would.
+     - ``tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold`` (six cases), and ``test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered]`` as strict xfails for the one-step race.
+   * - G2 the region as key merges nothing
+     - The region of a gpiov2 pin, everything driven from it transitively, holds most of the pad, so nearly every combination had a key of its own.
+     - major
+     - The key is the pin's near nodes: its own component with the gates of the devices on it, and the stages it drives to the table's depth (1 on gpiov2).
+     - ``tests/test_grouping.py::test_near_nodes_along_a_chain`` and ``test_side_input_past_the_near_nodes``; the members of PAD's largest groups in run gpiov2_tt.
+   * - G3 ratioed level shifters undecided
+     - In three strength classes, a level shifter's pull-down against its cross-coupled pull-up is a fight, so 483 of gpiov2's 733 nodes stayed undecided at the held levels (a probe outside the repository).
+     - major
+     - Drives in siemens from W/L, with a margin of two, which left 83 undecided in the same probe.
+     - ``tests/test_grouping.py::test_ratio_between_pull_up_and_pull_down``, ``test_pseudo_nmos_decided_by_size``.
+   * - G4 undecided subtrees split to every combination
+     - With 19 side inputs and 12 latched levels, a branch that no input decides (HLD_H_N low with ENABLE_VDDIO low) was split to full combinations, and PAD's split ran for over ten minutes without an end (probes outside the repository).
+     - major
+     - Only inputs that reach an undecided node are split, a cube that two splits in a row did not help runs as one, the split goes breadth first, and a pin has a budget of 3000 evaluations. A pin with a cube run as one is sampled, and its pad is kept out of the written library.
+     - ``tests/test_split.py::test_sampled_pad_is_kept_out``, ``tests/test_grouping.py``.
+   * - G5 driven states split apart
+     - Cubes where the pad's driver holds PAD were split on every input that reaches the driver's nodes.
+     - major
+     - A cube in which the pad holds the pin with the pin left open ends there, one group for each level, and is listed as driven.
+     - ``tests/test_grouping.py`` (the tristate case, added with this table) and run gpiov2_tt.
+   * - G6 four probes a pad job
+     - On gpiov2 a job of four probes had not finished after 315 s of CPU, where one probe takes about 50 s, as X2 found on xres4v2.
+     - major
+     - Run gpiov2_tt holds one probe a job.
+     - Run gpiov2_tt.

@@ -3,7 +3,10 @@ import copy
 import sys
 import time
 
+import pandas as pd
+
 from . import config as configuration
+from .agree import AgreeError, compare_runs, gap_pct
 from .charge import MeasureError
 from .corners import CornerError
 from .decks import DeckError
@@ -22,14 +25,15 @@ from .report import ReportError, write_report
 from .states import StateError, cell_view
 
 FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
-            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError)
+            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError, AgreeError)
 
 
 def run(arguments):
     started = time.monotonic()
     config = configuration.load(arguments.config)
     misses = {}
-    jobs, frame = characterise(config, misses=misses)
+    cpu = {}
+    jobs, frame = characterise(config, misses=misses, cpu=cpu)
     planned, frame = without_misses(jobs, frame, misses)
     check_planned(frame, planned)
     selected = select(frame[frame.bench == "charge"])
@@ -70,8 +74,9 @@ def run(arguments):
         except ReadBackError as error:
             unread.append(str(error))
 
+    timing = {"run": config["run"], "cpu_s": cpu["ngspice_s"], "wall_s": time.monotonic() - started}
     unlisted_pads = publish_pads(config, jobs, frame, selected, gates if "resistor" in config["benches"] else None,
-                                 withheld, unread, misses)
+                                 withheld, unread, misses, timing)
 
     print()
     print(f"{'cell':26} {'pin':5} {'corner':6} {'edge':4} {'smallest':>9} {'average':>9} {'largest':>9}  largest at")
@@ -90,7 +95,7 @@ def run(arguments):
         for row in worst_by_cell(gates).itertuples():
             print(f"{row.cell:26} {row.error_ff:8.3f} fF {row.error_pct:6.2f}%  {row.pin} [{row.state}] {row.edge} "
                   f"{row.comparison}, allowed {row.allowed_ff:.3f} fF")
-    print(f"wall time {time.monotonic() - started:.1f} s")
+    print(f"wall time {time.monotonic() - started:.1f} s, ngspice CPU time {cpu['ngspice_s']:.1f} s")
     for cell, reason in sorted(withheld.items()):
         print(f"error: accuracy gate missed, {cell} left out of the library: {reason}", file=sys.stderr)
     for problem in unlisted_pads:
@@ -100,7 +105,68 @@ def run(arguments):
     return 1 if withheld or unlisted_pads or unread else 0
 
 
-def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses):
+TWIN_LIMIT_PCT = 0.5
+
+
+def selected_rows(frame, cell, corner):
+    return frame[(frame.cell == cell) & (frame.corner == corner) & (frame.bench == "charge")]
+
+
+def twin_results(plan, rows):
+    """C of two members of each twinned group on each edge, and their gap in percent."""
+    results = []
+    for pin, state, other, count in getattr(plan, "twins", []):
+        for edge in ("rise", "fall"):
+            values = []
+            for name in (state, other):
+                found = rows[(rows.pin == pin) & (rows.state == name) & (rows.edge == edge)]
+                if len(found) != 1:
+                    raise AgreeError(f"{pin} [{name}] {edge}: {len(found)} charge rows for a group member, not one")
+                values.append(float(found.iloc[0]["c_ff"]))
+            results.append((pin, state, other, count, edge, *values, gap_pct(*values)))
+    return results
+
+
+def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured, median, passed):
+    """Every reason that keeps a pad out of the written library at a corner, and the figures its pending row
+    must give; a pad with any reason is only written as a candidate."""
+    reasons, figures = [], []
+    if name in withheld:
+        reasons.append(f"bench gate missed: {withheld[name]}")
+    broken = [twin for twin in plan.twins if (twin[0], twin[1]) in gone or (twin[0], twin[2]) in gone]
+    for pin, state, other, _ in broken:
+        reasons.append(f"two members of a group of {pin} not compared, because {state} or {other} failed")
+    plan.twins = [twin for twin in plan.twins if twin not in broken]
+    plan.twin_results = twin_results(plan, selected_rows(frame, name, corner_name))
+    for pin, state, other, count, edge, first, second, gap in plan.twin_results:
+        verdict = "within" if gap <= TWIN_LIMIT_PCT else "outside"
+        print(f"{name} {pin} group of {count} combinations at {corner_name}, {edge}: {first:.4g} fF and "
+              f"{second:.4g} fF at two of its members, {gap:.3f}% apart, {verdict} {TWIN_LIMIT_PCT:g}%")
+        if gap > TWIN_LIMIT_PCT:
+            figure = f"{gap:.2f}%"
+            figures.append(figure)
+            reasons.append(f"two members of a group of {pin} differ by {figure} on the {edge} edge, over "
+                           f"{TWIN_LIMIT_PCT:g}%, so that group's merging does not hold")
+    if plan.sampled:
+        reasons.append(f"sampled, so no Liberty of it is written: {'; '.join(plan.sampled)}")
+    for pin, reason in sorted(unmeasured.items()):
+        if not reason.startswith("not in this run's pin set"):
+            reasons.append(f"{pin} {reason}")
+    for pin in sorted({pin for pin, _, _ in failed}):
+        count = sum(other == pin for other, _, _ in failed)
+        figure = f"{count} states of {pin}"
+        figures.append(figure)
+        first = next(message for other, _, message in failed if other == pin)
+        reasons.append(f"{figure} fail the benches' own checks, the first: {first}")
+    if not passed:
+        figure = f"{median:.1f}%"
+        figures.append(figure)
+        reasons.append(f"kit median error {figure} at {corner_name}, over the specification's "
+                       f"{PLAIN_BOUND_PCT:g}% for plain netlists")
+    return reasons, figures
+
+
+def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses, timing):
     """Compare, report and write each pad at each corner; a pad kept out must stand on the pending list.
 
     The candidate of every pad is written and read back, and only a pad with every pin measured,
@@ -136,26 +202,12 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses)
                               float_format="%.6g")
             median, passed = kit_median(comparison, PLAIN_BOUND_PCT)
 
-            reasons, figures = [], []
-            if name in withheld:
-                reasons.append(f"bench gate missed: {withheld[name]}")
-            for pin, reason in sorted(unmeasured.items()):
-                reasons.append(f"{pin} {reason}")
-            for pin in sorted({pin for pin, _, _ in failed}):
-                count = sum(other == pin for other, _, _ in failed)
-                figure = f"{count} states of {pin}"
-                figures.append(figure)
-                first = next(message for other, _, message in failed if other == pin)
-                reasons.append(f"{figure} fail the benches' own checks, the first: {first}")
-            if not passed:
-                figure = f"{median:.1f}%"
-                figures.append(figure)
-                reasons.append(f"kit median error {figure} at {corner_name}, over the specification's "
-                               f"{PLAIN_BOUND_PCT:g}% for plain netlists")
+            reasons, figures = pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured,
+                                           median, passed)
             pad_gates = None if gates is None else gates[gates.cell == name]
             report = write_report(config["build"] / "reports", name, corner_name, comparison,
                                   selected[selected.cell == name], pad_gates, plan, median, PLAIN_BOUND_PCT,
-                                  reasons, command)
+                                  reasons, command, timing=timing)
             print(f"{name} at {corner_name}: kit median error {median:.1f}% (bound {PLAIN_BOUND_PCT:g}%), "
                   f"report {report}")
             if reasons:
@@ -183,6 +235,21 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses)
     return problems
 
 
+def show_agreement(arguments):
+    frames = []
+    for path in (arguments.first, arguments.second):
+        try:
+            frames.append(pd.read_csv(path, dtype={"state": str}))
+        except (OSError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+            raise AgreeError(f"{path}: {error}") from error
+    misses, compared = compare_runs(*frames, arguments.within, arguments.cell)
+    print(f"{arguments.second} against {arguments.first}: {compared} figures compared, "
+          f"{len(misses)} more than {arguments.within:g}% apart")
+    for key, figure, gap in misses:
+        print(f"error: {' '.join(map(str, key))} {figure} differs by {gap:.3f}%", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def show_pending(path):
     rows = read_pending(path)
     print(f"{path}: {len(rows)} rows")
@@ -201,10 +268,17 @@ def main(argv=None):
     run_parser.add_argument("config", nargs="?", help="run configuration (default: the embedded one)")
     pending_parser = commands.add_parser("pending", help="print the pending list; fail on a missed accuracy gate")
     pending_parser.add_argument("path", nargs="?", default="signoff/pending")
+    agree_parser = commands.add_parser("agree", help="hold the rows of one run's results.csv against another's")
+    agree_parser.add_argument("first")
+    agree_parser.add_argument("second")
+    agree_parser.add_argument("--within", type=float, required=True, help="largest gap allowed, in percent")
+    agree_parser.add_argument("--cell", action="append", help="compare only this cell's rows (repeatable)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "pending":
             return show_pending(arguments.path)
+        if arguments.command == "agree":
+            return show_agreement(arguments)
         return run(arguments)
     except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)

@@ -18,7 +18,7 @@ CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pi
         "cpred"}
 CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
-PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred"}
+PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
 
@@ -153,6 +153,21 @@ def load(path=None, root=None):
         if not isinstance(size, int) or isinstance(size, bool) or size < 1:
             raise ConfigError(f"{source}: pad {entry['name']}: job_size {size!r} is not a whole number of probes")
         entry["job_size"] = size
+        pins = entry.get("pins")
+        if pins is not None and (not isinstance(pins, list) or not pins
+                                 or not all(isinstance(pin, str) for pin in pins)):
+            raise ConfigError(f"{source}: pad {entry['name']}: pins is not a list of pin names")
+        held_only = entry.get("held_only", [])
+        if not isinstance(held_only, list) or not all(isinstance(pin, str) for pin in held_only):
+            raise ConfigError(f"{source}: pad {entry['name']}: held_only is not a list of pin names")
+        twins = entry.get("twins")
+        if twins is not None and (not isinstance(twins, dict) or set(twins) != {"pin", "groups"}
+                                  or not isinstance(twins["pin"], str) or isinstance(twins["groups"], bool)
+                                  or not isinstance(twins["groups"], int) or twins["groups"] < 1):
+            raise ConfigError(f"{source}: pad {entry['name']}: twins must give a pin and a whole number of groups")
+        sample = entry.setdefault("sample", "every")
+        if sample not in ("every", "held"):
+            raise ConfigError(f"{source}: pad {entry['name']}: sample {sample!r} is neither every nor held")
 
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")

@@ -30,6 +30,8 @@ class Device(NamedTuple):
     kind: str
     terminals: dict
     value: float | None
+    # width over length of a transistor, times its multipliers, where the netlist gives them plainly
+    size: float | None = None
 
 
 @dataclass
@@ -165,13 +167,24 @@ def resistance(model, given, parameters, where):
     return None if ohms is None else ohms / count
 
 
+def transistor_size(parameters, where):
+    """W/L times m and mult, or None where a figure is missing or not a plain number."""
+    numbers = {key: plain_number(parameters.get(key, default))
+               for key, default in (("w", ""), ("l", ""), ("m", "1"), ("mult", "1"), ("nf", "1"))}
+    if any(value is None for value in numbers.values()):
+        return None
+    if any(value <= 0 for value in numbers.values()):
+        raise GraphError(f"{where}: transistor size {parameters} has a figure that is not positive")
+    return numbers["w"] / numbers["l"] * numbers["m"] * numbers["mult"]
+
+
 def kit_device(name, model, nodes, parameters, where):
     kind = model.lower()[len(KIT_PREFIX):]
     for prefix, polarity in FETS:
         if kind.startswith(prefix):
             if len(nodes) != 4:
                 raise GraphError(f"{where}: {model} takes d g s b, the line gives {len(nodes)} nodes")
-            return Device(name, polarity, dict(zip("dgsb", nodes)), None)
+            return Device(name, polarity, dict(zip("dgsb", nodes)), None, transistor_size(parameters, where))
     if kind.startswith("res"):
         if len(nodes) not in (2, 3):
             raise GraphError(f"{where}: {model} takes two terminals and an optional body, the line gives {len(nodes)}")
@@ -317,8 +330,9 @@ def components(circuit, rails):
     return joined(nodes, pairs)
 
 
-def reach(circuit, rails, pin):
-    """Components, each node's component, and the components of the pin's region."""
+def reach(circuit, rails, pin, depth=None):
+    """Components, each node's component, and the components of the pin's region, or of the stages
+    its gates drive up to depth."""
     groups = components(circuit, rails)
     checked_pin(circuit, rails, pin)
     home = {node: index for index, group in enumerate(groups) for node in group}
@@ -331,11 +345,12 @@ def reach(circuit, rails, pin):
             if end not in rails:
                 fanout[home[gate]].add(home[end])
     reached = {home[pin]}
-    queue = deque(reached)
-    while queue:
-        for index in fanout[queue.popleft()] - reached:
-            reached.add(index)
-            queue.append(index)
+    frontier = set(reached)
+    stage = 0
+    while frontier and (depth is None or stage < depth):
+        frontier = set().union(*(fanout[index] for index in frontier)) - reached
+        reached |= frontier
+        stage += 1
     return groups, home, reached
 
 

@@ -1,13 +1,17 @@
 import tomllib
+from multiprocessing import Pool
 from dataclasses import dataclass, field
 from importlib import resources
 
 from .corners import read_cell_pins
-from .graph import alias_groups, side_inputs
+from .graph import GraphError, alias_groups, components, side_inputs
 from .states import CellView, ProbePlan, bits, gray, state_name
+from .switchlevel import HOLD_MARK, Hold, cube_groups, evaluate_steps
 
 DIRECTIONS = ("input", "inout", "output")
-TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable"}
+TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable", "order", "depth", "hold", "drive_modes",
+              "budget"}
+SAMPLES = ("every", "held")
 
 
 class PadError(Exception):
@@ -35,6 +39,16 @@ class ModeTable:
     modes: dict
     resistive: list
     unreachable: list
+    order: list = field(default_factory=list)
+    depth: int | None = None
+    hold: Hold | None = None
+    drive_modes: dict = field(default_factory=dict)
+    budget: int | None = None
+
+    @property
+    def grouped(self):
+        """Pins of this pad run one state per switch-level group rather than every combination."""
+        return self.depth is not None
 
 
 @dataclass
@@ -44,6 +58,12 @@ class PadPlan:
     listed: list = field(default_factory=list)
     side: dict = field(default_factory=dict)
     aliases: list = field(default_factory=list)
+    groups: dict = field(default_factory=dict)
+    sampled: list = field(default_factory=list)
+    evaluations: int = 0
+    twins: list = field(default_factory=list)
+    combinations: dict = field(default_factory=dict)
+    hold: Hold | None = None
 
     def unmeasured(self):
         """Pins with no measured combination at all, each with the reason of its first listed row."""
@@ -106,9 +126,30 @@ def mode_table(name, entry=None):
     both = sorted(set(held) & set(opened))
     if both:
         raise PadError(f"{where}: {both[0]} is both held and open")
+    order = entry.get("order", [])
+    if not isinstance(order, list) or not all(isinstance(port, str) for port in order):
+        raise PadError(f"{where}: order is not a list of pin names")
+    depth = entry.get("depth")
+    if depth is not None and (isinstance(depth, bool) or not isinstance(depth, int) or depth < 0):
+        raise PadError(f"{where}: depth {depth!r} is not a whole number of stages")
+    hold = entry.get("hold")
+    if hold is not None:
+        if not isinstance(hold, dict) or set(hold) != {"port", "level", "latched"}:
+            raise PadError(f"{where}: hold must give port, level and latched")
+        latched = hold["latched"]
+        if not isinstance(latched, list) or not all(isinstance(port, str) for port in latched):
+            raise PadError(f"{where}: hold latched is not a list of pin names")
+        hold = Hold(hold["port"], level(hold["level"], f"{where}: hold level"), tuple(latched))
+    drive_modes = entry.get("drive_modes", {})
+    if not isinstance(drive_modes, dict) or not all(isinstance(text, str) for text in drive_modes.values()):
+        raise PadError(f"{where}: drive_modes is not a table of texts")
+    budget = entry.get("budget")
+    if budget is not None and (isinstance(budget, bool) or not isinstance(budget, int) or budget < 1):
+        raise PadError(f"{where}: budget {budget!r} is not a whole number of evaluations")
     return ModeTable(name, held, list(opened), dict(entry.get("modes", {})),
                      rules(entry.get("resistive", []), f"{where}: resistive", True),
-                     rules(entry.get("unreachable", []), f"{where}: unreachable", False))
+                     rules(entry.get("unreachable", []), f"{where}: unreachable", False),
+                     list(order), depth, hold, dict(drive_modes), budget)
 
 
 def pad_view(name, liberty):
@@ -136,6 +177,9 @@ def pad_view(name, liberty):
 def check_table(view, table, ports, partner):
     """Every pin the table names is a pin of the view, and every input is held, open or in an alias group."""
     named = list(table.held) + table.open + [rule.pin for rule in table.resistive]
+    named += [port.removesuffix(HOLD_MARK) for port in table.order]
+    if table.hold is not None:
+        named += [table.hold.port, *table.hold.latched]
     named += [pin for rule in table.resistive + table.unreachable for pin in rule.when]
     for pin in named:
         if pin not in view.pins:
@@ -153,13 +197,158 @@ def check_table(view, table, ports, partner):
         raise PadError(f"pad mode table of {view.name} neither holds nor opens {loose[0]}")
 
 
-def pad_plan(view, table, circuit, rails):
+def cube_text(cube):
+    return " ".join(f"{port}={level}" for port, level in cube.items()) or "any combination"
+
+
+def representative(cube, side, held, hold):
+    """Levels of one combination of a cube: each input the cube leaves free at its held level, else 0."""
+    levels = {port: cube.get(port, held.get(port, 0)) for port in side}
+    stored, preamble = {}, []
+    if hold is not None and levels.get(hold.port, held.get(hold.port)) == hold.level:
+        before = {port: cube.get(port + HOLD_MARK, held.get(port, 0))
+                  for port in hold.latched if port in side}
+        if before:
+            stored = {port + HOLD_MARK: level for port, level in before.items()}
+            preamble = [{**levels, hold.port: 1 - hold.level, **before}, {**levels, **before}]
+    return levels, stored, preamble
+
+
+def driven(circuit, rails, pin, levels, preamble):
+    """The level the pad itself puts on the pin with the pin left open, after the preamble, or None."""
+    steps = [{port: level for port, level in step.items() if port != pin} for step in preamble + [levels]]
+    value = evaluate_steps(circuit, rails, steps, sized=True)[pin]
+    return value if value in (0, 1) else None
+
+
+def pin_groups(task):
+    """Switch-level groups of one pin, for a pool worker."""
+    circuit, rails, pin, side, rest, order, depth, hold, budget = task
+    try:
+        return cube_groups(circuit, rails, pin, side, rest, order=order, depth=depth, hold=hold, budget=budget)
+    except GraphError as error:
+        return error
+
+
+def combination_count(cube, side, hold):
+    """Combinations of side inputs and, under hold, of the latched levels from before it, that a cube stands for."""
+    if hold is None or hold.port not in side or cube.get(hold.port) == 1 - hold.level:
+        return 2 ** sum(port not in cube for port in side)
+    before = 2 ** sum(port + HOLD_MARK not in cube for port in hold.latched if port in side)
+    free = 2 ** sum(port not in cube for port in side if port != hold.port)
+    if hold.port in cube:
+        return free * before
+
+    # a cube that leaves the hold free stands for its combinations out of hold and, under it, for each
+    # latched level from before
+    return free * (1 + before)
+
+
+def second_member(members, side, held, hold, first):
+    """Another combination of a group: the next cube's, or the first cube's with one free input flipped."""
+    for cube in members[1:]:
+        levels, stored, preamble = representative(cube, side, held, hold)
+        if (levels, stored) != first:
+            return levels, stored, preamble
+    levels, stored, preamble = representative(members[0], side, held, hold)
+    for port in side:
+        if port not in members[0] and (hold is None or port != hold.port):
+            flipped = {**levels, port: 1 - levels[port]}
+            if preamble and port not in hold.latched:
+                preamble = [{**step, port: flipped[port]} for step in preamble]
+            return flipped, stored, preamble
+    return None
+
+
+def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping, twins=0):
+    """One probe a switch-level group of the pin, the groups where the pad drives the pin listed."""
+    if sample == "held" or pin not in grouping:
+        levels = {port: held.get(port, 0) for port in side}
+        rest = {port: level for port, level in held.items() if port not in side and port != pin}
+        plan.rows.append(ProbePlan(pin, levels, held=rest))
+        plan.groups[pin] = [(state_name(levels), [cube_text(levels)], "")]
+        if sample != "held":
+            plan.sampled.append(f"{pin} measured at the held levels only")
+        return
+    rest = {port: level for port, level in held.items() if port not in side and port != pin}
+    found = grouping[pin]
+    if isinstance(found, GraphError):
+        raise PadError(f"{view.name} {pin}: {found}") from found
+    groups, count = found
+    plan.evaluations += count
+    entries = []
+    measured = []
+    hold = table.hold
+    for members, decided in groups:
+        # a cube out of hold needs no preamble, and one that fixes fewer inputs sits nearer the held levels
+        first = min(members, key=lambda cube: (hold is not None and cube.get(hold.port) == hold.level, len(cube)))
+        members = [first] + [cube for cube in members if cube is not first]
+        levels, stored, preamble = representative(members[0], side, held, table.hold)
+        combinations = sum(combination_count(cube, side, hold) for cube in members)
+        level = driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
+        if level is not None and not decided:
+            # an undecided cube may hold combinations that are not driven; one of them stands in as its sample
+            for port in side:
+                if port in members[0] or (hold is not None and port == hold.port):
+                    continue
+                other = {**members[0], port: 1 - levels[port]}
+                trial = representative(other, side, held, table.hold)
+                if driven(circuit, rails, pin, {**rest, **trial[0]}, [{**rest, **step} for step in trial[2]]) is None:
+                    levels, stored, preamble = trial
+                    level = None
+                    break
+        state = state_name({**levels, **stored})
+        if level is not None and decided:
+            plan.listed.append((pin, state, f"driven: the pad holds {pin} at {level} in this group of "
+                                            f"{len(members)} cubes, so there is nothing to measure"))
+            entries.append((state, [cube_text(cube) for cube in members], "driven by the pad"))
+            continue
+        if level is not None:
+            # undecided, and its one sample is driven: the cube's other combinations go unmeasured
+            plan.listed.append((pin, state, f"driven at this combination, which stands for {combinations} "
+                                            "undecided combinations, so none of them is measured"))
+            plan.sampled.append(f"{pin}: {combinations} undecided combinations not measured, their sample being "
+                                "driven")
+            entries.append((state, [cube_text(cube) for cube in members], "driven by the pad at its sample"))
+            continue
+        alone = ""
+        if not decided and combinations == 1:
+            alone = "undecided at switch level, so this combination runs alone"
+        elif not decided:
+            alone = (f"undecided at switch level with no input left that helps, so one run stands for its "
+                     f"{combinations} combinations")
+            plan.sampled.append(f"{pin}: one run stands for {combinations} undecided combinations")
+        plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
+        entries.append((state, [cube_text(cube) for cube in members], alone))
+        measured.append((sum(combination_count(cube, side, hold) for cube in members), state, members,
+                         (levels, stored)))
+    plan.groups[pin] = entries
+    plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in groups for cube in members)
+
+    # further members of the largest groups run as probes of their own, to be held against the first
+    for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
+        other = second_member(members, side, held, hold, first)
+        if other is None:
+            raise PadError(f"{view.name} {pin}: group {state} has one combination, so it has no second member")
+        levels, stored, preamble = other
+        plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
+        plan.twins.append((pin, state, state_name({**levels, **stored}), count))
+
+
+def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=()):
     """Probes of every measured pin over every combination of its side inputs.
 
     The members of an alias group other than the one driven are left open, both when the group
     holds the measured pin and when it is a side input, so no source faces another through the
-    group's resistors.
+    group's resistors. A pad whose table sets a depth runs one state per switch-level group; with
+    sample "held" each pin runs at the held levels only, and the pad is marked as sampled. Rails
+    are a dict of each rail's level where the pad is grouped.
     """
+    if sample not in SAMPLES:
+        raise PadError(f"{view.name}: sample {sample!r} is not one of {', '.join(SAMPLES)}")
+    unknown = sorted(set(pins or []) - set(view.inputs))
+    if unknown:
+        raise PadError(f"{view.name}: {unknown[0]} is given as a pin to measure, not an input of the pad")
     groups = alias_groups(circuit, rails)
     partner = {}
     for group in groups:
@@ -167,9 +356,15 @@ def pad_plan(view, table, circuit, rails):
         for port in members:
             partner[port] = members
     check_table(view, table, circuit.ports, partner)
-    plan = PadPlan([], aliases=groups)
+    plan = PadPlan([], aliases=groups, hold=table.hold if table.grouped else None)
     wired = {node for device in circuit.devices for node in device.terminals.values()}
+    skipped, deferred = [], []
+    channels = components(circuit, rails)
     for pin in view.inputs:
+        if pins is not None and pin not in pins:
+            plan.listed.append((pin, "-", "not in this run's pin set"))
+            skipped.append(pin)
+            continue
         if pin not in wired:
             plan.listed.append((pin, "-", "not measured: joined to no device in the netlist"))
             continue
@@ -177,7 +372,9 @@ def pad_plan(view, table, circuit, rails):
         if whole:
             plan.listed.append((pin, "-", f"resistive: {whole[0].reason}"))
             continue
-        quiet = set(partner.get(pin, [pin])) | set(table.open)
+        # ports on the pin's own channel, through resistors or switches, swing with it and are left open
+        neighbours = next((group for group in channels if pin in group), {pin}) & set(view.inputs)
+        quiet = set(partner.get(pin, [pin])) | set(table.open) | neighbours
         side = []
         for port in side_inputs(circuit, rails, pin):
             if port in quiet or port not in view.inputs:
@@ -189,6 +386,11 @@ def pad_plan(view, table, circuit, rails):
         plan.side[pin] = side
         held = {port: value for port, value in table.held.items()
                 if port not in side and port not in quiet and not any(port in partner.get(s, []) for s in side)}
+        if table.grouped:
+            deferred.append((pin, side, {**held, **{port: table.held[port] for port in side if port in table.held}}))
+            continue
+        if sample != "every":
+            raise PadError(f"{view.name}: sample {sample} needs a pad mode table with a depth")
         for code in gray(len(side)):
             levels = bits(side, code)
             seen = {**held, **levels}
@@ -198,7 +400,27 @@ def pad_plan(view, table, circuit, rails):
                 plan.listed.append((pin, state_name(levels), f"{kind}: {rule.reason}"))
                 continue
             plan.rows.append(ProbePlan(pin, levels, held=dict(held)))
+    grouping = {}
+    if deferred and sample == "every":
+        tasks = []
+        for pin, side, held in [entry for entry in deferred if entry[0] not in held_only]:
+            rest = {port: level for port, level in held.items() if port not in side and port != pin}
+            order = [name for name in table.order if name.removesuffix(HOLD_MARK) in side]
+            tasks.append((circuit, rails, pin, side, rest, order, table.depth, table.hold, table.budget))
+        with Pool(max(1, min(workers, len(tasks)))) as pool:
+            for (pin, _, _), found in zip([entry for entry in deferred if entry[0] not in held_only],
+                                          pool.map(pin_groups, tasks, chunksize=1)):
+                grouping[pin] = found
+    for pin, side, held in deferred:
+        grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping,
+                     twins["groups"] if twins and twins["pin"] == pin else 0)
+    if twins and twins["pin"] not in plan.groups:
+        raise PadError(f"{view.name}: twins are asked of {twins['pin']}, which has no switch-level groups here")
+    if skipped:
+        plan.sampled.append(f"{len(skipped)} of {len(view.inputs)} inputs not in this run's pin set")
+    if sample == "held":
+        plan.sampled.append(f"{', '.join(pin for pin in view.inputs if pin in plan.side)} measured at the held "
+                            "levels only")
     if not plan.rows:
         raise PadError(f"{view.name}: no pin has a combination left to measure")
     return plan
-

@@ -9,6 +9,8 @@ import numpy as np
 import pandas as pd
 from matplotlib.ticker import MaxNLocator
 
+from .pads import combination_count
+from .switchlevel import HOLD_MARK
 from .compare import COMPARISONS, EDGES, SHIPPED_COLUMNS
 
 SOURCES = ("shipped", "library default")
@@ -20,6 +22,7 @@ GATE_NUMBERS = ["cr_ff", "cpred_ff", "c_ff", "settled_ff", "cr_vs_c_pct"]
 NAMES = {"cr_ff": "CR", "cpred_ff": "Cpred", "c_ff": "C", "settled_ff": "settled"}
 OVER_PCT = 100.0
 BIN_PCT = 10.0
+ANY = "any combination"
 
 
 class ReportError(Exception):
@@ -200,28 +203,133 @@ def check_verdict(median, bound, withheld, command, pad, corner):
         raise ReportError(f"{where}: no command names the run")
 
 
+def check_timing(timing, pad, corner):
+    where = f"{pad} at {corner}: timing"
+    if not isinstance(timing, dict):
+        raise ReportError(f"{where} {timing!r} is not a table of run, cpu_s and wall_s")
+    for key in ("run", "cpu_s", "wall_s"):
+        if key not in timing:
+            raise ReportError(f"{where} has no {key}")
+    run = timing["run"]
+    if not isinstance(run, str) or not run.strip():
+        raise ReportError(f"{where} has run {run!r}, not a name")
+    for key in ("cpu_s", "wall_s"):
+        value = timing[key]
+        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value < 0):
+            raise ReportError(f"{where} has {key} {value!r}, not a number of seconds at or above 0")
+    return {"run": run.strip(), "cpu_s": float(timing["cpu_s"]), "wall_s": float(timing["wall_s"])}
+
+
+def cube_levels(cube, side, where):
+    """The levels a cube fixes, as a dict of input to 0 or 1."""
+    if cube == ANY:
+        return {}
+    if not isinstance(cube, str) or not cube.split():
+        raise ReportError(f"{where} has cube {cube!r}, not inputs with their levels")
+    levels = {}
+    for term in cube.split():
+        name, _, level = term.partition("=")
+        if not name or level not in ("0", "1"):
+            raise ReportError(f"{where} has cube {cube!r}, and {term!r} is not an input at 0 or 1")
+        if name not in side and not (name.endswith(HOLD_MARK) and name.removesuffix(HOLD_MARK) in side):
+            raise ReportError(f"{where} has cube {cube!r}, which names {name}, not a side input of the pin")
+        if name in levels:
+            raise ReportError(f"{where} has cube {cube!r}, which names {name} twice")
+        levels[name] = int(level)
+    return levels
+
+
+def overlap(first, second):
+    return all(second[name] == level for name, level in first.items() if name in second)
+
+
+def check_groups(plan, pins, pad, corner):
+    """Groups of each pin with their cubes parsed, or None when the plan has no groups."""
+    groups = getattr(plan, "groups", None)
+    if groups is None or (isinstance(groups, dict) and not groups):
+        return None
+    where = f"{pad} at {corner}: pad plan"
+    if not isinstance(groups, dict):
+        raise ReportError(f"{where} has groups {groups!r}, not a table of pins")
+    for pin in groups:
+        if pin not in pins:
+            raise ReportError(f"{where} groups pin {pin!r}, which has no comparison row")
+    measured, listed = {}, {}
+    for row in plan.rows:
+        measured.setdefault(row.pin, set()).add(row.state)
+    for pin, state, _ in plan.listed:
+        listed.setdefault(pin, set()).add(state)
+
+    checked = {}
+    for pin in pins:
+        if pin not in groups:
+            raise ReportError(f"{where} gives pin {pin} no groups")
+        entries = groups[pin]
+        if not isinstance(entries, list) or not entries:
+            raise ReportError(f"{where} has groups {entries!r} for pin {pin}, not a list of groups")
+        found, cubes = [], []
+        for entry in entries:
+            if (not isinstance(entry, tuple) or len(entry) != 3 or not isinstance(entry[0], str)
+                    or not entry[0].strip() or not isinstance(entry[1], (list, tuple)) or not entry[1]
+                    or not isinstance(entry[2], str)):
+                raise ReportError(f"{where} has group {entry!r} for pin {pin}, not a state, its cubes and "
+                                  f"a reason to run alone or \"\"")
+            state, members, alone = entry
+            if state not in measured.get(pin, set()) and state not in listed.get(pin, set()):
+                raise ReportError(f"{where} has a group of pin {pin} at state {state}, which has no measured row "
+                                  f"and is not listed as left out")
+            if any(state == other for other, _, _ in found):
+                raise ReportError(f"{where} has two groups of pin {pin} at state {state}")
+            if alone and not alone.strip():
+                raise ReportError(f"{where} has a group of pin {pin} at state {state} that runs alone "
+                                  f"with a blank reason")
+            parsed = []
+            for cube in members:
+                levels = cube_levels(cube, plan.side[pin], f"{where}, group of pin {pin} at state {state},")
+                for other_state, other_cube, other_levels in cubes:
+                    if overlap(levels, other_levels):
+                        raise ReportError(f"{where} has overlapping cubes of pin {pin}: {cube!r} at state "
+                                          f"{state} and {other_cube!r} at state {other_state} share a "
+                                          f"combination")
+                cubes.append((state, cube, levels))
+                parsed.append((cube, levels))
+            found.append((state, parsed, alone.strip()))
+        checked[pin] = found
+    return checked
+
+
+def combinations(levels, side, hold=None):
+    return combination_count(levels, side, hold)
+
+
+def every_combination(side, hold=None):
+    """Side-input combinations of a pin, with the latched levels from before a hold counted under it."""
+    if hold is None or hold.port not in side:
+        return 2 ** len(side)
+    latched = sum(port in side for port in hold.latched)
+    return 2 ** (len(side) - 1) * (1 + 2 ** latched)
+
+
 # sections
 
-def comparison_lines(comparison):
-    lines = ["## Written against shipped", "",
-             "A shipped value below the largest measured one is optimistic for max analysis, and one above "
-             "the smallest is optimistic for min analysis.", ""]
-    rows = []
-    for row in comparison.itertuples():
+def figure_lines(rows):
+    lines = []
+    for row in rows.itertuples():
         shipped = number(row.shipped_ff)
         if row.source == "library default":
             shipped += " (library default)"
         error = "unbounded (shipped 0)" if row.error_pct == math.inf else number(row.error_pct)
-        rows.append([
-            row.pin, row.figure, shipped, number(row.written_ff), error,
+        lines.append([
+            row.figure, shipped, number(row.written_ff), error,
             f"{number(row.smallest_ff)} ({measured_state(row.smallest_state)}, {row.smallest_edge})",
             number(row.average_ff),
             f"{number(row.largest_ff)} ({measured_state(row.largest_state)}, {row.largest_edge})",
             "yes" if row.optimistic_max else "no", "yes" if row.optimistic_min else "no",
         ])
-    header = ["Pin", "Figure", "Shipped (fF)", "Written (fF)", "Error (%)", "Smallest (fF)", "Average (fF)",
+    header = ["Figure", "Shipped (fF)", "Written (fF)", "Error (%)", "Smallest (fF)", "Average (fF)",
               "Largest (fF)", "Optimistic for max", "Optimistic for min"]
-    return lines + table(header, rows)
+    return table(header, lines)
 
 
 def widest(rows, measured, reference):
@@ -231,26 +339,38 @@ def widest(rows, measured, reference):
     return ordered.iloc[0]
 
 
-def gate_lines(gates, pins):
-    lines = ["## CR beside C", ""]
-    if gates is None:
-        return lines + ["The resistor bench did not run, so there is no CR to set beside C."]
-    lines += ["For each pin and edge, the table gives the state with the largest gap between CR and Cpred, "
-              "and the state with the largest gap between the settled charge and C.", ""]
-    rows = []
-    for pin in pins:
-        edges = set(gates.loc[gates["pin"] == pin, "edge"])
-        for edge in [edge for edge in EDGES if edge in edges] + sorted(edges - set(EDGES)):
-            part = gates[(gates["pin"] == pin) & (gates["edge"] == edge)]
-            for _, measured, reference in COMPARISONS:
-                row = widest(part, measured, reference)
-                rows.append([pin, edge, f"{NAMES[measured]} against {NAMES[reference]}",
-                             measured_state(row["state"]), number(row["cr_ff"]), number(row["cpred_ff"]),
-                             number(row["c_ff"]), number(row["settled_ff"]), number(row["cr_vs_c_pct"]),
-                             "passed" if bool(row["passed"]) else "failed"])
-    header = ["Pin", "Edge", "Largest gap", "State", "CR (fF)", "Cpred (fF)", "C (fF)", "Settled (fF)",
+def gate_lines(rows):
+    lines = []
+    edges = set(rows["edge"])
+    for edge in [edge for edge in EDGES if edge in edges] + sorted(edges - set(EDGES)):
+        part = rows[rows["edge"] == edge]
+        for _, measured, reference in COMPARISONS:
+            row = widest(part, measured, reference)
+            lines.append([edge, f"{NAMES[measured]} against {NAMES[reference]}", measured_state(row["state"]),
+                          number(row["cr_ff"]), number(row["cpred_ff"]), number(row["c_ff"]),
+                          number(row["settled_ff"]), number(row["cr_vs_c_pct"]),
+                          "passed" if bool(row["passed"]) else "failed"])
+    header = ["Edge", "Largest gap", "State", "CR (fF)", "Cpred (fF)", "C (fF)", "Settled (fF)",
               "CR against C (%)", "Gate"]
-    return lines + table(header, rows)
+    return table(header, lines)
+
+
+def pin_lines(comparison, gates, pins):
+    lines = ["## Written against shipped, CR beside C", "",
+             "A shipped value below the largest measured one is optimistic for max analysis, and one above "
+             "the smallest is optimistic for min analysis.", ""]
+    if gates is None:
+        lines += ["The resistor bench did not run, so there is no CR to set beside C."]
+    else:
+        lines += ["Beneath the figures of each pin, a second table gives for each edge the state with the "
+                  "largest gap between CR and Cpred, and the state with the largest gap between the settled "
+                  "charge and C."]
+    for pin in pins:
+        lines += ["", f"### {pin}", ""]
+        lines += figure_lines(comparison[comparison["pin"] == pin])
+        if gates is not None:
+            lines += [""] + gate_lines(gates[gates["pin"] == pin])
+    return lines
 
 
 def left_out_lines(plan):
@@ -298,6 +418,67 @@ def side_lines(plan, selected, pins):
     return lines + table(["Group", "Port", "From", "Series resistance (ohm)", "Measured"], rows)
 
 
+def group_lines(groups, plan, link):
+    lines = ["## Combinations and groups", "",
+             "Combinations of side inputs that leave the same levels on the nodes near a pin are merged into "
+             "a group and measured once, at the group's state. A combination whose levels the switch-level "
+             f"evaluation could not decide runs alone. The groups and their cubes are listed in [{link}]({link}).",
+             ""]
+    rows = []
+    for pin, found in groups.items():
+        side = plan.side[pin]
+        hold = getattr(plan, "hold", None)
+        count = sum(combinations(levels, side, hold) for _, parsed, _ in found for _, levels in parsed)
+        rows.append([pin, f"{count:,}", f"{every_combination(side, hold):,}", str(len(found)),
+                     str(sum(bool(alone) for _, _, alone in found))])
+    return lines + table(["Pin", "Combinations in groups", "Side-input combinations", "Groups", "Run alone"],
+                         rows)
+
+
+def twin_lines(plan):
+    """Two members of each of the largest groups, measured apart, against the limit their merging must meet."""
+    results = getattr(plan, "twin_results", None)
+    if not results:
+        return []
+    lines = ["## Members of the largest groups", "",
+             "Two members of each of the largest groups are measured as probes of their own. Their charge-bench C "
+             "must agree within 0.5% for the group's merging to hold.", ""]
+    rows = []
+    for pin, state, other, count, edge, first, second, gap in results:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (first, second, gap)):
+            raise ReportError(f"twin result of {pin} at {state} is not a number")
+        rows.append([pin, f"{count:,}", edge, state, number(first), other, number(second), number(gap),
+                     "yes" if gap <= 0.5 else "no"])
+    return lines + table(["Pin", "Combinations", "Edge", "First member", "C (fF)", "Second member", "C (fF)",
+                          "Gap (%)", "Within 0.5%"], rows) + [""]
+
+
+def groups_file_lines(groups, plan, title, report):
+    lines = [f"# Groups of {title}", "",
+             "Each group is measured once, at its state, for every combination in its cubes. A cube fixes the "
+             "inputs it names, and the side inputs it leaves out take either level. A group that runs alone "
+             "holds a combination whose levels could not be decided, and gives the reason.", "",
+             f"The report is [{report}]({report}).", ""]
+    for pin, found in groups.items():
+        side = plan.side[pin]
+        lines += [f"## {pin}", "", f"Side inputs: {', '.join(side) or 'none'}.", ""]
+        rows = []
+        for index, (state, parsed, alone) in enumerate(found, start=1):
+            count = sum(combinations(levels, side, getattr(plan, "hold", None)) for _, levels in parsed)
+            for place, (cube, _) in enumerate(parsed):
+                if place == 0:
+                    rows.append([str(index), measured_state(state), str(len(parsed)), f"{count:,}", cube,
+                                 alone or "no"])
+                else:
+                    rows.append([str(index), "", "", "", cube, ""])
+        lines += table(["Group", "State", "Cubes", "Combinations", "Cube", "Runs alone"], rows) + [""]
+    return lines
+
+
+def seconds(value):
+    return f"{value:,.0f}" if value >= 100 else number(value)
+
+
 def clipped(errors):
     """Errors above the plotted span moved into the span's last bin, so one outlier can't squeeze the rest."""
     return [min(error, OVER_PCT + BIN_PCT / 2) for error in errors]
@@ -327,15 +508,19 @@ def histogram(path, errors, title):
         plt.close(figure)
 
 
-def write_report(folder, pad, corner, comparison, selected, gates, plan, median, bound, withheld, command):
-    """Write PAD__CORNER.md and its error histogram into folder, and return the path of the .md."""
+def write_report(folder, pad, corner, comparison, selected, gates, plan, median, bound, withheld, command, *,
+                 timing):
+    """Write PAD__CORNER.md, its error histogram and, for a plan with groups, PAD__CORNER_groups.md into
+    folder, and return the path of the report."""
     comparison = check_comparison(comparison, pad, corner)
     pins = list(dict.fromkeys(comparison["pin"]))
     selected = check_selected(selected, pins, pad, corner)
     if gates is not None:
         gates = check_gates(gates, selected, pad, corner)
     check_plan(plan, pins, pad, corner)
+    groups = check_groups(plan, pins, pad, corner)
     check_verdict(median, bound, withheld, command, pad, corner)
+    timing = check_timing(timing, pad, corner)
 
     title = f"{pad} at {corner}"
     errors = [float(value) for value in comparison["error_pct"] if math.isfinite(float(value))]
@@ -343,17 +528,22 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
     folder = Path(folder)
     report = folder / f"{pad}__{corner}.md"
     picture = folder / f"{pad}__{corner}_histogram.png"
+    grouping = folder / f"{pad}__{corner}_groups.md"
 
     verdict = "written"
     if withheld:
         verdict = f"withheld ({'; '.join(reason.strip() for reason in withheld)})"
     lines = [f"# {title}", "", f"This report comes from {command.strip()}.", "",
+             f"Run {timing['run']} took {seconds(timing['wall_s'])} s of wall time and "
+             f"{seconds(timing['cpu_s'])} s of ngspice CPU time.", "",
              f"Verdict: {verdict}, median error {percent(median)} against the specification's {number(bound)}%.",
              ""]
-    lines += comparison_lines(comparison) + [""]
-    lines += gate_lines(gates, pins) + [""]
+    lines += pin_lines(comparison, gates, pins) + [""]
     lines += left_out_lines(plan) + [""]
     lines += side_lines(plan, selected, pins) + [""]
+    if groups is not None:
+        lines += group_lines(groups, plan, grouping.name) + [""]
+    lines += twin_lines(plan)
     lines += ["## Error histogram", "",
               f"The histogram plots the error of {counted(len(errors), 'figure')} in bins of {number(BIN_PCT)}%, "
               f"and leaves out {counted(unbounded, 'figure')} whose shipped value is 0. "
@@ -366,6 +556,12 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
         folder.mkdir(parents=True, exist_ok=True)
         histogram(picture, errors, title)
         report.write_text("\n".join(lines))
+
+        # a groups file left by an earlier run would be taken for this one's
+        if groups is None:
+            grouping.unlink(missing_ok=True)
+        else:
+            grouping.write_text("\n".join(groups_file_lines(groups, plan, title, report.name)))
     except OSError as error:
         raise ReportError(f"{title}: cannot write the report into {folder}: {error}") from error
     return report

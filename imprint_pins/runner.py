@@ -191,8 +191,10 @@ def pad_units(config, entry):
         view = pad_view(name, header.path)
         related = related_pins(view, header)
         circuit = flatten(pad_entry["netlist"], name)
-        rails = [port for port in circuit.ports if port in header.voltage_map]
-        pad = pad_plan(view, mode_table(name), circuit, rails)
+        rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
+        pad = pad_plan(view, mode_table(name), circuit, rails, pins=pad_entry.get("pins"),
+                       sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
+                       workers=config["workers"], held_only=pad_entry.get("held_only", []))
         probes = probes_of(view, pad.rows, related, header, config["resistor"])
 
         # every job of the pad gets the same two files, so they are made once and copied
@@ -368,6 +370,7 @@ def run_jobs(jobs, config, table, log=print):
     work = [(job, settings) for job in jobs]
 
     failures = {}
+    table.cpu_seconds = 0.0
     workers = max(1, min(config["workers"], len(work)))
     with Pool(workers) as pool:
         for name, rows, error, simulated, kept, seconds in pool.imap_unordered(_worker, work):
@@ -376,12 +379,13 @@ def run_jobs(jobs, config, table, log=print):
                 log(f"FAILED {name}: {error[1]}")
             else:
                 table.replace(name, rows)
+                table.cpu_seconds += seconds
                 log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before, "
                     f"{seconds:.1f} s of ngspice CPU time")
     return failures
 
 
-def characterise(config, log=print, misses=None):
+def characterise(config, log=print, misses=None, cpu=None):
     """Prepare and run every job of a configuration; the jobs and the results table.
 
     Given a dict as misses, a pad job whose measurement fails one of the bench's own checks is put
@@ -405,6 +409,8 @@ def characterise(config, log=print, misses=None):
         name, error = sorted(stops.items())[0]
         more = f" (and {len(stops) - 1} more failed jobs)" if len(stops) > 1 else ""
         raise RunError(f"{name}: {error}{more}")
+    if cpu is not None:
+        cpu["ngspice_s"] = table.cpu_seconds
     return jobs, table.frame
 
 

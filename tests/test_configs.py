@@ -19,15 +19,22 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
              "sky130_fd_sc_hd__mux2i_1__tt", "sky130_fd_sc_hd__sdfxtp_1__tt"]
     resistor = [name.replace("__tt", "__tt__resistor") for name in cells]
     pad = "sky130_fd_io__top_xres4v2"
-    assert sorted(job.name for job in jobs if job.cell != pad) == sorted(cells + resistor)
+    gpio = "sky130_fd_io__top_gpiov2"
+    assert sorted(job.name for job in jobs if job.cell not in (pad, gpio)) == sorted(cells + resistor)
     assert config["job_size"] == 64
     counts = {}
     for job in jobs:
         counts[job.cell] = counts.get(job.cell, 0) + len(job.probes)
     assert counts == {
         "sky130_fd_sc_hd__buf_8": 2, "sky130_fd_sc_hd__ebufn_2": 12, "sky130_fd_sc_hd__mux2i_1": 24,
-        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452,
+        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452, gpio: 6,
     }
+
+    # gpiov2's sample: OUT, OE_N and PAD at the held levels, one probe a process in each bench
+    gpio_jobs = [job for job in jobs if job.cell == gpio]
+    assert sorted(probe.pin for job in gpio_jobs for probe in job.probes) == ["OE_N", "OE_N", "OUT", "OUT", "PAD", "PAD"]
+    assert all(len(job.probes) == 1 for job in gpio_jobs)
+    assert gpio_jobs[0].extra["pad"].sampled
 
     # the pad's 226 probes one a process, in each bench
     pad_jobs = [job for job in jobs if job.cell == pad]

@@ -12,9 +12,10 @@ from imprint_pins.charge import MeasureError, render
 from imprint_pins.config import ConfigError
 from imprint_pins.corners import CornerError, read_cell_pins, read_header
 from imprint_pins.graph import flatten
-from imprint_pins.pads import PadError, mode_table, pad_plan, pad_view
+from imprint_pins.pads import PadError, mode_table, pad_plan, pad_view, representative
 from imprint_pins.runner import RunError, prepare, run_job
-from imprint_pins.states import CellView
+from imprint_pins.states import CellView, state_name
+from imprint_pins.switchlevel import Hold, evaluate_steps
 
 CASES = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -435,3 +436,207 @@ def test_decks_name_no_path_of_the_build(tmp_path):
         deck = render(job, job.extra["models"], job.extra["section"])
         assert str(tmp_path) not in deck
         assert '.lib "models.lib" tt' in deck
+
+
+# grouped pad plan
+
+DRIVER_INPUTS = ["PAD", "OE", "OUT", "IE_N", "ENH"]
+DRIVER_RAILS = {"VDDIO": 1, "VSSIO": 0}
+DRIVER_HELD = {"PAD": 0, "OE": 0, "OUT": 0, "IE_N": 1, "ENH": 1}
+DRIVER_TABLE = {"held": DRIVER_HELD, "depth": 1}
+
+
+def driver_plan(table=None, **options):
+    directions = {pin: "input" for pin in DRIVER_INPUTS[1:]}
+    view = CellView("pad_driver", DRIVER_INPUTS, {"IN": None}, {},
+                    {pin: ("VDDIO", "VSSIO") for pin in DRIVER_INPUTS + ["IN"]},
+                    directions={**directions, "PAD": "inout", "IN": "output"})
+    circuit = flatten(CASES / "pad_driver.spice", "pad_driver")
+    return pad_plan(view, mode_table("pad_driver", table or DRIVER_TABLE), circuit, DRIVER_RAILS, **options)
+
+
+def sampled_of(plan, pin):
+    return [line for line in plan.sampled if line.startswith(f"{pin}: ")]
+
+
+def test_grouped_plan_lists_driven_groups():
+    plan = driver_plan()
+    assert plan.side["PAD"] == ["ENH", "IE_N", "OE", "OUT"]
+    driven = [(pin, state, reason) for pin, state, reason in plan.listed if reason.startswith("driven: ")]
+    assert driven == [
+        ("PAD", "ENH=0,IE_N=0,OE=1,OUT=0",
+         "driven: the pad holds PAD at 0 in this group of 4 cubes, so there is nothing to measure"),
+        ("PAD", "ENH=0,IE_N=0,OE=1,OUT=1",
+         "driven: the pad holds PAD at 1 in this group of 4 cubes, so there is nothing to measure"),
+    ]
+    assert [row.levels for row in rows_of(plan, "PAD")] == [
+        {"ENH": 0, "IE_N": 0, "OE": 0, "OUT": 0},
+        {"ENH": 0, "IE_N": 1, "OE": 0, "OUT": 0},
+        {"ENH": 1, "IE_N": 0, "OE": 0, "OUT": 0},
+    ]
+    assert [reason for _, _, reason in plan.groups["PAD"]] == ["", "", "", "driven by the pad", "driven by the pad"]
+    assert plan.combinations["PAD"] == 16
+    assert plan.sampled == [] and plan.twins == []
+    assert plan.unmeasured() == {}
+
+
+@pytest.mark.parametrize("budget, counts", [(4, [16]), (5, [8, 8])])
+def test_grouped_plan_budget_samples_undecided_cubes(budget, counts):
+    plan = driver_plan({**DRIVER_TABLE, "budget": budget})
+    assert sampled_of(plan, "PAD") == [f"PAD: one run stands for {count} undecided combinations" for count in counts]
+    assert [reason for _, _, reason in plan.groups["PAD"]] == [
+        f"undecided at switch level with no input left that helps, so one run stands for its {count} combinations"
+        for count in counts]
+
+    # free inputs take their held levels
+    rows = rows_of(plan, "PAD")
+    assert len(rows) == len(counts)
+    assert all(row.levels["IE_N"] == 1 and row.levels["OE"] == 0 and row.levels["OUT"] == 0 for row in rows)
+    assert plan.combinations["PAD"] == 16
+
+
+def test_undecided_group_with_a_driven_representative():
+    # the sample at the held levels is driven, so a combination of the cube with one input flipped stands in
+    plan = driver_plan({**DRIVER_TABLE, "held": {**DRIVER_HELD, "OE": 1}, "budget": 1}, pins=["PAD", "ENH"])
+    assert not [reason for pin, _, reason in plan.listed if pin == "PAD" and reason.startswith("driven")]
+    assert rows_of(plan, "PAD")
+
+
+def test_grouped_plan_held_only():
+    plan = driver_plan(held_only=["PAD"])
+    assert [(row.levels, row.held) for row in rows_of(plan, "PAD")] == [({"ENH": 1, "IE_N": 1, "OE": 0, "OUT": 0}, {})]
+    assert plan.sampled == ["PAD measured at the held levels only"]
+    assert "PAD" not in plan.combinations
+    assert len(rows_of(plan, "OE")) == 2
+
+
+def test_grouped_plan_held_sample():
+    plan = driver_plan(sample="held")
+    assert [row.pin for row in plan.rows] == DRIVER_INPUTS
+    assert plan.sampled == ["PAD, OE, OUT, IE_N, ENH measured at the held levels only"]
+    assert plan.evaluations == 0
+
+
+# the largest group, four combinations against two in each other measured group, is listed second in the
+# side's order and first when IE_N is split first
+@pytest.mark.parametrize("order, place, first, cubes, second", [
+    ([], 1, "ENH=0,IE_N=1,OE=0,OUT=0", ["ENH=0 IE_N=1 OE=0", "ENH=1 IE_N=1 OE=0"], "ENH=1,IE_N=1,OE=0,OUT=0"),
+    (["IE_N"], 0, "ENH=1,IE_N=1,OE=0,OUT=0", ["IE_N=1 OE=0"], "ENH=0,IE_N=1,OE=0,OUT=0"),
+])
+def test_grouped_plan_twin_in_the_largest_group(order, place, first, cubes, second):
+    table = {**DRIVER_TABLE, "order": order}
+    plain = driver_plan(table)
+    plan = driver_plan(table, twins={"pin": "PAD", "groups": 1})
+    measured = [(state, found) for state, found, reason in plan.groups["PAD"] if not reason]
+    assert len(measured) == 3
+    assert measured[place] == (first, cubes)
+    assert [len(found) for state, found in measured if state != first] == [1, 1]
+
+    assert plan.twins == [("PAD", first, second, 4)]
+    assert len(plan.rows) == len(plain.rows) + 1
+    twin = rows_of(plan, "PAD")[-1]
+    assert twin.state == second
+    assert twin.levels["IE_N"] == 1 and twin.levels["OE"] == 0
+    assert second not in [row.state for row in rows_of(plain, "PAD")]
+
+
+@pytest.mark.parametrize("twins, words", [
+    ({"pin": "ENH", "groups": 1}, "pad_driver ENH: group IE_N=0,PAD=0 has one combination, so it has no second member"),
+    ({"pin": "nokit", "groups": 1}, "pad_driver: twins are asked of nokit, which has no switch-level groups here"),
+])
+def test_grouped_plan_twin_refused(twins, words):
+    with pytest.raises(PadError, match=re.escape(words)):
+        driver_plan(twins=twins)
+
+
+def test_grouped_plan_pin_subset():
+    plan = driver_plan(pins=["PAD", "IE_N"])
+    assert [item for item in plan.listed if item[1] == "-"] == [
+        (pin, "-", "not in this run's pin set") for pin in ("OE", "OUT", "ENH")]
+    assert plan.sampled == ["3 of 5 inputs not in this run's pin set"]
+    assert {row.pin for row in plan.rows} == {"PAD", "IE_N"}
+
+
+@pytest.mark.parametrize("pins", [["nokit"], ["PAD", "IN"]])
+def test_grouped_plan_pin_not_an_input(pins):
+    with pytest.raises(PadError, match=f"pad_driver: {pins[-1]} is given as a pin to measure, not an input of the pad"):
+        driver_plan(pins=pins)
+
+
+@pytest.mark.parametrize("table, sample, words", [
+    ({"held": DRIVER_HELD}, "held", "sample held needs a pad mode table with a depth"),
+    (DRIVER_TABLE, "nokit", "sample 'nokit' is not one of every, held"),
+])
+def test_grouped_plan_sample_refused(table, sample, words):
+    with pytest.raises(PadError, match=re.escape(f"pad_driver: {words}")):
+        driver_plan(table, sample=sample)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"budget": 0}, "budget 0 is not a whole number of evaluations"),
+    ({"budget": True}, "budget True is not a whole number of evaluations"),
+    ({"budget": 2.5}, "budget 2.5 is not a whole number of evaluations"),
+    ({"depth": -1}, "depth -1 is not a whole number of stages"),
+    ({"depth": True}, "depth True is not a whole number of stages"),
+    ({"hold": {"port": "OE", "level": 0}}, "hold must give port, level and latched"),
+    ({"hold": {"port": "OE", "level": 0, "latched": "OUT"}}, "hold latched is not a list of pin names"),
+])
+def test_garbled_grouping_table(change, words):
+    with pytest.raises(PadError, match=re.escape(f"pad mode table of pad_driver: {words}")):
+        mode_table("pad_driver", {**DRIVER_TABLE, **change})
+
+
+# representative under hold
+
+LATCH_SIDE = ["D", "HOLD", "E"]
+LATCH_HOLD = Hold("HOLD", 0, ("D",))
+
+
+@pytest.mark.parametrize("now, before", [(1, 0), (0, 1)])
+def test_representative_writes_the_latch_before_the_hold(now, before):
+    levels, stored, preamble = representative({"HOLD": 0, "D": now, "D@hold": before}, LATCH_SIDE,
+                                              {"E": 1, "HOLD": 1}, LATCH_HOLD)
+    assert levels == {"D": now, "HOLD": 0, "E": 1}
+    assert stored == {"D@hold": before}
+    assert preamble == [{"D": before, "HOLD": 1, "E": 1}, {"D": before, "HOLD": 0, "E": 1}]
+    assert state_name({**levels, **stored}) == f"D={now},HOLD=0,E=1,D@hold={before}"
+
+    # the latch of group_latch keeps the level from before the hold
+    levels, _, preamble = representative({"HOLD": 0, "D": now, "D@hold": before}, ["D", "HOLD"], {}, LATCH_HOLD)
+    circuit = flatten(CASES / "group_latch.spice", "group_latch")
+    values = evaluate_steps(circuit, {"VPWR": 1, "VGND": 0}, [{**step, "A": 1} for step in preamble + [levels]],
+                            sized=True)
+    assert (values["q"], values["Y"]) == (before, before)
+
+
+@pytest.mark.parametrize("cube, held, levels, stored", [
+    ({"HOLD": 0}, {"D": 1, "HOLD": 1}, {"D": 1, "HOLD": 0, "E": 0}, {"D@hold": 1}),
+    ({"HOLD": 1, "D": 0}, {"E": 1}, {"D": 0, "HOLD": 1, "E": 1}, {}),
+    ({"D": 1}, {"HOLD": 1}, {"D": 1, "HOLD": 1, "E": 0}, {}),
+    ({"D": 1}, {"HOLD": 0}, {"D": 1, "HOLD": 0, "E": 0}, {"D@hold": 0}),
+])
+def test_representative_levels(cube, held, levels, stored):
+    found, kept, preamble = representative(cube, LATCH_SIDE, held, LATCH_HOLD)
+    assert (found, kept) == (levels, stored)
+    assert len(preamble) == (2 if stored else 0)
+
+
+def test_grouped_plan_twin_under_hold():
+    pins = ["A", "D", "HOLD"]
+    view = CellView("group_latch", pins, {"Y": None}, {}, {pin: ("VPWR", "VGND") for pin in pins + ["Y"]},
+                    directions={**{pin: "input" for pin in pins}, "Y": "output"})
+    table = mode_table("group_latch", {"held": {"A": 0, "D": 0, "HOLD": 1}, "depth": 1, "order": ["HOLD", "D@hold"],
+                                       "hold": {"port": "HOLD", "level": 0, "latched": ["D"]}})
+    circuit = flatten(CASES / "group_latch.spice", "group_latch")
+    plan = pad_plan(view, table, circuit, {"VPWR": 1, "VGND": 0}, twins={"pin": "A", "groups": 2})
+
+    # each group's first run is out of hold, and its twin writes the latch first
+    assert plan.twins == [("A", "D=0,HOLD=1", "D=0,HOLD=0,D@hold=0", 3), ("A", "D=1,HOLD=1", "D=0,HOLD=0,D@hold=1", 3)]
+    assert [(row.levels, row.stored, row.preamble) for row in rows_of(plan, "A")] == [
+        ({"D": 0, "HOLD": 1}, {}, []),
+        ({"D": 1, "HOLD": 1}, {}, []),
+        ({"D": 0, "HOLD": 0}, {"D@hold": 0}, [{"D": 0, "HOLD": 1}, {"D": 0, "HOLD": 0}]),
+        ({"D": 0, "HOLD": 0}, {"D@hold": 1}, [{"D": 1, "HOLD": 1}, {"D": 1, "HOLD": 0}]),
+    ]
+    assert plan.combinations["A"] == 6
+    assert plan.hold == Hold("HOLD", 0, ("D",))

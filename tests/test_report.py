@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ from imprint_pins.states import ProbePlan
 XRES = Path(__file__).parent / "fixtures" / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.disable_pullup.lib"
 PAD = "sky130_fd_io__top_xres4v2"
 COMMAND = "imprint-pins run configs/ci.toml (run ci)"
+TIMING = {"run": "ci", "cpu_s": 2354.2, "wall_s": 310.4}
 PNG = b"\x89PNG\r\n\x1a\n"
 
 # pin, state, edge, C, Cpred, CR, settled, in fF
@@ -69,7 +71,19 @@ def inputs(tmp_path):
     )
     return {"folder": tmp_path / "report", "pad": PAD, "corner": "tt", "comparison": comparison,
             "selected": selected, "gates": bench_gate(frame), "plan": plan, "median": 10.85, "bound": 25.0,
-            "withheld": [], "command": COMMAND}
+            "withheld": [], "command": COMMAND, "timing": dict(TIMING)}
+
+
+def grouped(arguments):
+    """Groups on the plan, with PAD given three side inputs although its measured rows set INP_SEL_H only."""
+    plan = arguments["plan"]
+    plan.side["PAD"] = ["ENABLE_H", "FILT_IN_H", "INP_SEL_H"]
+    plan.groups = {
+        "DISABLE_PULLUP_H": [("ENABLE_H=0", ["ENABLE_H=0"], ""),
+                             ("ENABLE_H=1", ["ENABLE_H=1"], "undecided: a made-up reason to run alone")],
+        "PAD": [("INP_SEL_H=0", ["INP_SEL_H=0"], ""), ("INP_SEL_H=1", ["INP_SEL_H=1 FILT_IN_H=1"], "")],
+    }
+    return arguments
 
 
 def report(tmp_path, **changes):
@@ -86,6 +100,19 @@ def row_of(lines, *cells):
     return found[0]
 
 
+def part(lines, heading):
+    """The lines under a heading, up to the next heading of any level."""
+    start = lines.index(heading) + 1
+    ends = [index for index in range(start, len(lines)) if lines[index].startswith("#")]
+    return lines[start:ends[0] if ends else len(lines)]
+
+
+def table_rows(lines):
+    """Table rows of lines, headers left out."""
+    following = lines[1:] + [""]
+    return [line for line, below in zip(lines, following) if line.startswith("| ") and not below.startswith("|---")]
+
+
 # the report
 
 def test_written(tmp_path):
@@ -93,8 +120,9 @@ def test_written(tmp_path):
 
     assert path == tmp_path / "report" / f"{PAD}__tt.md"
     assert lines[0] == f"# {PAD} at tt"
-    assert [line for line in lines[1:] if line][:2] == [
+    assert [line for line in lines[1:] if line][:3] == [
         f"This report comes from {COMMAND}.",
+        "Run ci took 310 s of wall time and 2,354 s of ngspice CPU time.",
         "Verdict: written, median error 10.85% against the specification's 25%.",
     ]
 
@@ -111,18 +139,19 @@ def test_error_by_hand(tmp_path):
     _, lines = report(tmp_path)
 
     # (21.000 - 18.729) / 18.729 = 2.271 / 18.729 = 12.13 %
-    assert row_of(lines, "DISABLE_PULLUP_H", "rise_capacitance") == (
-        "| DISABLE_PULLUP_H | rise_capacitance | 18.73 | 21 | 12.13 | 17.5 (ENABLE_H=0, rise) | 19.25 "
+    pin = part(lines, "### DISABLE_PULLUP_H")
+    assert row_of(pin, "rise_capacitance") == (
+        "| rise_capacitance | 18.73 | 21 | 12.13 | 17.5 (ENABLE_H=0, rise) | 19.25 "
         "| 21 (ENABLE_H=1, rise) | yes | yes |")
     # (16.200 - 17.917) / 17.917 = -1.717 / 17.917 = -9.583 %
-    assert "| 16.2 | -9.583 |" in row_of(lines, "DISABLE_PULLUP_H", "fall_capacitance")
+    assert "| 16.2 | -9.583 |" in row_of(pin, "fall_capacitance")
 
 
 def test_library_default_unbounded(tmp_path):
     _, lines = report(tmp_path)
 
-    assert row_of(lines, "PAD", "capacitance") == (
-        "| PAD | capacitance | 0 (library default) | 904 | unbounded (shipped 0) | 898 (INP_SEL_H=0, fall) "
+    assert row_of(part(lines, "### PAD"), "capacitance") == (
+        "| capacitance | 0 (library default) | 904 | unbounded (shipped 0) | 898 (INP_SEL_H=0, fall) "
         "| 901.5 | 905 (INP_SEL_H=1, rise) | yes | no |")
     assert ("The histogram plots the error of 2 figures in bins of 10%, "
             "and leaves out 1 figure whose shipped value is 0. "
@@ -168,10 +197,11 @@ def test_widest_gap_rows(tmp_path, order):
     _, lines = report(tmp_path, gates=gates)
 
     # CR is 1.1 fF off Cpred at ENABLE_H=0 and 0.3 fF at ENABLE_H=1, settled is 0.1 fF off C and 1.4 fF
-    assert row_of(lines, "DISABLE_PULLUP_H", "rise", "CR against Cpred") == (
-        "| DISABLE_PULLUP_H | rise | CR against Cpred | ENABLE_H=0 | 18.9 | 17.8 | 17.5 | 17.6 | 8 | passed |")
-    assert row_of(lines, "DISABLE_PULLUP_H", "rise", "settled against C") == (
-        "| DISABLE_PULLUP_H | rise | settled against C | ENABLE_H=1 | 21.5 | 21.2 | 21 | 22.4 | 2.381 | passed |")
+    pin = part(lines, "### DISABLE_PULLUP_H")
+    assert row_of(pin, "rise", "CR against Cpred") == (
+        "| rise | CR against Cpred | ENABLE_H=0 | 18.9 | 17.8 | 17.5 | 17.6 | 8 | passed |")
+    assert row_of(pin, "rise", "settled against C") == (
+        "| rise | settled against C | ENABLE_H=1 | 21.5 | 21.2 | 21 | 22.4 | 2.381 | passed |")
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -183,20 +213,137 @@ def test_tied_gap_takes_first_state(tmp_path, order):
         gates = gates.iloc[::-1]
     _, lines = report(tmp_path, gates=gates)
 
-    assert "| INP_SEL_H=0 | 902 | 900 | 900 |" in row_of(lines, "PAD", "rise", "CR against Cpred")
+    assert "| INP_SEL_H=0 | 902 | 900 | 900 |" in row_of(part(lines, "### PAD"), "rise", "CR against Cpred")
 
 
 def test_without_resistor_bench(tmp_path):
     _, lines = report(tmp_path, gates=None)
 
-    section = lines.index("## CR beside C")
-    assert lines[section + 2] == "The resistor bench did not run, so there is no CR to set beside C."
-    assert lines[section + 4].startswith("## ")
+    section = part(lines, "## Written against shipped, CR beside C")
+    assert "The resistor bench did not run, so there is no CR to set beside C." in section
+    for pin in ("DISABLE_PULLUP_H", "PAD"):
+        rows = table_rows(part(lines, f"### {pin}"))
+        assert rows and all(row.split(" | ")[0][2:].endswith("capacitance") for row in rows)
+    assert not any("Largest gap" in line for line in lines)
 
 
 def test_median_at_bound(tmp_path):
     _, lines = report(tmp_path, median=25.0)
     assert "Verdict: written, median error 25% against the specification's 25%." in lines
+
+
+@pytest.mark.parametrize("cpu, wall, sentence", [
+    (0.0, 0, "Run ci took 0 s of wall time and 0 s of ngspice CPU time."),
+    (99.96, 12.345, "Run ci took 12.35 s of wall time and 99.96 s of ngspice CPU time."),
+    (100, 18240.6, "Run ci took 18,241 s of wall time and 100 s of ngspice CPU time."),
+])
+def test_timing_sentence(tmp_path, cpu, wall, sentence):
+    _, lines = report(tmp_path, timing={"run": "ci", "cpu_s": cpu, "wall_s": wall})
+    assert sentence in lines
+
+
+def test_pin_tables_hold_own_rows(tmp_path):
+    arguments = inputs(tmp_path)
+    _, lines = report(tmp_path)
+
+    headings = [line for line in lines if line.startswith("### ")]
+    assert headings == ["### DISABLE_PULLUP_H", "### PAD"]
+    for pin, others in (("DISABLE_PULLUP_H", ["PAD", "INP_SEL_H"]), ("PAD", ["DISABLE_PULLUP_H", "ENABLE_H"])):
+        section = part(lines, f"### {pin}")
+        rows = table_rows(section)
+        figures = list(arguments["comparison"].loc[arguments["comparison"]["pin"] == pin, "figure"])
+        assert [row.split(" | ")[0][2:] for row in rows[:len(figures)]] == figures
+        gaps = rows[len(figures):]
+        assert [row.split(" | ")[:2] for row in gaps] == [
+            ["| rise", "CR against Cpred"], ["| rise", "settled against C"],
+            ["| fall", "CR against Cpred"], ["| fall", "settled against C"]]
+        assert not [line for line in section for other in others if other in line]
+
+
+# groups
+
+def groups_file(path):
+    return path.parent / f"{PAD}__tt_groups.md"
+
+
+def test_without_groups(tmp_path):
+    path, lines = report(tmp_path)
+
+    assert "## Combinations and groups" not in lines
+    assert not any("_groups.md" in line for line in lines)
+    assert not groups_file(path).exists()
+
+
+def test_without_groups_removes_old_file(tmp_path):
+    path, _ = report(tmp_path, **grouped(inputs(tmp_path)))
+    assert groups_file(path).exists()
+
+    report(tmp_path)
+    assert not groups_file(path).exists()
+
+
+def test_groups_summary(tmp_path):
+    path, lines = report(tmp_path, **grouped(inputs(tmp_path)))
+
+    section = part(lines, "## Combinations and groups")
+    assert any(f"[{groups_file(path).name}]({groups_file(path).name})" in line for line in section)
+    assert row_of(section, "DISABLE_PULLUP_H") == "| DISABLE_PULLUP_H | 2 | 2 | 2 | 1 |"
+    # INP_SEL_H=0 leaves ENABLE_H and FILT_IN_H free, 4, and INP_SEL_H=1 FILT_IN_H=1 leaves ENABLE_H, 2
+    assert row_of(section, "PAD") == "| PAD | 6 | 8 | 2 | 0 |"
+
+
+def test_groups_file(tmp_path):
+    arguments = grouped(inputs(tmp_path))
+    arguments["plan"].groups["PAD"] = [
+        ("INP_SEL_H=0", ["INP_SEL_H=0 FILT_IN_H=0", "INP_SEL_H=0 FILT_IN_H=1 ENABLE_H=1"], ""),
+        ("INP_SEL_H=1", ["INP_SEL_H=1"], "undecided: ENABLE_H | FILT_IN_H fight"),
+    ]
+    path, _ = report(tmp_path, **arguments)
+    lines = groups_file(path).read_text().splitlines()
+
+    assert lines[0] == f"# Groups of {PAD} at tt"
+    assert f"The report is [{path.name}]({path.name})." in lines
+    assert table_rows(part(lines, "## DISABLE_PULLUP_H")) == [
+        "| 1 | ENABLE_H=0 | 1 | 1 | ENABLE_H=0 | no |",
+        "| 2 | ENABLE_H=1 | 1 | 1 | ENABLE_H=1 | undecided: a made-up reason to run alone |",
+    ]
+    assert table_rows(part(lines, "## PAD")) == [
+        "| 1 | INP_SEL_H=0 | 2 | 3 | INP_SEL_H=0 FILT_IN_H=0 | no |",
+        "| 1 |  |  |  | INP_SEL_H=0 FILT_IN_H=1 ENABLE_H=1 |  |",
+        "| 2 | INP_SEL_H=1 | 1 | 4 | INP_SEL_H=1 | undecided: ENABLE_H \\| FILT_IN_H fight |",
+    ]
+
+
+def test_groups_of_a_pin_without_side_inputs(tmp_path):
+    arguments = grouped(inputs(tmp_path))
+    plan = arguments["plan"]
+    plan.side["DISABLE_PULLUP_H"] = []
+    plan.rows = [row for row in plan.rows if row.pin != "DISABLE_PULLUP_H"] + [ProbePlan("DISABLE_PULLUP_H", {})]
+    plan.groups["DISABLE_PULLUP_H"] = [("-", ["any combination"], "")]
+    path, lines = report(tmp_path, **arguments)
+
+    assert row_of(part(lines, "## Combinations and groups"), "DISABLE_PULLUP_H") == (
+        "| DISABLE_PULLUP_H | 1 | 1 | 1 | 0 |")
+    assert table_rows(part(groups_file(path).read_text().splitlines(), "## DISABLE_PULLUP_H")) == [
+        "| 1 | no side input | 1 | 1 | any combination | no |"]
+
+
+# side inputs ENABLE_H, FILT_IN_H and INP_SEL_H, 8 combinations in all
+@pytest.mark.parametrize("first, second, count", [
+    (["INP_SEL_H=0"], ["INP_SEL_H=1 FILT_IN_H=1"], 4 + 2),
+    (["any combination"], [], 8),
+    (["INP_SEL_H=0 FILT_IN_H=0 ENABLE_H=0"], ["INP_SEL_H=1 FILT_IN_H=0 ENABLE_H=0"], 1 + 1),
+    (["INP_SEL_H=0", "INP_SEL_H=1 FILT_IN_H=0"], ["INP_SEL_H=1 FILT_IN_H=1 ENABLE_H=1"], 4 + 2 + 1),
+    (["ENABLE_H=0 FILT_IN_H=0", "ENABLE_H=0 FILT_IN_H=1"], ["ENABLE_H=1"], 2 + 2 + 4),
+])
+def test_combination_count(tmp_path, first, second, count):
+    arguments = grouped(inputs(tmp_path))
+    arguments["plan"].groups["PAD"] = [("INP_SEL_H=0", first, "")] + (
+        [("INP_SEL_H=1", second, "")] if second else [])
+    _, lines = report(tmp_path, **arguments)
+
+    groups = 1 + bool(second)
+    assert row_of(lines, "PAD", str(count)) == f"| PAD | {count} | 8 | {groups} | 0 |"
 
 
 # numbers and bins
@@ -337,3 +484,135 @@ def test_garbled_input(tmp_path, change, message):
     change(arguments)
     with pytest.raises(ReportError, match=message):
         write_report(**arguments)
+
+
+# timing and groups that must fail
+
+@pytest.mark.parametrize("key", ["run", "cpu_s", "wall_s"])
+def test_timing_key_missing(tmp_path, key):
+    timing = dict(TIMING)
+    del timing[key]
+    with pytest.raises(ReportError, match=f"timing has no {key}"):
+        report(tmp_path, timing=timing)
+
+
+@pytest.mark.parametrize("key", ["cpu_s", "wall_s"])
+@pytest.mark.parametrize("value", [-1e-9, -2354.2, math.nan, math.inf, "310", None, True])
+def test_timing_not_seconds(tmp_path, key, value):
+    with pytest.raises(ReportError, match=f"timing has {key} .*, not a number of seconds at or above 0"):
+        report(tmp_path, timing=dict(TIMING, **{key: value}))
+
+
+@pytest.mark.parametrize("timing, message", [
+    (dict(TIMING, run=" "), "timing has run ' ', not a name"),
+    (dict(TIMING, run=7), "timing has run 7, not a name"),
+    (None, "timing None is not a table"),
+    ([("run", "ci"), ("cpu_s", 1.0), ("wall_s", 1.0)], "is not a table of run, cpu_s and wall_s"),
+], ids=["blank run", "run not text", "none", "pairs"])
+def test_timing_garbled(tmp_path, timing, message):
+    with pytest.raises(ReportError, match=re.escape(message)):
+        report(tmp_path, timing=timing)
+
+
+def test_timing_required(tmp_path):
+    arguments = inputs(tmp_path)
+    del arguments["timing"]
+    with pytest.raises(TypeError, match="timing"):
+        write_report(**arguments)
+
+
+def set_groups(pin, entries):
+    def change(groups):
+        groups[pin] = entries
+    change.__name__ = f"{pin} {entries!r}"
+    return change
+
+
+def drop_pin(groups):
+    del groups["PAD"]
+
+
+def extra_pin(groups):
+    groups["PULLUP_H"] = [("DISABLE_PULLUP_H=1", ["DISABLE_PULLUP_H=1"], "")]
+
+
+MERGED = ("ENABLE_H=0", ["ENABLE_H=0"], "")
+
+
+@pytest.mark.parametrize("change, message", [
+    # garbled entries
+    (set_groups("PAD", ("INP_SEL_H=0", ["INP_SEL_H=0"], "")), "has groups .* for pin PAD, not a list of groups"),
+    (set_groups("PAD", []), "has groups .* for pin PAD, not a list of groups"),
+    (set_groups("DISABLE_PULLUP_H", [["ENABLE_H=0", ["ENABLE_H=0"], ""]]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=0"])]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", "ENABLE_H=0", "")]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", [], "")]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=0"], None)]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [(None, ["ENABLE_H=0"], "")]), "not a state, its cubes"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=2"], "")]), "'ENABLE_H=2' is not an input at 0 or 1"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H"], "")]), "'ENABLE_H' is not an input at 0 or 1"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["=0"], "")]), "'=0' is not an input at 0 or 1"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", [""], "")]), "cube '', not inputs with their levels"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", [0], "")]), "cube 0, not inputs with their levels"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=0,ENABLE_H=1"], "")]),
+     "'ENABLE_H=0,ENABLE_H=1' is not an input at 0 or 1"),
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=0 ENABLE_H=0"], "")]), "names ENABLE_H twice"),
+    (set_groups("DISABLE_PULLUP_H", [MERGED, ("ENABLE_H=1", ["ENABLE_H=1"], "  ")]), "runs alone with a blank"),
+    (set_groups("DISABLE_PULLUP_H", [MERGED, MERGED]), "two groups of pin DISABLE_PULLUP_H at state ENABLE_H=0"),
+    # an input that is not a side input of the pin
+    (set_groups("DISABLE_PULLUP_H", [("ENABLE_H=0", ["ENABLE_H=0 INP_SEL_H=1"], "")]),
+     "names INP_SEL_H, not a side input of the pin"),
+    # a state with no measured row of the pin
+    (set_groups("PAD", [("FILT_IN_H=1,INP_SEL_H=1", ["INP_SEL_H=1"], "")]),
+     "group of pin PAD at state FILT_IN_H=1,INP_SEL_H=1, which has no measured row and is not listed"),
+    (set_groups("PAD", [("ENABLE_H=0", ["INP_SEL_H=0"], "")]),
+     "group of pin PAD at state ENABLE_H=0, which has no measured row"),
+    (set_groups("DISABLE_PULLUP_H", [("-", ["any combination"], "")]),
+     "group of pin DISABLE_PULLUP_H at state -, which has no measured row"),
+    # pins
+    (drop_pin, "gives pin PAD no groups"),
+    (extra_pin, "groups pin 'PULLUP_H', which has no comparison row"),
+], ids=lambda item: getattr(item, "__name__", ""))
+def test_groups_garbled(tmp_path, change, message):
+    arguments = grouped(inputs(tmp_path))
+    change(arguments["plan"].groups)
+    with pytest.raises(ReportError, match=message):
+        write_report(**arguments)
+
+
+def test_groups_not_a_table(tmp_path):
+    arguments = grouped(inputs(tmp_path))
+    arguments["plan"].groups = [("PAD", "INP_SEL_H=0", ["INP_SEL_H=0"], "")]
+    with pytest.raises(ReportError, match="has groups .*, not a table of pins"):
+        write_report(**arguments)
+
+
+@pytest.mark.parametrize("first, second", [
+    ("INP_SEL_H=0", "INP_SEL_H=0 FILT_IN_H=1"),
+    ("INP_SEL_H=1", "FILT_IN_H=1"),
+    ("any combination", "ENABLE_H=0 FILT_IN_H=0 INP_SEL_H=0"),
+    ("INP_SEL_H=1 FILT_IN_H=0 ENABLE_H=1", "ENABLE_H=1 INP_SEL_H=1 FILT_IN_H=0"),
+])
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("where", ["one group", "two groups"])
+def test_overlapping_cubes(tmp_path, first, second, order, where):
+    arguments = grouped(inputs(tmp_path))
+    cubes = [first, second] if order == "forward" else [second, first]
+    if where == "one group":
+        entries = [("INP_SEL_H=0", cubes, "")]
+    else:
+        entries = [("INP_SEL_H=0", cubes[:1], ""), ("INP_SEL_H=1", cubes[1:], "")]
+    arguments["plan"].groups["PAD"] = entries
+    with pytest.raises(ReportError, match="overlapping cubes of pin PAD"):
+        write_report(**arguments)
+
+
+@pytest.mark.parametrize("first, second", [
+    ("INP_SEL_H=0 FILT_IN_H=1", "INP_SEL_H=0 FILT_IN_H=0"),
+    ("INP_SEL_H=1 FILT_IN_H=1 ENABLE_H=0", "ENABLE_H=1 FILT_IN_H=1"),
+])
+def test_cubes_one_level_apart(tmp_path, first, second):
+    arguments = grouped(inputs(tmp_path))
+    arguments["plan"].groups["PAD"] = [("INP_SEL_H=0", [first], ""), ("INP_SEL_H=1", [second], "")]
+    path, _ = report(tmp_path, **arguments)
+    assert groups_file(path).exists()

@@ -6,7 +6,7 @@ A pad is measured from the kit's netlist, its shipped Liberty of each corner and
 
 The pad's whole hierarchy is copied from sky130_fd_io.spice into each job folder, with the ESD nfet copy and the corner's section library of doc/models.md beside it. The copy and the section library are written once a pad and corner and copied into the other job folders.
 
-A pad job holds one probe. With several probes in one deck every probe takes the time steps of all the others in a matrix that many times larger, which in trials here cost far more than the model loading it saves. The `job_size` of a `[[pad]]` entry sets this, and it is 1 unless given.
+A pad job holds one probe. With several probes in one deck every probe takes the time steps of all the others in a matrix that many times larger, which in trials here cost far more than the model loading it saves. The `job_size` of a `[[pad]]` entry sets this, and it is 1 unless given. A pin with more probes than one job holds runs in further jobs (tests/test_split.py::test_one_group_more_than_a_job_holds). On gpiov2 a first start of run gpiov2_tt with four probes a job had no job done after 315 s of CPU each, where a job of one probe takes about 50 s, so that run also holds one probe a job.
 
 A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` for that pad alone. configs/ci.toml runs xres4v2 at gmin 1e-10, because at the kit's 1e-12 ngspice needed many Newton iterations a time point in the resistor bench's 10 us windows of some INP_SEL_H states, in single-deck probes outside the repository, and such a job took minutes where the others took seconds. The static current that gmin adds across the junctions is removed like any static current, and PAD's C, C1 and C2 at the two values agree within 0.1% (tests/test_padnet.py::test_pad_gmin_leaves_charge). The first settle window is 200 ramps (33 ns), because PAD_A_ESD_H carries a tail far longer than a 6.7 ns window, which the estimate from that window misses (design review finding X4). From there the window grows as for any pin.
 
@@ -19,6 +19,11 @@ A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` f
 | modes | what each pin does, for the report |
 | resistive | pins, or combinations of one pin, whose DC current flows through the whole window |
 | unreachable | combinations that can't occur, each with its reason |
+| depth | stages from the pin whose levels key a switch-level group; a table without it runs every combination |
+| order | inputs in the order they are split, with PORT@hold for a latched level from before the hold |
+| hold | the hold input, its holding level and the inputs it latches |
+| budget | switch-level evaluations a pin may spend on its groups |
+| drive_modes | what each DM[2:0] code puts on PAD, for the report |
 
 Every input of the shipped Liberty must be held, open, or a member of an alias group, and a pin that the table names must be a pin of the shipped Liberty and a port of the netlist. A pin that the shipped file lacks stops the run with its name.
 
@@ -26,7 +31,13 @@ Every input of the shipped Liberty must be held, open, or a member of an alias g
 
 The side inputs of a pin come from the device graph (imprint_pins/graph.py): the ports that drive a gate in the pin's region, traced back to the ports. Each combination of them is one probe, in Gray-code order, and the held inputs keep the table's levels. Only the side inputs name the state in the results.
 
-Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and PAD_A_ESD_H at 249.7 ohm of poly. While one member is measured the others are left open, and where the group is a side input only its first member is driven. A table that holds two members of one group is refused.
+A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. A node cut off from every driver floats and keeps its charge. The key of a combination is the levels of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth. The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
+
+The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent, runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
+
+Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once. The measured pin's own latched level is the bench's first level, 0. The report lists each group's cubes in PAD__CORNER_groups.md.
+
+Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and PAD_A_ESD_H at 249.7 ohm of poly. While one member is measured the others are left open, and where the group is a side input only its first member is driven. A table that holds two members of one group is refused. gpiov2 has one too, {PAD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H}, with 156.2 ohm from PAD to each ESD member and an unknown resistance to PAD_A_NOESD_H. Ports on the measured pin's own channel (the alias members, and the analog buses behind their switches) are left open as well.
 
 ## Pins left out
 
