@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), and six found while gpiov2 was built (G1 to G6). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), and ten from a read of the gpiov2 code (C1 to C10). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -212,7 +212,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - V1 bench resistor picked after a run
      - On gpiov2 PAD at the held levels, 700 ohm put CR 8.3% below Cpred on the rising edge, over the gate; 280 ohm, the 0.17 ns ramp over PAD's 610 fF, was then chosen and passes. A bench whose result depends on R this way is either wrong or mispredicted.
      - critical
-     - Not met. The rule (ramp over C) is written in configs/ci.toml, but it was applied after the miss, and the branch model of Cpred is not shown to hold over a range of resistors on a pad pin (``imprint-pins:review:resistor_rule``). A linear capacitor gives the same C at any resistor (``tests/test_bench.py::test_one_picofarad_in_both_benches``).
+     - Not met. The rule (ramp over C) is written in configs/ci.toml, but it was applied after the miss, and the branch model of Cpred is not shown to hold over a range of resistors on a pad pin (``imprint-pins:review:resistor_rule``). A linear 1 pF gives CR within 1% of 1 pF at 280, 700 and 1400 ohm (``tests/test_bench.py::test_linear_capacitor_at_the_pad_resistors``), so the gap on PAD comes from its nonlinear and late charge, which Cpred's branch model predicts at 280 ohm and not at 700 ohm.
      - Run ci (gpiov2 PAD at 280 ohm passes the gate), and the closing note of issue 9 for the 700 ohm run, which was made outside the repository.
    * - V2 drive summed wrongly
      - Three on nfets in series against one pfet, or one nfet against three parallel pfet fingers, read as decided where ngspice puts the node between the rails.
@@ -279,3 +279,53 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - Run gpiov2_tt holds one probe a job.
      - Run gpiov2_tt.
+   * - C1 member of a group driven or repeated
+     - A second member taken from an undecided cube could be a combination the pad drives, or the group's own sample, whose two rows would stop the run after every simulation.
+     - critical
+     - The second member is the first of the group's other combinations that is neither the sample nor driven; a group with none is refused when the plan is made. Run gpiov2_tt was planned before this, and its three members of PAD were checked afterwards to be distinct from their samples (a probe outside the repository).
+     - ``tests/test_pads.py::test_grouped_plan_twin_refused``, ``test_grouped_plan_twins_more_than_measured_groups``.
+   * - C2 static currents under hold
+     - The operating points of the static currents use each source's dc value, the final level with the hold set, so the latches in them hold whatever the solver finds, while the transient starts from the written latches.
+     - major
+     - Not built (``imprint-pins:review:hold_operating_point``).
+     - None yet.
+   * - C3 hold input held at its holding level
+     - A preamble step that releases a hold input tied to a supply never reaches the deck, so two latched levels would be one circuit under two names.
+     - major
+     - Refused when the plan is made.
+     - ``imprint_pins/pads.py`` (representative); gpiov2 keeps HLD_H_N a side input.
+   * - C4 agreement with rows missing
+     - ``imprint-pins agree`` passed when the second run had lost rows, or with a limit of NaN.
+     - critical
+     - Both runs must hold the same rows of the compared cells, and the limit must be a finite percentage.
+     - ``tests/test_agree.py::test_row_missing_from_the_second_run_fails``, ``test_garbled_limit_fails``.
+   * - C5 fewer members than asked
+     - A pad with fewer measured groups than the members asked for planned fewer, and a pin run at the held levels got none, without an error.
+     - major
+     - Both are refused when the plan is made.
+     - ``tests/test_pads.py::test_grouped_plan_twins_more_than_measured_groups``, ``test_grouped_plan_twin_refused``.
+   * - C6 rules with levels on a grouped pad
+     - A resistive or unreachable rule with levels was skipped on a pad with switch-level groups.
+     - major
+     - Refused in the pad mode table of such a pad.
+     - ``tests/test_pads.py::test_grouped_table_refuses_a_rule_with_levels``.
+   * - C7 driven groups counted as run alone
+     - The report's count of groups run alone included the driven ones.
+     - minor
+     - Only undecided groups count.
+     - ``imprint_pins/report.py`` (group_lines).
+   * - C8 members counted as states
+     - The second members of the largest groups are rows like any state, so those groups count twice in the average and the state count.
+     - minor
+     - None yet; with V6 (``imprint-pins:review:weighted_average``).
+     - None yet.
+   * - C9 CPU of failed jobs
+     - A job that failed a bench check returned no CPU time, so a run's ngspice CPU was understated.
+     - minor
+     - Failed jobs count too. Run gpiov2_tt ran before this, and its CPU time leaves out its failed jobs.
+     - ``imprint_pins/runner.py`` (_worker).
+   * - C10 unknown held_only pin
+     - A misspelled held_only name was ignored.
+     - minor
+     - Refused when the plan is made.
+     - ``tests/test_pads.py::test_grouped_plan_refuses_an_unknown_held_only_pin``.

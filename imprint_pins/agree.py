@@ -33,15 +33,22 @@ def rows_of(frame, what):
 def compare_runs(first, second, limit_pct, cells=None):
     """Rows of the second run against the same rows of the first: (key, figure, gap %) over the limit.
 
-    Every row of the second run, of the given cells, must be in the first; a row or figure missing or
-    not a number is an error, never a pass.
+    Both runs must hold the same rows of the given cells; a row or figure missing or not a number, or a
+    limit that is not a percentage, is an error, never a pass.
     """
+    if isinstance(limit_pct, bool) or not isinstance(limit_pct, (int, float)) or not math.isfinite(limit_pct) \
+            or limit_pct < 0:
+        raise AgreeError(f"limit {limit_pct!r} is not a percentage")
     first = rows_of(first, "the first run")
     second = rows_of(second, "the second run")
     if cells is not None:
+        first = first[first.index.get_level_values("cell").isin(cells)]
         second = second[second.index.get_level_values("cell").isin(cells)]
         if second.empty:
             raise AgreeError(f"the second run has no rows of {', '.join(cells)}")
+    lost = [key for key in first.index if key not in second.index]
+    if lost:
+        raise AgreeError(f"the second run has no row {' '.join(map(str, lost[0]))}")
     misses, compared = [], 0
     for key, row in second.iterrows():
         if key not in first.index:

@@ -143,12 +143,14 @@ def mode_table(name, entry=None):
     drive_modes = entry.get("drive_modes", {})
     if not isinstance(drive_modes, dict) or not all(isinstance(text, str) for text in drive_modes.values()):
         raise PadError(f"{where}: drive_modes is not a table of texts")
+    resistive = rules(entry.get("resistive", []), f"{where}: resistive", True)
+    unreachable = rules(entry.get("unreachable", []), f"{where}: unreachable", False)
+    if depth is not None and any(rule.when for rule in resistive + unreachable):
+        raise PadError(f"{where}: a rule with levels can't be applied to switch-level groups, which set a depth")
     budget = entry.get("budget")
     if budget is not None and (isinstance(budget, bool) or not isinstance(budget, int) or budget < 1):
         raise PadError(f"{where}: budget {budget!r} is not a whole number of evaluations")
-    return ModeTable(name, held, list(opened), dict(entry.get("modes", {})),
-                     rules(entry.get("resistive", []), f"{where}: resistive", True),
-                     rules(entry.get("unreachable", []), f"{where}: unreachable", False),
+    return ModeTable(name, held, list(opened), dict(entry.get("modes", {})), resistive, unreachable,
                      list(order), depth, hold, dict(drive_modes), budget)
 
 
@@ -205,6 +207,8 @@ def representative(cube, side, held, hold):
     """Levels of one combination of a cube: each input the cube leaves free at its held level, else 0."""
     levels = {port: cube.get(port, held.get(port, 0)) for port in side}
     stored, preamble = {}, []
+    if hold is not None and hold.port not in side and held.get(hold.port) == hold.level:
+        raise PadError(f"{hold.port} is held at its holding level, so no preamble can write the latches")
     if hold is not None and levels.get(hold.port, held.get(hold.port)) == hold.level:
         before = {port: cube.get(port + HOLD_MARK, held.get(port, 0))
                   for port in hold.latched if port in side}
@@ -244,19 +248,26 @@ def combination_count(cube, side, hold):
     return free * (1 + before)
 
 
-def second_member(members, side, held, hold, first):
-    """Another combination of a group: the next cube's, or the first cube's with one free input flipped."""
+def other_members(members, side, held, hold):
+    """Further combinations of a group, in turn: the other cubes' samples, then the first cube's with one free
+    input flipped."""
     for cube in members[1:]:
-        levels, stored, preamble = representative(cube, side, held, hold)
-        if (levels, stored) != first:
-            return levels, stored, preamble
+        yield representative(cube, side, held, hold)
     levels, stored, preamble = representative(members[0], side, held, hold)
     for port in side:
         if port not in members[0] and (hold is None or port != hold.port):
             flipped = {**levels, port: 1 - levels[port]}
+            steps = preamble
             if preamble and port not in hold.latched:
-                preamble = [{**step, port: flipped[port]} for step in preamble]
-            return flipped, stored, preamble
+                steps = [{**step, port: flipped[port]} for step in preamble]
+            yield flipped, stored, steps
+
+
+def second_member(members, side, held, hold, first, undriven=lambda levels, preamble: True):
+    """Another combination of a group, not the first and one the pad does not drive, or None."""
+    for levels, stored, preamble in other_members(members, side, held, hold):
+        if (levels, stored) != first and undriven(levels, preamble):
+            return levels, stored, preamble
     return None
 
 
@@ -326,10 +337,16 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
     plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in groups for cube in members)
 
     # further members of the largest groups run as probes of their own, to be held against the first
+    if len(measured) < twins:
+        raise PadError(f"{view.name} {pin}: {twins} groups asked for members of their own, {len(measured)} measured")
+
+    def undriven(levels, preamble):
+        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble]) is None
+
     for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
-        other = second_member(members, side, held, hold, first)
+        other = second_member(members, side, held, hold, first, undriven)
         if other is None:
-            raise PadError(f"{view.name} {pin}: group {state} has one combination, so it has no second member")
+            raise PadError(f"{view.name} {pin}: group {state} has no second combination that the pad does not drive")
         levels, stored, preamble = other
         plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
         plan.twins.append((pin, state, state_name({**levels, **stored}), count))
@@ -346,7 +363,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     """
     if sample not in SAMPLES:
         raise PadError(f"{view.name}: sample {sample!r} is not one of {', '.join(SAMPLES)}")
-    unknown = sorted(set(pins or []) - set(view.inputs))
+    unknown = sorted((set(pins or []) | set(held_only)) - set(view.inputs))
     if unknown:
         raise PadError(f"{view.name}: {unknown[0]} is given as a pin to measure, not an input of the pad")
     groups = alias_groups(circuit, rails)
@@ -414,7 +431,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     for pin, side, held in deferred:
         grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping,
                      twins["groups"] if twins and twins["pin"] == pin else 0)
-    if twins and twins["pin"] not in plan.groups:
+    if twins and (twins["pin"] not in grouping or twins["pin"] not in plan.groups):
         raise PadError(f"{view.name}: twins are asked of {twins['pin']}, which has no switch-level groups here")
     if skipped:
         plan.sampled.append(f"{len(skipped)} of {len(view.inputs)} inputs not in this run's pin set")

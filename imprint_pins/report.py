@@ -430,7 +430,7 @@ def group_lines(groups, plan, link):
         hold = getattr(plan, "hold", None)
         count = sum(combinations(levels, side, hold) for _, parsed, _ in found for _, levels in parsed)
         rows.append([pin, f"{count:,}", f"{every_combination(side, hold):,}", str(len(found)),
-                     str(sum(bool(alone) for _, _, alone in found))])
+                     str(sum(alone.startswith("undecided") for _, _, alone in found))])
     return lines + table(["Pin", "Combinations in groups", "Side-input combinations", "Groups", "Run alone"],
                          rows)
 

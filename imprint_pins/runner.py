@@ -353,15 +353,18 @@ def run_job(job, settings):
 def _worker(arguments):
     job, settings = arguments
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def spent():
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
     try:
         rows, simulated, kept = run_job(job, settings)
     except charge_bench.MeasureError as error:
-        return job.name, None, ("measure", str(error)), 0, 0, 0.0
+        return job.name, None, ("measure", str(error)), 0, 0, spent()
     except (RunError, RawError) as error:
-        return job.name, None, ("run", str(error)), 0, 0, 0.0
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return job.name, rows, None, simulated, kept, seconds
+        return job.name, None, ("run", str(error)), 0, 0, spent()
+    return job.name, rows, None, simulated, kept, spent()
 
 
 def run_jobs(jobs, config, table, log=print):
@@ -374,12 +377,12 @@ def run_jobs(jobs, config, table, log=print):
     workers = max(1, min(config["workers"], len(work)))
     with Pool(workers) as pool:
         for name, rows, error, simulated, kept, seconds in pool.imap_unordered(_worker, work):
+            table.cpu_seconds += seconds
             if error:
                 failures[name] = error
                 log(f"FAILED {name}: {error[1]}")
             else:
                 table.replace(name, rows)
-                table.cpu_seconds += seconds
                 log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before, "
                     f"{seconds:.1f} s of ngspice CPU time")
     return failures

@@ -69,3 +69,15 @@ def test_command(tmp_path, capsys):
     assert main(["agree", str(tmp_path / "a.csv"), str(tmp_path / "b.csv"), "--within", "0.5"]) == 1
     assert "c_ff differs by 0.598%" in capsys.readouterr().err
     assert main(["agree", str(tmp_path / "a.csv"), str(tmp_path / "missing.csv"), "--within", "0.5"]) == 1
+
+
+def test_row_missing_from_the_second_run_fails():
+    first = pd.concat([rows((100.0, 90.0), (50.0, 40.0)), rows((100.0, 90.0), (50.0, 40.0), state="A=1")])
+    with pytest.raises(AgreeError, match="the second run has no row pad PAD A=1"):
+        compare_runs(first, rows((100.0, 90.0), (50.0, 40.0)), 0.5)
+
+
+@pytest.mark.parametrize("limit", [float("nan"), float("inf"), -0.1, True, "0.5"])
+def test_garbled_limit_fails(limit):
+    with pytest.raises(AgreeError, match="is not a percentage"):
+        compare_runs(rows((100.0, 90.0), (50.0, 40.0)), rows((100.0, 90.0), (50.0, 40.0)), limit)

@@ -131,6 +131,16 @@ def test_one_picofarad_in_both_benches(tmp_path):
         assert charge[column].to_numpy() == pytest.approx(1000.0, rel=0.01), column
 
 
+@pytest.mark.parametrize("ohms", [280, 700, 1400])
+def test_linear_capacitor_at_the_pad_resistors(tmp_path, ohms):
+    # a linear 1 pF comes back as 1 pF from the resistor bench whatever the resistor, over the range the pads use
+    require_pdk()
+    _, frame = characterise(both_benches(tmp_path, "cap1p", ohms=ohms), log=lambda text: None)
+    gates = bench_gate(frame)
+    assert gates["cr_ff"].to_numpy() == pytest.approx(1000.0, rel=0.01)
+    assert gates["passed"].all()
+
+
 def test_late_charge_seen_by_settled_charge(tmp_path):
     require_pdk()
     config = both_benches(tmp_path, "schmitt_miller")

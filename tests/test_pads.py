@@ -541,7 +541,7 @@ def test_grouped_plan_twin_in_the_largest_group(order, place, first, cubes, seco
 
 
 @pytest.mark.parametrize("twins, words", [
-    ({"pin": "ENH", "groups": 1}, "pad_driver ENH: group IE_N=0,PAD=0 has one combination, so it has no second member"),
+    ({"pin": "ENH", "groups": 1}, "pad_driver ENH: group IE_N=0,PAD=0 has no second combination that the pad does not drive"),
     ({"pin": "nokit", "groups": 1}, "pad_driver: twins are asked of nokit, which has no switch-level groups here"),
 ])
 def test_grouped_plan_twin_refused(twins, words):
@@ -640,3 +640,19 @@ def test_grouped_plan_twin_under_hold():
     ]
     assert plan.combinations["A"] == 6
     assert plan.hold == Hold("HOLD", 0, ("D",))
+
+
+def test_grouped_plan_refuses_an_unknown_held_only_pin():
+    with pytest.raises(PadError, match="nokit is given as a pin to measure"):
+        driver_plan(held_only=["nokit"])
+
+
+def test_grouped_table_refuses_a_rule_with_levels():
+    table = {**DRIVER_TABLE, "unreachable": [{"when": {"OE": 1}, "reason": "made up for the test"}]}
+    with pytest.raises(PadError, match="a rule with levels can't be applied to switch-level groups"):
+        driver_plan(table)
+
+
+def test_grouped_plan_twins_more_than_measured_groups():
+    with pytest.raises(PadError, match="40 groups asked for members of their own"):
+        driver_plan(twins={"pin": "PAD", "groups": 40})

@@ -292,6 +292,17 @@ def test_groups_summary(tmp_path):
     assert row_of(section, "PAD") == "| PAD | 6 | 8 | 2 | 0 |"
 
 
+def test_driven_group_is_not_run_alone(tmp_path):
+    arguments = grouped(inputs(tmp_path))
+    arguments["plan"].listed.append(("PAD", "INP_SEL_H=1", "driven: the pad holds PAD at 0"))
+    arguments["plan"].groups["PAD"] = [
+        ("INP_SEL_H=0", ["INP_SEL_H=0"], ""),
+        ("INP_SEL_H=1", ["INP_SEL_H=1"], "driven by the pad"),
+    ]
+    _, lines = report(tmp_path, **arguments)
+    assert row_of(part(lines, "## Combinations and groups"), "PAD") == "| PAD | 8 | 8 | 2 | 0 |"
+
+
 def test_groups_file(tmp_path):
     arguments = grouped(inputs(tmp_path))
     arguments["plan"].groups["PAD"] = [

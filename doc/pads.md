@@ -78,3 +78,15 @@ Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned stat
 | ENABLE_VDDIO | 17.49 / 17.37 | 2.350 / 2.350 | min |
 
 On the plain netlist every pin but FILT_IN_H reads below the shipped value, because the kit's pad netlists give the transistors no junction areas and hold no wiring. FILT_IN_H with INP_SEL_H high charges the reset filter's capacitance through its resistor, a tail of about a microsecond, so its full-swing C is 1.7 pF while its CR, the load a driver sees at its delay threshold, is under 70 fF. With INP_SEL_H low it is 1.9 fF. The shipped 9.4 fF lies inside that range, so it is optimistic for both analyses.
+
+## gpiov2 at tt
+
+Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode table with both benches, a sample, so no gpiov2 Liberty is written from it. Every row passes the bench gate, PAD at a bench resistor of 280 ohm. configs/pool1.toml measures the same three pins with a pool of one worker, and tests/run.sh holds its 24 figures (C, Cpred and the settled charge of each pin, edge and bench) within 0.5% of run ci's pool of eight.
+
+| Pin | Shipped (fF) | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
+|---|---|---|---|---|
+| PAD | 1117 (capacitance) | 608.3 / 608.3 | 423.5 / 481.8 | -45.6% |
+| OUT | 37.42 / 36.17 | 11.23 / 11.23 | 10.94 / 9.187 | -70.0% / -68.9% |
+| OE_N | 25.21 / 24.02 | 8.884 / 8.884 | 8.613 / 7.236 | -64.8% / -63.0% |
+
+The kit median over these five figures is 64.8%.
