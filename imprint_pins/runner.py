@@ -301,6 +301,20 @@ def simulate(folder, deck_text, probes):
     return read_raw(raw), {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
 
 
+def borrowed(folder, key):
+    """Copy a clean simulation of this key from another job folder of the run, where the plan has moved it."""
+    for record in sorted(Path(folder).parent.glob(f"*/{SIMULATIONS}/{key}.json")):
+        raw = record.with_suffix(".raw")
+        if record.parent.parent == Path(folder) or not raw.is_file():
+            continue
+        keep = Path(folder) / SIMULATIONS
+        keep.mkdir(exist_ok=True)
+        shutil.copyfile(raw, keep / raw.name)
+        shutil.copyfile(record, keep / record.name)
+        return True
+    return False
+
+
 def cached(folder, key):
     """Vectors and static currents of a clean simulation of this key, or None."""
     record = Path(folder) / SIMULATIONS / f"{key}.json"
@@ -339,6 +353,8 @@ def run_job(job, settings):
         key = job_key(folder, deck)
         used.append(key)
         kept = cached(folder, key)
+        if kept is None and borrowed(folder, key):
+            kept = cached(folder, key)
         if kept is not None:
             return (*kept, False)
         vectors, static = simulate(folder, deck, job.probes)
@@ -391,9 +407,9 @@ def run_jobs(jobs, config, table, log=print):
 def characterise(config, log=print, misses=None, cpu=None):
     """Prepare and run every job of a configuration; the jobs and the results table.
 
-    Given a dict as misses, a pad job whose measurement fails one of the bench's own checks is put
-    in it by job name with its message, as a miss of that pin and state that keeps the pad out of
-    the written library. Any other failed job stops the run.
+    Given a dict as misses, a pad job whose measurement fails one of the bench's own checks, or whose
+    ngspice run fails, is put in it by job name with its message, as a miss of that pin and state that
+    keeps the pad out of the written library. Any other failed job stops the run.
     """
     jobs = prepare(config)
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
@@ -405,7 +421,7 @@ def characterise(config, log=print, misses=None, cpu=None):
     failures = run_jobs(jobs, config, table, log)
     pads = {job.name for job in jobs if "pad" in job.extra} if misses is not None else set()
     for name, (kind, message) in failures.items():
-        if kind == "measure" and name in pads:
+        if name in pads:
             misses[name] = message
     stops = {name: message for name, (kind, message) in failures.items() if name not in (misses or {})}
     if stops:

@@ -47,7 +47,7 @@ Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and
 | resistive in some states | PULLUP_H with DISABLE_PULLUP_H low, the pull-up being enabled |
 | joined to no device in the netlist | AMUXBUS_A and AMUXBUS_B |
 
-A state that fails one of the benches' own checks (the 1% agreement of rise and fall, the settle estimate, the 10% correction limit) is listed the same way, with the message of the check, and keeps the pad out of the written library. An ngspice failure still stops the run.
+A state that fails one of the benches' own checks (the 1% agreement of rise and fall, the settle estimate, the 10% correction limit) is listed the same way, with the message of the check, and keeps the pad out of the written library. So is a pad state whose ngspice run fails or is stopped, while an ngspice failure on a core cell stops the run. A repeated run takes a clean simulation from any job folder of the run that holds its key, so a state that the plan has moved to another job is not simulated again.
 
 A resistive combination is not a capacitance measurement, because its DC current flows through the integration window and fails the 10% correction limit. A pin joined to no device has no charge to measure on the plain netlist. Each of these is listed in the report with its reason, has no comparison row and does not enter the kit median. A pad with such a pin is not written. Its candidate file still carries the pin, with direction and related pins and a comment giving the reason in place of capacitance, and is read back.
 
@@ -90,3 +90,22 @@ Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode t
 | OE_N | 25.21 / 24.02 | 8.884 / 8.884 | 8.613 / 7.236 | -64.8% / -63.0% |
 
 The kit median over these five figures is 64.8%.
+
+Run gpiov2_tt (`imprint-pins run configs/gpiov2_tt.toml`, six workers) measures every input and inout pin of gpiov2 with both benches, one probe a group, and its report is committed as reports/sky130_fd_io__top_gpiov2__tt.md with the groups file and the histogram beside it. It ran in two parts. The first ran 506 of the 508 jobs in 110 minutes of wall time, 456 of them measured with 28,219 s of ngspice CPU (the 50 jobs that failed a bench check are not in that sum). Its last two jobs, resistor-bench runs of ENABLE_INP_H and ENABLE_H with ENABLE_H low, had each run 35 minutes of CPU with no end when they were stopped, and that stopped the run, because an ngspice failure then stopped a pad's run too. The second part, after pad failures became listed misses, took every simulation of the first from its job folders, ran the two again until they were stopped after 6 minutes each, and wrote the report; the report's time line, 807 s of wall and 750 s of ngspice CPU, is that part's.
+
+| Pin | Groups | Measured | Run as one, undecided | Driven |
+|---|---|---|---|---|
+| PAD | 117 | 66 with 3 further members | 62 | 54 |
+| PAD_A_ESD_0_H, PAD_A_ESD_1_H | 107 each | 51 each | 50 each | 56 each |
+| PAD_A_NOESD_H | 106 | 50 | 49 | 56 |
+| ENABLE_VDDIO | 9 | 9 | 6 | 0 |
+| ENABLE_H | 4 | 4 | 0 | 0 |
+| ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H, HLD_H_N | 2 each | 2 each | 0 | 0 |
+| the other 13 core-side controls | 1 each | 1 each | 0 | 0 |
+| AMUXBUS_A, AMUXBUS_B | held levels only | 1 each | | |
+
+PAD has 19 side inputs, so 2^18 combinations out of hold and 2^18 times 2^12 under hold with the 12 latched levels from before it, 1,074,003,968 in all. A latched core-side control is not its own side input, which leaves it 537,133,056. The report gives the count for every pin.
+
+Every written figure but one is below the shipped value, so the shipped values are optimistic for min analysis. HLD_H_N falling reads 5.123 fF against 5.053 fF shipped, optimistic for max by 1.4%. PAD reads 571.6 to 608.3 fF against 1117 fF shipped, and PAD_A_* fall back to the header's default of 0 and read the same as PAD, so their default is optimistic for max. The kit median error is 62.9%.
+
+Two members of PAD's largest group, 905,969,664 combinations under hold, read 608.3 fF and 571.8 fF, 6.2% apart, so the merging of that group does not hold at depth 1 (design review V3 and G2); the second largest agrees within 0.0001%, and the third was not compared, because one member failed. The bench gate misses on one state of PAD_A_ESD_1_H (DM=000, OE_N low, ENABLE_VDDIO low) by 10.9%. 50 states fail a bench check: 14 of PAD and 12 of each other alias member with the driver latched on under hold, whose charge has the wrong sign, and the two stopped runs. The pad stands on signoff/pending with these figures.
