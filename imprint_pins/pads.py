@@ -263,7 +263,7 @@ def other_members(members, side, held, hold):
             yield flipped, stored, steps
 
 
-def second_member(members, side, held, hold, first, undriven=lambda levels, preamble: True):
+def second_member(members, side, held, hold, first, undriven):
     """Another combination of a group, not the first and one the pad does not drive, or None."""
     for levels, stored, preamble in other_members(members, side, held, hold):
         if (levels, stored) != first and undriven(levels, preamble):
@@ -282,6 +282,10 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
             plan.sampled.append(f"{pin} measured at the held levels only")
         return
     rest = {port: level for port, level in held.items() if port not in side and port != pin}
+
+    def holds(levels, preamble):
+        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
+
     found = grouping[pin]
     if isinstance(found, GraphError):
         raise PadError(f"{view.name} {pin}: {found}") from found
@@ -296,18 +300,13 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         members = [first] + [cube for cube in members if cube is not first]
         levels, stored, preamble = representative(members[0], side, held, table.hold)
         combinations = sum(combination_count(cube, side, hold) for cube in members)
-        level = driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
+        level = holds(levels, preamble)
         if level is not None and not decided:
             # an undecided cube may hold combinations that are not driven; one of them stands in as its sample
-            for port in side:
-                if port in members[0] or (hold is not None and port == hold.port):
-                    continue
-                other = {**members[0], port: 1 - levels[port]}
-                trial = representative(other, side, held, table.hold)
-                if driven(circuit, rails, pin, {**rest, **trial[0]}, [{**rest, **step} for step in trial[2]]) is None:
-                    levels, stored, preamble = trial
-                    level = None
-                    break
+            trial = second_member(members[:1], side, held, hold, (levels, stored),
+                                  lambda levels, preamble: holds(levels, preamble) is None)
+            if trial is not None:
+                (levels, stored, preamble), level = trial, None
         state = state_name({**levels, **stored})
         if level is not None and decided:
             plan.listed.append((pin, state, f"driven: the pad holds {pin} at {level} in this group of "
@@ -340,11 +339,9 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
     if len(measured) < twins:
         raise PadError(f"{view.name} {pin}: {twins} groups asked for members of their own, {len(measured)} measured")
 
-    def undriven(levels, preamble):
-        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble]) is None
-
     for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
-        other = second_member(members, side, held, hold, first, undriven)
+        other = second_member(members, side, held, hold, first,
+                              lambda levels, preamble: holds(levels, preamble) is None)
         if other is None:
             raise PadError(f"{view.name} {pin}: group {state} has no second combination that the pad does not drive")
         levels, stored, preamble = other
