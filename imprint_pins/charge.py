@@ -3,17 +3,9 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from .curve import (FEMTO, NO_BRANCHES, MeasureError, crossing_time, late_branches, near_charge,
+                    predict, probe_vectors)
 from .decks import render
-from .rawfile import RawError
-
-FEMTO = 1e-15
-# the integrator counts in pC: in fC its charge would sit near the default chgtol before the first
-# edge, and ngspice would take picosecond steps through every quiet window
-INTEGRATOR = 1e-12
-
-
-class MeasureError(Exception):
-    pass
 
 
 class NotSettled(MeasureError):
@@ -96,23 +88,6 @@ def not_settled(edge, where, tail, q, window, limits):
         f"of the edge's charge (limit {limits.settle:.2%}, tail time constant {tail.tau * 1e9:.4g} ns)",
         needed=needed,
     )
-
-
-def crossing_time(time, volts, start, end, level):
-    """First time in [start, end] at which the pin passes the level."""
-    inside = (time >= start) & (time <= end)
-    t = time[inside]
-    v = volts[inside] - level
-    if t.size < 2:
-        raise MeasureError(f"no points between {start:g} and {end:g} s")
-    sign = np.sign(v)
-    changes = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
-    if changes.size == 0:
-        raise MeasureError(f"pin never crosses {level:g} V between {start:g} and {end:g} s")
-    k = changes[0]
-    if v[k] == v[k + 1]:
-        return t[k]
-    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def measure_edge(time, volts, charge, edge, span, before, currents, levels, threshold, limits):
@@ -201,9 +176,6 @@ def predicted(job, probe, time, volts, charge, edges, static, edge, late=True):
     ramp = job.extra.get("source_ramp")
     if ramp is None:
         return math.nan
-    # resistor.py builds on this module, so it is imported here and not at the top
-    from .resistor import NO_BRANCHES, late_branches, near_charge, predict
-
     span = edges.rise if edge == "rise" else edges.fall
     start, ramp_end, _ = span
     before = static[0] if edge == "rise" else static[1]
@@ -226,16 +198,6 @@ def predicted(job, probe, time, volts, charge, edges, static, edge, late=True):
         return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *levels, branches=branches)
     except MeasureError as error:
         raise MeasureError(f"{edge}: Cpred: {error}") from None
-
-
-def probe_vectors(vectors, probe, where, extra=()):
-    """Time, pin voltage and charge (C) of one probe, and any further vectors named, from a raw file."""
-    names = ["time", f"v(p{probe.index})", f"v(q{probe.index})"] + [name.format(n=probe.index) for name in extra]
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise RawError(f"{where}: vector {missing[0]} is not in the raw file")
-    time, volts, charge, *rest = (vectors[name] for name in names)
-    return (time, volts, charge * INTEGRATOR, *rest)
 
 
 def measure(job, vectors, static, edges, limits):

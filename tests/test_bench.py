@@ -9,7 +9,8 @@ import pandas as pd
 import pytest
 
 from conftest import ROOT, require_pdk, write_config
-from imprint_pins.charge import predicted, probe_vectors
+from imprint_pins.charge import predicted
+from imprint_pins.curve import probe_vectors
 from imprint_pins.compare import bench_gate
 from imprint_pins.rawfile import read_raw
 from imprint_pins.runner import RunError, cached, characterise

@@ -7,8 +7,9 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from imprint_pins.charge import MeasureError, NotSettled
-from imprint_pins.resistor import (CURVE_OFFSET, LATE_FLOOR, LEAST_SWING, NEAR_LEAST, Branches, late_branches,
-                                   measure_edge, near_charge, predict, rising_near)
+from imprint_pins.curve import (CURVE_OFFSET, LATE_FLOOR, NEAR_LEAST, Branches, late_branches, near_charge, predict,
+                                rising_near)
+from imprint_pins.resistor import LEAST_SWING, measure_edge
 
 OHMS = 20e3
 FARAD = 1e-12
