@@ -1,4 +1,5 @@
 import math
+import re
 
 import pandas as pd
 
@@ -63,4 +64,88 @@ def compare_runs(first, second, limit_pct, cells=None):
             compared += 1
             if gap > limit_pct:
                 misses.append((key, figure, gap))
+    return misses, compared
+
+
+FIGURE = re.compile(r"(?P<value>[0-9.eE+-]+) \((?P<state>.+), (?P<edge>rise|fall)\)")
+
+
+def report_figures(text, where):
+    """The smallest and largest figure of every pin table in a pad report, by (pin, state, edge), in fF.
+
+    A pin table is the first table under a pin's heading; its rows are rise_capacitance, fall_capacitance
+    or capacitance, each with its smallest and largest figure and the state and edge that set it.
+    """
+    figures, pin, header = {}, None, None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("## "):
+            pin, header = None, None
+        elif line.startswith("### "):
+            pin, header = line[4:].strip(), None
+        elif pin and line.startswith("| Figure |"):
+            header = [cell.strip() for cell in line.strip("|").split("|")]
+        elif pin and header and line.startswith("| ") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
+            if cells[0] not in ("rise_capacitance", "fall_capacitance", "capacitance"):
+                header = None
+                continue
+            if len(cells) != len(header):
+                raise AgreeError(f"{where}:{number}: {len(cells)} cells where the table has {len(header)}")
+            for column in ("Smallest (fF)", "Largest (fF)"):
+                if column not in header:
+                    raise AgreeError(f"{where}:{number}: the table of {pin} has no column {column}")
+                found = FIGURE.fullmatch(cells[header.index(column)])
+                if found is None:
+                    raise AgreeError(f"{where}:{number}: {pin} {column} {cells[header.index(column)]!r} is not "
+                                     "a figure with its state and edge")
+                try:
+                    value = float(found["value"])
+                except ValueError:
+                    raise AgreeError(f"{where}:{number}: {pin} {column} {found['value']!r} is not a number") from None
+                key = (pin, found["state"], found["edge"])
+                if figures.get(key, value) != value:
+                    raise AgreeError(f"{where}:{number}: {pin} [{key[1]}] {key[2]} stands as {figures[key]:g} and "
+                                     f"{value:g} fF")
+                figures[key] = value
+        elif pin and header and not line.strip():
+            header = None
+    if not figures:
+        raise AgreeError(f"{where}: no pin table with smallest and largest figures")
+    return figures
+
+
+def compare_report(figures, frame, cell, limit_pct):
+    """Charge rows of the cell against the committed report's figures of the same pins: (key, report, measured, gap %)
+    over the limit, and the count compared.
+
+    Every pin with charge rows must have a table in the report, and each smallest or largest figure of such a pin
+    must have its row in the frame, so a state that moved or a pin left out is an error, never a pass.
+    """
+    if isinstance(limit_pct, bool) or not isinstance(limit_pct, (int, float)) or not math.isfinite(limit_pct) \
+            or limit_pct < 0:
+        raise AgreeError(f"limit {limit_pct!r} is not a percentage")
+    rows = rows_of(frame, "the run")
+    rows = rows[(rows.index.get_level_values("cell") == cell) & (rows.index.get_level_values("bench") == "charge")]
+    if rows.empty:
+        raise AgreeError(f"the run has no charge rows of {cell}")
+    pins = sorted(set(rows.index.get_level_values("pin")))
+    reported = {pin for pin, _, _ in figures}
+    unknown = [pin for pin in pins if pin not in reported]
+    if unknown:
+        raise AgreeError(f"the report gives no figures of {cell} {unknown[0]}")
+    misses, compared = [], 0
+    for (pin, state, edge), value in sorted(figures.items()):
+        if pin not in pins:
+            continue
+        matches = rows[(rows.index.get_level_values("pin") == pin) & (rows.index.get_level_values("state") == state)
+                       & (rows.index.get_level_values("edge") == edge)]
+        if len(matches) != 1:
+            raise AgreeError(f"the run has {len(matches)} charge rows of {cell} {pin} [{state}] {edge}, not one")
+        measured = float(matches.iloc[0]["c_ff"])
+        if not (math.isfinite(value) and value > 0 and math.isfinite(measured)):
+            raise AgreeError(f"{cell} {pin} [{state}] {edge}: {value!r} and {measured!r} are not two capacitances")
+        gap = abs(measured - value) / value * 100
+        compared += 1
+        if gap > limit_pct:
+            misses.append(((pin, state, edge), value, measured, gap))
     return misses, compared

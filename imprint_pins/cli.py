@@ -6,7 +6,7 @@ import time
 import pandas as pd
 
 from . import config as configuration
-from .agree import AgreeError, compare_runs, gap_pct
+from .agree import AgreeError, compare_report, compare_runs, gap_pct, report_figures
 from .charge import MeasureError
 from .corners import CornerError
 from .decks import DeckError
@@ -250,6 +250,22 @@ def show_agreement(arguments):
     return 1 if misses else 0
 
 
+def show_recheck(arguments):
+    try:
+        text = open(arguments.report, encoding="utf-8").read()
+        frame = pd.read_csv(arguments.results, dtype={"state": str})
+    except (OSError, UnicodeDecodeError, pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise AgreeError(str(error)) from error
+    figures = report_figures(text, arguments.report)
+    misses, compared = compare_report(figures, frame, arguments.cell, arguments.within)
+    print(f"{arguments.results} against {arguments.report}: {compared} figures of {arguments.cell} compared, "
+          f"{len(misses)} more than {arguments.within:g}% off")
+    for (pin, state, edge), value, measured, gap in misses:
+        print(f"error: {arguments.cell} {pin} [{state}] {edge}: {measured:.4g} fF against {value:.4g} fF in the "
+              f"report, {gap:.3f}% off", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def show_pending(path):
     rows = read_pending(path)
     print(f"{path}: {len(rows)} rows")
@@ -273,12 +289,20 @@ def main(argv=None):
     agree_parser.add_argument("second")
     agree_parser.add_argument("--within", type=float, required=True, help="largest gap allowed, in percent")
     agree_parser.add_argument("--cell", action="append", help="compare only this cell's rows (repeatable)")
+    recheck_parser = commands.add_parser("recheck", help="hold a run's charge rows of one pad against the smallest "
+                                         "and largest figures of its committed report")
+    recheck_parser.add_argument("report")
+    recheck_parser.add_argument("results")
+    recheck_parser.add_argument("--cell", required=True, help="the pad whose rows are held against the report")
+    recheck_parser.add_argument("--within", type=float, required=True, help="largest gap allowed, in percent")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "pending":
             return show_pending(arguments.path)
         if arguments.command == "agree":
             return show_agreement(arguments)
+        if arguments.command == "recheck":
+            return show_recheck(arguments)
         return run(arguments)
     except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)

@@ -18,7 +18,8 @@ CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pi
         "cpred"}
 CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
-PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only"}
+PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only",
+       "states"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
 
@@ -166,8 +167,18 @@ def load(path=None, root=None):
                                   or not isinstance(twins["groups"], int) or twins["groups"] < 1):
             raise ConfigError(f"{source}: pad {entry['name']}: twins must give a pin and a whole number of groups")
         sample = entry.setdefault("sample", "every")
-        if sample not in ("every", "held"):
-            raise ConfigError(f"{source}: pad {entry['name']}: sample {sample!r} is neither every nor held")
+        if sample not in ("every", "held", "listed"):
+            raise ConfigError(f"{source}: pad {entry['name']}: sample {sample!r} is none of every, held and listed")
+        states = entry.get("states")
+        if (sample == "listed") != (states is not None):
+            raise ConfigError(f"{source}: pad {entry['name']}: states go with sample = \"listed\" and only with it")
+        if states is not None:
+            if not isinstance(states, dict) or not states or not all(
+                    isinstance(pin, str) and isinstance(names, list) and names
+                    and all(isinstance(name, str) and name for name in names) for pin, names in states.items()):
+                raise ConfigError(f"{source}: pad {entry['name']}: states is not a table of pin = [state, ...]")
+            if pins is not None:
+                raise ConfigError(f"{source}: pad {entry['name']}: give pins or states, not both")
 
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")

@@ -5,13 +5,13 @@ from importlib import resources
 
 from .corners import read_cell_pins
 from .graph import GraphError, alias_groups, components, side_inputs
-from .states import CellView, ProbePlan, bits, gray, state_name
+from .states import CellView, ProbePlan, StateError, bits, gray, parse_state, state_name
 from .switchlevel import HOLD_MARK, Hold, cube_groups, evaluate_steps
 
 DIRECTIONS = ("input", "inout", "output")
 TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable", "order", "depth", "hold", "drive_modes",
               "budget"}
-SAMPLES = ("every", "held")
+SAMPLES = ("every", "held", "listed")
 
 
 class PadError(Exception):
@@ -349,7 +349,36 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         plan.twins.append((pin, state, state_name({**levels, **stored}), count))
 
 
-def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=()):
+def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
+    """One probe a state named in the configuration, each checked to be a state of the pin that the pad does not
+    drive."""
+    rest = {port: level for port, level in held.items() if port not in side and port != pin}
+    entries = []
+    for name in names:
+        where = f"{view.name} {pin} state {name}"
+        try:
+            cube = parse_state(name)
+        except StateError as error:
+            raise PadError(f"{view.name} {pin}: {error}") from None
+        missing = [port for port in side if port not in cube]
+        extra = [port for port in cube if port.removesuffix(HOLD_MARK) not in side]
+        if missing or extra:
+            raise PadError(f"{where}: " + (f"side input {missing[0]} has no level" if missing
+                                           else f"{extra[0]} is not a side input of {pin}"))
+        levels, stored, preamble = representative(cube, side, held, table.hold)
+        if state_name({**levels, **stored}) != name:
+            raise PadError(f"{where}: the plan reads it as {state_name({**levels, **stored})}")
+        level = driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
+        if level is not None:
+            raise PadError(f"{where}: the pad holds {pin} at {level} there, so there is nothing to measure")
+        plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
+        entries.append((name, [cube_text(cube)], "listed in the configuration"))
+    plan.groups[pin] = entries
+    plan.sampled.append(f"{pin} measured at {len(names)} listed states only")
+
+
+def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=(),
+             states=None):
     """Probes of every measured pin over every combination of its side inputs.
 
     The members of an alias group other than the one driven are left open, both when the group
@@ -360,6 +389,10 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     """
     if sample not in SAMPLES:
         raise PadError(f"{view.name}: sample {sample!r} is not one of {', '.join(SAMPLES)}")
+    if (sample == "listed") != bool(states):
+        raise PadError(f"{view.name}: a sample of listed states needs its states, and only it takes them")
+    if states:
+        pins = list(states)
     unknown = sorted((set(pins or []) | set(held_only)) - set(view.inputs))
     if unknown:
         raise PadError(f"{view.name}: {unknown[0]} is given as a pin to measure, not an input of the pad")
@@ -426,6 +459,9 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
                                           pool.map(pin_groups, tasks, chunksize=1)):
                 grouping[pin] = found
     for pin, side, held in deferred:
+        if sample == "listed":
+            listed_rows(plan, view, table, circuit, rails, pin, side, held, states[pin])
+            continue
         grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping,
                      twins["groups"] if twins and twins["pin"] == pin else 0)
     if twins and (twins["pin"] not in grouping or twins["pin"] not in plan.groups):

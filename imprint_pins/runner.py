@@ -194,7 +194,8 @@ def pad_units(config, entry):
         rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
         pad = pad_plan(view, mode_table(name), circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
-                       workers=config["workers"], held_only=pad_entry.get("held_only", []))
+                       workers=config["workers"], held_only=pad_entry.get("held_only", []),
+                       states=pad_entry.get("states"))
         probes = probes_of(view, pad.rows, related, header, config["resistor"])
 
         # every job of the pad gets the same two files, so they are made once and copied
@@ -207,6 +208,12 @@ def pad_units(config, entry):
                 return first["ports"]
             model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
             first.update(folder=folder, ports=write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy))
+
+            # the prepared netlist at a fixed place, for signoff's pad configuration
+            kept = config["build"] / "netlists" / f"{name}__{entry['name']}"
+            kept.mkdir(parents=True, exist_ok=True)
+            for file in ("esd_model.spice", "cell.spice"):
+                shutil.copyfile(folder / file, kept / file)
             return first["ports"]
 
         yield (name, view, header, related, probes, pad_entry["netlist"], write,

@@ -183,6 +183,17 @@ def state_name(levels):
     return ",".join(f"{pin}={level}" for pin, level in levels.items()) or "-"
 
 
+def parse_state(text):
+    """Levels of a state name as state_name writes it; anything else is an error."""
+    levels = {}
+    for part in text.split(","):
+        name, sign, value = part.partition("=")
+        if not sign or not name or value not in ("0", "1") or name in levels:
+            raise StateError(f"state {text!r}: {part!r} is not one PIN=0 or PIN=1")
+        levels[name] = int(value)
+    return levels
+
+
 def gray(count):
     return [index ^ (index >> 1) for index in range(1 << count)]
 

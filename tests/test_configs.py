@@ -1,8 +1,12 @@
 import fnmatch
+import re
 import tomllib
+
+import pytest
 
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
+from imprint_pins.agree import report_figures
 from imprint_pins.corners import read_header
 from imprint_pins.runner import prepare
 
@@ -27,12 +31,12 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
         counts[job.cell] = counts.get(job.cell, 0) + len(job.probes)
     assert counts == {
         "sky130_fd_sc_hd__buf_8": 2, "sky130_fd_sc_hd__ebufn_2": 12, "sky130_fd_sc_hd__mux2i_1": 24,
-        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452, gpio: 6,
+        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452, gpio: 8,
     }
 
-    # gpiov2's sample: OUT, OE_N and PAD at the held levels, one probe a process in each bench
+    # gpiov2's sample: OUT, OE_N and two states of PAD, one probe a process in each bench
     gpio_jobs = [job for job in jobs if job.cell == gpio]
-    assert sorted(probe.pin for job in gpio_jobs for probe in job.probes) == ["OE_N", "OE_N", "OUT", "OUT", "PAD", "PAD"]
+    assert sorted(probe.pin for job in gpio_jobs for probe in job.probes) == ["OE_N", "OE_N", "OUT", "OUT"] + ["PAD"] * 4
     assert all(len(job.probes) == 1 for job in gpio_jobs)
     assert gpio_jobs[0].extra["pad"].sampled
 
@@ -40,6 +44,41 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
     pad_jobs = [job for job in jobs if job.cell == pad]
     assert len(pad_jobs) == 452 and all(len(job.probes) == 1 for job in pad_jobs)
     assert sorted({job.bench for job in pad_jobs}) == ["charge", "resistor"]
+
+
+def test_ci_states_are_the_committed_report_ends():
+    # the gpiov2 states of the CI sample are exactly those that set the committed report's smallest and largest
+    # figures of the pins it names, so tests/run.sh can hold every one of them against the report
+    config = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
+    entry = next(pad for pad in config["pads"] if pad["name"] == "sky130_fd_io__top_gpiov2")
+    report = ROOT / "reports" / "sky130_fd_io__top_gpiov2__tt.md"
+    figures = report_figures(report.read_text(), report.name)
+    ends = {}
+    for pin, state, _ in figures:
+        if pin in entry["states"]:
+            ends.setdefault(pin, set()).add(state)
+    assert set(entry["states"]) == {"OUT", "OE_N", "PAD"}
+    assert {pin: set(states) for pin, states in entry["states"].items()} == ends
+
+
+@pytest.mark.parametrize("lines, words", [
+    (['sample = "listed"'], 'states go with sample = "listed" and only with it'),
+    (['[pad.states]', 'PAD = ["A=0"]'], 'states go with sample = "listed" and only with it'),
+    (['sample = "listed"', 'states = { PAD = [] }'], "states is not a table of pin = [state, ...]"),
+    (['sample = "listed"', 'states = { PAD = "A=0" }'], "states is not a table of pin = [state, ...]"),
+    (['sample = "listed"', 'pins = ["PAD"]', 'states = { PAD = ["A=0"] }'], "give pins or states, not both"),
+    (['sample = "nokit"'], "sample 'nokit' is none of every, held and listed"),
+])
+def test_listed_states_refused(tmp_path, lines, words):
+    text = "\n".join([
+        'run = "test"', 'kit = "/nokit"', 'models = "/nokit/models.lib"', 'lef = "/nokit/cells.lef"',
+        'netlist = "/nokit/cells.spice"', "", "[[corner]]", 'name = "tt"', 'liberty = "/nokit/tt.lib"', "",
+        "[[pad]]", 'name = "pad"', 'netlist = "/nokit/pad.spice"', 'lef = "/nokit/pad.lef"',
+        'liberty = { tt = "/nokit/pad.lib" }'] + lines) + "\n"
+    path = tmp_path / "listed.toml"
+    path.write_text(text)
+    with pytest.raises(configuration.ConfigError, match=re.escape(words)):
+        configuration.load(path, root=tmp_path)
 
 
 def test_ci_has_no_ten_picosecond_job():
@@ -67,3 +106,15 @@ def test_default_and_ci_characterise_the_same_cells():
     default = configuration.load(None, root=ROOT)
     ci = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
     assert [c["name"] for c in default["cells"]] == [c["name"] for c in ci["cells"]]
+
+
+def test_core_cuts_of_the_ci_sample():
+    # the fault configuration shares run ci's folder and the pool-size check reruns the same cells
+    ci = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
+    for name, run, workers in (("ci_core.toml", "ci", None), ("pool1.toml", "pool1", 1)):
+        cut = configuration.load(ROOT / "configs" / name, root=ROOT)
+        assert cut["run"] == run and cut["pads"] == []
+        for key in ("kit", "models", "lef", "benches", "charge", "resistor", "corners", "cells", "job_size"):
+            assert cut[key] == ci[key], (name, key)
+        if workers:
+            assert cut["workers"] == workers

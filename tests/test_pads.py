@@ -355,6 +355,11 @@ def test_pad_decks_leave_alias_members_open(tmp_path):
     assert pins == {"PAD": 32, "PAD_A_ESD_H": 32}
     assert sum(len(job.probes) for job in jobs) == len(jobs[0].extra["pad"].rows)
 
+    # the prepared netlist that every job reads also stands at a fixed place for signoff
+    kept = config["build"] / "netlists" / f"{XRES}__tt"
+    for file in ("cell.spice", "esd_model.spice"):
+        assert (kept / file).read_text() == (jobs[0].extra["folder"] / file).read_text()
+
 
 @pytest.mark.parametrize("liberty", [None, "{}"])
 def test_pad_liberty_missing_corner(tmp_path, liberty):
@@ -656,3 +661,53 @@ def test_grouped_table_refuses_a_rule_with_levels():
 def test_grouped_plan_twins_more_than_measured_groups():
     with pytest.raises(PadError, match="40 groups asked for members of their own"):
         driver_plan(twins={"pin": "PAD", "groups": 40})
+
+
+# listed states
+
+def test_listed_states_plan():
+    plan = driver_plan(sample="listed", states={"PAD": ["ENH=1,IE_N=0,OE=0,OUT=0", "ENH=0,IE_N=1,OE=0,OUT=0"],
+                                                "OE": ["ENH=1,IE_N=1,OUT=0,PAD=0"]})
+    assert [(row.pin, row.state) for row in plan.rows] == [
+        ("PAD", "ENH=1,IE_N=0,OE=0,OUT=0"), ("PAD", "ENH=0,IE_N=1,OE=0,OUT=0"), ("OE", "ENH=1,IE_N=1,OUT=0,PAD=0")]
+    assert plan.sampled == ["PAD measured at 2 listed states only", "OE measured at 1 listed states only",
+                            "3 of 5 inputs not in this run's pin set"]
+    assert plan.evaluations == 0
+
+
+def test_listed_state_under_hold_writes_the_latch():
+    pins = ["A", "D", "HOLD"]
+    view = CellView("group_latch", pins, {"Y": None}, {}, {pin: ("VPWR", "VGND") for pin in pins + ["Y"]},
+                    directions={**{pin: "input" for pin in pins}, "Y": "output"})
+    table = mode_table("group_latch", {"held": {"A": 0, "D": 0, "HOLD": 1}, "depth": 1,
+                                       "hold": {"port": "HOLD", "level": 0, "latched": ["D"]}})
+    circuit = flatten(CASES / "group_latch.spice", "group_latch")
+    plan = pad_plan(view, table, circuit, {"VPWR": 1, "VGND": 0}, sample="listed",
+                    states={"A": ["D=0,HOLD=0,D@hold=1", "D=1,HOLD=1"]})
+    assert [(row.levels, row.stored, row.preamble) for row in rows_of(plan, "A")] == [
+        ({"D": 0, "HOLD": 0}, {"D@hold": 1}, [{"D": 1, "HOLD": 1}, {"D": 1, "HOLD": 0}]),
+        ({"D": 1, "HOLD": 1}, {}, []),
+    ]
+
+    # a latched level from before the hold means nothing out of hold
+    with pytest.raises(PadError, match=r"state D=1,HOLD=1,D@hold=0: the plan reads it as D=1,HOLD=1"):
+        pad_plan(view, table, circuit, {"VPWR": 1, "VGND": 0}, sample="listed", states={"A": ["D=1,HOLD=1,D@hold=0"]})
+
+
+@pytest.mark.parametrize("state, words", [
+    ("ENH=1,IE_N=0,OE=0", "side input OUT has no level"),
+    ("ENH=1,IE_N=0,OE=0,OUT=0,IN=1", "IN is not a side input of PAD"),
+    ("ENH=1,IE_N=0,OE=0,OUT=2", "'OUT=2' is not one PIN=0 or PIN=1"),
+    ("ENH=1,IE_N=0,OE=0,OUT", "'OUT' is not one PIN=0 or PIN=1"),
+    ("OUT=0,ENH=1,IE_N=0,OE=0", "the plan reads it as ENH=1,IE_N=0,OE=0,OUT=0"),
+    ("ENH=0,IE_N=0,OE=1,OUT=1", "the pad holds PAD at 1 there"),
+])
+def test_listed_state_refused(state, words):
+    with pytest.raises(PadError, match=re.escape(words)):
+        driver_plan(sample="listed", states={"PAD": [state]})
+
+
+@pytest.mark.parametrize("options", [{"sample": "listed"}, {"states": {"PAD": ["ENH=1,IE_N=0,OE=0,OUT=0"]}}])
+def test_listed_sample_and_states_go_together(options):
+    with pytest.raises(PadError, match="a sample of listed states needs its states"):
+        driver_plan(**options)

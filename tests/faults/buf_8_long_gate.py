@@ -1,8 +1,8 @@
 """Deliberate test bug: doubles the gate length of one input-stage transistor of buf_8.
 
 The fault's build for signoff. In the project copy that signoff makes, it writes a copy of the
-kit's buf_8 netlist in which X13 (an nfet gated by A) has twice its length, points configs/ci.toml
-at that copy and runs the CI characterisation again. The rebuilt Liberty must then differ from the
+kit's buf_8 netlist in which X13 (an nfet gated by A) has twice its length, points configs/ci_core.toml
+(the CI sample cut to its core cells, in run ci's folder) at that copy and runs it again. The rebuilt Liberty must then differ from the
 committed sample on buf_8 A's capacitance.
 """
 import os
@@ -40,7 +40,7 @@ def main():
     sys.path.insert(0, str(root))
     from imprint_pins.netlists import read_subckt
 
-    config_path = root / "configs" / "ci.toml"
+    config_path = root / "configs" / "ci_core.toml"
     config = tomllib.loads(config_path.read_text())
     kit_netlist = os.path.expandvars(config["netlist"])
     text, _ = read_subckt(kit_netlist, CELL)
@@ -54,7 +54,7 @@ def main():
         raise SystemExit(f"{config_path} has no [[cell]] {CELL}")
     config_path.write_text(source.replace(marker, f'{marker}\nnetlist = "build/faults/buf_8_long_gate.spice"'))
 
-    result = subprocess.run([sys.executable, "-m", "imprint_pins", "run", "configs/ci.toml"], cwd=root)
+    result = subprocess.run([sys.executable, "-m", "imprint_pins", "run", "configs/ci_core.toml"], cwd=root)
     return result.returncode
 
 
