@@ -2,13 +2,15 @@
 
 The charge bench drives each measured pin with an ideal voltage source and integrates that source's current. A current-controlled source (fN) copies the pin current into a 1 F capacitor with a gain of 1e12, so the voltage of the integrator node qN is the charge delivered to the pin in pC. The integrator is part of the circuit, so ngspice's own step control keeps the charge accurate with coarse steps. Only the pin voltage, the source current and the integrator are saved.
 
-The integrator counts in pC and not in fC because of ngspice's absolute charge tolerance (chgtol, 1e-14). Counted in fC, the integrator's value before the first edge and after each falling edge sits at the level of that tolerance, its numerical noise sets the time step, and ngspice took steps of a few picoseconds through quiet settle windows. In run ci with the fC integrator (configs/ci.toml as committed now, before the change to pC), method=gear stopped with "Timestep too small" within the first 4 ps on a222oi_1 and sdfxtp_1, and both run in pC.
+The integrator counts in pC and not in fC because of ngspice's absolute charge tolerance (chgtol, 1e-14). Counted in fC, the integrator's value before the first edge and after each falling edge sits at the level of that tolerance, its numerical noise sets the time step, and ngspice took steps of a few picoseconds through quiet settle windows. In run ci with the fC integrator (configs/ci.toml as committed now, before the change to pC), method=gear stopped with "Timestep too small" within the first 4 ps on a222oi_1 and sdfxtp_1, and both run in pC. The fC integrator also kept the resistor bench's 10 us windows from finishing in CI's time. In run ci all fourteen core-cell jobs end with method=gear.
 
 One ngspice process runs per cell and corner, with at most job_size probes (64 by default), so a222oi_1's 192 probes run as three jobs. Every measured pin and state is a probe of its own: a separate instance of the cell with its own source and integrator, all driven by the same pin waveform in one transient. Each supply port of the cell has its own source at its voltage_map value. The other inputs of a probe are tied to their related power or ground pin, and outputs are left open. No probe depends on how the states are split among jobs, because each probe carries its state in its own connections.
 
 A flip-flop's stored value is part of the state (sky130_fd_sc_hd__sdfxtp_1, IQ). Each probe of D, SCD or SCE sets it in its own preamble before the first settle window: the scan mux is set so that a path whose data is the wanted value is selected without touching the measured pin, CLK rises to load it, the other inputs take the state's levels, and CLK takes its own level. Each step lasts 2 ns. With CLK low the master follows D and the slave holds the value, and with CLK high the master holds it. The probes of CLK have no preamble, because the warm-up rise of CLK loads next_state at the state's levels; the other stored value is unreachable for them and is listed as such by states.unreachable().
 
 A port of the netlist that is neither a supply of the header's voltage_map nor a pin of the cell view stops the run with its name, so a supply never floats. The related power and ground pin of each signal pin come from the cell view (imprint_pins/cells.toml, or the configuration for a test cell). Where the corner's shipped Liberty has the cell, its related_power_pin and related_ground_pin must agree with the view, or the run stops.
+
+The header of the corner's shipped Liberty is read as the whole library group, because an attribute may follow the cells (the gpiov2 tt file gives default_operating_conditions at line 4752). A missing file, a missing or garbled attribute and a library name that disagrees with the corner each stop the run with the file and the attribute named (tests/test_corners.py, which also reads the gpiov2 tt header from a fixture cut to one pin, with default_operating_conditions after the cell, in test_pad_fixture_reads).
 
 ## Waveform
 
@@ -31,13 +33,15 @@ Each ramp is cut into ramp_points equal pieces (32 by default), and ngspice take
 
 ## Static current and settling
 
-Before the transient, two operating points give each probe's static pin current with every pin low and with every pin high. The integrator carries a 1 Gohm resistor so that these operating points have a DC path; it leaks 1e-16 of the charge in 100 ns. The static current before the edge is removed up to the threshold crossing, and the static current after it from the crossing to the end of the window. A point whose correction exceeds 10% of its charge fails, because a DC path is not a capacitance. The static current is taken from operating points rather than from the slope at the end of the window, because a slow tail is charge that is still arriving and not a DC current.
+Before the transient, two operating points give each probe's static pin current with every pin low and with every pin high. The integrator carries a 1 Gohm resistor so that these operating points have a DC path; it leaks 1e-16 of the charge in 100 ns. The static current before the edge is removed up to the threshold crossing, and the static current after it from the crossing to the end of the window. A point whose correction exceeds 10% of its charge fails, because a DC path is not a capacitance. The static current is taken from operating points rather than from the slope at the end of the window, because a slow tail is charge that is still arriving and not a DC current. Taken from the slope, the 1 us tail of tail_1us.spice would be removed as static and the pin would read 100 fF again.
 
 The settle check bounds the charge still to come after each window, for the window after the edge and for the window ahead of it. The flows of the window's last two quarters, each less the static current, give a ratio. While the ratio lies between 0 and 1, the charge beyond the window is estimated as a geometric series, and its time constant as the quarter over the logarithm of the ratio. The edge has settled when that estimate is at most settle_tolerance (0.5%) of the edge's charge. A last-quarter flow of at most a tenth of that limit counts as settled without a ratio, because such flows are noise, and a leak that the operating point sees is removed as a static current. A flow that does not shrink, or that turns round, cannot be bounded.
 
+The geometric series assumes a single time constant, so a tail that decays more slowly than an exponential can pass it. A tail that grows as the logarithm of time over a thousand windows is estimated at 0.43% with 4.5% still to come (tests/test_charge_limits.py::test_logarithmic_tail, a listed miss), and ebufn_2 Z shows such a tail in run ci (see Measured values). A bound that holds for slower tails, such as a ratio that must not rise over three quarters, is still open.
+
 When any probe has not settled, the job runs again with a longer window. The new window is the one that would bring the estimated tail to half the limit, and at least twice the old one, or exactly twice the old one where the flow could not be bounded. The largest time step grows in proportion. The window grows at most settle_doublings times (4 by default), and a job that has still not settled fails.
 
-Only the simulation is kept between runs. A repeated run skips ngspice for a deck whose key (the deck, every file it includes and the ngspice version) matches a simulation that ended cleanly, and measures every kept raw file afresh, so a change in the measuring code, a limit or a header threshold always reaches the results. Each growth of the window is a deck of its own, so a repeated run walks the same windows as a fresh one.
+Only the simulation is kept between runs. A repeated run skips ngspice for a deck whose key (the deck, every file it includes and the ngspice version) matches a simulation that ended cleanly, and measures every kept raw file afresh, so a change in the measuring code, a limit or a header threshold always reaches the results. Each growth of the window is a deck of its own, so a repeated run walks the same windows as a fresh one. A simulation that did not end cleanly is not kept (tests/test_rerun.py::test_unclean_simulation_is_not_kept). A planned row that is missing from the results, or repeated, stops the run (tests/test_selection.py::test_missing_row, test_duplicated_row). A run stopped after its first job and resumed gives the same table as one run without a stop (tests/test_rerun.py::test_stopped_and_resumed_run).
 
 ## Figures
 
@@ -49,7 +53,7 @@ For each probe and edge the bench gives:
 | C1 | charge up to the input threshold crossing, over the threshold's share of the swing |
 | C2 | charge after the crossing, over the rest of the swing |
 
-The rising and falling C of a probe must agree within 1% of the larger. A larger gap means a DC path or a run that has not settled, and fails the job. For a rising edge with input threshold t, C = t C1 + (1 - t) C2, and for a falling edge C = (1 - t) C1 + t C2.
+The rising and falling C of a probe must agree within 1% of the larger. A larger gap means a DC path or a run that has not settled, and fails the job. The check runs on every probe, with either edge the larger (tests/test_charge_limits.py::test_agreement_inside, test_agreement_past), so the edge dependence of a pin lies in C1 and C2 alone. For a rising edge with input threshold t, C = t C1 + (1 - t) C2, and for a falling edge C = (1 - t) C1 + t C2.
 
 The Liberty receiver_capacitance1 and receiver_capacitance2 of an edge are both taken from the state with the largest C1 on that edge, so the pair is one receiver that exists. Each library is first written under build/RUN/candidates/ and read back, and the threshold-weighted sum of every written pair must equal the C of that state within 1%, or the write stops with the pin's name and the library is not copied to its place. The pair of the smallest-C1 state, for min analysis, is printed by the run and written to build/RUN/receiver.csv.
 
@@ -80,6 +84,35 @@ Run ci (`imprint-pins run configs/ci.toml`) gives these values at tt, 25 C, 1.80
 In run ci the ebufn_2 job grew its window once, from 6.67 ns to 13.3 ns, because the tail of Z was estimated at 0.51% rising with A low and 0.56% falling with A high. Its probes then gave 0.49% and 0.48%.
 
 The Z values still depend on the settle window. With a first window four times longer (run window4x, configs/window4x.toml, 26.7 ns), C of Z rose by up to 0.54% (3.071 to 3.087 fF with A high, falling), C2 by up to 1.6% (2.025 to 2.059 fF, the same state and edge) and C1 by up to 0.23%, while C of A and TE_B moved by 0.09% or less. The tail estimate of Z was 0.47% and 0.43% there, so each doubling of the window still adds about as much as the estimate allows. This is the subthreshold tail of the floating stack node, which decays more slowly than an exponential, and it is listed as imprint-pins:review:scale_free_tail.
+
+## Read-back
+
+The read-back check holds every figure of a written library to results.csv within 1%, with no floor, so a slip of units or an exchange of edges fails however small the pin. It takes its own plain maximum and minimum over the states rather than the selection's, and checks the weighted sum of each receiver pair (see Figures). A pin with figures and no results rows is refused, and so is a pin in the results with no figures. A pin with neither passes, as a core cell's output or a pad pin left out with its reason does.
+
+| Case | Test in tests/test_readback.py | Result |
+|---|---|---|
+| rise and fall of a pin 1.5% apart, exchanged in the file | test_rise_and_fall_exchanged | refused |
+| figures in fF under a pF unit | test_femtofarads_labelled_picofarads | refused |
+| three states of Z holding the largest C, the smallest C and the largest C1, in every order | test_three_states_in_any_order | the plain maximum and minimum |
+| largest and smallest C exchanged | test_worst_best_exchange | refused |
+| receiver pair taken from two states | test_mixed_pair_fails | refused on the weighted sum |
+
+The selection that the writer uses is tested on unequal states in every order and on ties (tests/test_selection.py::test_unequal_states, test_reversed_frame, test_tied_ends, test_tied_average).
+
+## Fault builds
+
+signoff's faults check, part of run ci, builds the project again with one deliberate bug at a time and must see each build refused. Each fault is placed on a pin whose written figure it changes by more than the bench gate's 5% or 5 fF. The rise and fall swap needs a pin whose C1 differs between edges by that much, and the exchange a pin with two or more state groups that far apart.
+
+| Fault | Build | Pin (run ci) | Refused by |
+|---|---|---|---|
+| buf_8_long_gate | tests/faults/buf_8_long_gate.py doubles the length of an nfet gated by A in a copy of buf_8's netlist | buf_8 A | signoff's rebuilt check |
+| unit_slip_ff_as_pf | tests/faults/unit_slip_ff_as_pf.patch writes fF figures under a pF unit | buf_8 A | read-back |
+| unit_slip_pf_as_ff | tests/faults/unit_slip_pf_as_ff.patch writes pF figures under an fF unit | buf_8 A | read-back |
+| rise_fall_swap | tests/faults/rise_fall_swap.patch exchanges receiver_capacitance1_rise and _fall | buf_8 A, C1 5.733 fF rising and 4.899 fF falling | read-back |
+| worst_best_exchange | tests/faults/worst_best_exchange.patch makes selection.py exchange the largest and smallest C with their states | ebufn_2 Z, 2.601 fF and 3.071 fF | read-back |
+| rise_fall_swap_pad, worst_best_exchange_pad | the same two patches | xres4v2 PAD and FILT_IN_H on the candidate | read-back |
+
+The long gate writes a new netlist while every buf_8 deck reads as before, so it is caught only because the run key follows the deck's includes. tests/test_faults.py runs the patches on a table of its own and asserts each precondition there (test_rise_fall_swap, test_worst_best_exchange), and tests/faults/pad_fault.py does the same on the pad's measured rows.
 
 ## Checks of the bench
 

@@ -39,4 +39,4 @@ The share is taken of the C with the device. The numbers were printed by tests/t
 
 ## Section library
 
-Each job folder also holds models.lib, a library of one section, which is the selected corner's section of the kit's combined library with its include paths made absolute. ngspice reads the includes of every section of a file named by `.lib` before it keeps the one asked for, so a deck that names sky130.lib.spice spends most of a short process's time on sections it never uses, as single-deck probes outside the repository showed. The copy holds the section's own lines, so every model and parameter is the kit's, and the run key still follows each include into the kit's files. It is written by imprint_pins.netlists.section_library.
+Each job folder also holds models.lib, a library of one section, which is the selected corner's section of the kit's combined library with its include paths made absolute. ngspice reads the includes of every section of a file named by `.lib` before it keeps the one asked for, so a deck that names sky130.lib.spice spends most of a short process's time on sections it never uses, as single-deck probes outside the repository showed. The copy holds the section's own lines, so every model and parameter is the kit's, and the run key still follows each include into the kit's files, models.lib's own included (tests/test_section.py::test_run_key_follows_the_copy_into_the_kit). It is written by imprint_pins.netlists.section_library. The pad's figures with the section library are those of the combined library to 0.02% (tests/test_padnet.py::test_esd_copy_effect_on_pad).

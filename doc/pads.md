@@ -6,9 +6,9 @@ A pad is measured from the kit's netlist, its shipped Liberty of each corner and
 
 The pad's whole hierarchy is copied from sky130_fd_io.spice into each job folder, with the ESD nfet copy and the corner's section library of doc/models.md beside it. The copy and the section library are written once a pad and corner and copied into the other job folders.
 
-A pad job holds one probe. With several probes in one deck every probe takes the time steps of all the others in a matrix that many times larger, which in trials here cost far more than the model loading it saves. The `job_size` of a `[[pad]]` entry sets this, and it is 1 unless given. A pin with more probes than one job holds runs in further jobs (tests/test_split.py::test_one_group_more_than_a_job_holds). On gpiov2 a first start of run gpiov2_tt with four probes a job had no job done after 315 s of CPU each, where a job of one probe takes about 50 s, so that run also holds one probe a job.
+A pad job holds one probe. With several probes in one deck every probe takes the time steps of all the others in a matrix that many times larger, which in trials here with eight xres4v2 probes in one deck cost far more than the model loading it saves. The `job_size` of a `[[pad]]` entry sets this, and it is 1 unless given. A pin with more probes than one job holds runs in further jobs (tests/test_split.py::test_one_group_more_than_a_job_holds). Run ci plans xres4v2's 226 probes as 452 jobs of one probe, one in each bench (tests/test_configs.py::test_ci_processes_by_bench_and_job_size). On gpiov2 a first start of run gpiov2_tt with four probes a job had no job done after 315 s of CPU each, where a job of one probe takes about 50 s, so that run also holds one probe a job.
 
-A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` for that pad alone. configs/ci.toml runs xres4v2 at gmin 1e-10, because at the kit's 1e-12 ngspice needed many Newton iterations a time point in the resistor bench's 10 us windows of some INP_SEL_H states, in single-deck probes outside the repository, and such a job took minutes where the others took seconds. The static current that gmin adds across the junctions is removed like any static current, and PAD's C, C1 and C2 at the two values agree within 0.1% (tests/test_padnet.py::test_pad_gmin_leaves_charge). The first settle window is 200 ramps (33 ns), because PAD_A_ESD_H carries a tail far longer than a 6.7 ns window, which the estimate from that window misses (design review finding X4). From there the window grows as for any pin.
+A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` for that pad alone. configs/ci.toml runs xres4v2 at gmin 1e-10, because at the kit's 1e-12 ngspice needed many Newton iterations a time point in the resistor bench's 10 us windows of some INP_SEL_H states with PAD high, in single-deck probes outside the repository, and such a job took minutes where the others took seconds. The static current that gmin adds across the junctions is removed like any static current, and PAD's C, C1 and C2 at the two values agree within 0.1% (tests/test_padnet.py::test_pad_gmin_leaves_charge, which prints a difference of 0.004%). The first settle window is 200 ramps (33 ns), because PAD_A_ESD_H carries a tail far longer than a 6.7 ns window, which the estimate from that window misses (design review finding X4). From there the window grows as for any pin.
 
 ## Pad mode table
 
@@ -25,19 +25,25 @@ A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` f
 | budget | switch-level evaluations a pin may spend on its groups |
 | drive_modes | what each DM[2:0] code puts on PAD, for the report |
 
-Every input of the shipped Liberty must be held, open, or a member of an alias group, and a pin that the table names must be a pin of the shipped Liberty and a port of the netlist. A pin that the shipped file lacks stops the run with its name.
+Every input of the shipped Liberty must be held, open, or a member of an alias group, and a pin that the table names must be a pin of the shipped Liberty and a port of the netlist. A pin of the netlist that the shipped file lacks stops the run with its name (tests/test_pads.py::test_shipped_file_missing_a_netlist_pin), and a pad with no shipped Liberty for a configured corner stops it with the pad's name (test_pad_liberty_missing_corner). A compared pin with no measured row stops the comparison. In the table of a pad with switch-level groups, a resistive or unreachable rule that gives levels is refused.
+
+sky130_fd_io__top_gpio_ovtv2 has no shipped Liberty. It is to take its corners from the configuration, its units and thresholds from the gpiov2 header of the same corner and the supplies of its uncovered pins from the pad mode table, and it is not built yet (imprint-pins:pad:sky130_fd_io__top_gpio_ovtv2).
 
 ## States
 
-The side inputs of a pin come from the device graph (imprint_pins/graph.py): the ports that drive a gate in the pin's region, traced back to the ports. Each combination of them is one probe, in Gray-code order, and the held inputs keep the table's levels. Only the side inputs name the state in the results.
+The side inputs of a pin come from the device graph (imprint_pins/graph.py): the ports that drive a gate in the pin's region, traced back to the ports. The region takes in the devices channel-connected to the pin through pass devices and resistors, so a transmission gate's enable and a latch's clock are side inputs (tests/test_graph.py::test_transmission_gate_enable, test_latch_clock_and_data), and a latched control is stored state that each probe sets in its own preamble. Each combination of them is one probe, in Gray-code order, and the held inputs keep the table's levels. Only the side inputs name the state in the results.
 
-A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. A node cut off from every driver floats and keeps its charge. The key of a combination is the levels of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth. The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
+A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. Three nfets in series against one pfet are therefore a fight (tests/test_grouping.py::test_series_stack_against_a_pull_up). The drive to the other level counts only its strongest path, not the sum of parallel fingers, so a node can still be called decided where ngspice puts it between the rails (imprint-pins:review:stack_and_fingers). A node cut off from every driver floats and keeps its charge. The key of a combination is the levels of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth (1 on gpiov2). The key holds logic levels only, so a node at a full level and one at a level passed through the other polarity, or at 1.8 V against 3.3 V, share a key (imprint-pins:review:voltage_levels). The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
 
-The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent, runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
+The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
 
-Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once. The measured pin's own latched level is the bench's first level, 0. The report lists each group's cubes in PAD__CORNER_groups.md.
+Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once. A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. The measured pin's own latched level is the bench's first level, 0, so its states with a latched 1 are not measured (imprint-pins:review:own_latched_level). The operating points of the static currents take each source's final level with the hold set, so the latches in them hold whatever the solver finds while the transient starts from the latches that the preamble wrote (imprint-pins:review:hold_operating_point). The report lists each group's cubes in PAD__CORNER_groups.md.
 
-Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and PAD_A_ESD_H at 249.7 ohm of poly. While one member is measured the others are left open, and where the group is a side input only its first member is driven. A table that holds two members of one group is refused. gpiov2 has one too, {PAD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H}, with 156.2 ohm from PAD to each ESD member and an unknown resistance to PAD_A_NOESD_H. Ports on the measured pin's own channel (the alias members, and the analog buses behind their switches) are left open as well.
+A `twins` entry of a `[[pad]]` (a pin and a number of groups) runs a second member of each of that pin's largest groups as a probe of its own, to be held against the first. The second member is the first of the group's other combinations that is neither its sample nor driven. A group with none, a pin with fewer measured groups than asked for and a pin run at the held levels are refused when the plan is made (tests/test_pads.py::test_grouped_plan_twin_refused, test_grouped_plan_twins_more_than_measured_groups). Run gpiov2_tt was planned before this rule, and its three members of PAD were checked afterwards to be distinct from their samples by a probe outside the repository.
+
+The average over a pin's states counts each measured group once, not by the number of combinations it stands for, and a second member counts as a state of its own (imprint-pins:review:weighted_average). The report gives each group's combination count.
+
+Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and PAD_A_ESD_H at 249.7 ohm of poly. While one member is measured the others are left open, and where the group is a side input only its first member is driven. A table that holds two members of one group is refused. gpiov2 has one too, {PAD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H}, with 156.2 ohm from PAD to each ESD member and an unknown resistance to PAD_A_NOESD_H. Ports on the measured pin's own channel (the alias members, and the analog buses behind their switches) are left open as well. A source on another member would face the measured pin through the group's resistors, and its DC current would enter the charge. The alias groups and their series resistance come from the device graph (tests/test_graph.py::test_xres4v2, test_resistor_pair, test_parallel_resistors), and every deck of the xres4v2 jobs leaves the other members open (tests/test_pads.py::test_pad_decks_leave_alias_members_open, test_case_table_holding_both_alias_members). On gpiov2, PAD is a side input of the other pins, driven at 0 or 1, because an open PAD leaves their input path floating.
 
 ## Pins left out
 
@@ -51,9 +57,15 @@ A state that fails one of the benches' own checks (the 1% agreement of rise and 
 
 A resistive combination is not a capacitance measurement, because its DC current flows through the integration window and fails the 10% correction limit. A pin joined to no device has no charge to measure on the plain netlist. Each of these is listed in the report with its reason, has no comparison row and does not enter the kit median. A pad with such a pin is not written. Its candidate file still carries the pin, with direction and related pins and a comment giving the reason in place of capacitance, and is read back.
 
+A resistive pin is to be measured by sensing its known resistor's current with a zero-volt source in series in the netlist copy, which both benches remove before integration, so that TIE_WEAK_HI_H can be measured and xres4v2 written whole. This is not built yet (imprint-pins:review:resistive_pins). PULLUP_H is measured only with DISABLE_PULLUP_H high (tests/test_pads.py::test_xres4v2_plan).
+
+AMUXBUS_A and AMUXBUS_B of xres4v2 are given 50.1 and 45.9 fF in the shipped file, so counting them would add four figures with an error of -100% to the kit median. The median of run ci misses its bound without them, and counting them would only raise it. The extraction of the next release gives these pins their wiring (imprint-pins:next:extraction).
+
 ## Comparison and kit gate
 
 The written figures are compared with the shipped ones of the same corner, converted by the shipped file's unit. rise_capacitance and fall_capacitance are compared where the shipped pin has both, `capacitance` where that is all it has, and the header's default pin capacitance, labelled as such, where it has none. The kit gate is the median absolute error over these figures at one corner, at most 25% on the kit's plain netlists.
+
+tests/test_shipped.py compares figures with fixtures cut from the kit to xres4v2 DISABLE_PULLUP_H, which ships rise and fall, and to gpiov2 PAD, which ships only `capacitance` (1.117215 pF). Both give error rows, and the PAD fixture without its value falls back to the labelled header default. One error is worked by hand (test_error_by_hand, 6.7863%), and so is one row of the report (tests/test_report.py::test_error_by_hand).
 
 A pad is copied into the written pad library only when every pin is measured, the bench gate is met and the kit median is within its bound. A pad that is kept out must stand on signoff/pending under imprint-pins:pad:NAME, with the median as the run prints it when the median misses and with the count of failed states of each pin ("4 states of PAD"), and the run fails while that row is missing or gives other figures. The run does not fail on the kit median itself, because the plain netlists carry no junction areas or wiring. A bench-gate miss fails the run as for the core cells.
 
@@ -63,7 +75,7 @@ Each pad and corner gets build/RUN/reports/PAD__CORNER.md and an error histogram
 
 ## xres4v2 at tt
 
-Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned states of xres4v2 with both benches, and its report is committed as reports/sky130_fd_io__top_xres4v2__tt.md with the histogram beside it. Every measured row passes the bench gate. The kit median error over the 18 compared figures is 73.3%, against the specification's 25% for plain netlists, so the pad is withheld and stands on signoff/pending.
+Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned states of xres4v2 with both benches, and its report is committed as reports/sky130_fd_io__top_xres4v2__tt.md with the histogram beside it. Every measured row passes the bench gate, and no PAD state fails the 10% limit of the static-current correction (results.csv gives each correction_pct). Eight states, those of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, fail the 1% agreement of rise and fall C by 1.1% with the 33 ns first window, a slow tail that the settle estimate misses (imprint-pins:review:scale_free_tail). They are listed misses that keep the pad out, and no default stands in for them (tests/test_misses.py). The kit median error over the 18 compared figures is 73.3%, against the specification's 25% for plain netlists, so the pad is withheld and stands on signoff/pending.
 
 | Pin | Shipped (fF, rise / fall) | Largest measured (fF, rise / fall) | Optimistic for |
 |---|---|---|---|
@@ -77,11 +89,13 @@ Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned stat
 | PULLUP_H | 109.5 / 136.2 | 6.335 / 6.341 | min |
 | ENABLE_VDDIO | 17.49 / 17.37 | 2.350 / 2.350 | min |
 
-On the plain netlist every pin but FILT_IN_H reads below the shipped value, because the kit's pad netlists give the transistors no junction areas and hold no wiring. FILT_IN_H with INP_SEL_H high charges the reset filter's capacitance through its resistor, a tail of about a microsecond, so its full-swing C is 1.7 pF while its CR, the load a driver sees at its delay threshold, is under 70 fF. With INP_SEL_H low it is 1.9 fF. The shipped 9.4 fF lies inside that range, so it is optimistic for both analyses.
+On the plain netlist every pin but FILT_IN_H reads below the shipped value, because the kit's pad netlists give the transistors no junction areas and hold no wiring. FILT_IN_H with INP_SEL_H high charges the reset filter's capacitance through its resistor of about 200 kohm, a tail of about a microsecond, so its full-swing C is 1.7 pF while its CR, the load a driver sees at its delay threshold, is under 70 fF. With INP_SEL_H low it is 1.9 fF. The shipped 9.4 fF lies inside that range, so it is optimistic for both analyses. Every FILT_IN_H state settles, those with INP_SEL_H high in two growths of the window from the pad's first window of 200 ramps, where doubling from a 7 ns window would take about eight.
 
 ## gpiov2 at tt
 
 Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode table with both benches, a sample, so no gpiov2 Liberty is written from it. Every row passes the bench gate, PAD at a bench resistor of 280 ohm. configs/pool1.toml measures the same three pins with a pool of one worker, and tests/run.sh holds its 24 figures (C, Cpred and the settled charge of each pin, edge and bench) within 0.5% of run ci's pool of eight.
+
+Because CI runs these pins at the held levels only, the cubes, the hold preamble and the driven listing never run in ngspice there. The grouping is tested on the netlists of tests/cases and on gpiov2's own netlist (tests/test_grouping.py, and tests/test_split.py, which plans ENABLE_H's groups), and runs whole in run gpiov2_tt.
 
 | Pin | Shipped (fF) | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
 |---|---|---|---|---|
