@@ -4,9 +4,11 @@ import pandas as pd
 import pytest
 
 from conftest import ROOT
+from imprint_pins import config as configuration
+from imprint_pins.pending import read_pending, unlisted
 
 sys.path.insert(0, str(ROOT / "tests" / "faults"))
-from pad_fault import main, precondition  # noqa: E402
+from pad_fault import EXPECTED, cut_config, main, precondition  # noqa: E402
 
 
 def rows(values):
@@ -46,3 +48,32 @@ def test_no_rows():
 def test_garbled_arguments(capsys):
     assert main(["flip", "cell", "PAD"]) == 2
     assert main(["swap", "cell"]) == 2
+
+
+@pytest.mark.parametrize("cell, pin", [("sky130_fd_io__top_xres4v2", "PAD"), ("sky130_fd_io__top_xres4v2", "FILT_IN_H")])
+def test_cut_of_the_sample_is_one_pad_pin_in_run_ci(tmp_path, cell, pin):
+    path = tmp_path / "cut.toml"
+    path.write_text(cut_config((ROOT / "configs" / "ci.toml").read_text(), cell, pin))
+    cut = configuration.load(path, root=ROOT)
+    sample = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
+    assert cut["build"] == sample["build"] and cut["cells"] == []
+    assert [entry["name"] for entry in cut["pads"]] == [cell] and cut["pads"][0]["pins"] == [pin]
+    entry = next(entry for entry in sample["pads"] if entry["name"] == cell)
+    assert {**cut["pads"][0], "pins": None} == {**entry, "pins": None}
+    for key in ("corners", "charge", "resistor", "benches", "models"):
+        assert cut[key] == sample[key], key
+
+
+def test_cut_of_a_pad_not_in_the_sample():
+    with pytest.raises(SystemExit, match="0 \\[\\[pad\\]\\] entries named nokit_pad"):
+        cut_config((ROOT / "configs" / "ci.toml").read_text(), "nokit_pad", "PAD")
+
+
+def test_expected_complaint_is_the_one_the_run_prints(tmp_path):
+    # the cut's median is never on the pad's pending row, and that one complaint is what the run prints
+    pending = tmp_path / "pending"
+    pending.write_text("imprint-pins:pad:sky130_fd_io__top_xres4v2   withheld at tt: kit median error 73.3%\n")
+    problem = unlisted(read_pending(pending), "imprint-pins:pad:sky130_fd_io__top_xres4v2", ["61.2%"])
+    line = f"error: sky130_fd_io__top_xres4v2 is withheld at tt, and {problem}"
+    assert EXPECTED.fullmatch(line)
+    assert not EXPECTED.fullmatch("error: read-back: sky130_fd_io__top_xres4v2 PAD receiver_capacitance1_rise is 1 fF")
