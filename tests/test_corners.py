@@ -143,6 +143,18 @@ def test_nominal_temperature_disagrees(variant):
     assert "attribute nom_temperature" in complaint(caught, path)
 
 
+@pytest.mark.parametrize("degrees, good", [(25.4, True), (24.6, True), (25.6, False), (24.4, False)])
+def test_nominal_temperature_tolerance(variant, degrees, good):
+    path = variant("nom_temperature : 25.000000000;", f"nom_temperature : {degrees};")
+    if good:
+        assert read_header(path).attributes["nom_temperature"] == degrees
+    else:
+        with pytest.raises(CornerError) as caught:
+            read_header(path)
+        assert (f"attribute nom_temperature ({degrees:g}) disagrees with operating_conditions.temperature (25)"
+                in complaint(caught, path))
+
+
 @pytest.fixture
 def header(tmp_path):
     path = tmp_path / FIXTURE.name
