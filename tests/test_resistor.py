@@ -214,6 +214,51 @@ def test_leak_moves_levels(edge):
     assert result.settled == pytest.approx(FARAD, rel=0.01)
 
 
+def receiver_edge(edge, currents):
+    """The resistor bench's vectors for one edge of a capacitor beside a static current that steps at the
+    pin's 50% crossing, and that crossing.
+
+    The current flows through the resistor, so each level sits its own drop off the source's level.
+    """
+    before, after = currents
+    start = WINDOW
+    span = (start, start + STEP, start + STEP + WINDOW)
+    tau = FARAD * OHMS
+    source_start, source_end = (0.0, SWING) if edge == "rise" else (SWING, 0.0)
+
+    def free(t):
+        return source_start + (source_end - source_start) * step_response(t - start, tau)
+
+    levels = (source_start - OHMS * before, source_end - OHMS * after)
+    middle = (levels[0] + levels[1]) / 2
+    crossing = brentq(lambda t: float(free(t)) - OHMS * before - middle, start, span[2], xtol=1e-24, rtol=1e-15)
+
+    time = np.unique(np.concatenate([bench_grid(start), [crossing]]))
+    past = np.clip(time - crossing, 0.0, None)
+    volts = free(time) - OHMS * before + OHMS * (after - before) * np.expm1(-past / tau)
+    charge = FARAD * volts + before * np.minimum(time, crossing) + after * past
+    source = (np.array([0.0, start, start + STEP, span[2]]),
+              np.array([source_start, source_start, source_end, source_end]))
+    return (time, volts, charge, source, span, currents), levels, crossing
+
+
+# 5 uA and 2 uA through 20 kohm, each way round: the current before the crossing carries 1% to 2% of
+# the edge's charge and the one after it six times the edge's charge
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("currents", [(5e-6, 2e-6), (2e-6, 5e-6)])
+def test_static_current_removed(edge, currents):
+    vectors, levels, crossing = receiver_edge(edge, currents)
+    result = measure_edge(*vectors, OHMS)
+    start = vectors[4][0]
+
+    swing = levels[1] - levels[0]
+    assert currents[0] * (crossing - start) > 0.008 * FARAD * abs(swing)
+    assert result.levels == pytest.approx(levels, rel=0, abs=1e-9)
+    assert result.settled == pytest.approx(FARAD, rel=1e-6, abs=0)
+    assert result.t50 == pytest.approx(crossing - start - STEP / 2, rel=1e-6, abs=0)
+    assert result.cr == pytest.approx((crossing - start - STEP / 2) / (OHMS * math.log(2)), rel=1e-6, abs=0)
+
+
 @pytest.mark.parametrize("share, fails", [(LEAST_SWING * 0.95, True), (LEAST_SWING * 1.05, False)])
 def test_least_swing(share, fails):
     leak = OHMS * share / (1 - share)
@@ -312,12 +357,18 @@ def branch_edge(edge, near, farad, tau, window=None):
     return time, SWING - volts, -charge, span, (SWING, 0.0)
 
 
-def branch_cpred(time, volts, charge, span, levels, late=True):
+def static_charge(time, ramp_end, currents):
+    """Charge of a static current into the pin, currents[0] until the ramp's end and currents[1] after it."""
+    return currents[0] * np.minimum(time, ramp_end) + currents[1] * np.clip(time - ramp_end, 0.0, None)
+
+
+def branch_cpred(time, volts, charge, span, levels, late=True, currents=(0.0, 0.0)):
     """Cpred of a charge-bench edge for an ideal step, as charge.predicted builds it."""
     start, ramp_end, _ = span
-    branches = late_branches(time, volts, charge, span, levels, (0.0, 0.0)) if late else None
+    branches = late_branches(time, volts, charge, span, levels, currents) if late else None
     inside = (time >= start) & (time <= ramp_end)
     times, pin, curve = time[inside], volts[inside], charge[inside] - np.interp(start, time, charge)
+    curve -= currents[0] * (times - start)
     if branches is not None:
         curve = near_charge(times, pin, curve, branches, *levels)
     return predict(pin, curve, OHMS, step(*levels, 1e-15), *levels, branches=branches), branches
@@ -350,6 +401,23 @@ def test_branch_prediction(edge, near, farad, tau, quasi_static):
     assert branches.taus.size > 0
     assert cpred == pytest.approx(exact, rel=0.005)
     assert branch_cpred(*vectors, late=False)[0] == pytest.approx(quasi_static, rel=0.001)
+
+
+# 20 uA and 8 uA each way round: the current over the ramp carries 0.16% to 0.4% of the edge's charge, the
+# one over the window 0.6 to 1.5 times it
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("currents", [(20e-6, 8e-6), (8e-6, 20e-6)])
+def test_branch_static_current(edge, currents):
+    near, farad, tau = 100e-15, 150e-15, 3e-9
+    time, volts, charge, span, levels = branch_edge(edge, near, farad, tau)
+    loaded = charge + static_charge(time, span[1], currents)
+    cpred, branches = branch_cpred(time, volts, loaded, span, levels, currents=currents)
+    clean, clean_branches = branch_cpred(time, volts, charge, span, levels)
+
+    assert currents[0] * (span[1] - span[0]) > 0.0015 * (near + farad) * SWING
+    assert cpred == pytest.approx(ladder_cr(near, farad, tau), rel=0.005, abs=0)
+    assert cpred == pytest.approx(clean, rel=1e-6, abs=0)
+    assert branches.farads == pytest.approx(clean_branches.farads, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -430,14 +498,19 @@ def test_pin_leaves_end_level(early, late):
         assert late_branches(time, volts, charge, span, levels, (0.0, 0.0)).taus.size > 0
 
 
-def test_near_curve_held_rising():
-    # 5 fF at the pin, with a tail as if 250 fF behind 62 ps had taken its share of the ramp's
-    # charge, which the ramp's curve leaves out: a series resistance that falls toward the end level
+def held_edge():
+    """5 fF at the pin, with a tail as if 250 fF behind 62 ps had taken its share of the ramp's charge,
+    which the ramp's curve leaves out: a series resistance that falls toward the end level."""
     time, volts, charge, span, levels = branch_edge("rise", 5e-15, 250e-15, 62e-12)
-    start, ramp_end, _ = span
-    ramp = time <= ramp_end
+    ramp = time <= span[1]
     charge[ramp] = 5e-15 * volts[ramp]
-    charge[~ramp] -= np.interp(ramp_end, time, charge) - 5e-15 * SWING
+    charge[~ramp] -= np.interp(span[1], time, charge) - 5e-15 * SWING
+    return time, volts, charge, span, levels
+
+
+def test_near_curve_held_rising():
+    time, volts, charge, span, levels = held_edge()
+    start, ramp_end, _ = span
     branches = late_branches(time, volts, charge, span, levels, (0.0, 0.0))
 
     inside = (time >= start) & (time <= ramp_end)
@@ -449,6 +522,27 @@ def test_near_curve_held_rising():
     assert steps.min() >= NEAR_LEAST * (1 - 1e-6)
     assert steps.min() <= 2 * NEAR_LEAST
     assert predict(pin, near, OHMS, step(*levels, 1e-15), *levels, branches=branches) > 5e-15
+
+
+# the current before the ramp adds 1.5% and then 4% to each step of the ramp's curve, more than the
+# 1% the hold leaves it, so a curve that kept it would let the near curve turn back
+@pytest.mark.parametrize("currents", [(1.5e-6, 4e-6), (4e-6, 1.5e-6)])
+def test_near_curve_static_current(currents):
+    time, volts, charge, span, levels = held_edge()
+    start, ramp_end, _ = span
+    loaded = charge + static_charge(time, ramp_end, currents)
+    branches = late_branches(time, volts, loaded, span, levels, currents)
+    clean = late_branches(time, volts, charge, span, levels, (0.0, 0.0))
+
+    inside = (time >= start) & (time <= ramp_end)
+    times, pin, curve = time[inside], volts[inside], charge[inside] - np.interp(start, time, charge)
+    near = near_charge(times, pin, curve, branches, *levels)
+    held = np.arange(np.nonzero(pin > SWING / 2)[0][0] + 1)
+    steps = np.diff(near[held]) / np.diff(curve[held])
+    assert currents[0] * (times[2] - times[1]) > NEAR_LEAST * (curve[2] - curve[1])
+    assert branches.taus == pytest.approx(clean.taus, rel=0, abs=0)
+    assert branches.farads == pytest.approx(clean.farads, rel=1e-6, abs=0)
+    assert steps.min() == pytest.approx(NEAR_LEAST, rel=1e-4, abs=0)
 
 
 # the tighter of the two steps of the first half first and then second
