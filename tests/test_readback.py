@@ -573,6 +573,34 @@ def with_buf_8(table):
     return pd.concat([table, pd.DataFrame(rows)], ignore_index=True)
 
 
+def buf_8_cell():
+    view = cell_view(BUF_8)
+    return {"view": view, "area": 15.0144, "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+            "supplies": {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8},
+            "related": {pin: view.supplies(pin) for pin in view.pins}}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["forward", "backward"])
+def test_each_cell_once(tmp_path, reverse):
+    table = with_buf_8(table_of())
+    cells = [core_cell(), buf_8_cell()]
+    path = write(tmp_path, table, cells=cells[::-1] if reverse else cells)
+    checked = check_library(path, table, "tt")
+    assert {cell for cell, *_ in checked} == {CELL, BUF_8}
+    assert len(checked) == 4 * 13
+
+
+@pytest.mark.parametrize("cells", [[CELL, BUF_8, CELL], [BUF_8, CELL, CELL]], ids=["apart", "in a row"])
+def test_cell_twice_in_file(tmp_path, cells):
+    table = with_buf_8(table_of())
+    groups = {CELL: core_cell, BUF_8: buf_8_cell}
+    path = write(tmp_path, table, cells=[groups[cell]() for cell in cells])
+    assert path.read_text().count(f'cell ("{CELL}")') == 2
+    message = fails(path, table)
+    assert message.startswith(f"read-back: 1 fault in {path} at tt\n")
+    assert f"read-back: {CELL} has 2 cell groups in the file" in message
+
+
 def test_cell_only_in_table(tmp_path):
     table = table_of()
     path = write(tmp_path, table)
