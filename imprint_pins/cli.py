@@ -19,7 +19,7 @@ from .results import MissingRow, check_planned
 from .runner import RunError, characterise, without_misses
 from .selection import SelectionError, receiver_pairs, select
 from .compare import PLAIN_BOUND_PCT, GateError, ShippedError, bench_gate, compare_shipped, kit_median, shipped_pins, \
-    worst_by_cell
+    worst_by_cell, written_pads
 from .pads import PadError
 from .report import ReportError, write_report
 from .states import StateError, cell_view
@@ -169,9 +169,10 @@ def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasur
 def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses, timing):
     """Compare, report and write each pad at each corner; a pad kept out must stand on the pending list.
 
-    The candidate of every pad is written and read back, and only a pad with every pin measured,
-    the bench gate met and the kit median within its bound is copied into the written library.
-    Returns the withheld pads that the pending list does not give with their measured figures.
+    The candidate of every pad is written and read back, and only a pad with every pin measured, the
+    bench gate met and the kit median within its bound, and that the writing rule lets through at its
+    corner, is copied into the written library. Returns the withheld pads that the pending list does
+    not give with their measured figures.
     """
     if not config["pads"]:
         return []
@@ -182,13 +183,15 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
     for job in jobs:
         if job.bench == "charge" and "pad" in job.extra:
             corners.setdefault(job.corner.name, {}).setdefault(job.cell, job)
+
+    # each pad's own gates at every corner
+    judged = {}
+    verdicts = []
     for corner_name, found in corners.items():
-        cells, kept_out, header = [], set(), None
         for entry in config["pads"]:
             name = entry["name"]
             job = found[name]
-            header = header or job.corner.header
-            plan, view = copy.deepcopy(job.extra["pad"]), job.extra["view"]
+            plan = copy.deepcopy(job.extra["pad"])
             failed = sorted((probe.pin, probe.state, misses[other.name]) for other in jobs
                             if other.cell == name and other.corner.name == corner_name and other.name in misses
                             for probe in other.probes)
@@ -204,6 +207,23 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
 
             reasons, figures = pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured,
                                            median, passed)
+            judged[corner_name, name] = (job, plan, unmeasured, comparison, median, reasons, figures)
+            verdicts.append({"pad": name, "corner": corner_name, "process": job.corner.process,
+                             "temperature": job.corner.temperature, "shipped": corner_name in entry["liberty"],
+                             "passed": not reasons})
+
+    # ovtv2 and the corners without a shipped value follow the pads and corners that have one
+    for row in written_pads(verdicts).itertuples(index=False):
+        reasons = judged[row.corner, row.pad][5]
+        if not row.written and not reasons:
+            reasons.append(row.reason)
+
+    for corner_name in corners:
+        cells, kept_out, header = [], set(), None
+        for entry in config["pads"]:
+            name = entry["name"]
+            job, plan, unmeasured, comparison, median, reasons, figures = judged[corner_name, name]
+            header = header or job.corner.header
             pad_gates = None if gates is None else gates[gates.cell == name]
             report = write_report(config["build"] / "reports", name, corner_name, comparison,
                                   selected[selected.cell == name], pad_gates, plan, median, PLAIN_BOUND_PCT,
@@ -217,7 +237,7 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
                 problem = unlisted(rows, f"imprint-pins:pad:{name}", figures)
                 if problem:
                     problems.append(f"{name} is withheld at {corner_name}, and {problem}")
-            cells.append({"view": view, "area": lef_area(entry["lef"], name), "ports": job.ports,
+            cells.append({"view": job.extra["view"], "area": lef_area(entry["lef"], name), "ports": job.ports,
                           "supplies": {port: job.supplies[port] for port in job.ports if port in job.supplies},
                           "related": job.related, "unmeasured": unmeasured})
 

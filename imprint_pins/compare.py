@@ -299,3 +299,102 @@ def kit_median(rows, bound):
                            f"error {bad['error_pct']} is not a number")
     median = float(np.median(np.abs(errors)))
     return median, bool(median <= bound)
+
+
+GPIOV2 = "sky130_fd_io__top_gpiov2"
+OVTV2 = "sky130_fd_io__top_gpio_ovtv2"
+PADS = (GPIOV2, OVTV2, "sky130_fd_io__top_xres4v2")
+VERDICT_COLUMNS = ("pad", "corner", "process", "temperature", "shipped", "passed")
+
+
+def verdict_table(verdicts):
+    table = pd.DataFrame(verdicts)
+    missing = [column for column in VERDICT_COLUMNS if column not in table]
+    if missing:
+        raise GateError(f"verdict table has no column {', '.join(missing)}")
+    if table.empty:
+        raise GateError("verdict table holds no pad")
+
+    rows = []
+    for row in table[list(VERDICT_COLUMNS)].itertuples(index=False):
+        pad, corner, process, temperature, shipped, passed = row
+        where = f"verdict of {pad} at {corner}"
+        if pad not in PADS:
+            raise GateError(f"{where}: pad {pad} is none of {', '.join(PADS)}")
+        for name, value in (("corner", corner), ("process", process)):
+            if not (isinstance(value, str) and value.strip()):
+                raise GateError(f"{where}: {name} {value!r} is not a name")
+        number = isinstance(temperature, (int, float, np.number)) and not isinstance(temperature, (bool, np.bool_))
+        if not (number and math.isfinite(temperature)):
+            raise GateError(f"{where}: temperature {temperature!r} is not a number")
+        for name, value in (("shipped", shipped), ("passed", passed)):
+            if not isinstance(value, (bool, np.bool_)):
+                raise GateError(f"{where}: {name} {value!r} is neither true nor false")
+        rows.append((pad, corner, process, float(temperature), bool(shipped), bool(passed)))
+
+    corners = {}
+    seen = set()
+    for pad, corner, *conditions in rows:
+        if (pad, corner) in seen:
+            raise GateError(f"verdict of {pad} at {corner} is given twice")
+        seen.add((pad, corner))
+        first = corners.setdefault(corner, tuple(conditions[:3]))
+        if first != tuple(conditions[:3]):
+            raise GateError(f"corner {corner} is given as {first[0]} at {first[1]:g} C, shipped {first[2]}, and as "
+                            f"{conditions[0]} at {conditions[1]:g} C, shipped {conditions[2]}")
+    return rows
+
+
+def written_pads(verdicts):
+    """Which pad is written at which corner, and the reason for each pad and corner kept out.
+
+    verdicts has one row per pad and corner: pad, corner, process, temperature, whether the kit ships a
+    Liberty at that corner (for ovtv2, gpiov2's) and whether the pad passed its own gates there. A pad
+    is written where it passed. ovtv2 has no shipped value to judge, so it is written only where gpiov2
+    is written at the same corner, and a corner with no shipped value is written only where the pad is
+    written at every coldest shipped corner of the same process. Returns pad, corner, written and reason
+    in the order of the rows.
+    """
+    rows = verdict_table(verdicts)
+    written = {}
+    reasons = {}
+
+    def decide(pad, corner, process, temperature, shipped, passed):
+        if not passed:
+            return f"{pad} missed its own gates at {corner}"
+        if pad == OVTV2:
+            if (GPIOV2, corner) not in written:
+                return f"{OVTV2} has no shipped Liberty, and {GPIOV2} has no verdict at {corner}"
+            if not written[GPIOV2, corner]:
+                return f"{OVTV2} has no shipped Liberty, and {GPIOV2} is not written at {corner}"
+        if shipped:
+            return ""
+
+        kit = [(other_temperature, other_corner) for other_pad, other_corner, other_process, other_temperature,
+               other_shipped, _ in rows if other_pad == pad and other_process == process and other_shipped]
+        if not kit:
+            raise GateError(f"{pad} at {corner} has no shipped value, and {pad} has no shipped {process} corner "
+                            f"to stand for it")
+        coldest = min(kit)[0]
+        if temperature >= coldest:
+            raise GateError(f"{pad} at {corner} has no shipped value, but {temperature:g} C is not below the "
+                            f"coldest shipped {process} corner at {coldest:g} C")
+        # shipped corners tied at the coldest temperature must all be written
+        missed = sorted(name for degrees, name in kit if degrees == coldest and not written[pad, name])
+        if missed:
+            return (f"{corner} has no shipped value, and {pad} is not written at {', '.join(missed)}, the coldest "
+                    f"shipped {process} corner at {coldest:g} C")
+        return ""
+
+    # gpiov2 ahead of ovtv2, and shipped corners ahead of those they stand for
+    for shipped in (True, False):
+        for ovtv2 in (False, True):
+            for row in rows:
+                if row[4] == shipped and (row[0] == OVTV2) == ovtv2:
+                    reason = decide(*row)
+                    written[row[0], row[1]] = not reason
+                    reasons[row[0], row[1]] = reason
+
+    return pd.DataFrame([{"pad": pad, "corner": corner, "written": written[pad, corner],
+                          "reason": reasons[pad, corner]} for pad, corner, *_ in rows],
+                        columns=["pad", "corner", "written", "reason"])

@@ -57,6 +57,8 @@ The written figures are compared with the shipped ones of the same corner, conve
 
 A pad is copied into the written pad library only when every pin is measured, the bench gate is met and the kit median is within its bound. A pad that is kept out must stand on signoff/pending under imprint-pins:pad:NAME, with the median as the run prints it when the median misses and with the count of failed states of each pin ("4 states of PAD"), and the run fails while that row is missing or gives other figures. The run does not fail on the kit median itself, because the plain netlists carry no junction areas or wiring. A bench-gate miss fails the run as for the core cells.
 
+sky130_fd_io__top_gpio_ovtv2 has no shipped Liberty, and a -55 C corner has no shipped value, so neither has a kit gate of its own. ovtv2 is copied at a corner only where gpiov2 is copied at that corner, and a pad is copied at a corner without a shipped Liberty only where it is copied at every coldest shipped corner of the same process (several ss corners of the kit share -40 C). Both must still pass their own gates. A corner without a shipped Liberty whose process has no shipped corner for the pad, or that is not colder than every one of them, stops the run. No run configuration holds ovtv2 or a -55 C corner yet.
+
 ## Report
 
 Each pad and corner gets build/RUN/reports/PAD__CORNER.md and an error histogram beside it. The report gives, for each compared figure, the shipped and written values, the error, the smallest, average and largest measured value with its state and edge, and whether the shipped value is optimistic for max or for min analysis. It also gives CR beside C at the largest bench disagreements, every pin and state left out with its reason, each pin's side inputs and state count, and the alias groups with their series resistance.
