@@ -242,8 +242,8 @@ def receiver_edge(edge, currents):
     return (time, volts, charge, source, span, currents), levels, crossing
 
 
-# 5 uA and 2 uA through 20 kohm, each way round: the current before the crossing carries 1% to 2% of
-# the edge's charge and the one after it six times the edge's charge
+# 5 uA and 2 uA through 20 kohm, each way round: the current before the crossing carries 0.9% to 2.2% of
+# the edge's charge and the one after it 6 to 15 times it
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("currents", [(5e-6, 2e-6), (2e-6, 5e-6)])
 def test_static_current_removed(edge, currents):
