@@ -2,8 +2,13 @@ import os
 from pathlib import Path
 
 import pytest
+from _pytest.approx import ApproxScalar
 
 from imprint_pins import config as configuration
+
+# pytest.approx passes anything within 1e-12 of the expected value unless told otherwise, a whole
+# picofarad here, so the default is set to none and every approx in farads holds to its own tolerance
+ApproxScalar.DEFAULT_ABSOLUTE_TOLERANCE = 0.0
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.header.lib"
