@@ -11,9 +11,11 @@ class AgreeError(Exception):
 
 
 def gap_pct(first, second):
-    """Difference of two capacitances as a percentage of their mean."""
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (first, second)):
-        raise AgreeError(f"{first!r} and {second!r} are not two positive capacitances")
+    """Difference of two capacitances as a percentage of their mean; two of 0 fF agree."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in (first, second)):
+        raise AgreeError(f"{first!r} and {second!r} are not two capacitances of at least 0")
+    if first == second == 0:
+        return 0.0
     return abs(first - second) / ((first + second) / 2) * 100
 
 

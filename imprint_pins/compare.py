@@ -42,6 +42,12 @@ def bench_rows(frame, bench):
     return rows[PAIR + NEEDED[bench]].astype({column: float for column in NEEDED[bench]})
 
 
+def share_pct(error, reference):
+    """Error as a percentage of its reference; against a reference of 0, 0 for no error and unbounded else."""
+    return [100 * gap / base if base else (0.0 if gap == 0 else math.copysign(math.inf, gap))
+            for gap, base in zip(error, reference)]
+
+
 def bench_gate(frame):
     """One row per charge-bench edge with its resistor-bench partner, capacitances in fF.
 
@@ -64,8 +70,9 @@ def bench_gate(frame):
         alone = pairs[pairs["_merge"] == side]
         if not alone.empty:
             raise GateError(f"{bench} row has no {partner} partner: {describe(alone.iloc[0])}")
+    # 0 is a pin with no charge past the integrator's resolution, and a negative figure is never one
     for column in ("cpred_ff", "c_ff"):
-        bad = pairs[pairs[column] <= 0]
+        bad = pairs[pairs[column] < 0]
         if not bad.empty:
             raise GateError(f"charge row has {column} {bad.iloc[0][column]:g}, not a capacitance: "
                             f"{describe(bad.iloc[0])}")
@@ -74,11 +81,11 @@ def bench_gate(frame):
     within = np.ones(len(gates), dtype=bool)
     for name, measured, reference in COMPARISONS:
         error = gates[measured] - gates[reference]
-        gates[f"{name}_error_pct"] = 100 * error / gates[reference]
+        gates[f"{name}_error_pct"] = share_pct(error, gates[reference])
         gates[f"{name}_allowed_ff"] = allowed(gates[reference])
         within &= (error.abs() <= gates[f"{name}_allowed_ff"]).to_numpy()
     gates["passed"] = within
-    gates["cr_vs_c_pct"] = 100 * (gates["cr_ff"] - gates["c_ff"]) / gates["c_ff"]
+    gates["cr_vs_c_pct"] = share_pct(gates["cr_ff"] - gates["c_ff"], gates["c_ff"])
     return gates.reset_index(drop=True)
 
 
@@ -184,7 +191,7 @@ def shipped_pins(path, cell):
 
 
 def measured_edges(measured, cell, pin, corner):
-    """The selected rise and fall rows of one pin, each figure a positive number."""
+    """The selected rise and fall rows of one pin, each figure a number of at least 0 (no capacitance)."""
     rows = measured[measured["pin"] == pin]
     edges = {}
     for edge in EDGES:
@@ -201,7 +208,7 @@ def measured_edges(measured, cell, pin, corner):
                 value = float(row[key])
             except (TypeError, ValueError):
                 value = math.nan
-            if not (math.isfinite(value) and value > 0):
+            if not (math.isfinite(value) and value >= 0):
                 raise ShippedError(f"{cell} {pin} at {corner}, {edge} edge: measured {key} {row[key]} is not a capacitance")
     return edges
 

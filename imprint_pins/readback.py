@@ -87,6 +87,13 @@ def written_parts(receiver, where):
     return parts
 
 
+def relative_gap(written, expected):
+    """Gap of a written figure from its reference as a share of it; a reference of 0 allows only 0."""
+    if expected == 0:
+        return 0.0 if written == 0 else math.inf
+    return abs(written - expected) / expected
+
+
 def weigh(parts, share, edge):
     first = share[edge] if edge == "rise" else 1 - share[edge]
     return first * parts["1", edge] + (1 - first) * parts["2", edge]
@@ -106,8 +113,8 @@ def largest_c1_state(table, cell, pin, edge, corner):
 
     # ties in C1 go to the last state name, as in the writer's selection
     c1, state, c = max(states)
-    if c <= 0:
-        raise ReadBackError(f"{where}: state {state} has C {c:.4g} fF, which is not positive")
+    if c < 0:
+        raise ReadBackError(f"{where}: state {state} has C {c:.4g} fF, which is negative")
     return state, c
 
 
@@ -134,7 +141,7 @@ def check_receiver_sums(path, table, corner):
             for edge in EDGES:
                 written = weigh(parts, share, edge) * femtofarads
                 state, c = largest_c1_state(table, cell, pin, edge, corner)
-                gap = abs(written - c) / c
+                gap = relative_gap(written, c)
                 if gap > LIMIT:
                     raise ReadBackError(
                         f"{cell} {pin} {edge}: receiver_capacitance1 and 2 weigh to {written:.3f} fF, but the state "
@@ -170,8 +177,8 @@ def references(table, corner):
         values = []
         for column in ("c_ff", "c1_ff", "c2_ff"):
             value = number(getattr(row, column), f"{where}: {column}")
-            if value <= 0:
-                raise ReadBackError(f"{where}: {column} is {value:.4g} fF, which is not positive")
+            if value < 0:
+                raise ReadBackError(f"{where}: {column} is {value:.4g} fF, which is negative")
             values.append(value)
         measured.setdefault((cell, pin), {}).setdefault(edge, []).append((state, *values))
 
@@ -247,6 +254,8 @@ def written_figures(pin_group, where):
 
 
 def apart(written, expected):
+    if expected == 0:
+        return "against no capacitance"
     ratio = written / expected
     if ratio >= 2 or ratio <= 0.5:
         return f"a factor {ratio:.4g}"
@@ -298,7 +307,7 @@ def check_library(path, table, corner, withheld=()):
                     continue
                 written = figures[name] * femtofarads
                 checked.append((cell, pin, name, written, value))
-                if abs(written - value) / value > LIMIT:
+                if relative_gap(written, value) > LIMIT:
                     faults.append(f"{where} {name} is {written:.4g} fF in the file, {value:.4g} fF in the results "
                                   f"({apart(written, value)}, limit {LIMIT:.0%})")
 
@@ -310,7 +319,7 @@ def check_library(path, table, corner, withheld=()):
                 written = weigh(parts, share, edge) * femtofarads
                 state, c = reference.largest_c1[edge]
                 checked.append((cell, pin, f"receiver_capacitance_{edge} weighed", written, c))
-                gap = abs(written - c) / c
+                gap = relative_gap(written, c)
                 if gap > LIMIT:
                     faults.append(
                         f"{where} {edge}: receiver_capacitance1 and 2 weigh to {written:.3f} fF, but the state "

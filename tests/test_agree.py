@@ -39,10 +39,22 @@ def test_row_missing_from_the_first_run_fails():
         compare_runs(rows((100.0, 90.0), (50.0, 40.0)), rows((100.0, 90.0), (50.0, 40.0), state="A=1"), 0.5)
 
 
-@pytest.mark.parametrize("value", [float("nan"), 0.0, -3.0])
+@pytest.mark.parametrize("value", [float("nan"), -3.0])
 def test_garbled_figure_fails(value):
-    with pytest.raises(AgreeError, match="not two positive capacitances"):
+    with pytest.raises(AgreeError, match="not two capacitances of at least 0"):
         compare_runs(rows((100.0, 90.0), (50.0, 40.0)), rows((value, 90.0), (50.0, 40.0)), 0.5)
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 0.0), (0.0, 100.0)])
+def test_no_capacitance_against_some(first, second):
+    # a pin read as no capacitance in one run and 100 fF in the other is 200% apart, never a pass
+    misses, _ = compare_runs(rows((first, 90.0), (50.0, 40.0)), rows((second, 90.0), (50.0, 40.0)), 0.5)
+    assert [(key[3], figure, gap) for key, figure, gap in misses] == [("rise", "c_ff", pytest.approx(200.0))]
+
+
+def test_no_capacitance_in_both():
+    misses, compared = compare_runs(rows((0.0, 0.0), (0.0, 0.0)), rows((0.0, 0.0), (0.0, 0.0)), 0.5)
+    assert misses == [] and compared == 4
 
 
 def test_prediction_in_one_run_only_fails():

@@ -99,9 +99,24 @@ def test_row_twice():
         bench_gate(frame)
 
 
-def test_reference_not_positive():
-    with pytest.raises(GateError, match="cpred_ff 0, not a capacitance"):
-        bench_gate(table(pair(cpred=0.0)))
+@pytest.mark.parametrize("column", ["c", "cpred"])
+def test_reference_negative(column):
+    with pytest.raises(GateError, match=f"{column}_ff -0.5, not a capacitance"):
+        bench_gate(table(pair(**{column: -0.5})))
+
+
+def test_no_capacitance_in_both_benches():
+    gate = bench_gate(table(pair(c=0.0, cpred=0.0, cr=0.0, settled=0.0))).iloc[0]
+    assert bool(gate["passed"])
+    assert gate["cr_error_pct"] == gate["settled_error_pct"] == gate["cr_vs_c_pct"] == 0.0
+
+
+@pytest.mark.parametrize("cr, passed", [(4.9, True), (5.1, False)])
+def test_no_capacitance_against_the_floor(cr, passed):
+    # a pin read as 0 fF by the charge bench still allows the gate's 5 fF floor, and no more
+    gate = bench_gate(table(pair(c=0.0, cpred=0.0, cr=cr, settled=0.0))).iloc[0]
+    assert bool(gate["passed"]) is passed
+    assert gate["cr_error_pct"] == gate["cr_vs_c_pct"] == np.inf
 
 
 def test_unknown_bench():

@@ -494,7 +494,7 @@ def test_table_missing_column(tmp_path, column):
 @pytest.mark.parametrize("column, value, says", [
     ("c_ff", "n/a", "c_ff is not a number"),
     ("c1_ff", float("nan"), "c1_ff is not a number"),
-    ("c2_ff", 0.0, "c2_ff is 0 fF, which is not positive"),
+    ("c2_ff", -0.5, "c2_ff is -0.5 fF, which is negative"),
 ])
 def test_table_garbled_value(tmp_path, column, value, says):
     table = table_of()
@@ -596,3 +596,25 @@ def test_nothing_to_check(tmp_path):
     assert "cell (" not in path.read_text()
     with pytest.raises(ReadBackError, match="no figure to check at tt"):
         check_library(path, table, "tt", withheld={CELL})
+
+
+# a pin with no capacitance
+
+def test_no_capacitance_reads_back(tmp_path):
+    parts = {**PARTS, ("A", "TE_B=0"): (0.0, 0.0), ("A", "TE_B=1"): (0.0, 0.0)}
+    table = table_of(parts)
+    path = write(tmp_path, table)
+    checked = check_library(path, table, "tt")
+    assert [(figure, written, value) for _, pin, figure, written, value in checked
+            if pin == "A" and figure == "rise_capacitance"] == [("rise_capacitance", 0.0, 0.0)]
+    assert len(check_receiver_sums(path, table, "tt")) == 6
+
+
+@pytest.mark.parametrize("value", ["0.000001", "-0.000001"])
+def test_no_capacitance_written_otherwise(tmp_path, value):
+    # against a reference of 0 fF only 0 reads back
+    parts = {**PARTS, ("A", "TE_B=0"): (0.0, 0.0), ("A", "TE_B=1"): (0.0, 0.0)}
+    table = table_of(parts)
+    path = write(tmp_path, table)
+    set_figure(path, "A", "rise_capacitance", value)
+    assert "A rise_capacitance is" in fails(path, table)

@@ -312,7 +312,15 @@ def test_measured_edges_garbled(edges, message):
         compare_shipped(selected, shipped_pins(XRES, XRES_CELL), XRES_CELL, "tt")
 
 
-@pytest.mark.parametrize("value", [math.nan, 0.0, -1.0, "x"])
+def test_measured_no_capacitance():
+    # a pin read as no capacitance on both edges is written as 0 fF, 100% under the shipped value
+    rows = compare_shipped(pullup(rise=(0.0, 0.0), fall=(0.0, 0.0)), shipped_pins(XRES, XRES_CELL), XRES_CELL, "tt")
+    assert rows["written_ff"].tolist() == [0.0, 0.0]
+    assert rows["error_pct"].tolist() == [-100.0, -100.0]
+    assert not rows["optimistic_max"].any() and rows["optimistic_min"].all()
+
+
+@pytest.mark.parametrize("value", [math.nan, -1.0, "x"])
 def test_measured_value_garbled(value):
     selected = pullup(rise=(17.5, 20.0), fall=(18.5, 16.0))
     selected["largest"] = selected["largest"].astype(object)
