@@ -3,9 +3,10 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .curve import (FEMTO, NO_BRANCHES, MeasureError, crossing_time, late_branches, near_charge,
-                    predict, probe_vectors)
+from .curve import (FEMTO, INTEGRATOR, NO_BRANCHES, MeasureError, charge_resolution, crossing_time,
+                    current_resolution, divider_level, late_branches, near_charge, predict, probe_vectors)
 from .decks import render
+from .known import line_through, split_static
 
 
 class NotSettled(MeasureError):
@@ -19,6 +20,12 @@ class Limits:
     settle: float = 0.005
     correction: float = 0.10
     agreement: float = 0.01
+    resolution: float = charge_resolution()
+    current: float = current_resolution()
+
+    def correction_floor(self, span):
+        """Largest static correction (C) over span (s) that the bench can't tell from none."""
+        return self.resolution + self.current * span
 
 
 @dataclass
@@ -30,6 +37,7 @@ class EdgeResult:
     q: float
     correction: float
     crossing: float
+    floor: bool = False
 
 
 @dataclass
@@ -71,21 +79,31 @@ def settle_tail(time, charge, end, window, current, floor):
     return Tail(earlier, last, abs(last) * ratio / (1 - ratio), quarter / float(np.log(1 / ratio)))
 
 
-def not_settled(edge, where, tail, q, window, limits):
-    """The error for a window whose tail is past the limit, with the window length that would settle it."""
-    allowed = limits.settle * abs(q)
+def not_settled(edge, where, tail, q, window, limits, floor=False):
+    """The error for a window whose tail is past the limit, with the window length that would settle it.
+
+    With floor set, the edge's charge lies within the integrator's resolution, which is then the limit.
+    """
+    allowed = limits.resolution if floor else limits.settle * abs(q)
+    if floor:
+        limit = f"the integrator's resolution of {limits.resolution:.4g} C, the edge's charge being within it"
+        last, earlier = f"{tail.last:.4g} C", f"{tail.earlier:.4g} C"
+        remaining = f"{tail.remaining:.4g} C"
+    else:
+        limit = f"limit {limits.settle:.2%}"
+        last, earlier = f"{100 * tail.last / q:.3g}% of the edge's charge", f"{100 * tail.earlier / q:.3g}%"
+        remaining = f"{100 * tail.remaining / abs(q):.3g}% of the edge's charge"
     if tail.tau is None:
         return NotSettled(
-            f"{edge}: charge {where} the edge does not die away ({100 * tail.last / q:.3g}% of the edge's "
-            f"charge in the window's last quarter against {100 * tail.earlier / q:.3g}% in the quarter "
-            f"before, limit {limits.settle:.2%})",
+            f"{edge}: charge {where} the edge does not die away ({last} in the window's last quarter against "
+            f"{earlier} in the quarter before, {limit})",
             needed=2 * window,
         )
     # aim for half the limit, so the longer window is not itself on the edge of it
     needed = max(2 * window, window + tail.tau * np.log(tail.remaining / (0.5 * allowed)))
     return NotSettled(
-        f"{edge}: charge still to come {where} the edge is about {100 * tail.remaining / abs(q):.3g}% "
-        f"of the edge's charge (limit {limits.settle:.2%}, tail time constant {tail.tau * 1e9:.4g} ns)",
+        f"{edge}: charge still to come {where} the edge is about {remaining} ({limit}, tail time constant "
+        f"{tail.tau * 1e9:.4g} ns)",
         needed=needed,
     )
 
@@ -114,18 +132,31 @@ def measure_edge(time, volts, charge, edge, span, before, currents, levels, thre
     q1 = at[1] - at[0] - correction1
     q2 = at[2] - at[1] - correction2
     q = q1 + q2
-    if q / swing <= 0:
+
+    # a charge the integrator can't resolve is no capacitance, and then neither its correction nor
+    # its tail may lie past that resolution
+    floor = abs(q) <= limits.resolution
+    if not floor and q / swing <= 0:
         raise MeasureError(f"{edge}: charge {q:.4g} C has the wrong sign for the edge")
 
-    allowed = limits.settle * abs(q)
+    allowed = limits.resolution if floor else limits.settle * abs(q)
     late = []
     for where, window_end, length, current in (("before", before[0], before[1], current_before),
                                                ("after", end, window, current_after)):
-        tail = settle_tail(time, charge, window_end, length, current, allowed / 10)
+        tail = settle_tail(time, charge, window_end, length, current, limits.resolution if floor else allowed / 10)
         if tail.remaining > allowed:
-            late.append(not_settled(edge, where, tail, q, length, limits))
+            late.append(not_settled(edge, where, tail, q, length, limits, floor))
     if late:
         raise max(late, key=lambda error: error.needed)
+
+    if floor:
+        if abs(correction1 + correction2) > limits.correction_floor(end - start):
+            raise MeasureError(
+                f"{edge}: static current correction of {abs(correction1 + correction2):.4g} C, past its resolution "
+                f"of {limits.correction_floor(end - start):.4g} C, on an edge whose charge {q:.4g} C lies within "
+                f"the integrator's resolution of {limits.resolution:.4g} C, so the pin has a DC path"
+            )
+        return EdgeResult(edge, 0.0, 0.0, 0.0, q, math.nan, crossing, floor=True)
 
     correction = abs(correction1 + correction2) / abs(q)
     if correction > limits.correction:
@@ -137,6 +168,14 @@ def measure_edge(time, volts, charge, edge, span, before, currents, levels, thre
 
 
 def check_agreement(rise, fall, limits):
+    if rise.floor and fall.floor:
+        return 0.0
+    if rise.floor or fall.floor:
+        empty, other = (rise, fall) if rise.floor else (fall, rise)
+        raise MeasureError(
+            f"{empty.edge} charge {empty.q:.4g} C lies within the integrator's resolution of "
+            f"{limits.resolution:.4g} C, but {other.edge} C is {other.c / FEMTO:.4g} fF: a DC path or an unsettled run"
+        )
     larger = max(rise.c, fall.c)
     gap = abs(rise.c - fall.c) / larger
     if gap > limits.agreement:
@@ -166,12 +205,27 @@ def measure_probe(time, volts, charge, edges, swing, thresholds, limits, static)
     return rise, fall
 
 
-def predicted(job, probe, time, volts, charge, edges, static, edge, late=True):
+def from_level(pin, curve, level, edge):
+    """The curve from the level on, where the resistor bench's pin rests before its step."""
+    sign = 1 if edge == "rise" else -1
+    progress = sign * (pin - pin[0])
+    offset = sign * (level - pin[0])
+    if not 0 <= offset < progress[-1]:
+        raise MeasureError(f"the resistor bench's pin rests at {level:.4g} V, outside the charge bench's curve "
+                           f"from {pin[0]:.4g} V to {pin[-1]:.4g} V")
+    after = progress > offset
+    return (np.concatenate([[level], pin[after]]),
+            np.concatenate([[np.interp(offset, progress, curve)], curve[after]]))
+
+
+def predicted(job, probe, time, volts, charge, edges, static, edge, late=True, conductance=None):
     """Cpred of one edge for the probe's resistor and step.
 
     The model is the edge's charge-voltage curve over the ramp, with the charge that still flows
     after the ramp as branches behind resistances beside it. late=False leaves the branches out,
-    so the curve is taken as quasi-static.
+    so the curve is taken as quasi-static. conductance is the probe's known resistor as (siemens,
+    level): the resistor bench's pin then rests between the source and that level, and the curve
+    is taken from where it rests.
     """
     ramp = job.extra.get("source_ramp")
     if ramp is None:
@@ -195,7 +249,12 @@ def predicted(job, probe, time, volts, charge, edges, static, edge, late=True):
         progress = (pin - pin[0]) * (1 if edge == "rise" else -1)
         ahead = np.concatenate([[True], progress[1:] > np.maximum.accumulate(progress)[:-1]])
         pin, curve = pin[ahead], curve[ahead]
-        return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *levels, branches=branches)
+        rest = levels
+        if conductance is not None:
+            rest = tuple(divider_level(level, probe.ohms, conductance) for level in levels)
+            pin, curve = from_level(pin, curve, rest[0], edge)
+        return predict(pin, curve, probe.ohms, ([0.0, ramp], list(levels)), *rest, branches=branches,
+                       conductance=conductance)
     except MeasureError as error:
         raise MeasureError(f"{edge}: Cpred: {error}") from None
 
@@ -206,19 +265,30 @@ def measure(job, vectors, static, edges, limits):
     unsettled = []
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
-        time, volts, charge = probe_vectors(vectors, probe, where)
+        time, volts, charge, *removed = probe_vectors(vectors, probe, where, ["v(k{n})"] if probe.known else [])
+        currents, sense = split_static(static[probe.index])
         try:
-            results = measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits,
-                                                  static[probe.index])
+            results = measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits, currents)
+            conductance = None
+            if probe.known is not None:
+                conductance = line_through((0.0, probe.swing), sense, f"known resistor {probe.known.instance}")
         except NotSettled as error:
             unsettled.append((error.needed or 0.0, f"{where}: {error}"))
             continue
         except MeasureError as error:
             raise type(error)(f"{where}: {error}") from None
-        cpred = {result.edge: predicted(job, probe, time, volts, charge, edges, static[probe.index], result.edge,
-                                        late=job.extra.get("late", True))
-                 for result in results}
+        cpred = {}
         for result in results:
+            if result.floor:
+                cpred[result.edge] = 0.0
+                continue
+            try:
+                cpred[result.edge] = predicted(job, probe, time, volts, charge, edges, currents, result.edge,
+                                               late=job.extra.get("late", True), conductance=conductance)
+            except MeasureError as error:
+                raise type(error)(f"{where}: {error}") from None
+        for result in results:
+            span = edges.rise if result.edge == "rise" else edges.fall
             rows.append({
                 "job": job.name,
                 "cell": job.cell,
@@ -235,11 +305,24 @@ def measure(job, vectors, static, edges, limits):
                 "correction_pct": 100 * result.correction,
                 "window_ns": edges.window * 1e9,
                 "swing_v": probe.swing,
+                "known_ohm": 1 / conductance[0] if conductance else math.nan,
+                "removed_fc": removed_charge(time, removed, span) / FEMTO,
             })
     if unsettled:
         needed, message = max(unsettled, key=lambda item: item[0])
         raise NotSettled(message, needed=needed or None)
     return rows
+
+
+def removed_charge(time, removed, span):
+    """Charge (C) that the known resistor carried from the edge's start to its window's end, or NaN."""
+    if not removed:
+        return math.nan
+    start, _, end = span
+    at = np.interp([start, end], time, removed[0] * INTEGRATOR)
+    if not np.all(np.isfinite(at)):
+        raise MeasureError(f"removed charge is not a number between {start:g} and {end:g} s")
+    return float(at[1] - at[0])
 
 
 def run(job, simulate, settings):
@@ -249,7 +332,8 @@ def run(job, simulate, settings):
     as long; the largest time step grows with it. simulate(deck) returns the raw vectors and the
     static currents of one deck and whether ngspice ran.
     """
-    limits = Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"])
+    limits = Limits(settings["settle_tolerance"], settings["correction_limit"], settings["edge_agreement"],
+                    charge_resolution(job.options), current_resolution(job.options))
     edges, step = job.edges, job.step
     simulated = kept = 0
     for _ in range(settings["settle_doublings"] + 1):

@@ -3,6 +3,8 @@ import tomllib
 from importlib import resources
 from pathlib import Path
 
+from .known import KnownError, declarations
+
 
 class ConfigError(Exception):
     pass
@@ -15,7 +17,7 @@ CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_
           "edge_agreement", "options", "step_ns"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
 CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related",
-        "cpred"}
+        "cpred", "known_resistor"}
 CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
 PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only"}
@@ -126,6 +128,10 @@ def load(path=None, root=None):
             raise ConfigError(f"{source}: a [[cell]] has no name")
         entry["netlist"] = expand(entry.get("netlist", raw["netlist"]), root)
         entry["cpred"] = cpred_model(entry, "curve", source)
+        try:
+            entry["known_resistor"] = declarations(entry.get("known_resistor", []), f"{source}: {entry['name']}")
+        except KnownError as error:
+            raise ConfigError(str(error)) from None
 
     names = [entry["name"] for entry in corners]
     for entry in pads:

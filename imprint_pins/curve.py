@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,6 +16,53 @@ INTEGRATOR = 1e-12
 
 class MeasureError(Exception):
     pass
+
+
+# ngspice's default vntol and abstol, and its shortest time step as a share of the largest (delmin)
+VNTOL = 1e-6
+ABSTOL = 1e-12
+DELMIN = 1e-11
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text, what):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{what} {text!r} is not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def tolerance(options, name, default):
+    found = re.findall(rf"\b{name}\s*=\s*(\S+)", options, re.IGNORECASE)
+    value = spice_number(found[-1], f"{name} in the options") if found else default
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{name} {value:g} in the options is not a positive tolerance")
+    return value
+
+
+def charge_resolution(options=""):
+    """Smallest edge charge (C) that the integrator resolves.
+
+    ngspice holds each node to vntol, so each reading of the integrator is good to vntol times its
+    scale, and an edge's charge is the difference of two readings.
+    """
+    return 2 * tolerance(options, "vntol", VNTOL) * INTEGRATOR
+
+
+def current_resolution(options=""):
+    """Smallest static current (A) that an operating point resolves, ngspice's abstol."""
+    return tolerance(options, "abstol", ABSTOL)
+
+
+def time_resolution(step, stop):
+    """Shortest time (s) that ngspice tells apart in a transient of this step and stop time.
+
+    With no maximum step given, the largest step is the print step, or a fiftieth of the run where
+    that is shorter, and ngspice takes times within delmin of a breakpoint as the breakpoint itself.
+    """
+    if not (math.isfinite(step) and math.isfinite(stop) and 0 < step and 0 < stop):
+        raise MeasureError(f"transient step {step:g} s and stop {stop:g} s are not positive times")
+    return DELMIN * min(step, stop / 50)
 
 
 # a charge-bench curve may start this share of its swing off the start level
@@ -251,7 +299,13 @@ def near_charge(times, volts, charge, branches, start_level, end_level):
     return charge - sign * branch_volts(np.asarray(times, dtype=float), along, branches.taus) @ branches.farads
 
 
-def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
+def divider_level(source, ohms, conductance):
+    """Where a pin rests between a source behind ohms and a known conductance (S) to a level (V)."""
+    siemens, level = conductance
+    return (source / ohms + siemens * level) / (1 / ohms + siemens)
+
+
+def predict(volts, charge, ohms, source, start_level, end_level, branches=None, conductance=None):
     """Cpred in farads, the resistor bench's CR as one edge's charge-voltage curve predicts it.
 
     volts and charge are the charge bench's samples over the ramp, static current removed. The pin
@@ -259,7 +313,10 @@ def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
     (from late_branches) beside it, whose own charge must already be taken off the curve
     (near_charge). source is a callable of time or a (times, values) pair from 0 s, held at its
     last value. A callable has no breakpoints to integrate between, so it should reach its end
-    level well within the pin's time constant.
+    level well within the pin's time constant. conductance is a known resistor of the pin as
+    (siemens, level), which also pulls the pin toward its level; start_level and end_level are
+    then where the pin rests with the source at its first and last value, and CR is taken with
+    ohms and the resistor in parallel.
     """
     edge = edge_name(start_level, end_level)
     volts, charge = finite_vectors(edge, ("pin voltage", volts), ("charge", charge))
@@ -268,6 +325,10 @@ def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
         raise MeasureError(f"{edge}: levels {start_level:g} V to {end_level:g} V give no swing")
     if not (math.isfinite(ohms) and ohms > 0):
         raise MeasureError(f"{edge}: resistor {ohms} ohm is not a positive number")
+    siemens, level = conductance or (0.0, 0.0)
+    if not (math.isfinite(siemens) and siemens >= 0 and math.isfinite(level)):
+        raise MeasureError(f"{edge}: known resistor of {siemens:g} S to {level:g} V is not a conductance")
+    effective = ohms if siemens == 0 else 1 / (1 / ohms + siemens)
 
     # rise and fall both as progress from 0 toward the full swing
     sign = math.copysign(1.0, swing)
@@ -301,16 +362,18 @@ def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
 
     drive, knots, table = source_wave(edge, source)
     # until the pin reaches 50%, no branch holds more than its capacitance times half the swing
-    tau = ohms * (target / half + farads.sum())
+    tau = effective * (target / half + farads.sum())
     # past the source's last corner the resistor carries at least half the swing until the pin
     # reaches 50%, so the crossing comes within tau of that corner
     end = (knots[-1] if knots.size else 0.0) + HORIZON * tau
     bounds = np.unique(np.concatenate([[0.0], knots, [end]]))
     slopes = np.diff(along) / np.diff(delivered)
 
+    pull = sign * (level - start_level)
+
     def flow(t, x):
         pin = np.interp(x[0], delivered, along)
-        inflow = (sign * (drive(t) - start_level) - pin) / ohms
+        inflow = (sign * (drive(t) - start_level) - pin) / ohms + siemens * (pull - pin)
         if not taus.size:
             return [inflow]
         branch = (farads * pin - x[1:]) / taus
@@ -318,7 +381,7 @@ def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
 
     def jacobian(t, x):
         slope = slopes[min(max(np.searchsorted(delivered, x[0]) - 1, 0), slopes.size - 1)]
-        matrix = np.diag(np.concatenate([[-slope / ohms - slope * np.sum(farads / taus)], -1 / taus]))
+        matrix = np.diag(np.concatenate([[-slope / effective - slope * np.sum(farads / taus)], -1 / taus]))
         matrix[0, 1:] = 1 / taus
         matrix[1:, 0] = slope * farads / taus
         return matrix
@@ -349,5 +412,8 @@ def predict(volts, charge, ohms, source, start_level, end_level, branches=None):
         raise MeasureError(f"{edge}: predicted pin never reaches its 50% level {start_level + swing / 2:.4g} V "
                            f"within {end:.4g} s")
 
-    source50 = source_crossing(edge, drive, table, start_level + swing / 2, crossing)
-    return (crossing - source50) / (ohms * math.log(2))
+    middle_source = start_level + swing / 2
+    if conductance is not None:
+        middle_source = (float(drive(0.0)) + float(drive(end))) / 2
+    source50 = source_crossing(edge, drive, table, middle_source, crossing)
+    return (crossing - source50) / (effective * math.log(2))

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from .known import deck_lines
 from .states import state_name
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -22,6 +23,7 @@ class Probe:
     stored: dict = field(default_factory=dict)
     preamble: list = field(default_factory=list)
     held: dict = field(default_factory=dict)
+    known: object = None
 
     @property
     def state(self):
@@ -191,12 +193,21 @@ def render(job, models, section):
             n=probe.index, ports=port_nodes(job, probe), cell=job.cell,
             wave=job.edges.wave(probe.swing, thresholds), ohms=f"{probe.ohms:g}",
         ).rstrip()
-        probes.append("\n".join([text] + preamble_lines(job, probe, job.edges.ramp)))
-    saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" for p in job.probes)
-    initial = " ".join(f"v(q{p.index})=0" for p in job.probes)
+        probes.append("\n".join([text] + deck_lines(probe) + preamble_lines(job, probe, job.edges.ramp)))
+    saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" + (f" v(k{p.index})" if p.known else "")
+                     for p in job.probes)
+    initial = " ".join(f"v(q{p.index})=0" + (f" v(k{p.index})=0" if p.known else "") for p in job.probes)
 
     def static(level):
-        return "\n".join(f'let s{p.index} = i(v{p.index})\necho "static {level} {p.index} $&s{p.index}"' for p in job.probes)
+        lines = []
+        for p in job.probes:
+            # a known resistor's current is echoed alone and taken off the pin's static current
+            sensed = f" - i({p.known.sensed(p.index)})" if p.known else ""
+            lines += [f"let s{p.index} = i(v{p.index}){sensed}", f'echo "static {level} {p.index} $&s{p.index}"']
+            if p.known:
+                lines += [f"let k{p.index} = i({p.known.sensed(p.index)})",
+                          f'echo "sense {level} {p.index} $&k{p.index}"']
+        return "\n".join(lines)
 
     def pins(high):
         return "\n".join(f"alter v{p.index} dc = {p.swing if high else 0:g}" for p in job.probes)

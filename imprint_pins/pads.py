@@ -5,12 +5,13 @@ from importlib import resources
 
 from .corners import read_cell_pins
 from .graph import GraphError, alias_groups, components, side_inputs
+from .known import KnownError, declarations
 from .states import CellView, ProbePlan, bits, gray, state_name
 from .switchlevel import HOLD_MARK, Hold, cube_groups, evaluate_steps
 
 DIRECTIONS = ("input", "inout", "output")
 TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable", "order", "depth", "hold", "drive_modes",
-              "budget"}
+              "budget", "known_resistor"}
 SAMPLES = ("every", "held")
 
 
@@ -44,6 +45,7 @@ class ModeTable:
     hold: Hold | None = None
     drive_modes: dict = field(default_factory=dict)
     budget: int | None = None
+    known: list = field(default_factory=list)
 
     @property
     def grouped(self):
@@ -64,6 +66,8 @@ class PadPlan:
     twins: list = field(default_factory=list)
     combinations: dict = field(default_factory=dict)
     hold: Hold | None = None
+    known: list = field(default_factory=list)
+    conditions: list = field(default_factory=list)
 
     def unmeasured(self):
         """Pins with no measured combination at all, each with the reason of its first listed row."""
@@ -150,8 +154,15 @@ def mode_table(name, entry=None):
     budget = entry.get("budget")
     if budget is not None and (isinstance(budget, bool) or not isinstance(budget, int) or budget < 1):
         raise PadError(f"{where}: budget {budget!r} is not a whole number of evaluations")
+    try:
+        known = declarations(entry.get("known_resistor", []), where)
+    except KnownError as error:
+        raise PadError(str(error)) from None
+    both = [item.pin for item in known if any(rule.pin == item.pin and not rule.when for rule in resistive)]
+    if both:
+        raise PadError(f"{where}: {both[0]} has a known resistor and is resistive in every state")
     return ModeTable(name, held, list(opened), dict(entry.get("modes", {})), resistive, unreachable,
-                     list(order), depth, hold, dict(drive_modes), budget)
+                     list(order), depth, hold, dict(drive_modes), budget, known)
 
 
 def pad_view(name, liberty):
@@ -178,7 +189,7 @@ def pad_view(name, liberty):
 
 def check_table(view, table, ports, partner):
     """Every pin the table names is a pin of the view, and every input is held, open or in an alias group."""
-    named = list(table.held) + table.open + [rule.pin for rule in table.resistive]
+    named = list(table.held) + table.open + [rule.pin for rule in table.resistive] + [item.pin for item in table.known]
     named += [port.removesuffix(HOLD_MARK) for port in table.order]
     if table.hold is not None:
         named += [table.hold.port, *table.hold.latched]
@@ -437,4 +448,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
                             "levels only")
     if not plan.rows:
         raise PadError(f"{view.name}: no pin has a combination left to measure")
+    measured = {row.pin for row in plan.rows}
+    plan.conditions = [(rule.pin, dict(rule.when), rule.reason) for rule in table.resistive
+                       if rule.when and rule.pin in measured]
     return plan

@@ -3,8 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .curve import FEMTO, MeasureError, crossing_time, edge_name, finite_vectors, probe_vectors
+from .charge import removed_charge
+from .curve import (FEMTO, MeasureError, charge_resolution, crossing_time, current_resolution, edge_name,
+                    finite_vectors, probe_vectors, time_resolution)
 from .decks import render
+from .known import line_through, split_static
 
 # a pin swing under this share of the source's step is read as a pin held by the cell
 LEAST_SWING = 0.01
@@ -19,7 +22,8 @@ class ResistorEdge:
     levels: tuple
 
 
-def measure_edge(time, volts, charge, source_times, span, currents, ohms):
+def measure_edge(time, volts, charge, source_times, span, currents, ohms, resolution=None, time_floor=None,
+                 current_floor=None):
     """CR and the settled C of one resistor-bench edge.
 
     The window is the bench's own and fixed, and no settle rule applies to it: charge that is still
@@ -27,7 +31,13 @@ def measure_edge(time, volts, charge, source_times, span, currents, ohms):
 
     source_times is the source's (times, values) in the run's time, span is (start, step end,
     window end) and currents are the static pin currents (A, into the pin) before and after the edge.
+    ohms is the resistance that drives the pin, the bench resistor in parallel with any known
+    resistor of the pin. A t50 within time_floor (s) of zero and a settled charge within resolution
+    (C) read as no capacitance, and the static correction of such a charge must then lie within
+    resolution and current_floor (A) over the window.
     """
+    resolution = charge_resolution() if resolution is None else resolution
+    current_floor = current_resolution() if current_floor is None else current_floor
     start, step_end, end = span
     times, values = finite_vectors(f"edge at {start:g} s", ("source times", source_times[0]),
                                    ("source values", source_times[1]))
@@ -57,31 +67,64 @@ def measure_edge(time, volts, charge, source_times, span, currents, ohms):
     except MeasureError as error:
         raise MeasureError(f"{edge}: {error}") from None
     t50 = crossing - source50
-    if t50 <= 0:
+    if time_floor is None and t50 <= 0:
         raise MeasureError(f"{edge}: pin passes its 50% level {-t50:.4g} s ahead of the source")
+    if time_floor is not None and t50 < -time_floor:
+        raise MeasureError(f"{edge}: pin passes its 50% level {-t50:.4g} s ahead of the source, past the bench's "
+                           f"time resolution of {time_floor:.4g} s")
 
     at = np.interp([start, crossing, end], time, charge)
     if not (np.all(np.isfinite(charge[inside])) and np.all(np.isfinite(at))):
         raise MeasureError(f"{edge}: charge is not a number between {start:g} and {end:g} s")
     current_before, current_after = currents
-    q = at[2] - at[0] - current_before * (crossing - start) - current_after * (end - crossing)
-    if q / swing <= 0:
+    correction = current_before * (crossing - start) + current_after * (end - crossing)
+    q = at[2] - at[0] - correction
+    settled = q / swing
+    if abs(q) <= resolution:
+        floor = resolution + current_floor * (end - start)
+        if abs(correction) > floor:
+            raise MeasureError(f"{edge}: static current correction of {abs(correction):.4g} C, past its resolution "
+                               f"of {floor:.4g} C, on an edge whose charge {q:.4g} C lies within the integrator's "
+                               f"resolution of {resolution:.4g} C, so the pin has a DC path")
+        settled = 0.0
+    elif q / swing <= 0:
         raise MeasureError(f"{edge}: charge {q:.4g} C has the wrong sign for the edge")
 
-    return ResistorEdge(edge, t50 / (ohms * math.log(2)), q / swing, t50, levels)
+    cr = 0.0 if time_floor is not None and abs(t50) <= time_floor else t50 / (ohms * math.log(2))
+    return ResistorEdge(edge, cr, settled, t50, levels)
+
+
+def known_conductance(probe, currents, sense, where):
+    """Siemens of the probe's known resistor, from the bench's own operating points.
+
+    The pin rests where the source's current through the bench resistor meets the pin's own
+    current, which is the static current plus the sense current.
+    """
+    levels = tuple(source - probe.ohms * (current + into)
+                   for source, current, into in zip((0.0, probe.swing), currents, sense))
+    siemens, _ = line_through(levels, sense, f"{where}: known resistor {probe.known.instance}")
+    return siemens
 
 
 def measure(job, vectors, static):
     """CR and the settled C of every probe and edge of one resistor-bench run."""
     edges = job.edges
+    resolution = charge_resolution(job.options)
+    current_floor = current_resolution(job.options)
+    time_floor = time_resolution(job.step, edges.stop)
     rows = []
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}, resistor bench"
-        time, volts, charge, source = probe_vectors(vectors, probe, where, ["v(s{n})"])
-        low, high = static[probe.index]
+        extra = ["v(s{n})"] + (["v(k{n})"] if probe.known else [])
+        time, volts, charge, source, *removed = probe_vectors(vectors, probe, where, extra)
+        (low, high), sense = split_static(static[probe.index])
+        siemens = known_conductance(probe, (low, high), sense, where) if probe.known else 0.0
+        ohms = probe.ohms if siemens == 0 else 1 / (1 / probe.ohms + siemens)
         for edge, span, currents in (("rise", edges.rise, (low, high)), ("fall", edges.fall, (high, low))):
             try:
-                result = measure_edge(time, volts, charge, (time, source), span, currents, probe.ohms)
+                result = measure_edge(time, volts, charge, (time, source), span, currents, ohms, resolution,
+                                      time_floor, current_floor)
+                removed_fc = removed_charge(time, removed, span) / FEMTO
             except MeasureError as error:
                 raise type(error)(f"{where}: {error}") from None
             rows.append({
@@ -98,6 +141,8 @@ def measure(job, vectors, static):
                 "t50_ps": result.t50 * 1e12,
                 "window_ns": edges.window * 1e9,
                 "swing_v": result.levels[1] - result.levels[0],
+                "known_ohm": 1 / siemens if siemens else math.nan,
+                "removed_fc": removed_fc,
             })
     return rows
 

@@ -17,6 +17,7 @@ from . import resistor as resistor_bench
 from .corners import match_corner, read_cell_pins, read_header
 from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
+from .known import KnownError, attach, check_supplies, resolve, sense_copy
 from .netlists import esd_model_copy, section_library, write_copy, write_pad_copy
 from .pads import mode_table, pad_plan, pad_view
 from .rawfile import RawError, read_raw
@@ -168,16 +169,40 @@ def bench_edges(bench, config, header, probes, charge=None):
     return Edges(ramp, window, 1, lead, after), window / 100
 
 
+def known_resistors(declared, netlist, name, header, pins):
+    """Declared known resistors of a cell or pad, each found in its netlist with the supply it meets."""
+    strays = [item.pin for item in declared if item.pin not in pins]
+    if strays:
+        raise RunError(f"{name}: a known resistor is declared on {strays[0]}, which is not an input of the cell view")
+    try:
+        known = resolve(netlist, name, declared)
+        check_supplies(known, header.voltage_map, name, header.path)
+    except KnownError as error:
+        raise RunError(str(error)) from None
+    return known
+
+
+def sensed(known, probes):
+    return [item for item in known if any(probe.known == item for probe in probes)]
+
+
 def cell_units(config, entry, header):
     """Each core cell of a corner: its view, probes, and how its netlist copy is written."""
     for cell_entry in config["cells"]:
         name = cell_entry["name"]
         view = cell_view(name, cell_entry if "inputs" in cell_entry else None)
         related = related_pins(view, header)
-        probes = probes_of(view, plan(view), related, header, config["resistor"])
+        known = known_resistors(cell_entry.get("known_resistor", []), cell_entry["netlist"], name, header,
+                                view.inputs)
+        probes = attach(probes_of(view, plan(view), related, header, config["resistor"]), known)
 
-        def write(folder, source=cell_entry["netlist"], name=name):
-            return write_copy(source, name, folder / "cell.spice")
+        def write(folder, probes, source=cell_entry["netlist"], name=name, known=known):
+            # a cell with a known resistor is copied whole, so the resistor's own subcircuit comes along
+            if not known:
+                return write_copy(source, name, folder / "cell.spice")
+            ports = write_pad_copy(source, name, folder / "cell.spice")
+            sense_copy(folder / "cell.spice", name, sensed(known, probes))
+            return ports
 
         yield (name, view, header, related, probes, cell_entry["netlist"], write, config["job_size"], config["charge"],
                {"late": cell_entry.get("cpred", "curve") == "branches"})
@@ -192,21 +217,27 @@ def pad_units(config, entry):
         related = related_pins(view, header)
         circuit = flatten(pad_entry["netlist"], name)
         rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
-        pad = pad_plan(view, mode_table(name), circuit, rails, pins=pad_entry.get("pins"),
+        table = mode_table(name)
+        known = known_resistors(table.known, pad_entry["netlist"], name, header, view.inputs)
+        pad = pad_plan(view, table, circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
                        workers=config["workers"], held_only=pad_entry.get("held_only", []))
-        probes = probes_of(view, pad.rows, related, header, config["resistor"])
+        pad.known = known
+        probes = attach(probes_of(view, pad.rows, related, header, config["resistor"]), known)
 
-        # every job of the pad gets the same two files, so they are made once and copied
+        # every job of the pad gets the same two files, so they are made once and copied; a job that
+        # measures a pin with a known resistor gets its sense source in its own copy
         first = {}
 
-        def write(folder, source=pad_entry["netlist"], name=name, first=first):
+        def write(folder, probes, source=pad_entry["netlist"], name=name, first=first, known=known):
             if first:
-                for file in ("esd_model.spice", "cell.spice"):
-                    shutil.copyfile(first["folder"] / file, folder / file)
-                return first["ports"]
-            model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
-            first.update(folder=folder, ports=write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy))
+                shutil.copyfile(first["folder"] / "esd_model.spice", folder / "esd_model.spice")
+                (folder / "cell.spice").write_text(first["plain"])
+            else:
+                model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
+                ports = write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy)
+                first.update(folder=folder, ports=ports, plain=(folder / "cell.spice").read_text())
+            sense_copy(folder / "cell.spice", name, sensed(known, probes))
             return first["ports"]
 
         yield (name, view, header, related, probes, pad_entry["netlist"], write,
@@ -230,7 +261,7 @@ def prepare(config):
                 folder = config["build"] / "jobs" / job_name
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / ".spiceinit").write_text(SPICEINIT)
-                ports = write(folder)
+                ports = write(folder, probes)
                 models = section_library(config["models"], entry["section"], folder / "models.lib")
                 missing = [pin for pin in view.pins if pin not in ports]
                 if missing:
@@ -289,16 +320,18 @@ def simulate(folder, deck_text, probes):
     static = {}
     for line in (text + "\n" + result.stdout).splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "static":
+        if len(words) == 4 and words[0] in ("static", "sense"):
             try:
-                static[(words[1], int(words[2]))] = -float(words[3])
+                static[(words[0], words[1], int(words[2]))] = -float(words[3])
             except ValueError:
-                raise RunError(f"{folder}: static current line does not parse: {line.strip()}") from None
+                raise RunError(f"{folder}: {words[0]} current line does not parse: {line.strip()}") from None
+    kinds = {p.index: ("static", "sense") if p.known else ("static",) for p in probes}
     for probe in probes:
-        for level in ("low", "high"):
-            if (level, probe.index) not in static:
-                raise RunError(f"{folder}: no static {level} current for probe {probe.index}")
-    return read_raw(raw), {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
+        for kind, level in itertools.product(kinds[probe.index], ("low", "high")):
+            if (kind, level, probe.index) not in static:
+                raise RunError(f"{folder}: no {kind} {level} current for probe {probe.index}")
+    return read_raw(raw), {p.index: tuple(static[(kind, level, p.index)] for kind in kinds[p.index]
+                                          for level in ("low", "high")) for p in probes}
 
 
 def borrowed(folder, key):

@@ -3,6 +3,7 @@ import pytest
 
 from imprint_pins.charge import (EdgeResult, Limits, MeasureError, NotSettled, check_agreement,
                                  measure_edge, measure_probe, not_settled, settle_tail)
+from imprint_pins.curve import charge_resolution, current_resolution
 from imprint_pins.decks import Edges
 
 EDGES = Edges(ramp=1e-10, window=4e-9)
@@ -381,3 +382,83 @@ def test_logarithmic_tail():
 
     with pytest.raises(NotSettled):
         rise_edge(volts, FARAD * volts + late)
+
+
+# an edge within the integrator's resolution
+
+RESOLUTION = Limits().resolution
+
+
+def test_resolution_from_vntol():
+    # 1 uV on a node that counts pC, read twice
+    assert RESOLUTION == pytest.approx(2e-18)
+    assert Limits(resolution=charge_resolution("method=gear vntol=1n")).resolution == pytest.approx(2e-21)
+    assert current_resolution("abstol=1e-15 gmin=1e-10") == pytest.approx(1e-15)
+    assert current_resolution("method=gear") == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("options", ["vntol=fast", "vntol=0", "vntol=-1e-6"])
+def test_resolution_garbled(options):
+    with pytest.raises(MeasureError, match="vntol"):
+        charge_resolution(options)
+
+
+def charge_steps(rise, fall):
+    """Charge that steps by rise over the measured rise's ramp and by fall over the fall's."""
+    return (rise * np.clip((TIME - EDGES.rise[0]) / EDGES.ramp, 0.0, 1.0)
+            + fall * np.clip((TIME - EDGES.fall[0]) / EDGES.ramp, 0.0, 1.0))
+
+
+@pytest.mark.parametrize("share", [0.99, -0.99, 0.0])
+def test_no_charge_reads_zero(share):
+    volts = pin_volts(TIME)
+    charge = charge_steps(share * RESOLUTION, -share * RESOLUTION)
+    rise, fall = measure_probe(TIME, volts, charge, EDGES, SWING, THRESHOLDS, Limits(), (0.0, 0.0))
+    for result in (rise, fall):
+        assert result.floor
+        assert (result.c, result.c1, result.c2) == (0.0, 0.0, 0.0)
+    assert rise.q == pytest.approx(share * RESOLUTION, abs=1e-30)
+
+
+def test_charge_just_past_the_floor_of_the_wrong_sign():
+    volts = pin_volts(TIME)
+    with pytest.raises(MeasureError, match="rise: charge -2.02e-18 C has the wrong sign"):
+        rise_edge(volts, charge_steps(-1.01 * RESOLUTION, 0.0))
+
+
+def test_charge_just_past_the_floor_is_a_capacitance():
+    result = rise_edge(pin_volts(TIME), charge_steps(1.01 * RESOLUTION, 0.0))
+    assert not result.floor
+    assert result.c == pytest.approx(1.01 * RESOLUTION / SWING, rel=1e-6)
+
+
+@pytest.mark.parametrize("empty", ["rise", "fall"])
+def test_agreement_with_one_edge_past_the_floor(empty):
+    # one edge within the resolution and the other just past it
+    rise, fall = (0.99, -1.01) if empty == "rise" else (1.01, -0.99)
+    volts = pin_volts(TIME)
+    with pytest.raises(MeasureError, match=f"{empty} charge .* lies within the integrator's resolution of 2e-18 C, but"):
+        measure_probe(TIME, volts, charge_steps(rise * RESOLUTION, fall * RESOLUTION), EDGES, SWING, THRESHOLDS,
+                      Limits(), (0.0, 0.0))
+
+
+def test_agreement_of_two_empty_edges():
+    rise = EdgeResult("rise", 0.0, 0.0, 0.0, 1e-19, float("nan"), 0.0, floor=True)
+    fall = EdgeResult("fall", 0.0, 0.0, 0.0, -1e-19, float("nan"), 0.0, floor=True)
+    assert check_agreement(rise, fall, Limits()) == 0.0
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_correction_floor_of_an_empty_edge(share, fails):
+    # a steady current whose charge over the edge's span is the given share of what the bench can't resolve
+    start, _, end = EDGES.rise
+    limits = Limits()
+    current = share * limits.correction_floor(end - start) / (end - start)
+    volts = pin_volts(TIME)
+    charge = current * TIME
+    if fails:
+        with pytest.raises(MeasureError, match="rise: static current correction of .* past its resolution .* DC path"):
+            rise_edge(volts, charge, currents=(current, current))
+        return
+    result = rise_edge(volts, charge, currents=(current, current))
+    assert result.floor and result.c == 0.0

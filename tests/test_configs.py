@@ -27,7 +27,7 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
         counts[job.cell] = counts.get(job.cell, 0) + len(job.probes)
     assert counts == {
         "sky130_fd_sc_hd__buf_8": 2, "sky130_fd_sc_hd__ebufn_2": 12, "sky130_fd_sc_hd__mux2i_1": 24,
-        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 452, gpio: 6,
+        "sky130_fd_sc_hd__a222oi_1": 384, "sky130_fd_sc_hd__sdfxtp_1": 112, pad: 454, gpio: 6,
     }
 
     # gpiov2's sample: OUT, OE_N and PAD at the held levels, one probe a process in each bench
@@ -36,9 +36,10 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
     assert all(len(job.probes) == 1 for job in gpio_jobs)
     assert gpio_jobs[0].extra["pad"].sampled
 
-    # the pad's 226 probes one a process, in each bench
+    # the pad's 227 probes one a process, in each bench, TIE_WEAK_HI_H's with its known resistor
     pad_jobs = [job for job in jobs if job.cell == pad]
-    assert len(pad_jobs) == 452 and all(len(job.probes) == 1 for job in pad_jobs)
+    assert len(pad_jobs) == 454 and all(len(job.probes) == 1 for job in pad_jobs)
+    assert sorted(job.bench for job in pad_jobs if job.probes[0].known) == ["charge", "resistor"]
     assert sorted({job.bench for job in pad_jobs}) == ["charge", "resistor"]
 
 

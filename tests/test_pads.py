@@ -47,9 +47,11 @@ def test_shipped_table_loads():
     assert table.held == {"ENABLE_H": 1, "ENABLE_VDDIO": 1, "EN_VDDIO_SIG_H": 0, "INP_SEL_H": 0, "FILT_IN_H": 0,
                           "DISABLE_PULLUP_H": 1, "PAD": 0, "AMUXBUS_A": 0, "AMUXBUS_B": 0}
     assert table.open == ["PULLUP_H", "TIE_WEAK_HI_H"]
-    assert [(rule.pin, rule.when) for rule in table.resistive] == [
-        ("TIE_WEAK_HI_H", {}), ("PULLUP_H", {"DISABLE_PULLUP_H": 0})]
+    assert [(rule.pin, rule.when) for rule in table.resistive] == [("PULLUP_H", {"DISABLE_PULLUP_H": 0})]
     assert all(rule.reason for rule in table.resistive)
+    assert [(item.pin, item.instance, item.terminal) for item in table.known] == [
+        ("TIE_WEAK_HI_H", "Xweakpullup_q0", "VDDIO")]
+    assert table.known[0].reason
     assert table.unreachable == []
 
 
@@ -75,6 +77,18 @@ TABLE = {
     ({"resistive": [{"pin": "RES", "when": "DIS=0", "reason": "on"}]}, "resistive entry 1: when must be"),
     ({"resistive": [{"pin": "RES", "pins": ["DIS"], "reason": "on"}]}, "resistive entry 1 has unknown key pins"),
     ({"resistive": {"pin": "RES", "reason": "on"}}, "resistive is not a list of tables"),
+    ({"known_resistor": [{"pin": "RES", "instance": "xr", "terminal": "B"}]},
+     "known_resistor entry 1 gives no reason"),
+    ({"known_resistor": [{"pin": "RES", "instance": "xr", "terminal": "B", "reason": "on", "ohms": 5}]},
+     "known_resistor entry 1 has unknown key ohms"),
+    ({"known_resistor": [{"pin": "RES", "instance": "x r", "terminal": "B", "reason": "on"}]},
+     "known_resistor entry 1: instance 'x r' is not a plain instance name"),
+    ({"known_resistor": [{"pin": "EN", "instance": "xr", "terminal": "B", "reason": "on"}] * 2},
+     "known_resistor entry 2: pin EN has a known resistor already"),
+    ({"known_resistor": "xr"}, "known_resistor is not a table or a list of tables"),
+    ({"resistive": [{"pin": "RES", "reason": "on"}],
+      "known_resistor": [{"pin": "RES", "instance": "xr", "terminal": "B", "reason": "on"}]},
+     "RES has a known resistor and is resistive in every state"),
     ({"open": "RES"}, "open is not a list of pin names"),
     ({"held": ["EN", "DIS"]}, "held is not a table"),
     ({"modes": "EN"}, "modes is not a table"),
@@ -255,13 +269,18 @@ def test_xres4v2_plan():
     rails = [port for port in circuit.ports if port in header.voltage_map]
     plan = pad_plan(view, mode_table(XRES), circuit, rails)
 
-    assert len(plan.rows) == 226
+    assert len(plan.rows) == 227
     assert [(pin, state) for pin, state, _ in plan.listed] == [
-        ("PULLUP_H", "DISABLE_PULLUP_H=0"), ("TIE_WEAK_HI_H", "-"), ("AMUXBUS_A", "-"), ("AMUXBUS_B", "-")]
-    assert plan.listed[1][2].startswith("resistive: ")
+        ("PULLUP_H", "DISABLE_PULLUP_H=0"), ("AMUXBUS_A", "-"), ("AMUXBUS_B", "-")]
     assert plan.listed[0][2].startswith("resistive: ")
+    assert [row.state for row in plan.rows if row.pin == "TIE_WEAK_HI_H"] == ["-"]
+    assert plan.conditions == [("PULLUP_H", {"DISABLE_PULLUP_H": 0}, table_reason("PULLUP_H"))]
     assert plan.side["PAD"] == ["ENABLE_H", "ENABLE_VDDIO", "EN_VDDIO_SIG_H", "FILT_IN_H", "INP_SEL_H"]
     assert [[port for port, _ in group] for group in plan.aliases] == [["PAD", "PAD_A_ESD_H"]]
+
+
+def table_reason(pin):
+    return next(rule.reason for rule in mode_table(XRES).resistive if rule.pin == pin)
 
 
 # configurations with a pad
@@ -320,7 +339,7 @@ def test_pad_decks_leave_alias_members_open(tmp_path):
     config = pad_config(tmp_path)
     jobs = prepare(config)
 
-    assert [job.name for job in jobs] == [f"{XRES}__tt__part{part}" for part in range(1, 227)]
+    assert [job.name for job in jobs] == [f"{XRES}__tt__part{part}" for part in range(1, 228)]
     pins = {"PAD": 0, "PAD_A_ESD_H": 0}
     for job in jobs:
         deck = render(job, job.extra["models"], job.extra["section"])

@@ -7,8 +7,8 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from imprint_pins.charge import MeasureError, NotSettled
-from imprint_pins.curve import (CURVE_OFFSET, LATE_FLOOR, NEAR_LEAST, Branches, late_branches, near_charge, predict,
-                                rising_near)
+from imprint_pins.curve import (CURVE_OFFSET, LATE_FLOOR, NEAR_LEAST, Branches, charge_resolution, current_resolution,
+                                late_branches, near_charge, predict, rising_near, time_resolution)
 from imprint_pins.resistor import LEAST_SWING, measure_edge
 
 OHMS = 20e3
@@ -477,3 +477,73 @@ def test_prediction_branches_garbled(branches):
     volts, charge, start_level, end_level = curve("rise", lambda v: FARAD * v)
     with pytest.raises(MeasureError, match="branches need one finite capacitance"):
         predict(volts, charge, OHMS, step(start_level, end_level), start_level, end_level, branches=branches)
+
+
+# a pin with no capacitance in the resistor bench
+
+# ngspice's delmin with the bench's 100 ns largest step
+TIME_FLOOR = 1e-18
+
+
+def test_time_resolution():
+    # the bench's window of 10 us over 100 steps, in a run of 50 us
+    assert time_resolution(1e-7, 5e-5) == pytest.approx(1e-18)
+    assert time_resolution(1e-7, 2e-6) == pytest.approx(4e-19)
+    with pytest.raises(MeasureError, match="not positive times"):
+        time_resolution(0.0, 5e-5)
+
+
+def follower_edge(shift, current=0.0):
+    """A pin that follows the source without delay, shifted by shift, and a steady current into it."""
+    start = WINDOW
+    span = (start, start + STEP, start + STEP + WINDOW)
+
+    # the source steps a picosecond into the span, so the pin rests at 0 V at its start either way
+    ramp = start + STEP + np.linspace(0.0, STEP, 101)
+    time = np.unique(np.concatenate([bench_grid(start), ramp, ramp + shift]))
+    source = (np.array([0.0, start + STEP, start + 2 * STEP, span[2]]), np.array([0.0, 0.0, SWING, SWING]))
+    volts = 0.8 * np.interp(time - shift, *source)
+    return time, volts, current * time, source, span, (current, current)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.99, -0.99])
+def test_follower_reads_zero(share):
+    result = measure_edge(*follower_edge(share * TIME_FLOOR), OHMS, time_floor=TIME_FLOOR)
+    assert result.cr == 0.0
+    assert result.settled == 0.0
+    assert result.t50 == pytest.approx(share * TIME_FLOOR, abs=1e-20)
+
+
+def test_follower_just_ahead_of_the_floor():
+    with pytest.raises(MeasureError, match="ahead of the source, past the bench's time resolution of 1e-18 s"):
+        measure_edge(*follower_edge(-1.01 * TIME_FLOOR), OHMS, time_floor=TIME_FLOOR)
+
+
+def test_follower_just_behind_the_floor():
+    result = measure_edge(*follower_edge(1.01 * TIME_FLOOR), OHMS, time_floor=TIME_FLOOR)
+    assert result.cr == pytest.approx(1.01 * TIME_FLOOR / (OHMS * math.log(2)), rel=1e-3)
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_correction_floor_of_an_empty_edge(share, fails):
+    # a steady current whose charge over the window is the given share of what the bench can't resolve
+    _, _, _, _, span, _ = follower_edge(0.0)
+    floor = charge_resolution() + current_resolution() * (span[2] - span[0])
+    edge = follower_edge(0.0, share * floor / (span[2] - span[0]))
+    if fails:
+        with pytest.raises(MeasureError, match="static current correction of .* past its resolution .* DC path"):
+            measure_edge(*edge, OHMS, time_floor=TIME_FLOOR)
+        return
+    assert measure_edge(*edge, OHMS, time_floor=TIME_FLOOR).settled == 0.0
+
+
+@pytest.mark.parametrize("share, says", [(-1.01, "wrong sign"), (1.01, None)])
+def test_settled_charge_just_past_the_floor(share, says):
+    time, volts, _, source, span, currents = follower_edge(0.0)
+    charge = share * charge_resolution() * np.clip((time - span[0]) / STEP, 0.0, 1.0)
+    if says:
+        with pytest.raises(MeasureError, match=says):
+            measure_edge(time, volts, charge, source, span, currents, OHMS, time_floor=TIME_FLOOR)
+        return
+    result = measure_edge(time, volts, charge, source, span, currents, OHMS, time_floor=TIME_FLOOR)
+    assert result.settled == pytest.approx(share * charge_resolution() / (0.8 * SWING), rel=1e-6)
