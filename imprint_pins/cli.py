@@ -207,7 +207,8 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
             pad_gates = None if gates is None else gates[gates.cell == name]
             report = write_report(config["build"] / "reports", name, corner_name, comparison,
                                   selected[selected.cell == name], pad_gates, plan, median, PLAIN_BOUND_PCT,
-                                  reasons, command, timing=timing)
+                                  reasons, command, timing=timing,
+                                  results=frame[(frame.cell == name) & (frame.corner == corner_name)])
             print(f"{name} at {corner_name}: kit median error {median:.1f}% (bound {PLAIN_BOUND_PCT:g}%), "
                   f"report {report}")
             if reasons:

@@ -148,7 +148,11 @@ def check_selected(selected, pins, pad, corner):
 
 def check_gates(gates, selected, pad, corner):
     rows = pad_rows(gates, GATE_COLUMNS, "gate table", pad, corner)
-    plain_numbers(rows, GATE_NUMBERS, f"{pad} at {corner}: gate row of pin")
+    plain_numbers(rows, [column for column in GATE_NUMBERS if column != "cr_vs_c_pct"],
+                  f"{pad} at {corner}: gate row of pin")
+
+    # CR against a C of 0 fF has no share
+    plain_numbers(rows, ["cr_vs_c_pct"], f"{pad} at {corner}: gate row of pin", finite=False)
     yes_or_no(rows, "passed", f"{pad} at {corner}: gate row of pin")
     edges = set(zip(selected["pin"], selected["edge"]))
     for pin, edge in sorted(edges):
@@ -185,6 +189,32 @@ def check_plan(plan, pins, pad, corner):
             if ohms is not None and (isinstance(ohms, bool) or not isinstance(ohms, (int, float))
                                      or not math.isfinite(ohms) or ohms < 0):
                 raise ReportError(f"{where} has alias member {member!r}, not a port with its ohms or None")
+
+
+KNOWN_COLUMNS = ["cell", "pin", "corner", "state", "edge", "bench", "known_ohm", "removed_fc"]
+
+
+def check_known(plan, rows, pins, pad, corner):
+    """Each known resistor of the plan with the rows of its pin, whose resistance and removed charge must be
+    numbers."""
+    where = f"{pad} at {corner}: known resistor"
+    known = getattr(plan, "known", None) or []
+    if not known:
+        return []
+    if rows is None:
+        raise ReportError(f"{where}s of the plan have no result rows to report")
+    rows = pad_rows(rows, KNOWN_COLUMNS, "known-resistor rows", pad, corner)
+    found = []
+    for item in known:
+        for name in ("pin", "instance", "supply", "reason"):
+            if not isinstance(getattr(item, name, None), str) or not getattr(item, name).strip():
+                raise ReportError(f"{where} {item!r} has no {name}")
+        part = rows[rows["pin"] == item.pin]
+        if item.pin in pins and part.empty:
+            raise ReportError(f"{where} of {item.pin}: the pin is measured, but no row gives its resistor")
+        plain_numbers(part, ["known_ohm", "removed_fc"], f"{where} row of pin")
+        found.append((item, part.astype({"known_ohm": float, "removed_fc": float})))
+    return found
 
 
 def check_verdict(median, bound, withheld, command, pad, corner):
@@ -348,7 +378,7 @@ def gate_lines(rows):
             row = widest(part, measured, reference)
             lines.append([edge, f"{NAMES[measured]} against {NAMES[reference]}", measured_state(row["state"]),
                           number(row["cr_ff"]), number(row["cpred_ff"]), number(row["c_ff"]),
-                          number(row["settled_ff"]), number(row["cr_vs_c_pct"]),
+                          number(row["settled_ff"]), percent(row["cr_vs_c_pct"]).rstrip("%"),
                           "passed" if bool(row["passed"]) else "failed"])
     header = ["Edge", "Largest gap", "State", "CR (fF)", "Cpred (fF)", "C (fF)", "Settled (fF)",
               "CR against C (%)", "Gate"]
@@ -373,8 +403,22 @@ def pin_lines(comparison, gates, pins):
     return lines
 
 
+def level_words(levels):
+    return " and ".join(f"{name} {'high' if level else 'low'}" for name, level in levels.items())
+
+
 def left_out_lines(plan):
     lines = ["## Pins and states left out", ""]
+    conditions = getattr(plan, "conditions", None) or []
+    for pin, when, reason in conditions:
+        if len(when) == 1:
+            name, level = next(iter(when.items()))
+            states = f"with {level_words({name: 1 - level})}"
+        else:
+            states = f"other than those with {level_words(when)}"
+        lines.append(f"{pin} is measured only in states {states}, because {reason}.")
+    if conditions:
+        lines.append("")
     unmeasured = plan.unmeasured()
     if unmeasured:
         lines += ["These pins have no measured state.", ""]
@@ -389,6 +433,37 @@ def left_out_lines(plan):
     else:
         lines += ["No state is left out of the measurement."]
     return lines
+
+
+def spread(values):
+    low, high = min(values), max(values)
+    return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
+
+
+def known_lines(found):
+    lines = ["## Known resistors", "",
+             "A pin that reaches a supply through a resistor of the pad is measured with a 0 V source in series with "
+             "that resistor on its supply side, in the netlist copy of the jobs that measure the pin. The source's "
+             "current is taken off the pin current ahead of the integrator in both benches, so C, C1, C2 and the "
+             "settled charge are the pin's own. The resistance comes from each bench's own operating points, and "
+             "the resistor bench is solved with the bench resistor and this resistor in parallel.", ""]
+    lines += table(["Pin", "Instance", "Supply", "Reason"],
+                   [[item.pin, item.instance, item.supply, item.reason] for item, _ in found])
+    figures = []
+    for item, part in found:
+        for bench in ("charge", "resistor"):
+            for edge in EDGES:
+                rows = part[(part["bench"] == bench) & (part["edge"] == edge)]
+                if rows.empty:
+                    continue
+                figures.append([item.pin, bench, edge, str(len(rows)), spread(rows["known_ohm"]),
+                                spread(rows["removed_fc"])])
+    if not figures:
+        return lines + ["", "No pin with a known resistor is measured in this run."]
+    return lines + ["", "The charge removed runs from the start of each edge to the end of its window, and is "
+                        "negative where the resistor carried it from its supply into the pin. Each figure spans every "
+                        "measured state.", ""] + table(
+        ["Pin", "Bench", "Edge", "States", "Resistance (ohm)", "Charge removed (fC)"], figures)
 
 
 def side_lines(plan, selected, pins):
@@ -509,9 +584,10 @@ def histogram(path, errors, title):
 
 
 def write_report(folder, pad, corner, comparison, selected, gates, plan, median, bound, withheld, command, *,
-                 timing):
+                 timing, results=None):
     """Write PAD__CORNER.md, its error histogram and, for a plan with groups, PAD__CORNER_groups.md into
-    folder, and return the path of the report."""
+    folder, and return the path of the report. results holds the rows that give each known resistor's
+    resistance and removed charge."""
     comparison = check_comparison(comparison, pad, corner)
     pins = list(dict.fromkeys(comparison["pin"]))
     selected = check_selected(selected, pins, pad, corner)
@@ -521,6 +597,7 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
     groups = check_groups(plan, pins, pad, corner)
     check_verdict(median, bound, withheld, command, pad, corner)
     timing = check_timing(timing, pad, corner)
+    known = check_known(plan, results, pins, pad, corner)
 
     title = f"{pad} at {corner}"
     errors = [float(value) for value in comparison["error_pct"] if math.isfinite(float(value))]
@@ -539,6 +616,8 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
              f"Verdict: {verdict}, median error {percent(median)} against the specification's {number(bound)}%.",
              ""]
     lines += pin_lines(comparison, gates, pins) + [""]
+    if known:
+        lines += known_lines(known) + [""]
     lines += left_out_lines(plan) + [""]
     lines += side_lines(plan, selected, pins) + [""]
     if groups is not None:

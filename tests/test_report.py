@@ -7,6 +7,7 @@ import pandas as pd
 import pytest
 
 from imprint_pins.compare import SHIPPED_COLUMNS, bench_gate, compare_shipped, shipped_pins
+from imprint_pins.known import KnownResistor
 from imprint_pins.pads import PadPlan
 from imprint_pins.report import ReportError, bin_edges, number, write_report
 from imprint_pins.selection import select
@@ -627,3 +628,84 @@ def test_cubes_one_level_apart(tmp_path, first, second):
     arguments["plan"].groups["PAD"] = [("INP_SEL_H=0", [first], ""), ("INP_SEL_H=1", [second], "")]
     path, _ = report(tmp_path, **arguments)
     assert groups_file(path).exists()
+
+
+# known resistors and resistive states
+
+def known_rows():
+    """Results with a known resistor on PAD: its resistance and the charge removed on each edge and bench."""
+    frame = results()
+    frame["known_ohm"] = np.where(frame["state"] == "INP_SEL_H=0", 4646.8, 4647.3)
+    frame["removed_fc"] = np.where(frame["edge"] == "rise", -59.15, -23730.0)
+    frame.loc[frame["bench"] == "resistor", "removed_fc"] = -1.0
+    frame.loc[frame["pin"] != "PAD", ["known_ohm", "removed_fc"]] = np.nan
+    return frame
+
+
+def with_known(tmp_path, rows):
+    arguments = inputs(tmp_path)
+    arguments["plan"].known = [KnownResistor("PAD", "Xweakpullup_q0", "VDDIO", "tied to VDDIO", supply="VDDIO")]
+    return report(tmp_path, plan=arguments["plan"], results=rows)
+
+
+def test_known_resistor(tmp_path):
+    _, lines = with_known(tmp_path, known_rows())
+    section = part(lines, "## Known resistors")
+
+    assert row_of(section, "PAD", "Xweakpullup_q0") == "| PAD | Xweakpullup_q0 | VDDIO | tied to VDDIO |"
+    assert row_of(section, "PAD", "charge", "rise") == "| PAD | charge | rise | 2 | 4647 | -59.15 |"
+    assert row_of(section, "PAD", "charge", "fall") == "| PAD | charge | fall | 2 | 4647 | -23730 |"
+    assert row_of(section, "PAD", "resistor", "rise") == "| PAD | resistor | rise | 2 | 4647 | -1 |"
+    assert lines.index("## Known resistors") < lines.index("## Pins and states left out")
+
+
+def test_known_resistor_spread(tmp_path):
+    rows = known_rows()
+    rows.loc[rows["state"] == "INP_SEL_H=1", "known_ohm"] = 4700.0
+    _, lines = with_known(tmp_path, rows)
+    assert row_of(part(lines, "## Known resistors"), "PAD", "charge", "rise").endswith("| 4647 to 4700 | -59.15 |")
+
+
+def test_known_resistor_without_rows(tmp_path):
+    with pytest.raises(ReportError, match="known resistors of the plan have no result rows"):
+        with_known(tmp_path, None)
+    rows = known_rows()
+    with pytest.raises(ReportError, match="known resistor of PAD: the pin is measured, but no row gives its resistor"):
+        with_known(tmp_path, rows[rows["pin"] != "PAD"])
+
+
+@pytest.mark.parametrize("column", ["known_ohm", "removed_fc"])
+def test_known_resistor_garbled(tmp_path, column):
+    rows = known_rows()
+    rows.loc[(rows["pin"] == "PAD") & (rows["edge"] == "fall"), column] = np.nan
+    with pytest.raises(ReportError, match=f"known resistor row of pin PAD has {column} .*nan.*, not a number"):
+        with_known(tmp_path, rows)
+
+
+def test_no_known_resistor_no_section(tmp_path):
+    _, lines = report(tmp_path)
+    assert "## Known resistors" not in lines
+
+
+@pytest.mark.parametrize("when, sentence", [
+    ({"DISABLE_PULLUP_H": 0}, "PULLUP_H is measured only in states with DISABLE_PULLUP_H high, because the enabled "
+                              "pull-up joins it to VDDIO."),
+    ({"DISABLE_PULLUP_H": 0, "ENABLE_H": 1}, "PULLUP_H is measured only in states other than those with "
+                                             "DISABLE_PULLUP_H low and ENABLE_H high, because the enabled pull-up "
+                                             "joins it to VDDIO."),
+])
+def test_resistive_states_in_words(tmp_path, when, sentence):
+    arguments = inputs(tmp_path)
+    arguments["plan"].conditions = [("PULLUP_H", when, "the enabled pull-up joins it to VDDIO")]
+    _, lines = report(tmp_path, plan=arguments["plan"])
+    assert part(lines, "## Pins and states left out")[1] == sentence
+
+
+def test_gate_against_no_capacitance(tmp_path):
+    # a pin read as 0 fF whose CR is not: CR against C has no share
+    frame = results()
+    frame.loc[(frame["pin"] == "PAD") & (frame["bench"] == "charge"), ["c_ff", "cpred_ff"]] = 0.0
+    frame.loc[(frame["pin"] == "PAD") & (frame["bench"] == "resistor"), "settled_ff"] = 0.0
+    frame.loc[(frame["pin"] == "PAD") & (frame["bench"] == "resistor"), "c_ff"] = 3.0
+    _, lines = report(tmp_path, gates=bench_gate(frame))
+    assert row_of(lines, "rise", "CR against Cpred", "INP_SEL_H=0").endswith("| 3 | 0 | 0 | 0 | unbounded | passed |")
