@@ -39,6 +39,16 @@ When any probe has not settled, the job runs again with a longer window. The new
 
 Only the simulation is kept between runs. A repeated run skips ngspice for a deck whose key (the deck, every file it includes and the ngspice version) matches a simulation that ended cleanly, and measures every kept raw file afresh, so a change in the measuring code, a limit or a header threshold always reaches the results. Each growth of the window is a deck of its own, so a repeated run walks the same windows as a fresh one.
 
+## Pins with a known resistor
+
+A pin that reaches a supply through a resistor of the cell (xres4v2 TIE_WEAK_HI_H through its weak pull-up) would carry that resistor's DC current through every window and fail the 10% correction limit at every point. Such a resistor is declared with the pin, the instance and the instance's terminal on the supply side, in the pad mode table or in a `[[cell]]` entry (`known_resistor`). The netlist copy of each job that measures the pin gets a 0 V source in series with the resistor on that terminal (vimprint_INSTANCE in the top subcircuit, the terminal moved to the node imprint_INSTANCE), and a declaration whose instance, terminal or pin the netlist lacks stops the run with its name. A second current-controlled source (fkN) feeds the same integrator with the sense source's current, so v(qN) is the pin's charge less the resistor's. The two currents are summed ahead of the integrator because each is about 0.7 mA on TIE_WEAK_HI_H, and two integrals subtracted afterwards would differ by far less than the integrator's relative error. A separate integrator (kN) counts the charge removed, for the report only.
+
+The operating points echo the pin current less the sense current as the static current, and the sense current on its own. The known resistor's conductance and Thevenin level are the line through its two sense currents, at the pin low and high, and Cpred is solved with that conductance beside the bench resistor (doc/resistor-bench.md).
+
+## Resolution
+
+ngspice holds every node to vntol (1 uV unless the options set it), so each reading of the integrator is good to vntol times 1 pC/V, and an edge's charge, the difference of two readings, is resolved to 2 aC. An edge whose charge lies within that resolution reads as no capacitance, and its C, C1, C2 and Cpred are 0 fF. Its settle check takes the resolution as both the noise floor and the limit on the charge still to come. Its static correction must lie within the resolution of the correction itself, the 2 aC plus ngspice's current tolerance (abstol, 1 pA) over the edge's span, or the point fails as a DC path. The rise and fall agree only when both edges lie within the resolution or neither does, and a negative capacitance is never written.
+
 ## Figures
 
 For each probe and edge the bench gives:
@@ -93,5 +103,9 @@ These cases are run by the unit tests (tests/test_bench.py) on netlists in tests
 | 100 fF behind 10 Mohm beside 100 fF (a 1 us tail) | tail_1us.spice | the window grows to 5987 ns, then 199.5 fF |
 | 100 fF beside 20 Mohm to ground | cap_leak.spice | 100 fF within 1% in the first window, the leak removed as a static current |
 | 100 fF on a core pin, 50 fF on a VDDIO pin | two_supplies.spice (tests/test_decks.py) | each within 1% at its own swing of 1.8 V and 3.3 V |
+| 100 fF beside a declared 5 kohm to VDDIO | cap_known.spice (tests/test_known.py) | C, C1, C2 and Cpred within 1% of 100 fF, the resistor 5 kohm from the operating points |
+| the same, not declared | cap_known_flat | fails the 10% correction limit |
+| the same with an undeclared leak of 660 kohm or 690 kohm | cap_known_leak_over, cap_known_leak_under | a 10.2% correction fails, 9.78% passes with 100 fF |
+| the declared 5 kohm alone | known_only | 0 fF on both edges |
 
 A second simulation of ebufn_2 with a 1 ps maximum step gives Z's C, C1 and C2 in the A low state within 1% of the default run, with no floor.

@@ -18,6 +18,7 @@ A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` f
 | open | inout pins left unconnected while another pin is measured |
 | modes | what each pin does, for the report |
 | resistive | pins, or combinations of one pin, whose DC current flows through the whole window |
+| known_resistor | a pin's resistor of the pad to a supply, by instance and supply-side terminal, whose current the benches sense and remove |
 | unreachable | combinations that can't occur, each with its reason |
 | depth | stages from the pin whose levels key a switch-level group; a table without it runs every combination |
 | order | inputs in the order they are split, with PORT@hold for a latched level from before the hold |
@@ -43,13 +44,31 @@ Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and
 
 | Reason | xres4v2 |
 |---|---|
-| resistive in every state | TIE_WEAK_HI_H, tied to VDDIO through the weak pull-up |
 | resistive in some states | PULLUP_H with DISABLE_PULLUP_H low, the pull-up being enabled |
 | joined to no device in the netlist | AMUXBUS_A and AMUXBUS_B |
+
+PULLUP_H is therefore measured only in states with DISABLE_PULLUP_H high, and the report says so in a sentence above its tables.
 
 A state that fails one of the benches' own checks (the 1% agreement of rise and fall, the settle estimate, the 10% correction limit) is listed the same way, with the message of the check, and keeps the pad out of the written library. So is a pad state whose ngspice run fails or is stopped, while an ngspice failure on a core cell stops the run. A repeated run takes a clean simulation from any job folder of the run that holds its key, so a state that the plan has moved to another job is not simulated again.
 
 A resistive combination is not a capacitance measurement, because its DC current flows through the integration window and fails the 10% correction limit. A pin joined to no device has no charge to measure on the plain netlist. Each of these is listed in the report with its reason, has no comparison row and does not enter the kit median. A pad with such a pin is not written. Its candidate file still carries the pin, with direction and related pins and a comment giving the reason in place of capacitance, and is read back.
+
+## Known resistors
+
+TIE_WEAK_HI_H reaches VDDIO through the pad's weak pull-up (Xweakpullup_q0, sky130_fd_io__xres_wpu: 250 ohm of poly and then sky130_fd_io__com_res_weak) in every state. The table declares that instance and its VDDIO terminal, so the jobs that measure the pin put a 0 V source between VDDIO and the instance and both benches take its current off the pin current (doc/charge-bench.md). The copies of the other jobs of the pad are left as the kit has them. The report names the resistor, its supply, its resistance from each bench's operating points and the charge removed on each edge.
+
+The path from TIE_WEAK_HI_H to VDDIO holds only resistors, and sky130_fd_pr__res_generic_po has no capacitance in the models, so on the plain netlist the pin has no charge past the integrator's resolution. Run tie_weak (`imprint-pins run configs/tie_weak.toml`, TIE_WEAK_HI_H and PULLUP_H at tt, as run ci runs the pad) gives:
+
+| Figure | Charge bench | Resistor bench |
+|---|---|---|
+| C, C1, C2, Cpred (fF) | 0 on both edges | |
+| CR and settled charge (fF) | | 0 on both edges |
+| charge left after the resistor's is removed | -2.5e-26 C rising, 1.6e-26 C falling | |
+| resistor from the operating points | 4647 ohm | 4647 ohm |
+| charge removed, rise / fall | -59.15 fC / -23,730 fC | -0.064 fC / -1.339 nC |
+| resistor-bench swing | | 0.622 V (20 kohm bench resistor) |
+
+Both edges pass the bench gate, and the shipped 91.87 fF rising and 171.8 fF falling are optimistic for min analysis. The static currents of the resistor bench's operating points, less the sense current, are 2.1e-13 A and 2.6e-13 A. The charge bench's operating point at 3.3 V gave 3.6e-13 A alike at gmin 1e-10, at ngspice's default gmin, and with reltol 1e-6 and abstol 1e-15, in single decks outside the repository. A hand estimate puts the rounding of 3.3 V in double precision across the 2 mohm metal resistors of sky130_fd_io__com_res_weak (500 S) at 3.6e-13 A, so these currents are taken as the operating point's rounding. Over the 10 us window they carry 2.6 aC, more than the integrator's 2 aC and less than the 12 aC that the correction resolves there, which is why abstol enters that resolution.
 
 ## Comparison and kit gate
 

@@ -4,9 +4,13 @@ The resistor bench is the second, independent check of every charge-bench figure
 
 From the pin's 50% crossing the bench gives CR = t50 / (R ln 2). t50 runs from the source's 50% point to the pin's, and the 50% level lies between the pin's own settled start and end levels, because a pin with a DC path to a supply does not rest at the rails.
 
+A pin with a declared known resistor (doc/charge-bench.md) is driven by the bench resistor and pulled toward its supply by that resistor, so it rests between the two and moves with their parallel resistance. CR is then t50 / (R_eff ln 2), with R_eff the bench resistor in parallel with the known resistor, so that a linear capacitor reads its own value. The known resistor's conductance comes from this bench's own operating points, where the pin rests at the source's level less the bench resistor's drop. With 5 kohm to 3.3 V and 1 kohm from the source, the pin rests at 0.55 V with the source at 0 and swings 2.75 V. The sense current is removed from the settled charge ahead of the integrator, as in the charge bench.
+
+A t50 within ngspice's time resolution reads as no capacitance (CR of 0 fF). ngspice takes no step shorter than delmin, 1e-11 of its largest step, and treats a time within delmin of a breakpoint as the breakpoint. The bench's largest step is its window over 100 (100 ns), or a fiftieth of the run where that is shorter, so delmin is 1e-18 s. A pin that passes its 50% level more than delmin ahead of the source fails. A settled charge within the integrator's resolution (2 aC) reads as 0 fF, and its static correction must then lie within 2 aC plus abstol (1 pA) over the window, or the point fails as a DC path.
+
 ## Cpred
 
-CR equals the full-swing C only for a linear capacitor, because the crossing weights C(v) by 1/(V - v) over the first half of the swing. For a single junction (grading coefficient 0.45, built-in potential 0.8 V) over 3.3 V, CR is 13.6% above Q/V rising and 15.7% below falling, with both benches correct (tests/test_resistor.py::test_junction_prediction, by quadrature of the closed form). Each edge's CR is therefore compared with Cpred, the charge bench's prediction of the resistor bench from that edge's own charge-voltage curve. The charge delivered over the charge bench's ramp, less the static current, is tabulated against the pin voltage, and dQ/dt = (Vs(t) - v(Q)) / R is solved for the same resistor and the same 1 ps step until the pin reaches 50% of its swing.
+CR equals the full-swing C only for a linear capacitor, because the crossing weights C(v) by 1/(V - v) over the first half of the swing. For a single junction (grading coefficient 0.45, built-in potential 0.8 V) over 3.3 V, CR is 13.6% above Q/V rising and 15.7% below falling, with both benches correct (tests/test_resistor.py::test_junction_prediction, by quadrature of the closed form). Each edge's CR is therefore compared with Cpred, the charge bench's prediction of the resistor bench from that edge's own charge-voltage curve. The charge delivered over the charge bench's ramp, less the static current, is tabulated against the pin voltage, and dQ/dt = (Vs(t) - v(Q)) / R is solved for the same resistor and the same 1 ps step until the pin reaches 50% of its swing. For a pin with a known resistor of conductance G to a level Vk, dQ/dt = (Vs(t) - v) / R + G (Vk - v), the curve is taken from the level where the divider rests with the source at its start, and the 50% level lies between the divider's two settled levels.
 
 A curve taken alone is quasi-static. Charge that sits behind a resistance comes partly after the charge bench's 0.17 ns ramp, while the resistor bench's slower edge lets much of it in before the crossing, so Cpred also models that charge. The charge that flows after the ramp, less the static current, is fitted by non-negative least squares as a sum of relaxations a_j tau_j (1 - exp(-t/tau_j)) on a fixed grid of time constants, 8 a decade from a tenth of the ramp to three times the settle window. Each point of the fit is weighted by the inverse of the charge come so far, because the first picoseconds after the ramp decide how much of the ramp's charge the fast relaxations took. Each relaxation is read as a branch, a linear capacitance C_j behind a resistance with time constant tau_j, which follows the measured ramp from rest, and C_j is the capacitance that leaves a_j tau_j still to come at the ramp's end. The near curve is the ramp's curve less the branches' own charge, and the resistor bench is solved with the near curve and the branches side by side. Late charge of no more than 0.05% of the edge's charge is read as none, and Cpred is then the quasi-static figure.
 
@@ -50,3 +54,6 @@ The settled charge of ebufn_2 Z lies 3.4% to 3.8% above the charge bench's C in 
 | 100 fF at the pin and 150 fF behind 250 ohm or 20 kohm (rc_ladder.spice, rc_ladder_slow.spice) | tests/test_bench.py::test_rc_ladder | CR and Cpred within 1% or 0.05 fF, and the quasi-static Cpred misses the 20 kohm ladder by more than 5% |
 | a capacitor with a second one behind a resistor, 37.5 ps and 3 ns, closed form | tests/test_resistor.py::test_branch_prediction | Cpred within 0.5% of the closed form |
 | gate limits | tests/test_gate.py::test_gate_limit | just inside and just past 5% on a 200 fF reference and 5 fF on a 20 fF one, both signs |
+| 100 fF beside a declared 5 kohm to VDDIO, 1 kohm from the bench (cap_known.spice) | tests/test_known.py::test_capacitor_beside_known_resistor | CR, Cpred and the settled charge within 1% of 100 fF, the pin swinging 2.75 V |
+| the declared 5 kohm alone (known_only) | tests/test_known.py::test_resistor_alone_reads_no_capacitance | CR and the settled charge 0 fF, the gate passed |
+| a pin that follows the source 0.99 or 1.01 delmin ahead of it | tests/test_resistor.py::test_follower_reads_zero, test_follower_just_ahead_of_the_floor | 0 fF, and a failure |
