@@ -21,6 +21,8 @@ $pins_high
 op
 $static_high
 $pins_low
+* count limit of the transient
+stop after $points
 tran $step $stop
 write $raw $saves
 .endc

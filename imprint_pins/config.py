@@ -12,15 +12,19 @@ TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "job_size",
        "cell", "pad", "liberty", "pending"}
 BENCHES = ("charge", "resistor")
 CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
-          "edge_agreement", "options", "step_ns"}
+          "edge_agreement", "options", "step_ns", "max_points"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
 CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related",
         "cpred"}
 CPRED = ("curve", "branches")
-RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
+RESISTOR = {"ohms", "step_ps", "window_us", "max_points", "pins"}
 PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
+
+# the most time points one transient may take, per bench; a run that reaches it fails
+CHARGE_MAX_POINTS = 20000
+RESISTOR_MAX_POINTS = 20000
 
 DEFAULTS = {
     "slew_ns": 0.1,
@@ -32,6 +36,7 @@ DEFAULTS = {
     "edge_agreement": 0.01,
     "options": "method=gear",
     "step_ns": 0.1,
+    "max_points": CHARGE_MAX_POINTS,
 }
 
 # a step much shorter than R times the pin's C, and a window long enough for any late charge
@@ -39,6 +44,7 @@ RESISTOR_DEFAULTS = {
     "ohms": 20000.0,
     "step_ps": 1.0,
     "window_us": 10.0,
+    "max_points": RESISTOR_MAX_POINTS,
 }
 
 
@@ -55,6 +61,12 @@ def check_keys(table, allowed, where):
     unknown = set(table) - allowed
     if unknown:
         raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]}")
+
+
+def whole_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ConfigError(f"{where} = {value!r} is not a whole number of at least 1")
+    return value
 
 
 def cpred_model(entry, default, source):
@@ -89,10 +101,12 @@ def load(path=None, root=None):
     charge = dict(DEFAULTS)
     check_keys(raw.get("charge", {}), CHARGE, f"{source} [charge]")
     charge.update(raw.get("charge", {}))
+    whole_number(charge["max_points"], f"{source} [charge] max_points")
 
     resistor = dict(RESISTOR_DEFAULTS)
     check_keys(raw.get("resistor", {}), RESISTOR, f"{source} [resistor]")
     resistor.update({key: value for key, value in raw.get("resistor", {}).items() if key != "pins"})
+    whole_number(resistor["max_points"], f"{source} [resistor] max_points")
     for pin, ohms in raw.get("resistor", {}).get("pins", {}).items():
         if len(pin.split()) != 2 or not isinstance(ohms, (int, float)) or ohms <= 0:
             raise ConfigError(f"{source} [resistor.pins]: {pin!r} = {ohms!r} is not 'CELL PIN' = ohms")

@@ -98,6 +98,7 @@ class Job:
     step: float
     bench: str = "charge"
     extra: dict = field(default_factory=dict)
+    max_points: int | None = None
 
 
 def ramp_time(slew, header, edge="rise"):
@@ -182,6 +183,9 @@ def supply_lines(job):
 
 def render(job, models, section):
     """The deck of a job's bench, from decks/BENCH.sp and decks/BENCH_probe.sp."""
+    points = job.max_points
+    if isinstance(points, bool) or not isinstance(points, int) or points < 1:
+        raise DeckError(f"{job.name}: transient limit {points!r} is not a whole number of time points")
     probe_template = template(f"{job.bench}_probe.sp")
     header = job.corner.header
     thresholds = {edge: header.threshold(edge) for edge in ("rise", "fall")}
@@ -220,4 +224,5 @@ def render(job, models, section):
         saves=saves + (" " + " ".join(f"v(s{p.index})" for p in job.probes) if job.bench == "resistor" else ""),
         step=f"{job.step:.9g}",
         stop=f"{job.edges.stop:.9g}",
+        points=points,
     )

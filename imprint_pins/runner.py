@@ -251,6 +251,7 @@ def prepare(config):
                     options=charge["options"],
                     step=step,
                     bench=bench,
+                    max_points=(charge if bench == "charge" else config["resistor"])["max_points"],
                     extra={"folder": folder, "section": entry["section"], "models": models.name,
                            "source_ramp": config["resistor"]["step_ps"] * 1e-12
                            if "resistor" in config["benches"] else None, **extra},
@@ -263,6 +264,41 @@ def planned_rows(jobs):
         (job.cell, probe.pin, probe.state, edge, job.corner.name, job.bench)
         for job in jobs for probe in job.probes for edge in ("rise", "fall")
     ]
+
+
+def transient_limit(deck_text):
+    """The count limit and the stop time that a deck gives its transient."""
+    limit = stop = None
+    for line in deck_text.splitlines():
+        words = line.lower().split()
+        try:
+            if words[:2] == ["stop", "after"] and len(words) == 3:
+                limit = int(words[2])
+            elif words[:1] == ["tran"] and len(words) >= 3:
+                stop = float(words[2])
+        except ValueError:
+            raise RunError(f"deck line does not parse: {line.strip()}") from None
+    if limit is None or limit < 1:
+        raise RunError("deck gives its transient no count limit (stop after N)")
+    if stop is None or not math.isfinite(stop) or stop <= 0:
+        raise RunError("deck has no tran line with a stop time")
+    return limit, stop
+
+
+def check_finished(folder, deck_text, vectors, output):
+    """A transient that ended short of its stop time, at its count limit or otherwise, is a failed run."""
+    limit, stop = transient_limit(deck_text)
+    time = vectors.get("time")
+    if time is None or len(time) == 0:
+        raise RunError(f"{folder}: raw file has no time vector")
+    points, reached = len(time), float(time[-1])
+    # the deck prints the stop time to nine digits
+    short = reached < stop * (1 - 1e-8)
+    if points >= limit and (short or "simulation interrupted" in output):
+        raise RunError(f"{folder}: transient reached its limit of {limit} time points at {reached:.6g} s "
+                       f"of {stop:.6g} s")
+    if short or "simulation interrupted" in output:
+        raise RunError(f"{folder}: transient ended at {reached:.6g} s of {stop:.6g} s after {points} time points")
 
 
 def simulate(folder, deck_text, probes):
@@ -286,6 +322,8 @@ def simulate(folder, deck_text, probes):
     if result.returncode != 0 or problems or not raw.exists():
         detail = problems[0] if problems else (result.stderr.strip()[-300:] or f"exit {result.returncode}")
         raise RunError(f"ngspice failed in {folder}: {detail}")
+    vectors = read_raw(raw)
+    check_finished(folder, deck_text, vectors, text + result.stdout)
     static = {}
     for line in (text + "\n" + result.stdout).splitlines():
         words = line.split()
@@ -298,7 +336,7 @@ def simulate(folder, deck_text, probes):
         for level in ("low", "high"):
             if (level, probe.index) not in static:
                 raise RunError(f"{folder}: no static {level} current for probe {probe.index}")
-    return read_raw(raw), {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
+    return vectors, {p.index: (static[("low", p.index)], static[("high", p.index)]) for p in probes}
 
 
 def borrowed(folder, key):
