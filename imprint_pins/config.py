@@ -69,6 +69,19 @@ def whole_number(value, where):
     return value
 
 
+def pool_size(asked, source):
+    """Workers of the pool: the cores this process may use, or fewer where the configuration asks."""
+    allowed = len(os.sched_getaffinity(0))
+    if asked is None:
+        return allowed
+    whole_number(asked, f"{source}: workers")
+    if asked > allowed:
+        print(f"{source}: workers = {asked} is more than the {allowed} cores this process may use, "
+              f"so the pool takes {allowed}")
+        return allowed
+    return asked
+
+
 def cpred_model(entry, default, source):
     model = entry.get("cpred", default)
     if model not in CPRED:
@@ -186,7 +199,7 @@ def load(path=None, root=None):
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")
 
-    workers = int(raw.get("workers", 0)) or (os.cpu_count() or 1)
+    workers = pool_size(raw.get("workers"), source)
     job_size = raw.get("job_size", 64)
     if not isinstance(job_size, int) or job_size < 1:
         raise ConfigError(f"{source}: job_size {job_size!r} is not a whole number of probes")

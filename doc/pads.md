@@ -81,7 +81,7 @@ On the plain netlist every pin but FILT_IN_H reads below the shipped value, beca
 
 ## gpiov2 at tt
 
-Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode table with both benches, a sample, so no gpiov2 Liberty is written from it. Every row passes the bench gate, PAD at a bench resistor of 280 ohm. configs/pool1.toml measures the same three pins with a pool of one worker, and tests/run.sh holds its 24 figures (C, Cpred and the settled charge of each pin, edge and bench) within 0.5% of run ci's pool of eight.
+Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode table with both benches, a sample, so no gpiov2 Liberty is written from it. Every row passes the bench gate, PAD at a bench resistor of 280 ohm. configs/pool1.toml measures the same three pins with a pool of one worker, and tests/run.sh holds its 24 figures (C, Cpred and the settled charge of each pin, edge and bench) within 0.5% of run ci's own pool.
 
 | Pin | Shipped (fF) | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
 |---|---|---|---|---|
