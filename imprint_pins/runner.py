@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+import time
 from dataclasses import replace
 from functools import lru_cache
 from multiprocessing import Pool
@@ -288,10 +289,10 @@ def transient_limit(deck_text):
 def check_finished(folder, deck_text, vectors, output):
     """A transient that ended short of its stop time, at its count limit or otherwise, is a failed run."""
     limit, stop = transient_limit(deck_text)
-    time = vectors.get("time")
-    if time is None or len(time) == 0:
+    times = vectors.get("time")
+    if times is None or len(times) == 0:
         raise RunError(f"{folder}: raw file has no time vector")
-    points, reached = len(time), float(time[-1])
+    points, reached = len(times), float(times[-1])
     # the deck prints the stop time to nine digits
     short = reached < stop * (1 - 1e-8)
     if points >= limit and (short or "simulation interrupted" in output):
@@ -421,6 +422,25 @@ def _worker(arguments):
     return job.name, rows, None, simulated, kept, spent()
 
 
+def duration(seconds):
+    if seconds < 100:
+        return f"{seconds:.0f} s"
+    if seconds < 7200:
+        return f"{seconds / 60:.0f} min"
+    return f"{seconds / 3600:.1f} h"
+
+
+def progress(done, planned, failed, cpu, workers, elapsed):
+    """Jobs done and failed, the wall time so far, and the time still to go at the mean CPU of a finished job.
+
+    The jobs left share the workers, but never more workers than there are jobs left.
+    """
+    left = planned - done
+    to_go = cpu / done * left / min(workers, left) if done and left else 0.0
+    return (f"{done} of {planned} jobs done, {failed} failed, {duration(elapsed)} elapsed, "
+            f"about {duration(to_go)} to go")
+
+
 def run_jobs(jobs, config, table, log=print):
     """Run every job, each measuring its raw files afresh; returns the failures."""
     settings = {"charge": config["charge"], "resistor": {**config["resistor"], **config["charge"]}}
@@ -429,16 +449,20 @@ def run_jobs(jobs, config, table, log=print):
     failures = {}
     table.cpu_seconds = 0.0
     workers = max(1, min(config["workers"], len(work)))
+    started = time.monotonic()
     with Pool(workers) as pool:
-        for name, rows, error, simulated, kept, seconds in pool.imap_unordered(_worker, work):
+        finished = pool.imap_unordered(_worker, work)
+        for done, (name, rows, error, simulated, kept, seconds) in enumerate(finished, start=1):
             table.cpu_seconds += seconds
+            status = progress(done, len(work), len(failures) + bool(error), table.cpu_seconds, workers,
+                              time.monotonic() - started)
             if error:
                 failures[name] = error
-                log(f"FAILED {name}: {error[1]}")
+                log(f"FAILED {name}: {error[1]}; {status}")
             else:
                 table.replace(name, rows)
                 log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before, "
-                    f"{seconds:.1f} s of ngspice CPU time")
+                    f"{seconds:.1f} s of ngspice CPU time; {status}")
     return failures
 
 

@@ -32,7 +32,7 @@ def switched_cell():
 def counts(messages, job):
     """Rows and simulations of a job's log line, without its CPU time."""
     line = next(text for text in messages if text.startswith(f"measured {job}:"))
-    return line.split(": ", 1)[1].rsplit(", ", 1)[0]
+    return line.split(": ", 1)[1].split("; ")[0].rsplit(", ", 1)[0]
 
 
 def test_changed_length_runs_again(tmp_path):
