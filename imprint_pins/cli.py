@@ -22,10 +22,12 @@ from .compare import PLAIN_BOUND_PCT, GateError, ShippedError, bench_gate, compa
     worst_by_cell
 from .pads import PadError
 from .report import ReportError, write_report
+from .resistor import ResistorError
 from .states import StateError, cell_view
 
 FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
-            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError, AgreeError)
+            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError, AgreeError,
+            ResistorError)
 
 
 def run(arguments):

@@ -196,6 +196,15 @@ def load(path=None, root=None):
         if sample not in ("every", "held"):
             raise ConfigError(f"{source}: pad {entry['name']}: sample {sample!r} is neither every nor held")
 
+    # a pad pin's bench resistor comes from its shipped capacitance, never from the configuration
+    catalogue = tomllib.loads(resources.files("imprint_pins").joinpath("pads.toml").read_text())
+    pad_names = {entry["name"] for entry in pads} | set(catalogue)
+    for pin in raw.get("resistor", {}).get("pins", {}):
+        cell = pin.split()[0]
+        if cell in pad_names:
+            raise ConfigError(f"{source} [resistor.pins]: {pin!r} is a pin of the pad {cell}, whose bench "
+                              "resistor is set by the pad rule (ramp time over its shipped capacitance)")
+
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")
 

@@ -193,7 +193,7 @@ def render(job, models, section):
     for probe in job.probes:
         text = probe_template.substitute(
             n=probe.index, ports=port_nodes(job, probe), cell=job.cell,
-            wave=job.edges.wave(probe.swing, thresholds), ohms=f"{probe.ohms:g}",
+            wave=job.edges.wave(probe.swing, thresholds), ohms=f"{probe.ohms:.9g}",
         ).rstrip()
         probes.append("\n".join([text] + preamble_lines(job, probe, job.edges.ramp)))
     saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" for p in job.probes)

@@ -9,6 +9,55 @@ from .decks import render
 # a pin swing under this share of the source's step is read as a pin held by the cell
 LEAST_SWING = 0.01
 
+# the alias member whose own shipped capacitance sets the resistor of members that state none
+ALIAS_SOURCE = "PAD"
+
+
+class ResistorError(Exception):
+    pass
+
+
+def own_capacitance(entry):
+    """fF stated in a pin's own shipped group: capacitance, else the larger of rise and fall; None without any."""
+    if entry["capacitance"] is not None:
+        return entry["capacitance"]
+    stated = [entry[edge] for edge in ("rise", "fall") if entry[edge] is not None]
+    return max(stated) if stated else None
+
+
+def pad_resistors(shipped, pins, aliases, ramp):
+    """Bench resistor of each pad pin, in ohms: the charge bench's ramp over the pin's own shipped capacitance.
+
+    shipped is the pad's Shipped at the corner, aliases its alias groups as lists of (port, ohms),
+    and ramp the charge bench's full ramp time in seconds. A pin that states no capacitance of its
+    own, only the library default, takes the resistor of its alias group's PAD.
+    """
+    where = f"{shipped.path}: cell {shipped.cell}"
+    members = {port: [member for member, _ in group] for group in aliases for port, _ in group}
+    resistors = {}
+    for pin in sorted(pins):
+        if pin not in shipped.pins:
+            raise ResistorError(f"{where} has no pin {pin}, so it sets no bench resistor for it")
+        source = pin
+        femtofarads = own_capacitance(shipped.pins[pin])
+        if femtofarads is None:
+            group = members.get(pin, [])
+            if pin == ALIAS_SOURCE or ALIAS_SOURCE not in group or ALIAS_SOURCE not in shipped.pins:
+                raise ResistorError(f"{where} pin {pin} states no capacitance of its own and has no alias "
+                                    f"{ALIAS_SOURCE} to take a bench resistor from")
+            source = ALIAS_SOURCE
+            femtofarads = own_capacitance(shipped.pins[source])
+            if femtofarads is None:
+                raise ResistorError(f"{where} pin {pin} states no capacitance of its own, and neither does its "
+                                    f"alias {source}, so no bench resistor can be set")
+        ohms = ramp / (femtofarads * FEMTO) if femtofarads else math.inf
+        if not (math.isfinite(ohms) and ohms > 0):
+            taken = "" if source == pin else f" of its alias {source}"
+            raise ResistorError(f"{where} pin {pin}: bench resistor {ohms:g} ohm, the ramp {ramp:g} s over "
+                                f"{femtofarads:g} fF{taken}, is not a finite positive resistance")
+        resistors[pin] = ohms
+    return resistors
+
 
 @dataclass
 class ResistorEdge:

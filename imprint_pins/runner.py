@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import charge as charge_bench
 from . import resistor as resistor_bench
+from .compare import shipped_pins
 from .corners import match_corner, read_cell_pins, read_header
 from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
@@ -196,7 +197,14 @@ def pad_units(config, entry):
         pad = pad_plan(view, mode_table(name), circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
                        workers=config["workers"], held_only=pad_entry.get("held_only", []))
-        probes = probes_of(view, pad.rows, related, header, config["resistor"])
+        charge = {**config["charge"], **pad_entry.get("charge", {})}
+        resistors = config["resistor"]
+        if "resistor" in config["benches"]:
+            ramp = ramp_time(charge["slew_ns"] * 1e-9, header)
+            rule = resistor_bench.pad_resistors(shipped_pins(header.path, name), {row.pin for row in pad.rows},
+                                                pad.aliases, ramp)
+            resistors = {**resistors, **{f"{name} {pin}": ohms for pin, ohms in rule.items()}}
+        probes = probes_of(view, pad.rows, related, header, resistors)
 
         # every job of the pad gets the same two files, so they are made once and copied
         first = {}
@@ -211,7 +219,7 @@ def pad_units(config, entry):
             return first["ports"]
 
         yield (name, view, header, related, probes, pad_entry["netlist"], write,
-               pad_entry.get("job_size", config["job_size"]), {**config["charge"], **pad_entry.get("charge", {})},
+               pad_entry.get("job_size", config["job_size"]), charge,
                {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
 
 

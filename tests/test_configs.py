@@ -1,6 +1,8 @@
 import fnmatch
 import tomllib
 
+import pytest
+
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
 from imprint_pins.corners import read_header
@@ -40,6 +42,13 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
     pad_jobs = [job for job in jobs if job.cell == pad]
     assert len(pad_jobs) == 452 and all(len(job.probes) == 1 for job in pad_jobs)
     assert sorted({job.bench for job in pad_jobs}) == ["charge", "resistor"]
+
+    # pad pins take the ramp over their shipped capacitance, core pins the configured 20 kohm
+    ohms = {(job.cell, probe.pin): probe.ohms for job in jobs if job.bench == "resistor" for probe in job.probes}
+    assert ohms[(gpio, "PAD")] == pytest.approx(149.18, abs=0.01)
+    assert ohms[(pad, "PAD")] == pytest.approx(178.75, abs=0.01)
+    assert ohms[(pad, "PAD_A_ESD_H")] == pytest.approx(79.39, abs=0.01)
+    assert ohms[("sky130_fd_sc_hd__buf_8", "A")] == 20000.0
 
 
 def test_ci_has_no_ten_picosecond_job():

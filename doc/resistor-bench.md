@@ -1,6 +1,6 @@
 # Resistor bench
 
-The resistor bench is the second, independent check of every charge-bench figure. In the same state and corner, a source steps from the pin's low level to its related power pin's voltage in 1 ps (step_ps) and drives the pin through a known resistor. The resistor is fixed per pin in the configuration before any charge run ([resistor] ohms, 20 kohm by default, or a "CELL PIN" entry under [resistor.pins]), so nothing passes from the first bench to the second. The bench runs as its own ngspice job per cell and corner (decks/resistor.sp), with the same probes, preambles and integrator as the charge bench.
+The resistor bench is the second, independent check of every charge-bench figure. In the same state and corner, a source steps from the pin's low level to its related power pin's voltage in 1 ps (step_ps) and drives the pin through a known resistor. The resistor is fixed before any charge run, so nothing passes from the first bench to the second. A core pin takes the configured resistor ([resistor] ohms, 20 kohm by default, or a "CELL PIN" entry under [resistor.pins]), and a pad pin takes the resistor that the pad rule below gives it. The bench runs as its own ngspice job per cell and corner (decks/resistor.sp), with the same probes, preambles and integrator as the charge bench.
 
 From the pin's 50% crossing the bench gives CR = t50 / (R ln 2). t50 runs from the source's 50% point to the pin's, and the 50% level lies between the pin's own settled start and end levels, because a pin with a DC path to a supply does not rest at the rails.
 
@@ -14,7 +14,22 @@ The model assumes that the late charge comes from linear branches that follow th
 
 Two kinds of pin still break the assumption. Charge set off by a switching event late in the ramp, such as the Miller charge of a stage that switches or a node that a switch lets go, is read as a branch that followed the pin from the start of the edge, so Cpred puts too much of it into the first half of the swing. A node that follows the pin on the ramp but is clamped before the ramp ends leaves no late charge to fit, so its Cpred stays quasi-static. The Miller node of schmitt_miller_slow shows both (tests/test_bench.py::test_prediction_of_a_pin_with_an_internal_time_constant). The largest |CR - Cpred| of a core cell is 0.19 fF in run ci with the quasi-static curve, and a recomputation of run ci's kept simulations with the branches, by a script outside the repository, put it at 0.70 fF (ebufn_2 Z), because the late charge of a core pin comes from its transistors switching. A `[[cell]]` therefore keeps the quasi-static curve unless its entry sets `cpred = "branches"`, and a `[[pad]]`, whose late charge sits behind poly and filter resistors, takes the branches unless it sets `cpred = "curve"`. The table under Measured values was taken with the quasi-static Cpred. The miss remains listed as imprint-pins:review:slew_dependent_curve.
 
-The bench resistor is 20 kohm unless the configuration gives a pin its own. configs/ci.toml gives xres4v2 PAD and PAD_A_ESD_H 700 ohm, so that R times their capacitance on the plain netlist (about 250 fF) is near the charge bench's ramp. At 20 kohm the pin takes some nanoseconds to its crossing, the input stage switches on the way in the states with EN_VDDIO_SIG_H high, and CR falls below a Cpred that the fast ramp cannot tell of (design review P1). A bench resistor chosen this way is set in the configuration before any run, as every bench resistor is.
+## Pad pin resistor
+
+A pad pin's resistor is the charge bench's ramp time over the capacitance in the pin's own group of the shipped Liberty at the corner, so that the bench's time constant lies near the ramp, where Cpred holds best. The ramp is the full 0-100% ramp of the charge bench (slew_ns between the header's slew thresholds, derated by slew_derate_from_library), 0.1667 ns at tt. The pin's `capacitance` is taken where its group has one, and otherwise the larger of its rise_capacitance and fall_capacitance, so that neither edge's time constant is longer than the ramp. At 20 kohm a pad pin would take some nanoseconds to its crossing, the input stage of xres4v2 PAD switches on the way in the states with EN_VDDIO_SIG_H high, and CR falls below a Cpred that the fast ramp cannot tell of (design review P1).
+
+A pin whose group states no capacitance of its own has only the library default, which is 0 in the sky130_fd_io headers (default_inout_pin_cap) and would give an infinite resistor. Such a pin takes the resistor of the PAD of its alias group, the ports joined to each other by resistors only. A resistor that comes out zero, negative, infinite or not a number stops the run with the pin and the value, and so does a pin without a capacitance of its own whose alias group has no PAD, or whose PAD states none either. The configuration cannot set a pad pin's resistor, and a [resistor.pins] entry that names a pad is refused. sky130_fd_io__top_gpio_ovtv2 is not built yet, and its pins are to take the resistor of the gpiov2 pin of the same name.
+
+The rule gives these resistors at tt, from the kit's tt headers and netlist (tests/test_pad_resistor.py::test_kit_tt_resistors):
+
+| Pad | Pin | Shipped capacitance | Resistor |
+|---|---|---|---|
+| sky130_fd_io__top_xres4v2 | PAD | 932.414 fF | 178.75 ohm |
+| sky130_fd_io__top_xres4v2 | PAD_A_ESD_H | 2099.243 fF | 79.39 ohm |
+| sky130_fd_io__top_gpiov2 | PAD | 1117.215 fF | 149.18 ohm |
+| sky130_fd_io__top_gpiov2 | PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H | none, library default 0 | 149.18 ohm, from PAD |
+
+The other input and inout pins of the two pads take 1.1 kohm (gpiov2 AMUXBUS_A) to 35.7 kohm (gpiov2 DM[1]) at tt, and xres4v2 FILT_IN_H takes the largest of its pad, 17.6 kohm.
 
 ## Settled charge
 
