@@ -26,8 +26,7 @@ from .resistor import ResistorError
 from .states import StateError, cell_view
 
 FAILURES = (configuration.ConfigError, CornerError, DeckError, LibertyError, NetlistError, RawError,
-            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError, AgreeError,
-            ResistorError)
+            MissingRow, RunError, StateError, MeasureError, PendingError, ReadBackError, SelectionError, GateError, ShippedError, PadError, ReportError, AgreeError, ResistorError)
 
 
 def run(arguments):
