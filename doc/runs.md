@@ -1,0 +1,24 @@
+# Runs
+
+A configuration is resolved into ngspice jobs, one per bench, cell or pad, corner and part, and the jobs run in a pool of worker processes. Each job is one ngspice process at a time, with one thread, in its own folder under build/RUN/jobs/.
+
+| Key | Default | Meaning |
+|---|---|---|
+| workers | the cores of the process's affinity mask | workers of the pool, at most that many |
+| [charge] max_points | 20,000 (CHARGE_MAX_POINTS) | time points that one charge-bench transient may take |
+| [resistor] max_points | 20,000 (RESISTOR_MAX_POINTS) | time points that one resistor-bench transient may take |
+
+## Pool
+
+The pool takes as many workers as the cores that the process may use, which is its affinity mask (as set by `taskset` or a batch scheduler) and not the machine's count. A configuration may ask for fewer with `workers`. One that asks for more is capped to the mask, and the run prints a line that says so. The search for a pad's switch-level state groups uses a pool of the same size.
+
+## Count limit
+
+Every ngspice transient has a limit on its count of time points. The deck's control block gives it to ngspice as `stop after N` ahead of `tran`, and ngspice then ends the transient after N time points and still writes the raw file. A transient whose last time point falls short of its stop time fails its job, and the message gives the count and the time reached against the stop time. A transient that reaches its stop time passes, even at exactly N points. Each growth of the charge bench's settle window is a transient of its own with the same limit.
+
+A failed job of a core cell stops the run. A failed job of a pad is a listed miss of that pin and state, which keeps the pad out of the written library.
+
+## Progress
+
+Each finished job prints one line, `measured` or `FAILED` with the job's name and figures, followed by the jobs done of those planned, the failed count, the wall time so far and an estimate of the time still to go. The estimate is the mean ngspice CPU time of the finished jobs, failed ones included, times the jobs left, over the workers, and never over more workers than there are jobs left. A job whose simulations were kept from before counts with almost no CPU time, so the first estimates of a resumed run are low.
+
