@@ -301,7 +301,7 @@ def check_finished(folder, deck_text, vectors, output):
     if times is None or len(times) == 0:
         raise RunError(f"{folder}: raw file has no time vector")
     points, reached = len(times), float(times[-1])
-    # the deck prints the stop time to nine digits
+    # a last point a rounding short of the stop time is the stop time
     short = reached < stop * (1 - 1e-8)
     if points >= limit and (short or "simulation interrupted" in output):
         raise RunError(f"{folder}: transient reached its limit of {limit} time points at {reached:.6g} s "

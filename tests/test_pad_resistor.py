@@ -6,12 +6,14 @@ import pytest
 
 from conftest import ROOT, require_pdk, write_config
 from imprint_pins import config as configuration
-from imprint_pins.compare import Shipped, shipped_pins
+from imprint_pins.compare import Shipped, bench_gate, shipped_pins
 from imprint_pins.config import DEFAULTS, ConfigError
 from imprint_pins.corners import read_header
 from imprint_pins.decks import ramp_time
 from imprint_pins.graph import alias_groups, flatten
 from imprint_pins.resistor import ResistorError, pad_resistors
+from imprint_pins.results import Table
+from imprint_pins.runner import prepare, run_jobs
 
 GPIO = "sky130_fd_io__top_gpiov2"
 XRES = "sky130_fd_io__top_xres4v2"
@@ -24,6 +26,7 @@ MEMBER = """		pin (PAD_A_ESD_0_H) {
 		}
 """
 ALIASES = [[("PAD", 0.0), ("PAD_A_ESD_0_H", 156.2)]]
+XRES_STATE = "ENABLE_H=1,ENABLE_VDDIO=1,EN_VDDIO_SIG_H=1,FILT_IN_H=0,INP_SEL_H=0"
 
 
 def kit_resistors(pad):
@@ -155,3 +158,23 @@ def test_core_pin_in_resistor_pins_is_kept(tmp_path):
     path = tmp_path / "test.toml"
     path.write_text(path.read_text() + '\n[resistor.pins]\n"sky130_fd_sc_hd__buf_8 A" = 5000\n')
     assert configuration.load(path, root=ROOT)["resistor"]["sky130_fd_sc_hd__buf_8 A"] == 5000.0
+
+
+# listed misses of the rule, from run pad_rule_tt: PAD's 178.75 ohm puts every rising CR 7.5% to 8.7% over
+# Cpred, and PAD_A_ESD_H's 79.39 ohm against its 250 ohm alias resistor lifts the pin past 50% at once
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the rule's resistor misses the bench gate")
+@pytest.mark.parametrize("pin", ["PAD", "PAD_A_ESD_H"])
+def test_xres_pin_passes_the_gate_at_the_rule_resistor(tmp_path, pin):
+    require_pdk()
+    config = configuration.load(ROOT / "configs" / "pad_rule_tt.toml", root=ROOT)
+    config["build"] = tmp_path
+    config["pads"] = [dict(entry, pins=[pin]) for entry in config["pads"] if entry["name"] == XRES]
+    jobs = [job for job in prepare(config) if job.probes[0].state == XRES_STATE]
+    if sorted(job.bench for job in jobs) != ["charge", "resistor"]:
+        pytest.fail(f"{len(jobs)} jobs of {pin} [{XRES_STATE}], not one a bench")
+    table = Table(tmp_path / "results.csv")
+    failures = run_jobs(jobs, config, table, log=lambda text: None)
+    if failures:
+        pytest.fail(f"jobs failed: {failures}")
+    gates = bench_gate(table.frame)
+    assert len(gates) == 2 and gates["passed"].all(), gates[["edge", "cr_ff", "cpred_ff"]].to_string()

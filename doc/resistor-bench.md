@@ -31,6 +31,17 @@ The rule gives these resistors at tt, from the kit's tt headers and netlist (tes
 
 The other input and inout pins of the two pads take 1.1 kohm (gpiov2 AMUXBUS_A) to 35.7 kohm (gpiov2 DM[1]) at tt, and xres4v2 FILT_IN_H takes the largest of its pad, 17.6 kohm.
 
+Run pad_rule_tt (`imprint-pins run configs/pad_rule_tt.toml`) measured xres4v2 PAD and PAD_A_ESD_H in every state and gpiov2 PAD and PAD_A_ESD_0_H at the held levels with these resistors. Four states of each xres4v2 pin fail the charge bench's edge agreement (1.15% and 1.11%), so each of its edges has 28 gate rows.
+
+| Pin | Resistor | t50 | Rising edges passed | CR - Cpred rising | Falling edges passed | CR - Cpred falling |
+|---|---|---|---|---|---|---|
+| xres4v2 PAD | 178.75 ohm | 20.9 to 22.2 ps | 0 of 28 | +11.9 to +13.7 fF (+7.5% to +8.7%) | 28 of 28 | -2.3 to -0.3 fF |
+| xres4v2 PAD_A_ESD_H | 79.39 ohm | 0.158 ps | 0 of 28 | -8.1 to -6.5 fF | 28 of 28 | -4.3 to -4.0 fF |
+| gpiov2 PAD | 149.18 ohm | 38.1 to 41.0 ps | 1 of 1 | +11.6 fF (+3.2%) | 1 of 1 | -14.0 fF (-3.4%) |
+| gpiov2 PAD_A_ESD_0_H | 149.18 ohm | 0.469 ps | 0 of 1 | -20.7 fF | 0 of 1 | -5.3 fF |
+
+Two things break the rule. The shipped capacitance of xres4v2 PAD (932 fF) and PAD_A_ESD_H (2099 fF) is about four and nine times the 240 to 249 fF that the charge bench measures on the plain netlist, so the bench's time constant is about 43 ps and 19 ps instead of the ramp's 167 ps. An alias member sits behind its alias resistor (250 ohm on xres4v2, 156 ohm on gpiov2), which is as large as the bench resistor or larger, so the step lifts the member past 50% through that divider within a picosecond, and CR is the few fF at the member's own node (2.9 fF and 4.5 fF) against a C of 240 to 608 fF. Both misses are kept as strict expected failures (tests/test_pad_resistor.py::test_xres_pin_passes_the_gate_at_the_rule_resistor).
+
 ## Settled charge
 
 The 50% crossing cannot see charge that arrives after it. The bench therefore also integrates its own pin current, less the static current of an operating point at each level, over a fixed window of its own (window_us, 10 us), and divides it by its own settled swing. No settle rule applies to this window, so a tail that the charge bench cut short shows as a disagreement between the benches.
