@@ -101,7 +101,8 @@ def test_second_simulation_at_one_picosecond(tmp_path):
     require_pdk()
     cell = [{"name": "sky130_fd_sc_hd__ebufn_2"}]
     _, coarse = characterise(write_config(tmp_path, cell, run="coarse"), log=lambda text: None)
-    _, fine = characterise(write_config(tmp_path, cell, run="fine", charge={"step_ns": 0.001}),
+    # a 1 ps step takes about 34,400 time points here, over the default count limit
+    _, fine = characterise(write_config(tmp_path, cell, run="fine", charge={"step_ns": 0.001, "max_points": 50000}),
                            log=lambda text: None)
     key = ["pin", "state", "edge"]
     coarse = coarse.set_index(key).sort_index()
