@@ -14,16 +14,20 @@ TOP = {"run", "kit", "models", "lef", "netlist", "build", "workers", "job_size",
        "cell", "pad", "liberty", "pending"}
 BENCHES = ("charge", "resistor")
 CHARGE = {"slew_ns", "ramp_points", "settle_ramps", "settle_doublings", "settle_tolerance", "correction_limit",
-          "edge_agreement", "options", "step_ns"}
+          "edge_agreement", "options", "step_ns", "max_points"}
 CORNER = {"name", "process", "temperature", "voltage", "liberty", "section"}
 CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pin", "related_ground_pin", "related",
         "cpred", "known_resistor"}
 CPRED = ("curve", "branches")
-RESISTOR = {"ohms", "step_ps", "window_us", "pins"}
+RESISTOR = {"ohms", "step_ps", "window_us", "max_points", "pins"}
 PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only",
        "states"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
+
+# the most time points one transient may take, per bench; a run that reaches it fails
+CHARGE_MAX_POINTS = 20000
+RESISTOR_MAX_POINTS = 20000
 
 DEFAULTS = {
     "slew_ns": 0.1,
@@ -35,6 +39,7 @@ DEFAULTS = {
     "edge_agreement": 0.01,
     "options": "method=gear",
     "step_ns": 0.1,
+    "max_points": CHARGE_MAX_POINTS,
 }
 
 # a step much shorter than R times the pin's C, and a window long enough for any late charge
@@ -42,6 +47,7 @@ RESISTOR_DEFAULTS = {
     "ohms": 20000.0,
     "step_ps": 1.0,
     "window_us": 10.0,
+    "max_points": RESISTOR_MAX_POINTS,
 }
 
 
@@ -58,6 +64,25 @@ def check_keys(table, allowed, where):
     unknown = set(table) - allowed
     if unknown:
         raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]}")
+
+
+def whole_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ConfigError(f"{where} = {value!r} is not a whole number of at least 1")
+    return value
+
+
+def pool_size(asked, source):
+    """Workers of the pool: the cores this process may use, or fewer where the configuration asks."""
+    allowed = len(os.sched_getaffinity(0))
+    if asked is None:
+        return allowed
+    whole_number(asked, f"{source}: workers")
+    if asked > allowed:
+        print(f"{source}: workers = {asked} is more than the {allowed} cores this process may use, "
+              f"so the pool takes {allowed}")
+        return allowed
+    return asked
 
 
 def cpred_model(entry, default, source):
@@ -92,10 +117,12 @@ def load(path=None, root=None):
     charge = dict(DEFAULTS)
     check_keys(raw.get("charge", {}), CHARGE, f"{source} [charge]")
     charge.update(raw.get("charge", {}))
+    whole_number(charge["max_points"], f"{source} [charge] max_points")
 
     resistor = dict(RESISTOR_DEFAULTS)
     check_keys(raw.get("resistor", {}), RESISTOR, f"{source} [resistor]")
     resistor.update({key: value for key, value in raw.get("resistor", {}).items() if key != "pins"})
+    whole_number(resistor["max_points"], f"{source} [resistor] max_points")
     for pin, ohms in raw.get("resistor", {}).get("pins", {}).items():
         if len(pin.split()) != 2 or not isinstance(ohms, (int, float)) or ohms <= 0:
             raise ConfigError(f"{source} [resistor.pins]: {pin!r} = {ohms!r} is not 'CELL PIN' = ohms")
@@ -186,10 +213,19 @@ def load(path=None, root=None):
             if pins is not None:
                 raise ConfigError(f"{source}: pad {entry['name']}: give pins or states, not both")
 
+    # a pad pin's bench resistor comes from its shipped capacitance, never from the configuration
+    catalogue = tomllib.loads(resources.files("imprint_pins").joinpath("pads.toml").read_text())
+    pad_names = {entry["name"] for entry in pads} | set(catalogue)
+    for pin in raw.get("resistor", {}).get("pins", {}):
+        cell = pin.split()[0]
+        if cell in pad_names:
+            raise ConfigError(f"{source} [resistor.pins]: {pin!r} is a pin of the pad {cell}, whose bench "
+                              "resistor is set by the pad rule (ramp time over its shipped capacitance)")
+
     liberty = raw.get("liberty", {})
     check_keys(liberty, LIBERTY, f"{source} [liberty]")
 
-    workers = int(raw.get("workers", 0)) or (os.cpu_count() or 1)
+    workers = pool_size(raw.get("workers"), source)
     job_size = raw.get("job_size", 64)
     if not isinstance(job_size, int) or job_size < 1:
         raise ConfigError(f"{source}: job_size {job_size!r} is not a whole number of probes")

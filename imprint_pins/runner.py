@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+import time
 from dataclasses import replace
 from functools import lru_cache
 from multiprocessing import Pool
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from . import charge as charge_bench
 from . import resistor as resistor_bench
+from .compare import shipped_pins
 from .corners import match_corner, read_cell_pins, read_header
 from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
@@ -224,7 +226,14 @@ def pad_units(config, entry):
                        workers=config["workers"], held_only=pad_entry.get("held_only", []),
                        states=pad_entry.get("states"))
         pad.known = known
-        probes = attach(probes_of(view, pad.rows, related, header, config["resistor"]), known)
+        charge = {**config["charge"], **pad_entry.get("charge", {})}
+        resistors = config["resistor"]
+        if "resistor" in config["benches"]:
+            ramp = ramp_time(charge["slew_ns"] * 1e-9, header)
+            rule = resistor_bench.pad_resistors(shipped_pins(header.path, name), {row.pin for row in pad.rows},
+                                                pad.aliases, ramp)
+            resistors = {**resistors, **{f"{name} {pin}": ohms for pin, ohms in rule.items()}}
+        probes = attach(probes_of(view, pad.rows, related, header, resistors), known)
 
         # every job of the pad gets the same two files, so they are made once and copied; a job that
         # measures a pin with a known resistor gets its sense source in its own copy
@@ -248,7 +257,7 @@ def pad_units(config, entry):
             return first["ports"]
 
         yield (name, view, header, related, probes, pad_entry["netlist"], write,
-               pad_entry.get("job_size", config["job_size"]), {**config["charge"], **pad_entry.get("charge", {})},
+               pad_entry.get("job_size", config["job_size"]), charge,
                {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
 
 
@@ -289,6 +298,7 @@ def prepare(config):
                     options=charge["options"],
                     step=step,
                     bench=bench,
+                    max_points=(charge if bench == "charge" else config["resistor"])["max_points"],
                     extra={"folder": folder, "section": entry["section"], "models": models.name,
                            "source_ramp": config["resistor"]["step_ps"] * 1e-12
                            if "resistor" in config["benches"] else None, **extra},
@@ -301,6 +311,41 @@ def planned_rows(jobs):
         (job.cell, probe.pin, probe.state, edge, job.corner.name, job.bench)
         for job in jobs for probe in job.probes for edge in ("rise", "fall")
     ]
+
+
+def transient_limit(deck_text):
+    """The count limit and the stop time that a deck gives its transient."""
+    limit = stop = None
+    for line in deck_text.splitlines():
+        words = line.lower().split()
+        try:
+            if words[:2] == ["stop", "after"] and len(words) == 3:
+                limit = int(words[2])
+            elif words[:1] == ["tran"] and len(words) >= 3:
+                stop = float(words[2])
+        except ValueError:
+            raise RunError(f"deck line does not parse: {line.strip()}") from None
+    if limit is None or limit < 1:
+        raise RunError("deck gives its transient no count limit (stop after N)")
+    if stop is None or not math.isfinite(stop) or stop <= 0:
+        raise RunError("deck has no tran line with a stop time")
+    return limit, stop
+
+
+def check_finished(folder, deck_text, vectors, output):
+    """A transient that ended short of its stop time, at its count limit or otherwise, is a failed run."""
+    limit, stop = transient_limit(deck_text)
+    times = vectors.get("time")
+    if times is None or len(times) == 0:
+        raise RunError(f"{folder}: raw file has no time vector")
+    points, reached = len(times), float(times[-1])
+    # a last point a rounding short of the stop time is the stop time
+    short = reached < stop * (1 - 1e-8)
+    if points >= limit and (short or "simulation interrupted" in output):
+        raise RunError(f"{folder}: transient reached its limit of {limit} time points at {reached:.6g} s "
+                       f"of {stop:.6g} s")
+    if short or "simulation interrupted" in output:
+        raise RunError(f"{folder}: transient ended at {reached:.6g} s of {stop:.6g} s after {points} time points")
 
 
 def simulate(folder, deck_text, probes):
@@ -324,6 +369,8 @@ def simulate(folder, deck_text, probes):
     if result.returncode != 0 or problems or not raw.exists():
         detail = problems[0] if problems else (result.stderr.strip()[-300:] or f"exit {result.returncode}")
         raise RunError(f"ngspice failed in {folder}: {detail}")
+    vectors = read_raw(raw)
+    check_finished(folder, deck_text, vectors, text + result.stdout)
     static = {}
     for line in (text + "\n" + result.stdout).splitlines():
         words = line.split()
@@ -337,7 +384,7 @@ def simulate(folder, deck_text, probes):
         for kind, level in itertools.product(kinds[probe.index], ("low", "high")):
             if (kind, level, probe.index) not in static:
                 raise RunError(f"{folder}: no {kind} {level} current for probe {probe.index}")
-    return read_raw(raw), {p.index: tuple(static[(kind, level, p.index)] for kind in kinds[p.index]
+    return vectors, {p.index: tuple(static[(kind, level, p.index)] for kind in kinds[p.index]
                                           for level in ("low", "high")) for p in probes}
 
 
@@ -423,6 +470,25 @@ def _worker(arguments):
     return job.name, rows, None, simulated, kept, spent()
 
 
+def duration(seconds):
+    if seconds < 100:
+        return f"{seconds:.0f} s"
+    if seconds < 7200:
+        return f"{seconds / 60:.0f} min"
+    return f"{seconds / 3600:.1f} h"
+
+
+def progress(done, planned, failed, cpu, workers, elapsed):
+    """Jobs done and failed, the wall time so far, and the time still to go at the mean CPU of a finished job.
+
+    The jobs left share the workers, but never more workers than there are jobs left.
+    """
+    left = planned - done
+    to_go = cpu / done * left / min(workers, left) if done and left else 0.0
+    return (f"{done} of {planned} jobs done, {failed} failed, {duration(elapsed)} elapsed, "
+            f"about {duration(to_go)} to go")
+
+
 def run_jobs(jobs, config, table, log=print):
     """Run every job, each measuring its raw files afresh; returns the failures."""
     settings = {"charge": config["charge"], "resistor": {**config["resistor"], **config["charge"]}}
@@ -431,16 +497,20 @@ def run_jobs(jobs, config, table, log=print):
     failures = {}
     table.cpu_seconds = 0.0
     workers = max(1, min(config["workers"], len(work)))
+    started = time.monotonic()
     with Pool(workers) as pool:
-        for name, rows, error, simulated, kept, seconds in pool.imap_unordered(_worker, work):
+        finished = pool.imap_unordered(_worker, work)
+        for done, (name, rows, error, simulated, kept, seconds) in enumerate(finished, start=1):
             table.cpu_seconds += seconds
+            status = progress(done, len(work), len(failures) + bool(error), table.cpu_seconds, workers,
+                              time.monotonic() - started)
             if error:
                 failures[name] = error
-                log(f"FAILED {name}: {error[1]}")
+                log(f"FAILED {name}: {error[1]}; {status}")
             else:
                 table.replace(name, rows)
                 log(f"measured {name}: {len(rows)} rows, {simulated} simulations run, {kept} kept from before, "
-                    f"{seconds:.1f} s of ngspice CPU time")
+                    f"{seconds:.1f} s of ngspice CPU time; {status}")
     return failures
 
 

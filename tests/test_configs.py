@@ -46,6 +46,13 @@ def test_ci_processes_by_bench_and_job_size(tmp_path):
     assert sorted(job.bench for job in pad_jobs if job.probes[0].known) == ["charge", "resistor"]
     assert sorted({job.bench for job in pad_jobs}) == ["charge", "resistor"]
 
+    # pad pins take the ramp over their shipped capacitance, core pins the configured 20 kohm
+    ohms = {(job.cell, probe.pin): probe.ohms for job in jobs if job.bench == "resistor" for probe in job.probes}
+    assert ohms[(gpio, "PAD")] == pytest.approx(149.18, abs=0.01)
+    assert ohms[(pad, "PAD")] == pytest.approx(178.75, abs=0.01)
+    assert ohms[(pad, "PAD_A_ESD_H")] == pytest.approx(79.39, abs=0.01)
+    assert ohms[("sky130_fd_sc_hd__buf_8", "A")] == 20000.0
+
 
 def test_ci_states_are_the_committed_report_ends():
     # the gpiov2 states of the CI sample are exactly those that set the committed report's smallest and largest
