@@ -10,17 +10,17 @@ from .agree import AgreeError, compare_report, compare_runs, gap_pct, report_fig
 from .charge import MeasureError
 from .corners import CornerError
 from .decks import DeckError
-from .liberty import LibertyError, publish
+from .liberty import LibertyError, publish, write_library
 from .netlists import NetlistError, lef_area
 from .pending import PendingError, missed_gates, read_pending, unlisted
 from .rawfile import RawError
-from .readback import ReadBackError
+from .readback import ReadBackError, check_library
 from .results import MissingRow, check_planned
 from .runner import RunError, characterise, without_misses
 from .selection import SelectionError, receiver_pairs, select
 from .compare import PLAIN_BOUND_PCT, GateError, ShippedError, bench_gate, compare_shipped, kit_median, shipped_pins, \
     worst_by_cell
-from .pads import PadError
+from .pads import NOT_IN_PIN_SET, PadError
 from .report import ReportError, write_report
 from .states import StateError, cell_view
 
@@ -127,6 +127,11 @@ def twin_results(plan, rows):
     return results
 
 
+def run_on_part(unmeasured):
+    """A pad whose run left some of its pins out of the pin set, so that it can never be written."""
+    return any(reason.startswith(NOT_IN_PIN_SET) for reason in unmeasured.values())
+
+
 def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured, median, passed):
     """Every reason that keeps a pad out of the written library at a corner, and the figures its pending row
     must give; a pad with any reason is only written as a candidate."""
@@ -150,7 +155,7 @@ def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasur
     if plan.sampled:
         reasons.append(f"sampled, so no Liberty of it is written: {'; '.join(plan.sampled)}")
     for pin, reason in sorted(unmeasured.items()):
-        if not reason.startswith("not in this run's pin set"):
+        if not reason.startswith(NOT_IN_PIN_SET):
             reasons.append(f"{pin} {reason}")
     for pin in sorted({pin for pin, _, _ in failed}):
         count = sum(other == pin for other, _, _ in failed)
@@ -183,7 +188,7 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
         if job.bench == "charge" and "pad" in job.extra:
             corners.setdefault(job.corner.name, {}).setdefault(job.cell, job)
     for corner_name, found in corners.items():
-        cells, kept_out, header = [], set(), None
+        cells, samples, kept_out, header = [], [], set(), None
         for entry in config["pads"]:
             name = entry["name"]
             job = found[name]
@@ -217,12 +222,29 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
                 problem = unlisted(rows, f"imprint-pins:pad:{name}", figures)
                 if problem:
                     problems.append(f"{name} is withheld at {corner_name}, and {problem}")
-            cells.append({"view": view, "area": lef_area(entry["lef"], name), "ports": job.ports,
-                          "supplies": {port: job.supplies[port] for port in job.ports if port in job.supplies},
-                          "related": job.related, "unmeasured": unmeasured})
+            cell = {"view": view, "area": lef_area(entry["lef"], name), "ports": job.ports,
+                    "supplies": {port: job.supplies[port] for port in job.ports if port in job.supplies},
+                    "related": job.related, "unmeasured": unmeasured}
+            (samples if run_on_part(unmeasured) else cells).append(cell)
 
         path = config["build"] / config["liberty"]["pad_file"].format(corner=header.operating_conditions)
         name = config["liberty"]["pad_name"].format(corner=header.operating_conditions)
+
+        # a pad run on part of its pins is held against its committed report, so it is read back in a file of
+        # its own, and the candidate that signoff judges holds only pads run on every pin
+        if samples:
+            table = frame[frame.cell.isin([cell["view"].name for cell in samples])]
+            sample = config["build"] / "candidates" / "samples" / path.name
+            try:
+                check_library(write_library(sample, header, name, corner_name, samples, selected, table, command),
+                              table, corner_name)
+                print(f"read back {sample}: {', '.join(cell['view'].name for cell in samples)}, run on part of "
+                      f"their pins")
+            except ReadBackError as error:
+                unread.append(str(error))
+        if not cells:
+            path.unlink(missing_ok=True)
+            continue
         table = frame[frame.cell.isin([cell["view"].name for cell in cells])]
         try:
             written = publish(path, config["build"] / "candidates", header, name, corner_name, cells, selected, table,

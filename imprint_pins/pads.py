@@ -12,6 +12,7 @@ DIRECTIONS = ("input", "inout", "output")
 TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable", "order", "depth", "hold", "drive_modes",
               "budget"}
 SAMPLES = ("every", "held", "listed")
+NOT_IN_PIN_SET = "not in this run's pin set"
 
 
 class PadError(Exception):
@@ -409,7 +410,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     channels = components(circuit, rails)
     for pin in view.inputs:
         if pins is not None and pin not in pins:
-            plan.listed.append((pin, "-", "not in this run's pin set"))
+            plan.listed.append((pin, "-", NOT_IN_PIN_SET))
             skipped.append(pin)
             continue
         if pin not in wired:
@@ -467,7 +468,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     if twins and (twins["pin"] not in grouping or twins["pin"] not in plan.groups):
         raise PadError(f"{view.name}: twins are asked of {twins['pin']}, which has no switch-level groups here")
     if skipped:
-        plan.sampled.append(f"{len(skipped)} of {len(view.inputs)} inputs not in this run's pin set")
+        plan.sampled.append(f"{len(skipped)} of {len(view.inputs)} inputs {NOT_IN_PIN_SET}")
     if sample == "held":
         plan.sampled.append(f"{', '.join(pin for pin in view.inputs if pin in plan.side)} measured at the held "
                             "levels only")

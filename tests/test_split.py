@@ -7,8 +7,8 @@ import pytest
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
 from imprint_pins.agree import AgreeError
-from imprint_pins.cli import pad_reasons, twin_results
-from imprint_pins.pads import PadPlan
+from imprint_pins.cli import pad_reasons, run_on_part, twin_results
+from imprint_pins.pads import NOT_IN_PIN_SET, PadPlan
 from imprint_pins.runner import prepare
 
 GPIO = "sky130_fd_io__top_gpiov2"
@@ -92,3 +92,12 @@ def test_twin_member_without_a_row_fails():
 def test_failed_twin_member_is_a_reason():
     reasons, _ = reasons_of(plan(twins=[("PAD", "a", "b", 64)]), twin_frame(100.0, 100.0), gone={("PAD", "b")})
     assert reasons == ["two members of a group of PAD not compared, because a or b failed"]
+
+
+def test_a_pad_run_on_part_of_its_pins():
+    resistive = "resistive: tied to VDDIO through the weak pull-up's resistor in every state"
+    assert run_on_part({"AMUXBUS_A": NOT_IN_PIN_SET, "TIE_WEAK_HI_H": resistive})
+    assert run_on_part({"TIE_WEAK_HI_H": resistive, "AMUXBUS_A": NOT_IN_PIN_SET})
+    assert not run_on_part({"TIE_WEAK_HI_H": resistive, "AMUXBUS_A": "joined to no device in the netlist"})
+    assert not run_on_part({"PAD": "failed: " + NOT_IN_PIN_SET})
+    assert not run_on_part({})

@@ -51,6 +51,8 @@ A state that fails one of the benches' own checks (the 1% agreement of rise and 
 
 A resistive combination is not a capacitance measurement, because its DC current flows through the integration window and fails the 10% correction limit. A pin joined to no device has no charge to measure on the plain netlist. Each of these is listed in the report with its reason, has no comparison row and does not enter the kit median. A pad with such a pin is not written. Its candidate file still carries the pin, with direction and related pins and a comment giving the reason in place of capacitance, and is read back.
 
+A pad run on part of its pins (the gpiov2 sample of run ci) can never be written. It is read back from a file of its own under build/RUN/candidates/samples/, so the candidate file holds only the pads run on every pin, and signoff judges every cell in it.
+
 ## Comparison and kit gate
 
 The written figures are compared with the shipped ones of the same corner, converted by the shipped file's unit. rise_capacitance and fall_capacitance are compared where the shipped pin has both, `capacitance` where that is all it has, and the header's default pin capacitance, labelled as such, where it has none. The kit gate is the median absolute error over these figures at one corner, at most 25% on the kit's plain netlists.
