@@ -1,12 +1,14 @@
 import fnmatch
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
 from imprint_pins.agree import report_figures
+from imprint_pins.cli import run_on_part
 from imprint_pins.corners import read_header
 from imprint_pins.runner import prepare
 
@@ -86,20 +88,89 @@ def test_ci_has_no_ten_picosecond_job():
     assert config["charge"]["step_ns"] > 0.01
 
 
-def test_signoff_libs_are_what_ci_writes():
+CI_SIGNOFF = ["ring_core_ci.toml", "pads_ci.toml", "pads_ci_alias.toml"]
+
+
+@pytest.fixture(scope="module")
+def ci_files(tmp_path_factory):
+    """Each file that a CI run writes for signoff, relative to the project, with the cells it holds.
+
+    The names follow the [liberty] templates and the shipped headers; the netlists are those that the runner
+    writes when it prepares the run in a folder of the test's own."""
     require_pdk()
     config = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
-    written = []
+    build = config["build"].relative_to(ROOT)
+    config["build"] = tmp_path_factory.mktemp("ci")
+    jobs = prepare(config)
+    whole = sorted({job.cell for job in jobs if "pad" in job.extra and not run_on_part(job.extra["pad"].unmeasured())})
+
+    files = {}
     for entry in config["corners"]:
         header = read_header(entry["liberty"])
-        path = config["build"] / config["liberty"]["file"].format(corner=header.operating_conditions)
-        written.append(str(path.relative_to(ROOT)))
+        files[str(build / config["liberty"]["file"].format(corner=header.operating_conditions))] = \
+            [cell["name"] for cell in config["cells"]]
+        pad_header = read_header(config["pads"][0]["liberty"][entry["name"]])
+        name = Path(config["liberty"]["pad_file"].format(corner=pad_header.operating_conditions)).name
+        files[str(build / "candidates" / name)] = whole
+    for path in (config["build"] / "netlists").rglob("*"):
+        if path.is_file():
+            files[str(build / path.relative_to(config["build"]))] = []
+    return files
 
-    signoff = tomllib.loads((ROOT / "signoff" / "ring_core_ci.toml").read_text())
-    patterns = [pattern for corner in signoff["corner"] for pattern in corner["lib"]]
-    assert patterns
-    for pattern in patterns:
-        assert any(fnmatch.fnmatch(path, pattern) for path in written), pattern
+
+def unwritten(signoff, files):
+    """What a signoff configuration names that the CI run does not write, or writes otherwise."""
+    problems = []
+    held = set()
+    corners = [corner["name"] for corner in signoff["corner"]]
+    for pattern in [pattern for corner in signoff["corner"] for pattern in corner["lib"]]:
+        found = [path for path in files if fnmatch.fnmatch(path, pattern)]
+        if not found:
+            problems.append(f"lib {pattern}")
+        held.update(cell for path in found for cell in files[path])
+    library = signoff["library"]
+    if set(library["cells"]) != held:
+        problems.append(f"cells {sorted(library['cells'])} against {sorted(held)} in the libs")
+    netlists = {cell: library.get("netlist") for cell in library["cells"]}
+    netlists.update({cell["name"]: cell["netlist"] for cell in signoff.get("cell", []) if "netlist" in cell})
+    for cell, netlist in netlists.items():
+        for corner in corners:
+            if netlist and netlist.format(cell=cell, corner=corner) not in files:
+                problems.append(f"netlist {netlist.format(cell=cell, corner=corner)}")
+    return problems
+
+
+@pytest.mark.parametrize("name", CI_SIGNOFF)
+def test_signoff_configs_name_what_ci_writes(ci_files, name):
+    signoff = tomllib.loads((ROOT / "signoff" / name).read_text())
+    assert signoff["corner"] and all(corner["lib"] for corner in signoff["corner"])
+    assert unwritten(signoff, ci_files) == []
+
+
+def test_pad_candidate_holds_the_pads_run_whole(ci_files):
+    # the gpiov2 sample, run on three of its pins, is read back in a file of its own
+    candidates = [path for path in ci_files if "/candidates/" in path]
+    assert len(candidates) == 1
+    assert ci_files[candidates[0]] == ["sky130_fd_io__top_xres4v2"]
+
+
+@pytest.mark.parametrize("change, problem", [
+    (("corner", "lib", ["build/ci/lib/imprint_pins_sky130_fd_io__tt_tt_1p80v_x_3p30v_025C.lib"]), "lib "),
+    (("corner", "lib", ["build/ci/candidates/imprint_pins_sky130_fd_io__nokit.lib"]), "lib "),
+    (("library", "cells", ["sky130_fd_io__top_xres4v2", "sky130_fd_io__top_gpiov2"]), "cells "),
+    (("library", "cells", []), "cells "),
+    (("library", "netlist", "build/ci/netlists/{cell}__ss/cell.spice"), "netlist "),
+    (("library", "netlist", "build/ci/jobs/{cell}__{corner}/cell.spice"), "netlist "),
+])
+def test_unwritten_files_named(ci_files, change, problem):
+    signoff = tomllib.loads((ROOT / "signoff" / "pads_ci.toml").read_text())
+    table, key, value = change
+    if table == "corner":
+        signoff["corner"][0][key] = value
+    else:
+        signoff[table][key] = value
+    problems = unwritten(signoff, ci_files)
+    assert problems and problems[0].startswith(problem)
 
 
 def test_default_and_ci_characterise_the_same_cells():
