@@ -92,16 +92,23 @@ CI_SIGNOFF = ["ring_core_ci.toml", "pads_ci.toml", "pads_ci_alias.toml"]
 
 
 @pytest.fixture(scope="module")
-def ci_files(tmp_path_factory):
-    """Each file that a CI run writes for signoff, relative to the project, with the cells it holds.
-
-    The names follow the [liberty] templates and the shipped headers; the netlists are those that the runner
-    writes when it prepares the run in a folder of the test's own."""
+def ci_run(tmp_path_factory):
+    """The CI configuration, its build folder relative to the project, and its jobs, prepared in a folder of the
+    test's own."""
     require_pdk()
     config = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
     build = config["build"].relative_to(ROOT)
     config["build"] = tmp_path_factory.mktemp("ci")
-    jobs = prepare(config)
+    return config, build, prepare(config)
+
+
+@pytest.fixture(scope="module")
+def ci_files(ci_run):
+    """Each file that a CI run writes for signoff, relative to the project, with the cells it holds.
+
+    The names follow the [liberty] templates and the shipped headers; the netlists are those that the runner
+    wrote when it prepared the run."""
+    config, build, jobs = ci_run
     whole = sorted({job.cell for job in jobs if "pad" in job.extra and not run_on_part(job.extra["pad"].unmeasured())})
 
     files = {}
@@ -152,6 +159,46 @@ def test_pad_candidate_holds_the_pads_run_whole(ci_files):
     candidates = [path for path in ci_files if "/candidates/" in path]
     assert len(candidates) == 1
     assert ci_files[candidates[0]] == ["sky130_fd_io__top_xres4v2"]
+
+
+def unstepped(configurations, pins):
+    """The pins that no sequence steps after its first vector, which only sets the start."""
+    stepped = set()
+    for signoff in configurations:
+        for cell in signoff.get("cell", []):
+            for vector in cell.get("vectors", [])[1:]:
+                stepped.update(word.split("=")[0] for word in vector.split() if "=" in word)
+    return sorted(set(pins) - stepped)
+
+
+def measured_pad_pins(jobs, name):
+    job = next(job for job in jobs if job.cell == name and "pad" in job.extra)
+    return set(job.extra["view"].inputs) - set(job.extra["pad"].unmeasured())
+
+
+def test_pad_configurations_step_every_measured_pin(ci_run):
+    # signoff leaves a pin that bias holds open out of its arcs check with neither an item nor a note, so
+    # every pin that the candidate gives a capacitance must be stepped in one of the pad configurations
+    _, _, jobs = ci_run
+    pins = measured_pad_pins(jobs, "sky130_fd_io__top_xres4v2")
+    assert len(pins) == 9
+    configurations = [tomllib.loads((ROOT / "signoff" / name).read_text())
+                      for name in ("pads_ci.toml", "pads_ci_alias.toml")]
+    assert unstepped(configurations, pins) == []
+
+
+@pytest.mark.parametrize("dropped", ["PAD=0", "PULLUP_H=1", "FILT_IN_H=1"])
+def test_unstepped_pin_named(ci_run, dropped):
+    _, _, jobs = ci_run
+    pins = measured_pad_pins(jobs, "sky130_fd_io__top_xres4v2")
+    signoff = tomllib.loads((ROOT / "signoff" / "pads_ci.toml").read_text())
+    cell = signoff["cell"][0]
+    cell["vectors"] = [vector for vector in cell["vectors"] if vector != dropped]
+    alias = tomllib.loads((ROOT / "signoff" / "pads_ci_alias.toml").read_text())
+    missing = unstepped([signoff, alias], pins)
+
+    # with the start vector gone, PAD=1 becomes the start and PAD is no longer stepped
+    assert missing == [dropped.split("=")[0]]
 
 
 @pytest.mark.parametrize("change, problem", [
