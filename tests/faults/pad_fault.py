@@ -106,7 +106,7 @@ def main(argv):
     if others:
         print(f"error: the cut run of {cell} {pin} failed otherwise, first: {others[0]}", file=sys.stderr)
         return 1
-    if "read back the candidate of " not in run.stdout:
+    if not re.search(r"^read back (the candidate of )?\S+", run.stdout, re.M):
         print(f"error: the cut run of {cell} {pin} read back no candidate", file=sys.stderr)
         return 1
     if not RESULTS.is_file():

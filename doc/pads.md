@@ -80,6 +80,8 @@ The path from TIE_WEAK_HI_H to VDDIO holds only resistors, and sky130_fd_pr__res
 
 Both edges pass the bench gate, and the shipped 91.87 fF rising and 171.8 fF falling are optimistic for min analysis. The static currents of the resistor bench's operating points, less the sense current, are 2.1e-13 A and 2.6e-13 A. The charge bench's operating point at 3.3 V gave 3.6e-13 A alike at gmin 1e-10, at ngspice's default gmin, and with reltol 1e-6 and abstol 1e-15, in single decks outside the repository. A hand estimate puts the rounding of 3.3 V in double precision across the 2 mohm metal resistors of sky130_fd_io__com_res_weak (500 S) at 3.6e-13 A, so these currents are taken as the operating point's rounding. Over the 10 us window they carry 2.6 aC, more than the integrator's 2 aC and less than the 12 aC that the correction resolves there, which is why abstol enters that resolution.
 
+A pad run on part of its pins (the gpiov2 sample of run ci) can never be written. It is read back from a file of its own under build/RUN/candidates/samples/, so the candidate file holds only the pads run on every pin, and signoff judges every cell in it.
+
 ## Comparison and kit gate
 
 The written figures are compared with the shipped ones of the same corner, converted by the shipped file's unit. rise_capacitance and fall_capacitance are compared where the shipped pin has both, `capacitance` where that is all it has, and the header's default pin capacitance, labelled as such, where it has none. The kit gate is the median absolute error over these figures at one corner, at most 25% on the kit's plain netlists.
