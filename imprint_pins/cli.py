@@ -42,7 +42,8 @@ def run(arguments):
     pairs = receiver_pairs(frame)
     pairs.to_csv(config["build"] / "receiver.csv", index=False, float_format="%.6g")
 
-    # the bench gate: a cell that misses it is kept out of the written library
+    # the bench gate: a cell that misses it is kept out of the written library and ends the run with an error;
+    # a pad that misses it is kept out and must stand on the pending list with the measured error
     withheld = {}
     if "resistor" in config["benches"]:
         gates = bench_gate(frame)
@@ -50,7 +51,8 @@ def run(arguments):
         for row in worst_by_cell(gates).itertuples():
             if not row.passed:
                 withheld[row.cell] = (f"{row.pin} [{row.state}] {row.edge} at {row.corner}: {row.comparison} off by "
-                                      f"{row.error_ff:.3f} fF ({row.error_pct:.2f}%), allowed {row.allowed_ff:.3f} fF")
+                                      f"{row.error_ff:.3f} fF ({row.error_pct:.2f}%), allowed {row.allowed_ff:.3f} fF",
+                                      f"{row.error_pct:.2f}%")
 
     pads = {entry["name"] for entry in config["pads"]}
     core = frame[~frame.cell.isin(pads)]
@@ -97,13 +99,14 @@ def run(arguments):
             print(f"{row.cell:26} {row.error_ff:8.3f} fF {row.error_pct:6.2f}%  {row.pin} [{row.state}] {row.edge} "
                   f"{row.comparison}, allowed {row.allowed_ff:.3f} fF")
     print(f"wall time {time.monotonic() - started:.1f} s, ngspice CPU time {cpu['ngspice_s']:.1f} s")
-    for cell, reason in sorted(withheld.items()):
+    missed = run_stoppers(withheld, pads)
+    for cell, reason in sorted(missed.items()):
         print(f"error: accuracy gate missed, {cell} left out of the library: {reason}", file=sys.stderr)
     for problem in unlisted_pads:
         print(f"error: {problem}", file=sys.stderr)
     for error in unread:
         print(f"error: {error}", file=sys.stderr)
-    return 1 if withheld or unlisted_pads or unread else 0
+    return 1 if missed or unlisted_pads or unread else 0
 
 
 TWIN_LIMIT_PCT = 0.5
@@ -133,12 +136,20 @@ def run_on_part(unmeasured):
     return any(reason.startswith(NOT_IN_PIN_SET) for reason in unmeasured.values())
 
 
+def run_stoppers(withheld, pads):
+    """The cells whose bench-gate miss ends the run with an error; a pad's miss is a reason that keeps it out,
+    which its pending row must give with the measured error."""
+    return {cell: reason for cell, (reason, _) in withheld.items() if cell not in pads}
+
+
 def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured, median, passed):
     """Every reason that keeps a pad out of the written library at a corner, and the figures its pending row
     must give; a pad with any reason is only written as a candidate."""
     reasons, figures = [], []
     if name in withheld:
-        reasons.append(f"bench gate missed: {withheld[name]}")
+        reason, figure = withheld[name]
+        reasons.append(f"bench gate missed: {reason}")
+        figures.append(figure)
     broken = [twin for twin in plan.twins if (twin[0], twin[1]) in gone or (twin[0], twin[2]) in gone]
     for pin, state, other, _ in broken:
         reasons.append(f"two members of a group of {pin} not compared, because {state} or {other} failed")

@@ -25,6 +25,7 @@ stage "gpiov2 against its report" imprint-pins recheck reports/sky130_fd_io__top
 stage "pool sizes" sh -c 'imprint-pins run configs/pool1.toml > build/pool1.log 2>&1; code=$?; tail -n 3 build/pool1.log; [ $code -eq 0 ] && imprint-pins agree build/ci/results.csv build/pool1/results.csv --within 0.5 --cell sky130_fd_sc_hd__buf_8 --cell sky130_fd_sc_hd__ebufn_2 --cell sky130_fd_sc_hd__mux2i_1 --cell sky130_fd_sc_hd__a222oi_1 --cell sky130_fd_sc_hd__sdfxtp_1'
 stage "signoff ring_core_ci" signoff run signoff/ring_core_ci.toml
 stage "signoff pads_ci" signoff run signoff/pads_ci.toml
+stage "signoff pads_ci_alias" signoff run signoff/pads_ci_alias.toml
 stage "pending list" imprint-pins pending signoff/pending
 
 echo "== total: $((SECONDS - started)) s wall"

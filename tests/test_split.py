@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
 from imprint_pins.agree import AgreeError
-from imprint_pins.cli import pad_reasons, run_on_part, twin_results
+from imprint_pins.cli import pad_reasons, run_on_part, run_stoppers, twin_results
 from imprint_pins.pads import NOT_IN_PIN_SET, PadPlan
 from imprint_pins.runner import prepare
 
@@ -101,3 +101,18 @@ def test_a_pad_run_on_part_of_its_pins():
     assert not run_on_part({"TIE_WEAK_HI_H": resistive, "AMUXBUS_A": "joined to no device in the netlist"})
     assert not run_on_part({"PAD": "failed: " + NOT_IN_PIN_SET})
     assert not run_on_part({})
+
+
+def test_bench_gate_miss_of_a_pad_is_a_reason_with_its_figure():
+    withheld = {GPIO: ("PAD [a] rise at tt: cr off by 13.714 fF (8.73%), allowed 7.859 fF", "8.73%")}
+    reasons, figures = pad_reasons(GPIO, "tt", plan(), charge_rows({}), withheld, set(), [], {}, 10.0, True)
+    assert reasons == ["bench gate missed: PAD [a] rise at tt: cr off by 13.714 fF (8.73%), allowed 7.859 fF"]
+    assert figures == ["8.73%"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_gate_miss_stops_the_run_for_a_core_cell_only(order):
+    withheld = dict(list({"sky130_fd_sc_hd__buf_8": ("A [-] rise at tt: cr off", "6.00%"),
+                          GPIO: ("PAD [a] rise at tt: cr off", "8.73%")}.items())[::order])
+    assert run_stoppers(withheld, {GPIO}) == {"sky130_fd_sc_hd__buf_8": "A [-] rise at tt: cr off"}
+    assert run_stoppers(withheld, set()) == {cell: reason for cell, (reason, _) in withheld.items()}

@@ -8,8 +8,8 @@ run ci's folder, so every simulation of signoff's copy of the build is kept and 
 the writer and the read-back run again), runs it with `python -m imprint_pins` so that the package found
 first on the path is the one used (the patched copy, in a fault run), and passes its output on.
 
-The cut writes the pad's candidate with that pin alone, so the run always ends with the pad withheld
-and a median that its pending row does not give; that complaint, and only that one, is expected. Any
+The cut reads back the pad with that pin alone, in a file of its own, so the run always ends with the pad
+withheld, and its pending row may not give the cut's figures; that complaint, and only that one, is expected. Any
 other error fails, a refusal by the read-back check exits 1, and a clean read-back is followed by the
 precondition on the pin's charge rows: a pin without the gap the fault needs stops with exit 4, so a
 fault with no pin to act on fails on the clean copy instead of passing.

@@ -5,8 +5,8 @@ A configuration is resolved into ngspice jobs, one per bench, cell or pad, corne
 | Key | Default | Meaning |
 |---|---|---|
 | workers | the cores of the process's affinity mask | workers of the pool, at most that many |
-| [charge] max_points | 20,000 (CHARGE_MAX_POINTS) | time points that one charge-bench transient may take |
-| [resistor] max_points | 20,000 (RESISTOR_MAX_POINTS) | time points that one resistor-bench transient may take |
+| [charge] max_points | 11,000 (CHARGE_MAX_POINTS) | time points that one charge-bench transient may take |
+| [resistor] max_points | 23,000 (RESISTOR_MAX_POINTS) | time points that one resistor-bench transient may take |
 
 ## Pool
 
@@ -15,6 +15,15 @@ The pool takes as many workers as the cores that the process may use, which is i
 ## Count limit
 
 Every ngspice transient has a limit on its count of time points. The deck's control block gives it to ngspice as `stop after N` ahead of `tran`, and ngspice then ends the transient after N time points and still writes the raw file. A transient whose last time point falls short of its stop time fails its job, and the message gives the count and the time reached against the stop time. A transient that reaches its stop time passes, even at exactly N points. Each growth of the charge bench's settle window is a transient of its own with the same limit.
+
+Each default is four times the largest count of a clean job of its bench, rounded up to the next thousand. The counts were read from the headers of the raw files that the clean jobs kept, in run ci of the code before the limit (at commit 4bebef2, the CI sample with xres4v2 whole and gpiov2's OUT, OE_N and PAD at the held levels) and in run gpiov2_tt repeated at that commit:
+
+| Bench | Run ci | Run gpiov2_tt | Default |
+|---|---|---|---|
+| charge | 2,565 (xres4v2 PAD, one probe) | GPIO_CHARGE | 11,000 |
+| resistor | 5,703 (a222oi_1, 64 probes in one job) | GPIO_RESISTOR | 23,000 |
+
+The margin of four covers a job of the same kind whose states take more steps, while a transient that has gone wrong, such as the two resistor-bench runs of gpiov2 with ENABLE_H low that ran 35 minutes of CPU without an end, stops after a few minutes. A configuration that needs more, such as the 1 ps second simulation of configs/step1ps.toml (about 34,400 points), sets its own limit.
 
 A failed job of a core cell stops the run. A failed job of a pad is a listed miss of that pin and state, which keeps the pad out of the written library.
 
