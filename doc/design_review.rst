@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), and ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), and fifteen from the review of the pad landings and the repairs that followed it (Q1 to Q15). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -93,12 +93,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - A gpiov2 pin has 90 groups with its largest C in group 80, only the first 64 run, and the planned-row and read-back checks both pass on the sampled table.
      - critical
      - The group limit is a job size, further jobs run the rest, and a pad with a sampled pin is kept out of the written Liberty.
-     - Group jobs not built (imprint-pins:review:sampled_groups)
+     - tests/test_split.py::test_one_group_more_than_a_job_holds, test_sampled_pad_is_kept_out
    * - R3 resistive pins of xres4v2
      - xres4v2 TIE_WEAK_HI_H carries DC current through the whole window, over the 10% correction at every point, so the pad is never written whole.
      - major
-     - A zero-volt source in series with the known resistor is to sense its current for both benches to remove (not built), and PULLUP_H is measured only with DISABLE_PULLUP_H high.
-     - tests/test_pads.py::test_xres4v2_plan, imprint-pins:review:resistive_pins
+     - A zero-volt source in series with the declared resistor senses its current, which both benches remove before integration, and PULLUP_H is measured only with DISABLE_PULLUP_H high.
+     - tests/test_known.py::test_capacitor_beside_known_resistor, test_undeclared_resistor_is_a_dc_path, test_leak_beside_known_resistor, test_tie_weak_decks, tests/test_pads.py::test_xres4v2_plan, run tie_weak, run ci
    * - C1 receiver parts paired across states
      - ebufn_2 Z rising at tt has C1 and C2 of 3.237 and 1.939 fF with A low and 1.079 and 5.024 fF with A high, so the written 3.237 and 5.024 fF imply 4.13 fF, 35% above any real state.
      - critical
@@ -142,13 +142,13 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - D4 known resistor changes the resistor bench's drive
      - 100 fF beside 5 kohm to VDDIO rests at 0.55 V with a 1 kohm bench resistor at 3.3 V, so CR is 61 fF rising and 110 fF falling against a Cpred of 100 fF from the bench resistor alone.
      - major
-     - The bench takes its swing from its own settled levels, and the known resistor is to enter Cpred as a conductance to its supply (not built).
-     - tests/test_resistor.py::test_leak_moves_levels, imprint-pins:review:resistive_pins
+     - The bench takes its swing from its own settled levels, Cpred is solved with the known resistor as a conductance to its supply, and CR divides t50 by the two resistors in parallel.
+     - tests/test_known.py::test_capacitor_beside_known_resistor, test_prediction_with_known_resistor, test_resistor_bench_in_parallel, tests/test_resistor.py::test_leak_moves_levels
    * - D5 receiver pair left out the state that loads the driver most
      - On ebufn_2 Z rising at tt, A high sets the largest C (3.051 fF) with C1 1.079 fF, while A low has C1 3.237 fF.
      - critical
      - The pair comes from the largest-C1 state, and the smallest-C1 pair for min analysis is printed and written to receiver.csv (report.md not built).
-     - tests/test_liberty.py::test_receiver_pair_from_largest_c1_state, tests/test_readback.py::test_mixed_pair_fails, run ci, imprint-pins:report:report_md
+     - tests/test_liberty.py::test_receiver_pair_from_largest_c1_state, tests/test_readback.py::test_mixed_pair_fails, run ci, imprint-pins:report:receiver_min_pair
    * - T1 tail slower than an exponential passes the estimate
      - The subthreshold tail of ebufn_2 Z is estimated at 0.49% to come at 13.3 ns (run ci) and 0.47% at 26.7 ns (run window4x), while the longer window adds 0.54% to C.
      - critical
@@ -329,3 +329,113 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - minor
      - Refused when the plan is made.
      - tests/test_pads.py::test_grouped_plan_refuses_an_unknown_held_only_pin
+   * - E1 extraction's device check could never pass
+     - esd_nfet_g5v0d10v5 at L 0.6 is drawn 5.57 um where the kit's netlist says 5.4 um in all three pads, and the layout merges the kit's metal resistors.
+     - major
+     - Devices compared by model and L with summed W, metal resistors checked as joined nets, and a committed table of widths drawn otherwise (next release).
+     - Not built (imprint-pins:next:extraction)
+   * - E2 ovtv2 excused from the device check
+     - sky130_fd_io.spice defines sky130_fd_io__top_gpio_ovtv2 whole (126 subcircuits), so only a pin check would have run on it.
+     - major
+     - ovtv2 is measured on the kit's netlist like its siblings, and its extraction gets the full device check.
+     - Not built (imprint-pins:pad:sky130_fd_io__top_gpio_ovtv2, imprint-pins:next:extraction)
+   * - E3 pad bench resistor divided by a zero default
+     - gpiov2 PAD_A_ESD_0_H, _1_H and PAD_A_NOESD_H state no capacitance and the default is 0, so R = 0.17 ns / 0 is infinite and the run ends at its count limit.
+     - major
+     - Only a pin's own shipped capacitance sets R, a pin with none takes its alias group's PAD resistor, and a zero or infinite R is an error.
+     - tests/test_pad_resistor.py::test_kit_tt_resistors, test_zero_default_and_silent_pad_fail
+   * - E4 CI wrote no pad file for the pad faults
+     - With whole pads out of CI, a patched liberty.py or selection.py writes no xres4v2 file, so the PAD and FILT_IN_H faults fail for the wrong reason.
+     - critical
+     - xres4v2 stays whole in CI and its candidate is read back, faulted and signed off, and the gpiov2 sample is held against its committed report.
+     - faults rise_fall_swap_pad and worst_best_exchange_pad in signoff/ring_core_ci.toml, tests/test_pad_fault.py, the CI stage gpiov2 against its report
+   * - E5 CI budget had no margin
+     - A two-core CI took 3,112 s beside other load and 3,970 s on a clean clone, over the specification's 60 minutes.
+     - major
+     - gpiov2 runs a fixed list of states, xres4v2 runs with KLU, the pool-size check runs on core pins, and each fault runs a cut of the sample.
+     - tests/test_configs.py::test_ci_processes_by_bench_and_job_size, test_core_cuts_of_the_ci_sample, tests/test_pad_fault.py, two-core CI with its stage times
+   * - E6 ovtv2 and -55 C had no gate to pass
+     - ovtv2 is written only where gpiov2 is, and gpiov2 has no shipped value at -55 C, so ovtv2 could never be written there.
+     - major
+     - ovtv2 follows gpiov2 at its corner, and a -55 C corner follows the coldest shipped corner of its process (compare.written_pads, used by publish_pads).
+     - tests/test_writing_rule.py, tests/test_publish_pads.py
+   * - E7 tool row on pad capacitance not true
+     - With the kit's Verilog, a written sequence, step_ns = 1000 and open tie outputs, signoff simulates every pad pin's capacitance within its factor of 1.35.
+     - major
+     - signoff/pads_ci.toml and pads_ci_alias.toml run in CI on the xres4v2 candidate, one alias member each, and the tool row is removed.
+     - CI stages signoff pads_ci and signoff pads_ci_alias, tests/test_configs.py::test_signoff_configs_name_what_ci_writes, test_pad_configurations_step_every_measured_pin
+   * - Q1 transient without end
+     - Two resistor-bench runs of gpiov2 with ENABLE_H low ran 35 minutes of CPU each with no end and were stopped by hand.
+     - major
+     - Every transient carries `stop after max_points`, set per bench, and a run that reaches it is a failed state with its count.
+     - tests/test_transient_limit.py::test_transient_just_past_its_limit_fails, test_every_settle_window_carries_the_limit
+   * - Q2 pool larger than the cores allowed
+     - configs/ci.toml asked for eight workers on any machine, so two-core CI ran eight ngspice processes, and a six-core mask announced eight.
+     - major
+     - The pool takes the cores of the affinity mask, and a larger request is capped with a printed line.
+     - tests/test_pool_size.py
+   * - Q3 no progress on a long run
+     - A job's line gave neither the count done nor the time still to go, so a stopped run could not be told from a slow one.
+     - minor
+     - Each line gives jobs done of planned, the failed count, the wall time and the time to go from the mean CPU of finished jobs.
+     - tests/test_progress.py
+   * - Q4 bench resistor of a pad from an earlier run
+     - 700 and 280 ohm were set after seeing runs, and the rule that replaces them (the ramp over the shipped C) puts the time constant of xres4v2 PAD near 43 ps, where Cpred misses CR rising.
+     - critical
+     - Not met: the rule is built and fixed before any run, and a pad that misses the bench gate with it is withheld and listed with its error.
+     - run pad_rule_tt, run ci, tests/test_pad_resistor.py::test_xres_pin_passes_the_gate_at_the_rule_resistor (strict xfail), imprint-pins:review:resistor_rule
+   * - Q5 import loop between the benches
+     - charge.py imported Cpred from resistor.py inside a function, and resistor.py imported its helpers from charge.py.
+     - minor
+     - The charge-curve model and the shared waveform helpers are in curve.py, which both benches import.
+     - every test module importing imprint_pins.curve
+   * - Q6 review table too long
+     - The table held 64 findings in 39 KB with paragraphs in each cell.
+     - minor
+     - One line a cell, the reasoning moved into the manual pages.
+     - this page
+   * - Q7 survivors of a mutation draw
+     - The nom_temperature tolerance doubled, the static current before the crossing divided in the resistor bench and in the late-charge curve, and a cell twice in a file each passed the unit tests.
+     - critical
+     - A case just past each limit, hand-calculated static currents in both orders, and a file with a cell twice.
+     - tests/test_corners.py::test_nominal_temperature_tolerance, tests/test_resistor.py::test_static_current_removed, test_near_curve_static_current, test_branch_static_current, tests/test_readback.py::test_cell_twice_in_file
+   * - Q8 pytest.approx held farads to a picofarad
+     - approx(2e-13, rel=0.005) passes anything from -0.8 to 1.2 pF through its default absolute tolerance of 1e-12.
+     - major
+     - tests/conftest.py sets that default to zero, so every figure in farads holds to its own tolerance.
+     - the whole unit suite
+   * - Q9 a pin with no capacitance failed every check
+     - TIE_WEAK_HI_H is resistors only, and with its resistor's current removed each edge carries about 1e-26 C, so the sign, agreement, correction and t50 checks fail a correct pin.
+     - major
+     - An edge within the integrator's 2 aC reads 0 fF, the resistor bench reads a t50 within delmin as 0, and no negative figure is written.
+     - tests/test_charge_limits.py::test_no_charge_reads_zero, test_agreement_with_one_edge_past_the_floor, tests/test_resistor.py::test_follower_reads_zero, test_follower_just_ahead_of_the_floor, tests/test_known.py::test_resistor_alone_reads_no_capacitance
+   * - Q10 operating-point rounding on a resistor chain
+     - The resistor bench's operating points leave 2.6e-13 A on TIE_WEAK_HI_H, 2.6 aC over the 10 us window, past the integrator's 2 aC.
+     - major
+     - An empty edge's correction is held to 2 aC plus abstol over its span.
+     - tests/test_charge_limits.py::test_correction_floor_of_an_empty_edge, tests/test_resistor.py::test_correction_floor_of_an_empty_edge, run tie_weak
+   * - Q11 pad candidate held the gpiov2 sample
+     - The candidate that CI writes also held gpiov2, run on 3 of its 25 inputs, so signoff failed liberty tt/listed.
+     - major
+     - A pad run on part of its pins is read back from a file of its own under candidates/samples/.
+     - tests/test_configs.py::test_pad_candidate_holds_the_pads_run_whole, tests/test_split.py::test_a_pad_run_on_part_of_its_pins
+   * - Q12 a pin held open by bias judged by nothing
+     - signoff drops a pin left open by bias from its arcs check with no note, so PAD_A_ESD_H (248.5 fF) got no item.
+     - major
+     - Each alias member has a signoff configuration of its own, and a test requires every pin with a capacitance to be stepped in one.
+     - tests/test_configs.py::test_pad_configurations_step_every_measured_pin, test_unstepped_pin_named
+   * - Q13 both alias members driven
+     - Driven beside PAD, PAD_A_ESD_H read 113,700 fF in signoff and XRES_H_N was never known, where the plan expected it to read 0.
+     - minor
+     - One member is stepped at a time, the other left open.
+     - signoff/pads_ci.toml, pads_ci_alias.toml
+   * - Q14 signoff counts a known resistor's current as charge
+     - Stepped in signoff, TIE_WEAK_HI_H reads 2,672 fF of charge over swing from its 4.65 kohm pull-up, against the 0 fF that the benches give with that current removed.
+     - major
+     - None in signoff: the item stands on signoff/pending as a tool row, and the benches' known-resistor hand checks stand in.
+     - tests/test_known.py::test_capacitor_beside_known_resistor, test_resistor_alone_reads_no_capacitance, CI stage signoff pads_ci_alias
+   * - Q15 the CI sample's gpiov2 figures drifted unseen
+     - A code change that moved gpiov2 figures left the committed report standing, because CI ran other states than the report's ends.
+     - major
+     - CI runs the states that set the report's largest and smallest figures of OUT, OE_N and PAD and holds each within 0.5%.
+     - tests/test_agree.py::test_figure_changed_by_six_tenths_fails, test_figure_changed_by_four_tenths_passes, tests/test_configs.py::test_ci_states_are_the_committed_report_ends

@@ -189,7 +189,7 @@ def test_pad_configurations_step_every_measured_pin(ci_run):
     # every pin that the candidate gives a capacitance must be stepped in one of the pad configurations
     _, _, jobs = ci_run
     pins = measured_pad_pins(jobs, "sky130_fd_io__top_xres4v2")
-    assert len(pins) == 9
+    assert len(pins) == 10 and "TIE_WEAK_HI_H" in pins
     configurations = [tomllib.loads((ROOT / "signoff" / name).read_text())
                       for name in ("pads_ci.toml", "pads_ci_alias.toml")]
     assert unstepped(configurations, pins) == []

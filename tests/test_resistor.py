@@ -614,8 +614,11 @@ def test_follower_just_ahead_of_the_floor():
 
 
 def test_follower_just_behind_the_floor():
+    # times near 10 us carry about 2e-21 s of rounding, so the shift of 1.01e-18 s is known to a few tenths
+    # of a percent, and CR is held to the t50 that the bench read
     result = measure_edge(*follower_edge(1.01 * TIME_FLOOR), OHMS, time_floor=TIME_FLOOR)
-    assert result.cr == pytest.approx(1.01 * TIME_FLOOR / (OHMS * math.log(2)), rel=1e-3)
+    assert result.t50 == pytest.approx(1.01 * TIME_FLOOR, rel=1e-2)
+    assert result.cr == pytest.approx(result.t50 / (OHMS * math.log(2)), rel=1e-12)
 
 
 @pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
