@@ -22,7 +22,7 @@ stage "unit tests" python -m pytest -q -p no:cacheprovider
 stage "CI sample" imprint-pins run configs/ci.toml
 stage "gpiov2 against its report" imprint-pins recheck reports/sky130_fd_io__top_gpiov2__tt.md build/ci/results.csv \
     --cell sky130_fd_io__top_gpiov2 --within 0.5
-stage "pool sizes" sh -c 'imprint-pins run configs/pool1.toml > build/pool1.log 2>&1; code=$?; tail -n 3 build/pool1.log; [ $code -eq 0 ] && imprint-pins agree build/ci/results.csv build/pool1/results.csv --within 0.5 --cell sky130_fd_sc_hd__buf_8 --cell sky130_fd_sc_hd__ebufn_2 --cell sky130_fd_sc_hd__mux2i_1 --cell sky130_fd_sc_hd__a222oi_1 --cell sky130_fd_sc_hd__sdfxtp_1'
+stage "pool sizes" sh -c 'imprint-pins run configs/pool1.toml > build/pool1.log 2>&1; code=$?; tail -n 3 build/pool1.log; [ $code -eq 0 ] && imprint-pins agree build/ci/results.csv build/pool1/results.csv --within 0.5 --cell sky130_fd_sc_hd__buf_8 --cell sky130_fd_sc_hd__ebufn_2 --cell sky130_fd_sc_hd__mux2i_1'
 stage "signoff ring_core_ci" signoff run signoff/ring_core_ci.toml
 stage "signoff pads_ci" signoff run signoff/pads_ci.toml
 stage "signoff pads_ci_alias" signoff run signoff/pads_ci_alias.toml

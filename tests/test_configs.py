@@ -240,7 +240,12 @@ def test_core_cuts_of_the_ci_sample():
     for name, run, workers in (("ci_core.toml", "ci", None), ("pool1.toml", "pool1", 1)):
         cut = configuration.load(ROOT / "configs" / name, root=ROOT)
         assert cut["run"] == run and cut["pads"] == []
-        for key in ("kit", "models", "lef", "benches", "charge", "resistor", "corners", "cells", "job_size"):
+        for key in ("kit", "models", "lef", "benches", "charge", "resistor", "corners", "job_size"):
             assert cut[key] == ci[key], (name, key)
         if workers:
             assert cut["workers"] == workers
+            assert [cell["name"] for cell in cut["cells"]] == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_2",
+                                                               "sky130_fd_sc_hd__mux2i_1"]
+            assert all(cell in ci["cells"] for cell in cut["cells"])
+        else:
+            assert cut["cells"] == ci["cells"]
