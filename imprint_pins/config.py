@@ -26,7 +26,7 @@ PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
 
 # the most time points one transient may take, per bench; a run that reaches it fails
-CHARGE_MAX_POINTS = 11000
+CHARGE_MAX_POINTS = 73000
 RESISTOR_MAX_POINTS = 23000
 
 DEFAULTS = {

@@ -5,7 +5,7 @@ A configuration is resolved into ngspice jobs, one per bench, cell or pad, corne
 | Key | Default | Meaning |
 |---|---|---|
 | workers | the cores of the process's affinity mask | workers of the pool, at most that many |
-| [charge] max_points | 11,000 (CHARGE_MAX_POINTS) | time points that one charge-bench transient may take |
+| [charge] max_points | 73,000 (CHARGE_MAX_POINTS) | time points that one charge-bench transient may take |
 | [resistor] max_points | 23,000 (RESISTOR_MAX_POINTS) | time points that one resistor-bench transient may take |
 
 ## Pool
@@ -20,10 +20,10 @@ Each default is four times the largest count of a clean job of its bench, rounde
 
 | Bench | Run ci | Run gpiov2_tt | Default |
 |---|---|---|---|
-| charge | 2,565 (xres4v2 PAD, one probe) | GPIO_CHARGE | 11,000 |
-| resistor | 5,703 (a222oi_1, 64 probes in one job) | GPIO_RESISTOR | 23,000 |
+| charge | 2,565 (xres4v2 PAD, one probe) | 18,165 (ENABLE_H with ENABLE_INP_H high, one probe) | 73,000 |
+| resistor | 5,703 (a222oi_1, 64 probes in one job) | 5,254 (the same ENABLE_H state) | 23,000 |
 
-The margin of four covers a job of the same kind whose states take more steps, while a transient that has gone wrong, such as the two resistor-bench runs of gpiov2 with ENABLE_H low that ran 35 minutes of CPU without an end, stops after a few minutes. A configuration that needs more, such as the 1 ps second simulation of configs/step1ps.toml (about 34,400 points), sets its own limit.
+The margin of four covers a job of the same kind whose states take more steps, while a transient that has gone wrong, such as the resistor-bench runs of gpiov2 ENABLE_INP_H and ENABLE_H with ENABLE_H low, which ran 35 minutes of CPU without an end in the first run gpiov2_tt and were stopped again after 20 minutes of CPU in the repeated one, stops after a few times the longest clean job. A configuration may set its own limit, as configs/step1ps.toml does (50,000 for the 1 ps steps of its second simulation, which take about 34,400 points).
 
 A failed job of a core cell stops the run. A failed job of a pad is a listed miss of that pin and state, which keeps the pad out of the written library.
 
