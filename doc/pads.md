@@ -98,7 +98,7 @@ Each pad and corner gets build/RUN/reports/PAD__CORNER.md and an error histogram
 
 ## xres4v2 at tt
 
-Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned states of xres4v2 with both benches, and its report is committed as reports/sky130_fd_io__top_xres4v2__tt.md with the histogram beside it. Every measured row passes the bench gate, and no PAD state fails the 10% limit of the static-current correction (results.csv gives each correction_pct). Eight states, those of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, fail the 1% agreement of rise and fall C by 1.1% with the 33 ns first window, a slow tail that the settle estimate misses (imprint-pins:review:scale_free_tail). They are listed misses that keep the pad out, and no default stands in for them (tests/test_misses.py). The kit median error over the 18 compared figures, those of every measured pin, is 73.3%, against the specification's 25% for plain netlists, so the pad is withheld and stands on signoff/pending.
+Run ci (`imprint-pins run configs/ci.toml`) measures 219 of the 227 planned states of xres4v2 with both benches, TIE_WEAK_HI_H among them (Known resistors above), and its report is committed as reports/sky130_fd_io__top_xres4v2__tt.md with the histogram beside it. No PAD state fails the 10% limit of the static-current correction (results.csv gives each correction_pct). Eight states, those of PAD and PAD_A_ESD_H with ENABLE_H high and ENABLE_VDDIO low, fail the 1% agreement of rise and fall C by 1.1% with the 33 ns first window, a slow tail that the settle estimate misses (imprint-pins:review:scale_free_tail). They are listed misses that keep the pad out, and no default stands in for them (tests/test_misses.py). At the bench resistors of the pad rule (doc/resistor-bench.md) every rising edge of PAD and of PAD_A_ESD_H misses the bench gate, PAD by up to 13.714 fF (8.73%) against 7.859 fF allowed, and every other row passes. The kit median error over the 20 compared figures, those of every measured pin, is 79.7%, against the specification's 25% for plain netlists, so the pad is withheld and stands on signoff/pending with these figures.
 
 | Pin | Shipped (fF, rise / fall) | Largest measured (fF, rise / fall) | Optimistic for |
 |---|---|---|---|
@@ -111,20 +111,22 @@ Run ci (`imprint-pins run configs/ci.toml`) measures 218 of the 226 planned stat
 | DISABLE_PULLUP_H | 18.73 / 17.92 | 10.25 / 10.25 | min |
 | PULLUP_H | 109.5 / 136.2 | 6.335 / 6.341 | min |
 | ENABLE_VDDIO | 17.49 / 17.37 | 2.350 / 2.350 | min |
+| TIE_WEAK_HI_H | 91.87 / 171.8 | 0 / 0 | min |
 
 On the plain netlist every pin but FILT_IN_H reads below the shipped value, because the kit's pad netlists give the transistors no junction areas and hold no wiring. FILT_IN_H with INP_SEL_H high charges the reset filter's capacitance through its resistor of about 200 kohm, a tail of about a microsecond, so its full-swing C is 1.7 pF while its CR, the load a driver sees at its delay threshold, is under 70 fF. With INP_SEL_H low it is 1.9 fF. The shipped 9.4 fF lies inside that range, so it is optimistic for both analyses. Every FILT_IN_H state settles, those with INP_SEL_H high in two growths of the window from the pad's first window of 200 ramps, where doubling from a 7 ns window would take about eight.
 
 ## gpiov2 at tt
 
-Run ci measures OUT, OE_N and PAD of gpiov2 at the held levels of its pad mode table with both benches, a sample, so no gpiov2 Liberty is written from it. Every row passes the bench gate, PAD at a bench resistor of 280 ohm. configs/pool1.toml measures the same three pins with a pool of one worker, and tests/run.sh holds its 24 figures (C, Cpred and the settled charge of each pin, edge and bench) within 0.5% of run ci's own pool.
+Run ci measures gpiov2 at a fixed list of states with both benches: those that set the largest and smallest figures of OUT, OE_N and PAD in the committed report of run gpiov2_tt (one state each of OUT and OE_N, and two of PAD, the smaller under hold with ENABLE_H low). It is a sample, so no gpiov2 Liberty is written from it, and the pad is read back from a file of its own under candidates/samples/. tests/run.sh holds each of the six figures that the report gives for these states against the rerun within 0.5% (`imprint-pins recheck`), so a change in the code that moves them fails CI until run gpiov2_tt is repeated. Every row passes the bench gate at the rule's resistors, PAD at 149.18 ohm within 3.7%. tests/test_configs.py::test_ci_states_are_the_committed_report_ends keeps the list equal to the report's ends. The check that results do not depend on the pool's size runs on three core cells (configs/pool1.toml).
 
-Because CI runs these pins at the held levels only, the cubes, the hold preamble and the driven listing never run in ngspice there. The grouping is tested on the netlists of tests/cases and on gpiov2's own netlist (tests/test_grouping.py, and tests/test_split.py, which plans ENABLE_H's groups), and runs whole in run gpiov2_tt.
+Because CI runs these states only, the cubes and the driven listing never run in ngspice there, while the hold preamble runs in PAD's smaller state. The grouping is tested on the netlists of tests/cases and on gpiov2's own netlist (tests/test_grouping.py, and tests/test_split.py, which plans ENABLE_H's groups), and runs whole in run gpiov2_tt. Repeated at commit 4bebef2 to read its point counts (doc/runs.md), run gpiov2_tt gave every one of the 60 end figures of the committed report within 0.5% (`imprint-pins recheck` on its results).
 
-| Pin | Shipped (fF) | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
-|---|---|---|---|---|
-| PAD | 1117 (capacitance) | 608.3 / 608.3 | 423.5 / 481.8 | -45.6% |
-| OUT | 37.42 / 36.17 | 11.23 / 11.23 | 10.94 / 9.187 | -70.0% / -68.9% |
-| OE_N | 25.21 / 24.02 | 8.884 / 8.884 | 8.613 / 7.236 | -64.8% / -63.0% |
+| Pin and state | Shipped (fF) | Bench resistor | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
+|---|---|---|---|---|---|
+| PAD, largest (ENABLE_VDDIO low, OE_N low) | 1117 (capacitance) | 149.18 ohm | 608.3 / 608.3 | 360.0 / 388.6 | -45.6% |
+| PAD, smallest (under hold, ENABLE_H low) | 1117 (capacitance) | 149.18 ohm | 571.8 / 571.6 | 366.8 / 396.8 | |
+| OUT | 37.42 / 36.17 | 4530 ohm | 11.23 / 11.23 | 10.46 / 9.015 | -70.0% / -68.9% |
+| OE_N | 25.21 / 24.02 | 6694 ohm | 8.884 / 8.884 | 8.367 / 7.128 | -64.8% / -63.0% |
 
 The kit median over these five figures is 64.8%.
 
