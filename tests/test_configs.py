@@ -237,7 +237,7 @@ def test_default_and_ci_characterise_the_same_cells():
 def test_core_cuts_of_the_ci_sample():
     # the fault configuration shares run ci's folder and the pool-size check reruns the same cells
     ci = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
-    for name, run, workers in (("ci_core.toml", "ci", None), ("pool1.toml", "pool1", 1)):
+    for name, run, workers in (("ci_core.toml", "ci", None), ("ci_fault_pins.toml", "ci", None), ("pool1.toml", "pool1", 1)):
         cut = configuration.load(ROOT / "configs" / name, root=ROOT)
         assert cut["run"] == run and cut["pads"] == []
         for key in ("kit", "models", "lef", "benches", "charge", "resistor", "corners", "job_size"):
@@ -247,5 +247,7 @@ def test_core_cuts_of_the_ci_sample():
             assert [cell["name"] for cell in cut["cells"]] == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_2",
                                                                "sky130_fd_sc_hd__mux2i_1"]
             assert all(cell in ci["cells"] for cell in cut["cells"])
-        else:
+        elif name == "ci_core.toml":
             assert cut["cells"] == ci["cells"]
+        else:
+            assert [cell["name"] for cell in cut["cells"]] == ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_2"]
