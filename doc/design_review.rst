@@ -365,7 +365,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - signoff/pads_ci.toml and pads_ci_alias.toml run in CI on the xres4v2 candidate, one alias member each, and the tool row is removed.
      - CI stages signoff pads_ci and signoff pads_ci_alias, tests/test_configs.py::test_signoff_configs_name_what_ci_writes, test_pad_configurations_step_every_measured_pin
    * - Q1 transient without end
-     - Two resistor-bench runs of gpiov2 with ENABLE_H low ran 35 minutes of CPU each with no end and were stopped by hand.
+     - Two resistor-bench runs of gpiov2 with ENABLE_H low ran 35 minutes of CPU each with no end and had to be stopped from outside the run.
      - major
      - Every transient carries `stop after max_points`, set per bench, and a run that reaches it is a failed state with its count.
      - tests/test_transient_limit.py::test_transient_just_past_its_limit_fails, test_every_settle_window_carries_the_limit
