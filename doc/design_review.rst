@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), and sixteen from the review of the pad landings and the repairs that followed it (Q1 to Q16). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), and seventeen from the review of the pad landings and the repairs that followed it (Q1 to Q17). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -444,3 +444,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - KLU is left out of every pad, although gpiov2 OUT's charge job took 56 s of CPU with it against 82 s at the same point count.
      - the count limit (tests/test_transient_limit.py), two-core CI, configs/ci.toml
+   * - Q17 a withheld sample kept the whole pads out
+     - Once samples were read back on their own, the gpiov2 sample still stood among the pads kept out at the corner, so a xres4v2 that passed every gate would not have been copied.
+     - major
+     - Only the pads run whole decide whether the corner's candidate is copied.
+     - tests/test_publish_pads.py::test_withheld_sample_leaves_the_whole_pad_written

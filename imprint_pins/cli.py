@@ -278,7 +278,10 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
         if not cells:
             path.unlink(missing_ok=True)
             continue
-        table = frame[frame.cell.isin([cell["view"].name for cell in cells])]
+        # a sample is never written, so only the pads run whole decide whether the candidate is copied
+        whole = {cell["view"].name for cell in cells}
+        kept_out &= whole
+        table = frame[frame.cell.isin(whole)]
         try:
             written = publish(path, config["build"] / "candidates", header, name, corner_name, cells, selected, table,
                               command, copy=not kept_out)

@@ -6,6 +6,7 @@ import pytest
 
 from imprint_pins import cli
 from imprint_pins.compare import GPIOV2, OVTV2, GateError
+from imprint_pins.pads import NOT_IN_PIN_SET
 
 XRES = "sky130_fd_io__top_xres4v2"
 # process and temperature of each corner
@@ -108,3 +109,24 @@ def test_cold_corner_follows_the_coldest_shipped(monkeypatch, tmp_path, capsys, 
 def test_cold_corner_without_a_shipped_one(monkeypatch, tmp_path):
     with pytest.raises(GateError, match=f"{XRES} at ss_m55 has no shipped value, and {XRES} has no shipped ss corner"):
         publish_run(monkeypatch, tmp_path, {XRES: ["tt"]}, {(XRES, "tt"): 5.0, (XRES, "ss_m55"): 5.0})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_withheld_sample_leaves_the_whole_pad_written(monkeypatch, tmp_path, order):
+    # a pad run on part of its pins is withheld and read back on its own, and the pad run whole beside it,
+    # which passes its gates, is still copied into the written library
+    pads = dict(list({XRES: ["tt"], GPIOV2: ["tt"]}.items())[::order])
+    monkeypatch.setattr(cli, "write_library", lambda path, *arguments: path)
+    monkeypatch.setattr(cli, "check_library", lambda *arguments: None)
+    original = pad_job
+
+    def sampled_job(name, corner):
+        job = original(name, corner)
+        if name == GPIOV2:
+            job.extra["pad"].unmeasured = lambda: {"OUT": f"{NOT_IN_PIN_SET} (a sample)"}
+        return job
+
+    monkeypatch.setattr(__import__(__name__), "pad_job", sampled_job)
+    copied, problems = publish_run(monkeypatch, tmp_path, pads, {(XRES, "tt"): 10.0, (GPIOV2, "tt"): 30.0},
+                                   pending=f"imprint-pins:pad:{GPIOV2} kit median error 30.0% at tt\n")
+    assert copied == {"tt": True} and problems == []
