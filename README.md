@@ -45,7 +45,7 @@ A run writes everything under build/RUN/: one folder per ngspice job (deck, netl
 |---|---|
 | imprint_pins/ | the package, the cell catalogue (cells.toml), the pad mode table (pads.toml) and the embedded default configuration |
 | decks/ | the charge and resistor bench deck templates |
-| configs/ | run configurations (ci, its cut ci_core for the core faults, pool1, gpiov2_tt, the probe runs window4x, step1ps and ramp1 quoted in doc/charge-bench.md, tie_weak quoted in doc/pads.md, and pad_rule_tt quoted in doc/resistor-bench.md) |
+| configs/ | run configurations (ci, its cuts ci_core and ci_fault_pins for the core faults, pool1, gpiov2_tt, the probe runs window4x, step1ps and ramp1 quoted in doc/charge-bench.md, tie_weak quoted in doc/pads.md, and pad_rule_tt and pad_ramp_quarter quoted in doc/resistor-bench.md) |
 | signoff/ | signoff configurations (ring_core_ci for the core library, pads_ci and pads_ci_alias for the xres4v2 candidate), their limits files and the pending list |
 | lib/ | the committed Liberty sample, written by `imprint-pins run configs/ci.toml` (run ci) |
 | reports/ | the committed pad reports and error histograms, of run ci (xres4v2) and run gpiov2_tt (gpiov2, with its groups) |

@@ -31,3 +31,19 @@ A failed job of a core cell stops the run. A failed job of a pad is a listed mis
 
 Each finished job prints one line, `measured` or `FAILED` with the job's name and figures, followed by the jobs done of those planned, the failed count, the wall time so far and an estimate of the time still to go. The estimate is the mean ngspice CPU time of the finished jobs, failed ones included, times the jobs left, over the workers, and never over more workers than there are jobs left. A job whose simulations were kept from before counts with almost no CPU time, so the first estimates of a resumed run are low.
 
+## CI
+
+tests/run.sh runs these stages in turn, and CI fails when any of them fails:
+
+| Stage | Command | Checks |
+|---|---|---|
+| unit tests | `python -m pytest` | the package's tests |
+| CI sample | `imprint-pins run configs/ci.toml` | the five core cells, xres4v2 whole and the listed gpiov2 states at tt, the read-back of every library, and the pending rows of every withheld pad |
+| gpiov2 against its report | `imprint-pins recheck` | each figure of the gpiov2 report's largest and smallest states within 0.5% of the rerun |
+| pool sizes | `imprint-pins run configs/pool1.toml`, `imprint-pins agree` | buf_8, ebufn_2 and mux2i_1 with a pool of one, within 0.5% of the sample's pool |
+| signoff ring_core_ci | `signoff run signoff/ring_core_ci.toml` | the core library, with the faults |
+| signoff pads_ci, pads_ci_alias | `signoff run signoff/pads_ci.toml` and `pads_ci_alias.toml` | the xres4v2 candidate, each member of PAD's alias group in one of them |
+| pending list | `imprint-pins pending` | no accuracy-gate row stands |
+
+Each fault of ring_core_ci runs a cut of the sample in run ci's folder (configs/ci_core.toml for the rebuilt library of the gate-length fault, configs/ci_fault_pins.toml for the patched core faults, and the sample cut to one xres4v2 pin by tests/faults/pad_fault.py), so in signoff's copy of the build no simulation runs again except the one the fault changes.
+
