@@ -352,7 +352,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - E5 CI budget had no margin
      - A two-core CI took 3,112 s beside other load and 3,970 s on a clean clone, over the specification's 60 minutes.
      - major
-     - gpiov2 runs a fixed list of states, xres4v2 runs with KLU, the pool-size check runs on core pins, and each fault runs a cut of the sample.
+     - gpiov2 runs a fixed list of states ahead of xres4v2, the pool-size check runs on three core cells, each fault runs a cut of the sample, and the unit tests run one process a core (KLU stalled pad transients, Q16).
      - tests/test_configs.py::test_ci_processes_by_bench_and_job_size, test_core_cuts_of_the_ci_sample, tests/test_pad_fault.py, two-core CI with its stage times
    * - E6 ovtv2 and -55 C had no gate to pass
      - ovtv2 is written only where gpiov2 is, and gpiov2 has no shipped value at -55 C, so ovtv2 could never be written there.

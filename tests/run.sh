@@ -18,7 +18,9 @@ stage() {
     return 0
 }
 
-stage "unit tests" python -m pytest -q -p no:cacheprovider
+# the unit tests run in as many processes as the cores this process may use, as the run's pool does
+cores=$(python -c 'import os; print(len(os.sched_getaffinity(0)))')
+stage "unit tests" python -m pytest -q -p no:cacheprovider -n "$cores"
 stage "CI sample" imprint-pins run configs/ci.toml
 stage "gpiov2 against its report" imprint-pins recheck reports/sky130_fd_io__top_gpiov2__tt.md build/ci/results.csv \
     --cell sky130_fd_io__top_gpiov2 --within 0.5

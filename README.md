@@ -24,7 +24,7 @@ This passes the tests (unit tests, the CI sample, its gpiov2 figures against the
 | the sky130A PDK under `$PDK_ROOT` | the combined model library, the cells' and pads' SPICE, the shipped Liberty and the LEF |
 | `signoff` | the project's sign-off, run whole by CI on what it has just built |
 | OpenSTA (`sta`) and Yosys | read the written Liberty, inside `signoff run` |
-| Python 3.11 | the package, on numpy, scipy, pandas, liberty-parser and matplotlib, tested with pytest |
+| Python 3.11 | the package, on numpy, scipy, pandas, liberty-parser and matplotlib, tested with pytest, whose unit tests run in one process a core with pytest-xdist |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that what failed is on signoff/pending and is not signed off.
 

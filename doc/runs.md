@@ -37,7 +37,7 @@ tests/run.sh runs these stages in turn, and CI fails when any of them fails:
 
 | Stage | Command | Checks |
 |---|---|---|
-| unit tests | `python -m pytest` | the package's tests |
+| unit tests | `python -m pytest -n CORES` | the package's tests, in one process a core of the affinity mask |
 | CI sample | `imprint-pins run configs/ci.toml` | the five core cells, xres4v2 whole and the listed gpiov2 states at tt, the read-back of every library, and the pending rows of every withheld pad |
 | gpiov2 against its report | `imprint-pins recheck` | each figure of the gpiov2 report's largest and smallest states within 0.5% of the rerun |
 | pool sizes | `imprint-pins run configs/pool1.toml`, `imprint-pins agree` | buf_8, ebufn_2 and mux2i_1 with a pool of one, within 0.5% of the sample's pool |
