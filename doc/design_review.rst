@@ -440,9 +440,9 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - CI runs the states that set the report's largest and smallest figures of OUT, OE_N and PAD and holds each within 0.5%.
      - tests/test_agree.py::test_figure_changed_by_six_tenths_fails, test_figure_changed_by_four_tenths_passes, tests/test_configs.py::test_ci_states_are_the_committed_report_ends
    * - Q16 KLU stalled pad transients
-     - With `.options klu` ten of the first 45 xres4v2 charge jobs of a two-core CI run reached 11,000 time points by about 30 ns of their 167 ns or stopped on a timestep too small, where the default solver ends the same deck in 2,511 points, and the charge job of the gpiov2 PAD state under hold had run 800 s without finishing where it takes 72 s of CPU without it.
+     - With `.options klu` ten of the first 45 xres4v2 charge jobs of a two-core CI run reached 11,000 time points by about 30 ns of their 167 ns or stopped on a timestep too small, where the default solver ends the same deck in 2,511 points, and the charge job of the gpiov2 PAD state under hold had run 800 s without finishing where it takes 72 s of CPU without it (single decks of that CI run, rerun outside the repository).
      - major
-     - KLU is left out of every pad, although gpiov2 OUT's charge job took 56 s of CPU with it against 82 s at the same point count.
+     - KLU is left out of every pad, although gpiov2 OUT's charge job of the CI sample, rendered and run outside the repository, took 56 s of CPU with it against 82 s at the same point count.
      - the count limit (tests/test_transient_limit.py), two-core CI, configs/ci.toml
    * - Q17 a withheld sample kept the whole pads out
      - Once samples were read back on their own, the gpiov2 sample still stood among the pads kept out at the corner, so a xres4v2 that passed every gate would not have been copied.

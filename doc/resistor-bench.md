@@ -46,7 +46,7 @@ Run pad_rule_tt (`imprint-pins run configs/pad_rule_tt.toml`) measured xres4v2 P
 
 Two things break the rule. The shipped capacitance of xres4v2 PAD (932 fF) and PAD_A_ESD_H (2099 fF) is about four and nine times the 240 to 249 fF that the charge bench measures on the plain netlist, so the bench's time constant is about 43 ps and 19 ps instead of the ramp's 167 ps. An alias member sits behind its alias resistor (250 ohm on xres4v2, 156 ohm on gpiov2), which is as large as the bench resistor or larger, so the step lifts the member past 50% through that divider within a picosecond, and CR is the few fF at the member's own node (2.9 fF and 4.5 fF) against a C of 240 to 608 fF. Both misses are kept as strict expected failures (tests/test_pad_resistor.py::test_xres_pin_passes_the_gate_at_the_rule_resistor).
 
-Before the rule, configs/ci.toml gave xres4v2 PAD and PAD_A_ESD_H 700 ohm and gpiov2 PAD 280 ohm, and configs/gpiov2_tt.toml gave 280 ohm to every member of PAD's alias group, each set after a run had been seen (design review V1). A linear 1 pF gives CR within 1% of 1 pF at 280, 700 and 1400 ohm (tests/test_bench.py::test_linear_capacitor_at_the_pad_resistors), so the gap on PAD comes from its nonlinear and late charge, which the branch model of Cpred carries near the ramp and not at a time constant a quarter of it. Run pad_ramp_quarter (`imprint-pins run configs/pad_ramp_quarter.toml`, the charge bench alone on xres4v2 PAD in every state with the ramp a quarter of the usual) shows that charge: against the PAD rows of run ci, C moves by -0.56% to +0.08% while C1 falls by 8.6% to 9.2% rising and 12.1% to 12.5% falling, so about a tenth of the charge that reaches PAD by its threshold on the usual ramp arrives after it on the faster one. The branch model is not yet shown to hold over a range of resistors on a pad pin, and the rule's miss stands as imprint-pins:review:resistor_rule.
+Before the rule, configs/ci.toml gave xres4v2 PAD and PAD_A_ESD_H 700 ohm and gpiov2 PAD 280 ohm, and configs/gpiov2_tt.toml gave 280 ohm to every member of PAD's alias group, each set after a run had been seen (design review V1). A linear 1 pF gives CR within 1% of 1 pF at 280, 700 and 1400 ohm (tests/test_bench.py::test_linear_capacitor_at_the_pad_resistors), so the gap on PAD comes from its nonlinear and late charge, which the branch model of Cpred carries near the ramp and not at a time constant a quarter of it. Run pad_ramp_quarter (`imprint-pins run configs/pad_ramp_quarter.toml`, the charge bench alone on xres4v2 PAD in every state with the ramp a quarter of the usual) shows that charge: against the PAD rows of run ci, over the 28 states that both measure, C moves by -0.56% to +0.08% while C1 falls by 8.6% to 9.2% rising and 12.1% to 12.5% falling, so about a tenth of the charge that reaches PAD by its threshold on the usual ramp arrives after it on the faster one. The branch model is not yet shown to hold over a range of resistors on a pad pin, and the rule's miss stands as imprint-pins:review:resistor_rule.
 
 A pad that misses the bench gate is kept out of the written library, and its pending row must give the measured error, as for its kit median; a core cell that misses it ends the run with an error.
 
