@@ -230,18 +230,26 @@ def representative(cube, side, held, hold):
     return levels, stored, preamble
 
 
-def driven(circuit, rails, pin, levels, preamble):
+def own_channel(circuit, rails, pin):
+    return next(group for group in components(circuit, rails) if pin in group)
+
+
+def driven(circuit, rails, pin, levels, preamble, own=None):
     """The level the pad itself puts on the pin with the pin left open, after the preamble, or None."""
     steps = [{port: level for port, level in step.items() if port != pin} for step in preamble + [levels]]
-    value = evaluate_steps(circuit, rails, steps, sized=True)[pin]
+
+    # charge left on the pin's own channel by an earlier step does not hold it
+    own = own if own is not None else own_channel(circuit, rails, pin)
+    value = evaluate_steps(circuit, rails, steps, sized=True, loose=own)[pin]
     return value if value in (0, 1) else None
 
 
 def pin_groups(task):
     """Switch-level groups of one pin, for a pool worker."""
-    circuit, rails, pin, side, rest, order, depth, hold, budget = task
+    circuit, rails, pin, side, rest, order, depth, hold, budget, domains = task
     try:
-        return cube_groups(circuit, rails, pin, side, rest, order=order, depth=depth, hold=hold, budget=budget)
+        return cube_groups(circuit, rails, pin, side, rest, order=order, depth=depth, hold=hold, budget=budget,
+                           domains=domains)
     except GraphError as error:
         return error
 
@@ -295,8 +303,10 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         return
     rest = {port: level for port, level in held.items() if port not in side and port != pin}
 
+    own = own_channel(circuit, rails, pin)
+
     def holds(levels, preamble):
-        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
+        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble], own)
 
     found = grouping[pin]
     if isinstance(found, GraphError):
@@ -390,14 +400,15 @@ def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
 
 
 def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=(),
-             states=None):
+             states=None, domains=None):
     """Probes of every measured pin over every combination of its side inputs.
 
     The members of an alias group other than the one driven are left open, both when the group
     holds the measured pin and when it is a side input, so no source faces another through the
     group's resistors. A pad whose table sets a depth runs one state per switch-level group; with
     sample "held" each pin runs at the held levels only, and the pad is marked as sampled. Rails
-    are a dict of each rail's level where the pad is grouped.
+    are a dict of each rail's level where the pad is grouped, and domains the supply voltage of each
+    rail and input, which sets a node's voltage class in the groups' key.
     """
     if sample not in SAMPLES:
         raise PadError(f"{view.name}: sample {sample!r} is not one of {', '.join(SAMPLES)}")
@@ -465,7 +476,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         for pin, side, held in [entry for entry in deferred if entry[0] not in held_only]:
             rest = {port: level for port, level in held.items() if port not in side and port != pin}
             order = [name for name in table.order if name.removesuffix(HOLD_MARK) in side]
-            tasks.append((circuit, rails, pin, side, rest, order, table.depth, table.hold, table.budget))
+            tasks.append((circuit, rails, pin, side, rest, order, table.depth, table.hold, table.budget, domains))
         with Pool(max(1, min(workers, len(tasks)))) as pool:
             for (pin, _, _), found in zip([entry for entry in deferred if entry[0] not in held_only],
                                           pool.map(pin_groups, tasks, chunksize=1)):

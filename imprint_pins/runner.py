@@ -210,6 +210,14 @@ def cell_units(config, entry, header):
                {"late": cell_entry.get("cpred", "curve") == "branches"})
 
 
+def voltage_domains(header, related, rails):
+    """Supply voltage of each rail, and of each input at its related power pin."""
+    domains = {port: header.voltage_map[port] for port in rails}
+    for pin, (power, _) in related.items():
+        domains[pin] = header.voltage_map[power]
+    return domains
+
+
 def pad_units(config, entry):
     """Each pad of a corner, from its own shipped Liberty, with the ESD model copy beside its netlist."""
     for pad_entry in config["pads"]:
@@ -224,7 +232,7 @@ def pad_units(config, entry):
         pad = pad_plan(view, table, circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
                        workers=config["workers"], held_only=pad_entry.get("held_only", []),
-                       states=pad_entry.get("states"))
+                       states=pad_entry.get("states"), domains=voltage_domains(header, related, rails))
         pad.known = known
         charge = {**config["charge"], **pad_entry.get("charge", {})}
         resistors = config["resistor"]

@@ -8,6 +8,9 @@ from .graph import GraphError, TRANSISTORS, channel, checked_pin, checked_rails,
 CHARGE, WEAK, STRONG = 1, 2, 3
 ON, MAYBE, OFF = "on", "maybe", "off"
 
+# origin of a level that only stored charge keeps
+CHARGED = "charge"
+
 # rounds per component before a loop that keeps changing is given up
 ROUNDS_PER_COMPONENT = 4
 
@@ -110,15 +113,19 @@ class Network:
             if device.kind in TRANSISTORS and device.terminals["g"] not in fixed:
                 self.fanout[device.terminals["g"]].add(index)
 
-    def drive(self, index, values, stored, level, usable):
+    def drive(self, index, values, stored, level, usable, origins=None):
         """Strongest drive of level reaching each node of a component over devices in the usable states.
 
         An input left unknown drives both levels when the devices in maybe states are counted, and
-        neither when only the devices surely on are.
+        neither when only the devices surely on are. With origins, each node's strongest drive is
+        traced to its voltage class: the node or rail it starts from, and whether a transistor of the
+        other polarity passed it on the way.
         """
         scale = self.scale
         maybe = MAYBE in usable
         best = {node: scale.charge if stored.get(node) == level else 0 for node in self.groups[index]}
+        if origins is not None:
+            origins.update({node: (CHARGED, False) for node, strength in best.items() if strength})
         edges = [(device.kind, own, *channel(device)) for device, own in self.members[index]
                  if conduction(device, values) in usable]
         changed = True
@@ -139,10 +146,15 @@ class Network:
                     if strength > best[target]:
                         best[target] = strength
                         changed = True
+                        if origins is not None:
+                            start, passed = (source, False) if source in self.fixed else origins[source]
+                            degraded = (kind == "nfet" and level == 1) or (kind == "pfet" and level == 0)
+                            origins[target] = (start, passed or degraded)
         return best
 
-    def settle_component(self, index, values, stored):
-        sure = [self.drive(index, values, stored, level, (ON,)) for level in (0, 1)]
+    def settle_component(self, index, values, stored, classes=None):
+        origins = [{}, {}] if classes is not None else [None, None]
+        sure = [self.drive(index, values, stored, level, (ON,), origins[level]) for level in (0, 1)]
         maybe = [self.drive(index, values, stored, level, (ON, MAYBE)) for level in (0, 1)]
         ratio = self.scale.ratio
         result = {}
@@ -153,13 +165,15 @@ class Network:
                 result[node] = 0
             else:
                 result[node] = None
+            if classes is not None:
+                classes[node] = origins[result[node]].get(node) if result[node] is not None else None
             if maybe[0][node] == 0 and maybe[1][node] == 0:
                 self.floating.add(node)
             else:
                 self.floating.discard(node)
         return result
 
-    def settle(self, values, stored, clamped, limit):
+    def settle(self, values, stored, clamped, limit, classes=None):
         """Rounds over the components that saw a gate change; the nodes still changing after limit rounds."""
         pending = set(range(len(self.groups)))
         for _ in range(limit):
@@ -169,7 +183,7 @@ class Network:
             for index in sorted(pending):
                 if all(node in clamped for node in self.groups[index]):
                     continue
-                for node, level in self.settle_component(index, values, stored).items():
+                for node, level in self.settle_component(index, values, stored, classes).items():
                     if node not in clamped and values[node] != level:
                         values[node] = level
                         changed.add(node)
@@ -191,12 +205,15 @@ class Network:
 FLOATING = "Z"
 
 
-def evaluate(circuit, rails, levels, stored=None, weak=frozenset(), unknown=(), sized=False, floating=False):
+def evaluate(circuit, rails, levels, stored=None, weak=frozenset(), unknown=(), sized=False, floating=False,
+             classes=None):
     """Logic level of every node (0, 1, or None where undecided) with rails and inputs held.
 
     Inputs in unknown are held at a level not known, so a node decided all the same is decided for
     both levels of each. With sized, a device's drive is its conductance from W/L, and a fight is
-    won by the side at least RATIO times stronger; without it, drives fall in three classes.
+    won by the side at least RATIO times stronger; without it, drives fall in three classes. A dict
+    given as classes is filled with each decided node's origin (the rail, input or "charge" its
+    strongest drive starts from) and whether a transistor of the other polarity passed it.
     """
     stored = dict(stored or {})
     checked_inputs(circuit, rails, levels, stored, weak, unknown)
@@ -208,9 +225,15 @@ def evaluate(circuit, rails, levels, stored=None, weak=frozenset(), unknown=(), 
     # latch nodes are held at their stored levels until the rest has settled, so that a loop
     # closed through them starts from a known state instead of staying undecided
     network.settle(values, stored, set(stored), limit)
-    restless = network.settle(values, stored, set(), limit)
+    restless = network.settle(values, stored, set(), limit, classes)
     for node in network.downstream(restless):
         values[node] = None
+    if classes is not None:
+        for node, level in fixed.items():
+            classes[node] = (node, False)
+        for node, level in values.items():
+            if level not in (0, 1):
+                classes.pop(node, None)
 
     # with floating, a node cut off from every driver, even through devices that may be on, is
     # marked Z rather than undecided: it keeps whatever charge it had
@@ -222,11 +245,11 @@ def evaluate(circuit, rails, levels, stored=None, weak=frozenset(), unknown=(), 
     return values
 
 
-def evaluate_steps(circuit, rails, steps, stored=None, weak=frozenset(), unknown=(), sized=False):
+def evaluate_steps(circuit, rails, steps, stored=None, weak=frozenset(), unknown=(), sized=False, loose=()):
     """Levels after a sequence of input steps, each starting from the levels the one before left.
 
     A node keeps its level as charge into the next step, so a latch whose inputs are cut off by the
-    last step holds what the steps before it wrote.
+    last step holds what the steps before it wrote. Nodes in loose keep no charge from step to step.
     """
     if not steps:
         raise GraphError(f"{circuit.top}: no input steps to evaluate")
@@ -236,7 +259,8 @@ def evaluate_steps(circuit, rails, steps, stored=None, weak=frozenset(), unknown
         missing = [port for port in unknown if port not in step]
         values = evaluate(circuit, rails, step, kept, weak, missing, sized)
         inputs = set(rails) | set(step) | set(missing)
-        kept = {node: level for node, level in values.items() if level in (0, 1) and node not in inputs}
+        kept = {node: level for node, level in values.items()
+                if level in (0, 1) and node not in inputs and node not in loose}
     return values
 
 
@@ -374,7 +398,7 @@ class Leaf:
 
 
 def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozenset(), hold=None, limit=4096,
-                budget=None):
+                budget=None, domains=None):
     """Every combination of the side inputs, as cubes grouped by the levels they leave near the pin.
 
     The combinations are split one input at a time, in the given order and then in the side's, with
@@ -386,6 +410,10 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
     last, each alone, as (cubes, decided) pairs, and the count of evaluations. Once budget evaluations
     are spent, every cube still undecided runs as one. Cubes in which the cell
     itself holds the pin at a level, with the pin left open, form one group for each level.
+
+    A node's key is its level and its voltage class: the domain its strongest drive comes from
+    (domains maps rails and inputs to a domain, such as their supply voltage) and whether a
+    transistor of the other polarity passed it, so a full level and one a threshold short differ.
     """
     checked_side(circuit, rails, pin, side, held)
     unknown_order = [port for port in order if port not in side and HOLD_MARK not in port]
@@ -409,12 +437,24 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
         return [name for name in names if name not in cube]
 
     evaluations = [0]
+    domains = dict(domains or {})
+    support = Support(circuit, rails)
 
-    def run(levels, unknown, stored):
+    # charge that the preamble leaves on the pin's own channel does not drive it
+    own = support.groups[support.home[pin]]
+
+    def run(levels, unknown, stored, classes=None):
         evaluations[0] += 1
-        values = evaluate(circuit, rails, levels, stored, weak, unknown, sized=True, floating=True)
+        values = evaluate(circuit, rails, levels, stored, weak, unknown, sized=True, floating=True, classes=classes)
         fixed = set(rails) | set(levels) | set(unknown)
         return values, {node: value for node, value in values.items() if value in (0, 1) and node not in fixed}
+
+    def classed(values, classes, node):
+        level = values[node]
+        if level not in (0, 1):
+            return level
+        origin, passed = classes[node]
+        return level, domains.get(origin, origin) if level else None, passed
 
     def key(cube):
         free = [port for port in side if port not in cube]
@@ -437,19 +477,20 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
             _, kept = run(first, first_unknown, None)
             _, kept = run({**first, hold.port: hold.level}, first_unknown, kept)
         # where the cell itself holds the pin, in every combination of the cube, there is nothing to split
-        alone, _ = run(levels, free, kept)
+        alone, _ = run(levels, free, {node: level for node, level in (kept or {}).items() if node not in own})
         if alone[pin] in (0, 1):
             return ("driven", alone[pin]), set()
 
         # the pin goes low, high and low again, so a latch the pin itself opens keeps what it saw
         _, kept = run({**levels, pin: 0}, free, kept)
-        high, kept = run({**levels, pin: 1}, free, kept)
-        low, _ = run({**levels, pin: 0}, free, kept)
-        states = [tuple(low[node] for node in nodes), tuple(high[node] for node in nodes)]
+        high_classes, low_classes = {}, {}
+        high, kept = run({**levels, pin: 1}, free, kept, high_classes)
+        low, _ = run({**levels, pin: 0}, free, kept, low_classes)
+        states = [tuple(classed(low, low_classes, node) for node in nodes),
+                  tuple(classed(high, high_classes, node) for node in nodes)]
         undecided = {node for node in nodes if low[node] is None or high[node] is None}
         return (None if undecided else tuple(states)), undecided
 
-    support = Support(circuit, rails)
     known = {}
 
     def looked_up(cube):
