@@ -34,9 +34,9 @@ sky130_fd_io__top_gpio_ovtv2 has no shipped Liberty. It is to take its corners f
 
 The side inputs of a pin come from the device graph (imprint_pins/graph.py): the ports that drive a gate in the pin's region, traced back to the ports. The region takes in the devices channel-connected to the pin through pass devices and resistors, so a transmission gate's enable and a latch's clock are side inputs (tests/test_graph.py::test_transmission_gate_enable, test_latch_clock_and_data), and a latched control is stored state that each probe sets in its own preamble. Each combination of them is one probe, in Gray-code order, and the held inputs keep the table's levels. Only the side inputs name the state in the results.
 
-A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. Three nfets in series against one pfet are therefore a fight (tests/test_grouping.py::test_series_stack_against_a_pull_up). The drive to the other level counts only its strongest path, not the sum of parallel fingers, so a node can still be called decided where ngspice puts it between the rails (imprint-pins:review:stack_and_fingers). A node cut off from every driver floats and keeps its charge. The key of a combination is the levels of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth (1 on gpiov2). The key holds logic levels only, so a node at a full level and one at a level passed through the other polarity, or at 1.8 V against 3.3 V, share a key (imprint-pins:review:voltage_levels). The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
+A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. Three nfets in series against one pfet are therefore a fight (tests/test_grouping.py::test_series_stack_against_a_pull_up). The drive to the other level counts only its strongest path, not the sum of parallel fingers, so a node can still be called decided where ngspice puts it between the rails (imprint-pins:review:stack_and_fingers). A node cut off from every driver floats and keeps its charge. The key of a combination is the voltage class of each of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth (1 on gpiov2). A decided node's class is its level, the supply its strongest drive comes from (for a 1, the rail's or input's voltage from the header, so 1.8 V and 3.3 V differ) and whether a transistor of the other polarity passed it on the way, a threshold voltage short of the rail; an undecided node is undecided and a floating one Z (tests/test_key.py). The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
 
-The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
+The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. Only a path to a rail or an input drives it: the charge that a preamble step left on the pin's own channel, where the pin was set to the bench's first level, does not. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
 
 Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once (tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold, six cases). A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. The measured pin's own latched level is the bench's first level, 0, so its states with a latched 1 are not measured (imprint-pins:review:own_latched_level). The operating points of the static currents take each source's final level with the hold set, so the latches in them hold whatever the solver finds while the transient starts from the latches that the preamble wrote (imprint-pins:review:hold_operating_point). The report lists each group's cubes in PAD__CORNER_groups.md.
 
@@ -147,4 +147,18 @@ PAD has 19 side inputs, so 2^18 combinations out of hold and 2^18 times 2^12 und
 
 Every written figure but one is below the shipped value, so the shipped values are optimistic for min analysis. HLD_H_N falling reads 5.123 fF against 5.053 fF shipped, optimistic for max by 1.4%. PAD reads 571.6 to 608.3 fF against 1117 fF shipped, and PAD_A_* fall back to the header's default of 0 and read the same as PAD, so their default is optimistic for max. The kit median error is 62.9%.
 
+### PAD's largest group
+
 Two members of PAD's largest group, 905,969,664 combinations under hold, read 608.3 fF and 571.8 fF, 6.2% apart, so the merging of that group does not hold at depth 1 (design review V3 and G2); the second largest agrees within 0.0001%, and the third was not compared, because one member failed. The bench gate misses on one state of PAD_A_ESD_1_H (DM=000, OE_N low, ENABLE_VDDIO low) by 10.9%. 50 states fail a bench check: 14 of PAD and 12 of each other alias member with the driver latched on under hold, whose charge has the wrong sign, and the two stopped runs. The pad stands on signoff/pending with these figures.
+
+The two members differ in ENABLE_H (0 in the smaller, 1 in the larger) and ENABLE_VDDIO, with every latched control at its live level. Both were run again with the charge bench of commit b52bc04 (run diag, outside the repository: 571.8 and 608.3 fF, C1 382.3 and 385.6 fF, C2 761.4 and 831.1 fF rising), and every node of PAD's region was saved just before the rising edge (PAD low) and before the falling edge (PAD high). They differ only in the input buffer of the VDDIO domain, Xipath_q0/XI106:
+
+| Node | ENABLE_H low, PAD low / high (V) | ENABLE_H high, PAD low / high (V) |
+|---|---|---|
+| Xbuf_q0/fbk2, Xbuf_q0/net103 (hysteresis feedback) | 0.41 / -0.34 | 3.30 / 3.30 |
+| Xbuf_q0/in_b | 2.03 / 0.00 | 3.30 / 0.00 |
+| Xbuf_q0/fbk | 0.41 / 0.00 | 2.26 / 0.00 |
+| Xbuf_q0/net138 | 2.61 / 1.03 | 3.30 / 3.30 |
+| out_vddio | 0.00 / 0.00 | 0.00 / 3.30 |
+
+With ENABLE_H low the buffer is off and its feedback nodes float, and with ENABLE_H high it follows PAD, so its Miller charge adds to C2, above the threshold. fbk2, net103, in_b and fbk are near nodes of PAD at depth 1, and the switch-level evaluation reads them Z and 0 in the first member and 1 in the second. The key still merged the two, because every cube under hold was keyed as driven at 0 before its near nodes were read: the preamble sets PAD to the bench's first level with the hold released, the charge that step leaves on PAD's own resistor network (the ESD and alias resistors) was kept into the step with PAD open, and the evaluation read that charge as the pad holding PAD low. The sample of that "driven" group was then not found driven by the plan's own check, so it ran, for all 13 cubes under hold. The key now ignores charge on the pin's own channel when it asks whether the pad drives the pin, and the two members fall in different groups (tests/test_key.py::test_gpiov2_members_that_read_571_and_608_ff_fall_apart).
