@@ -60,15 +60,19 @@ class Edges:
     def stop(self):
         return self.fall[2]
 
-    def wave(self, swing, thresholds=None):
+    def wave(self, swing, thresholds=None, head=None):
         """PWL points; each ramp is cut into equal pieces, which ngspice takes as breakpoints.
 
         The breakpoints hold the time step to a fraction of the ramp where the cell switches, and
         leave it free to grow while the pin is still. One of them lies on each edge's input
-        threshold, so a time step falls exactly on the split between C1 and C2.
+        threshold, so a time step falls exactly on the split between C1 and C2. head is the pin's
+        own preamble as (time, volts) points, which must end at 0 V before the first edge.
         """
         thresholds = thresholds or {"rise": 0.5, "fall": 0.5}
-        points = [(0.0, 0.0)]
+        points = list(head or [(0.0, 0.0)])
+        if points[-1][1] != 0.0 or points[-1][0] >= self.edge(0)[0]:
+            raise DeckError(f"the pin's preamble ends at {points[-1][1]:g} V at {points[-1][0]:g} s, not at 0 V "
+                            f"ahead of the first edge at {self.edge(0)[0]:g} s")
         level = 0.0
         for index in range(4):
             start, ramp_end, _ = self.edge(index)
@@ -176,6 +180,25 @@ def preamble_lines(job, probe, ramp):
     return lines
 
 
+def pin_preamble(probe, ramp):
+    """Points of the pin's own source through a preamble that latches the pin's level, or None.
+
+    The pin follows the preamble's steps like a side input and then returns to 0 V, the bench's
+    first level, at the step where the side inputs take the state's levels.
+    """
+    if not probe.preamble or probe.pin not in probe.preamble[0]:
+        return None
+    level = probe.preamble[0][probe.pin]
+    points = [(0.0, level)]
+    for number, step in enumerate(probe.preamble[1:] + [{probe.pin: 0}], start=1):
+        wanted = step.get(probe.pin, level)
+        if wanted != level:
+            time = number * PREAMBLE_STEP
+            points += [(time, level), (time + ramp, wanted)]
+            level = wanted
+    return [(time, value * probe.swing) for time, value in points]
+
+
 def supply_lines(job):
     lines = []
     for port, volts in sorted(job.supplies.items()):
@@ -195,7 +218,8 @@ def render(job, models, section):
     for probe in job.probes:
         text = probe_template.substitute(
             n=probe.index, ports=port_nodes(job, probe), cell=job.cell,
-            wave=job.edges.wave(probe.swing, thresholds), ohms=f"{probe.ohms:.9g}",
+            wave=job.edges.wave(probe.swing, thresholds, pin_preamble(probe, job.edges.ramp)),
+            ohms=f"{probe.ohms:.9g}",
         ).rstrip()
         probes.append("\n".join([text] + deck_lines(probe) + preamble_lines(job, probe, job.edges.ramp)))
     saves = " ".join(f"v(p{p.index}) i(v{p.index}) v(q{p.index})" + (f" v(k{p.index})" if p.known else "")

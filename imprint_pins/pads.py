@@ -215,15 +215,19 @@ def cube_text(cube):
     return " ".join(f"{port}={level}" for port, level in cube.items()) or "any combination"
 
 
-def representative(cube, side, held, hold):
-    """Levels of one combination of a cube: each input the cube leaves free at its held level, else 0."""
+def representative(cube, side, held, hold, pin=None):
+    """Levels of one combination of a cube: each input the cube leaves free at its held level, else 0.
+
+    Under hold, a pin that is latched itself is driven to its own level from before the hold (0 unless
+    the cube sets it) while the preamble writes the latches.
+    """
     levels = {port: cube.get(port, held.get(port, 0)) for port in side}
     stored, preamble = {}, []
     if hold is not None and hold.port not in side and held.get(hold.port) == hold.level:
         raise PadError(f"{hold.port} is held at its holding level, so no preamble can write the latches")
     if hold is not None and levels.get(hold.port, held.get(hold.port)) == hold.level:
         before = {port: cube.get(port + HOLD_MARK, held.get(port, 0))
-                  for port in hold.latched if port in side}
+                  for port in hold.latched if port in side or port == pin}
         if before:
             stored = {port + HOLD_MARK: level for port, level in before.items()}
             preamble = [{**levels, hold.port: 1 - hold.level, **before}, {**levels, **before}]
@@ -232,7 +236,8 @@ def representative(cube, side, held, hold):
 
 def driven(circuit, rails, pin, levels, preamble):
     """The level the pad itself puts on the pin with the pin left open, after the preamble, or None."""
-    steps = [{port: level for port, level in step.items() if port != pin} for step in preamble + [levels]]
+    # the pin keeps the level a preamble drives it to while the latches are written, and is open after
+    steps = preamble + [{port: level for port, level in levels.items() if port != pin}]
     value = evaluate_steps(circuit, rails, steps, sized=True)[pin]
     return value if value in (0, 1) else None
 
@@ -246,11 +251,14 @@ def pin_groups(task):
         return error
 
 
-def combination_count(cube, side, hold):
-    """Combinations of side inputs and, under hold, of the latched levels from before it, that a cube stands for."""
+def combination_count(cube, side, hold, pin=None):
+    """Combinations of side inputs and, under hold, of the latched levels from before it, that a cube stands for.
+
+    A latched pin's own level from before the hold counts as a latched level.
+    """
     if hold is None or hold.port not in side or cube.get(hold.port) == 1 - hold.level:
         return 2 ** sum(port not in cube for port in side)
-    before = 2 ** sum(port + HOLD_MARK not in cube for port in hold.latched if port in side)
+    before = 2 ** sum(port + HOLD_MARK not in cube for port in hold.latched if port in side or port == pin)
     free = 2 ** sum(port not in cube for port in side if port != hold.port)
     if hold.port in cube:
         return free * before
@@ -260,12 +268,12 @@ def combination_count(cube, side, hold):
     return free * (1 + before)
 
 
-def other_members(members, side, held, hold):
+def other_members(members, side, held, hold, pin=None):
     """Further combinations of a group, in turn: the other cubes' samples, then the first cube's with one free
     input flipped."""
     for cube in members[1:]:
-        yield representative(cube, side, held, hold)
-    levels, stored, preamble = representative(members[0], side, held, hold)
+        yield representative(cube, side, held, hold, pin)
+    levels, stored, preamble = representative(members[0], side, held, hold, pin)
     for port in side:
         if port not in members[0] and (hold is None or port != hold.port):
             flipped = {**levels, port: 1 - levels[port]}
@@ -275,9 +283,9 @@ def other_members(members, side, held, hold):
             yield flipped, stored, steps
 
 
-def second_member(members, side, held, hold, first, undriven):
+def second_member(members, side, held, hold, first, undriven, pin=None):
     """Another combination of a group, not the first and one the pad does not drive, or None."""
-    for levels, stored, preamble in other_members(members, side, held, hold):
+    for levels, stored, preamble in other_members(members, side, held, hold, pin):
         if (levels, stored) != first and undriven(levels, preamble):
             return levels, stored, preamble
     return None
@@ -310,13 +318,13 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         # a cube out of hold needs no preamble, and one that fixes fewer inputs sits nearer the held levels
         first = min(members, key=lambda cube: (hold is not None and cube.get(hold.port) == hold.level, len(cube)))
         members = [first] + [cube for cube in members if cube is not first]
-        levels, stored, preamble = representative(members[0], side, held, table.hold)
-        combinations = sum(combination_count(cube, side, hold) for cube in members)
+        levels, stored, preamble = representative(members[0], side, held, table.hold, pin)
+        combinations = sum(combination_count(cube, side, hold, pin) for cube in members)
         level = holds(levels, preamble)
         if level is not None and not decided:
             # an undecided cube may hold combinations that are not driven; one of them stands in as its sample
             trial = second_member(members[:1], side, held, hold, (levels, stored),
-                                  lambda levels, preamble: holds(levels, preamble) is None)
+                                  lambda levels, preamble: holds(levels, preamble) is None, pin)
             if trial is not None:
                 (levels, stored, preamble), level = trial, None
         state = state_name({**levels, **stored})
@@ -342,10 +350,11 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
             plan.sampled.append(f"{pin}: one run stands for {combinations} undecided combinations")
         plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
         entries.append((state, [cube_text(cube) for cube in members], alone))
-        measured.append((sum(combination_count(cube, side, hold) for cube in members), state, members,
+        measured.append((sum(combination_count(cube, side, hold, pin) for cube in members), state, members,
                          (levels, stored)))
     plan.groups[pin] = entries
-    plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in groups for cube in members)
+    plan.combinations[pin] = sum(combination_count(cube, side, hold, pin) for members, _ in groups
+                                 for cube in members)
 
     # further members of the largest groups run as probes of their own, to be held against the first
     if len(measured) < twins:
@@ -353,7 +362,7 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
 
     for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
         other = second_member(members, side, held, hold, first,
-                              lambda levels, preamble: holds(levels, preamble) is None)
+                              lambda levels, preamble: holds(levels, preamble) is None, pin)
         if other is None:
             raise PadError(f"{view.name} {pin}: group {state} has no second combination that the pad does not drive")
         levels, stored, preamble = other
@@ -373,11 +382,11 @@ def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
         except StateError as error:
             raise PadError(f"{view.name} {pin}: {error}") from None
         missing = [port for port in side if port not in cube]
-        extra = [port for port in cube if port.removesuffix(HOLD_MARK) not in side]
+        extra = [port for port in cube if port.removesuffix(HOLD_MARK) not in side and port != pin + HOLD_MARK]
         if missing or extra:
             raise PadError(f"{where}: " + (f"side input {missing[0]} has no level" if missing
                                            else f"{extra[0]} is not a side input of {pin}"))
-        levels, stored, preamble = representative(cube, side, held, table.hold)
+        levels, stored, preamble = representative(cube, side, held, table.hold, pin)
         if state_name({**levels, **stored}) != name:
             raise PadError(f"{where}: the plan reads it as {state_name({**levels, **stored})}")
         level = driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble])
@@ -464,7 +473,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         tasks = []
         for pin, side, held in [entry for entry in deferred if entry[0] not in held_only]:
             rest = {port: level for port, level in held.items() if port not in side and port != pin}
-            order = [name for name in table.order if name.removesuffix(HOLD_MARK) in side]
+            order = [name for name in table.order if name.removesuffix(HOLD_MARK) in side or name == pin + HOLD_MARK]
             tasks.append((circuit, rails, pin, side, rest, order, table.depth, table.hold, table.budget))
         with Pool(max(1, min(workers, len(tasks)))) as pool:
             for (pin, _, _), found in zip([entry for entry in deferred if entry[0] not in held_only],

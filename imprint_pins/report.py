@@ -251,8 +251,8 @@ def check_timing(timing, pad, corner):
     return {"run": run.strip(), "cpu_s": float(timing["cpu_s"]), "wall_s": float(timing["wall_s"])}
 
 
-def cube_levels(cube, side, where):
-    """The levels a cube fixes, as a dict of input to 0 or 1."""
+def cube_levels(cube, side, where, pin=None):
+    """The levels a cube fixes, as a dict of input to 0 or 1; a latched pin's own level may stand among them."""
     if cube == ANY:
         return {}
     if not isinstance(cube, str) or not cube.split():
@@ -262,7 +262,7 @@ def cube_levels(cube, side, where):
         name, _, level = term.partition("=")
         if not name or level not in ("0", "1"):
             raise ReportError(f"{where} has cube {cube!r}, and {term!r} is not an input at 0 or 1")
-        if name not in side and not (name.endswith(HOLD_MARK) and name.removesuffix(HOLD_MARK) in side):
+        if name not in side and not (name.endswith(HOLD_MARK) and name.removesuffix(HOLD_MARK) in [*side, pin]):
             raise ReportError(f"{where} has cube {cube!r}, which names {name}, not a side input of the pin")
         if name in levels:
             raise ReportError(f"{where} has cube {cube!r}, which names {name} twice")
@@ -316,7 +316,7 @@ def check_groups(plan, pins, pad, corner):
                                   f"with a blank reason")
             parsed = []
             for cube in members:
-                levels = cube_levels(cube, plan.side[pin], f"{where}, group of pin {pin} at state {state},")
+                levels = cube_levels(cube, plan.side[pin], f"{where}, group of pin {pin} at state {state},", pin)
                 for other_state, other_cube, other_levels in cubes:
                     if overlap(levels, other_levels):
                         raise ReportError(f"{where} has overlapping cubes of pin {pin}: {cube!r} at state "
@@ -329,15 +329,15 @@ def check_groups(plan, pins, pad, corner):
     return checked
 
 
-def combinations(levels, side, hold=None):
-    return combination_count(levels, side, hold)
+def combinations(levels, side, hold=None, pin=None):
+    return combination_count(levels, side, hold, pin)
 
 
-def every_combination(side, hold=None):
+def every_combination(side, hold=None, pin=None):
     """Side-input combinations of a pin, with the latched levels from before a hold counted under it."""
     if hold is None or hold.port not in side:
         return 2 ** len(side)
-    latched = sum(port in side for port in hold.latched)
+    latched = sum(port in side or port == pin for port in hold.latched)
     return 2 ** (len(side) - 1) * (1 + 2 ** latched)
 
 
@@ -503,8 +503,8 @@ def group_lines(groups, plan, link):
     for pin, found in groups.items():
         side = plan.side[pin]
         hold = getattr(plan, "hold", None)
-        count = sum(combinations(levels, side, hold) for _, parsed, _ in found for _, levels in parsed)
-        rows.append([pin, f"{count:,}", f"{every_combination(side, hold):,}", str(len(found)),
+        count = sum(combinations(levels, side, hold, pin) for _, parsed, _ in found for _, levels in parsed)
+        rows.append([pin, f"{count:,}", f"{every_combination(side, hold, pin):,}", str(len(found)),
                      str(sum(alone.startswith("undecided") for _, _, alone in found))])
     return lines + table(["Pin", "Combinations in groups", "Side-input combinations", "Groups", "Run alone"],
                          rows)
@@ -539,7 +539,7 @@ def groups_file_lines(groups, plan, title, report):
         lines += [f"## {pin}", "", f"Side inputs: {', '.join(side) or 'none'}.", ""]
         rows = []
         for index, (state, parsed, alone) in enumerate(found, start=1):
-            count = sum(combinations(levels, side, getattr(plan, "hold", None)) for _, levels in parsed)
+            count = sum(combinations(levels, side, getattr(plan, "hold", None), pin) for _, levels in parsed)
             for place, (cube, _) in enumerate(parsed):
                 if place == 0:
                     rows.append([str(index), measured_state(state), str(len(parsed)), f"{count:,}", cube,

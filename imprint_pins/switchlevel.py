@@ -382,7 +382,7 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
     the pin. A cube that is decided with inputs still unknown stands for every combination of them.
     A combination still undecided with every input set runs alone. With a hold input at its holding
     level, the latched inputs also take the levels they had before the hold (PORT@hold), which a first
-    step writes into the latches. Returns the groups, each a list of cubes, the undecided combinations
+    step writes into the latches, and so does the pin where it is latched itself. Returns the groups, each a list of cubes, the undecided combinations
     last, each alone, as (cubes, decided) pairs, and the count of evaluations. Once budget evaluations
     are spent, every cube still undecided runs as one. Cubes in which the cell
     itself holds the pin at a level, with the pin left open, form one group for each level.
@@ -393,6 +393,7 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
         raise GraphError(f"{circuit.top}: splitting order names {unknown_order[0]}, not a side input")
     nodes = near_nodes(circuit, rails, pin, depth)
     latched = [port for port in (hold.latched if hold else ()) if port in side]
+    own = hold is not None and pin in hold.latched
     holding_known = hold is not None and hold.port in held and held[hold.port] == hold.level
 
     def holding(cube):
@@ -403,7 +404,7 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
         return holding_known
 
     def variables(cube):
-        before = [hold.before(port) for port in latched] if holding(cube) else []
+        before = [hold.before(port) for port in latched + ([pin] if own else [])] if holding(cube) else []
         names = [name for name in order if name in side or name in before]
         names += [name for name in side + before if name not in names]
         return [name for name in names if name not in cube]
@@ -421,11 +422,12 @@ def cube_groups(circuit, rails, pin, side, held, order=(), depth=1, weak=frozens
         levels = {**held, **{port: cube[port] for port in side if port in cube}}
         kept = None
         if holding(cube):
-            # the latches are written with the hold released and the pin at the bench's first level, then
-            # the hold is set before the latched inputs move to their own levels, as the deck's preamble does
+            # the latches are written with the hold released and the pin at the bench's first level, or at its
+            # own latched level where it is latched, then the hold is set before the latched inputs move to
+            # their own levels and the pin back to the first level, as the deck's preamble does
             first = {**levels, hold.port: 1 - hold.level, pin: 0}
             first_unknown = list(free)
-            for port in latched:
+            for port in latched + ([pin] if own else []):
                 before = cube.get(hold.before(port))
                 first.pop(port, None)
                 if before is None:
