@@ -7,6 +7,7 @@ from .curve import (FEMTO, INTEGRATOR, NO_BRANCHES, MeasureError, charge_resolut
                     current_resolution, divider_level, late_branches, near_charge, predict, probe_vectors)
 from .decks import render
 from .known import line_through, split_static
+from .rawfile import RawError
 
 
 class NotSettled(MeasureError):
@@ -259,6 +260,37 @@ def predicted(job, probe, time, volts, charge, edges, static, edge, late=True, c
         raise MeasureError(f"{edge}: Cpred: {error}") from None
 
 
+def settled_currents(vectors, probe, edges, sense, where):
+    """Pin currents (A, into the pin) at the ends of the settle windows ahead of the measured rise and fall.
+
+    There the pin has been low, then high, for a whole window, and the latches hold what the preamble
+    wrote. An operating point at the same levels solves the latches afresh and may find the other
+    state. A known resistor's sense current, from the operating points, is taken off as in the op.
+    """
+    name = f"i(v{probe.index})"
+    if name not in vectors:
+        raise RawError(f"{where}: vector {name} is not in the raw file")
+    # the deck gives its breakpoints to nine digits, so the ramp may start a rounding ahead of the window's end
+    slack = 1e-6 * edges.window
+    at = -np.interp([edges.rise[0] - slack, edges.fall[0] - slack], vectors["time"], vectors[name])
+    if not np.all(np.isfinite(at)):
+        raise MeasureError(f"{where}: pin current is not a number at the ends of the settle windows")
+    if sense is not None:
+        at = at - np.asarray(sense)
+    return float(at[0]), float(at[1])
+
+
+def static_currents(vectors, probe, edges, static, where):
+    """Static pin currents (low, high), the sense currents, and where the static currents came from.
+
+    A probe with a preamble takes them from the transient, every other probe from its operating points.
+    """
+    currents, sense = split_static(static[probe.index])
+    if not probe.preamble:
+        return currents, sense, "op"
+    return settled_currents(vectors, probe, edges, sense, where), sense, "transient"
+
+
 def measure(job, vectors, static, edges, limits):
     thresholds = {edge: job.corner.header.threshold(edge) for edge in ("rise", "fall")}
     rows = []
@@ -266,7 +298,7 @@ def measure(job, vectors, static, edges, limits):
     for probe in job.probes:
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}"
         time, volts, charge, *removed = probe_vectors(vectors, probe, where, ["v(k{n})"] if probe.known else [])
-        currents, sense = split_static(static[probe.index])
+        currents, sense, source = static_currents(vectors, probe, edges, static, where)
         try:
             results = measure_probe(time, volts, charge, edges, probe.swing, thresholds, limits, currents)
             conductance = None
@@ -307,6 +339,9 @@ def measure(job, vectors, static, edges, limits):
                 "swing_v": probe.swing,
                 "known_ohm": 1 / conductance[0] if conductance else math.nan,
                 "removed_fc": removed_charge(time, removed, span) / FEMTO,
+                "static_source": source,
+                "static_low_na": currents[0] * 1e9,
+                "static_high_na": currents[1] * 1e9,
             })
     if unsettled:
         needed, message = max(unsettled, key=lambda item: item[0])

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .charge import removed_charge
+from .charge import removed_charge, static_currents
 from .curve import (FEMTO, MeasureError, charge_resolution, crossing_time, current_resolution, edge_name,
                     finite_vectors, probe_vectors, time_resolution)
 from .decks import render
@@ -166,8 +166,9 @@ def measure(job, vectors, static):
         where = f"{job.cell} {probe.pin} [{probe.state}] at {job.corner.name}, resistor bench"
         extra = ["v(s{n})"] + (["v(k{n})"] if probe.known else [])
         time, volts, charge, source, *removed = probe_vectors(vectors, probe, where, extra)
-        (low, high), sense = split_static(static[probe.index])
-        siemens = known_conductance(probe, (low, high), sense, where) if probe.known else 0.0
+        # the known resistor is solved from the operating points, whose pin currents also carry it
+        siemens = known_conductance(probe, *split_static(static[probe.index]), where) if probe.known else 0.0
+        (low, high), _, origin = static_currents(vectors, probe, edges, static, where)
         ohms = probe.ohms if siemens == 0 else 1 / (1 / probe.ohms + siemens)
         for edge, span, currents in (("rise", edges.rise, (low, high)), ("fall", edges.fall, (high, low))):
             try:
@@ -192,6 +193,9 @@ def measure(job, vectors, static):
                 "swing_v": result.levels[1] - result.levels[0],
                 "known_ohm": 1 / siemens if siemens else math.nan,
                 "removed_fc": removed_fc,
+                "static_source": origin,
+                "static_low_na": low * 1e9,
+                "static_high_na": high * 1e9,
             })
     return rows
 

@@ -3,7 +3,8 @@ from pathlib import Path
 import pandas as pd
 
 COLUMNS = ["job", "cell", "pin", "corner", "state", "edge", "bench", "c_ff", "c1_ff", "c2_ff", "cpred_ff",
-           "settled_ff", "r_ohm", "t50_ps", "q_fc", "correction_pct", "window_ns", "swing_v", "known_ohm", "removed_fc"]
+           "settled_ff", "r_ohm", "t50_ps", "q_fc", "correction_pct", "window_ns", "swing_v", "known_ohm", "removed_fc",
+           "static_source", "static_low_na", "static_high_na"]
 KEY = ["cell", "pin", "state", "edge", "corner", "bench"]
 
 
