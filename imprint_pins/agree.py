@@ -3,6 +3,8 @@ import re
 
 import pandas as pd
 
+from .states import StateError, parse_held, short_state
+
 KEY = ["cell", "pin", "state", "edge", "corner", "bench"]
 FIGURES = ["c_ff", "cpred_ff", "settled_ff"]
 
@@ -72,18 +74,32 @@ def compare_runs(first, second, limit_pct, cells=None):
 FIGURE = re.compile(r"(?P<value>[0-9.eE+-]+) \((?P<state>.+), (?P<edge>rise|fall)\)")
 
 
+class Figures(dict):
+    """Figures by (pin, state, edge), with the held levels that each pin's states leave out, by pin."""
+
+    def __init__(self):
+        super().__init__()
+        self.held = {}
+
+
 def report_figures(text, where):
     """The smallest and largest figure of every pin table in a pad report, by (pin, state, edge), in fF.
 
     A pin table is the first table under a pin's heading; its rows are rise_capacitance, fall_capacitance
-    or capacitance, each with its smallest and largest figure and the state and edge that set it.
+    or capacitance, each with its smallest and largest figure and the state and edge that set it. A line of
+    held levels under the heading means the states are written short, against those levels.
     """
-    figures, pin, header = {}, None, None
+    figures, pin, header = Figures(), None, None
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("## "):
             pin, header = None, None
         elif line.startswith("### "):
             pin, header = line[4:].strip(), None
+        elif pin and line.startswith("Held levels"):
+            try:
+                figures.held[pin] = parse_held(line.strip())
+            except StateError as error:
+                raise AgreeError(f"{where}:{number}: {error}") from None
         elif pin and line.startswith("| Figure |"):
             header = [cell.strip() for cell in line.strip("|").split("|")]
         elif pin and header and line.startswith("| ") and not line.startswith("|---"):
@@ -136,11 +152,19 @@ def compare_report(figures, frame, cell, limit_pct):
     if unknown:
         raise AgreeError(f"the report gives no figures of {cell} {unknown[0]}")
     misses, compared = [], 0
+    held = getattr(figures, "held", {})
     for (pin, state, edge), value in sorted(figures.items()):
         if pin not in pins:
             continue
-        matches = rows[(rows.index.get_level_values("pin") == pin) & (rows.index.get_level_values("state") == state)
-                       & (rows.index.get_level_values("edge") == edge)]
+        # a short state stands for the run's states that read the same against the pin's held levels
+        own = rows[(rows.index.get_level_values("pin") == pin) & (rows.index.get_level_values("edge") == edge)]
+        names = list(own.index.get_level_values("state"))
+        if pin in held:
+            try:
+                names = [short_state(name, held[pin]) for name in names]
+            except StateError as error:
+                raise AgreeError(f"the run's {cell} {pin}: {error}") from None
+        matches = own[[name == state for name in names]]
         if len(matches) != 1:
             raise AgreeError(f"the run has {len(matches)} charge rows of {cell} {pin} [{state}] {edge}, not one")
         measured = float(matches.iloc[0]["c_ff"])

@@ -69,6 +69,7 @@ class PadPlan:
     hold: Hold | None = None
     known: list = field(default_factory=list)
     conditions: list = field(default_factory=list)
+    held: dict = field(default_factory=dict)
 
     def unmeasured(self):
         """Pins with no measured combination at all, each with the reason of its first listed row."""
@@ -424,7 +425,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         for port in members:
             partner[port] = members
     check_table(view, table, circuit.ports, partner)
-    plan = PadPlan([], aliases=groups, hold=table.hold if table.grouped else None)
+    plan = PadPlan([], aliases=groups, hold=table.hold if table.grouped else None, held=dict(table.held))
     wired = {node for device in circuit.devices for node in device.terminals.values()}
     skipped, deferred = [], []
     channels = components(circuit, rails)

@@ -10,6 +10,7 @@ import pandas as pd
 from matplotlib.ticker import MaxNLocator
 
 from .pads import combination_count
+from .states import held_line, short_state
 from .switchlevel import HOLD_MARK
 from .compare import COMPARISONS, EDGES, SHIPPED_COLUMNS
 
@@ -60,6 +61,25 @@ def cell(text):
 
 def measured_state(state):
     return "no side input" if state == "-" else state
+
+
+def pin_held(plan, pin):
+    """The pad mode table's held levels that a state of the pin can name, in the table's order, or None."""
+    held = getattr(plan, "held", None)
+    if not held:
+        return None
+    hold = getattr(plan, "hold", None)
+    named = set(plan.side.get(pin, [])) | ({pin} if hold is not None and pin in hold.latched else set())
+    return {name: level for name, level in held.items() if name in named}
+
+
+def state_words(plan, pin):
+    """How the report writes a state of the pin: only the levels that differ from the held ones, where the plan
+    has them."""
+    held = pin_held(plan, pin)
+    if held is None:
+        return measured_state
+    return lambda state: short_state(state, held)
 
 
 def table(header, rows):
@@ -177,6 +197,9 @@ def check_plan(plan, pins, pad, corner):
     for pin in pins:
         if pin not in plan.side:
             raise ReportError(f"{where} gives no side inputs for pin {pin}")
+    held = getattr(plan, "held", None) or {}
+    if not isinstance(held, dict) or any(isinstance(level, bool) or level not in (0, 1) for level in held.values()):
+        raise ReportError(f"{where} has held levels {held!r}, not a table of inputs at 0 or 1")
     probed = sorted({row.pin for row in plan.rows} - set(pins))
     if probed:
         raise ReportError(f"{where} measures pin {probed[0]}, which has no comparison row")
@@ -343,7 +366,7 @@ def every_combination(side, hold=None, pin=None):
 
 # sections
 
-def figure_lines(rows):
+def figure_lines(rows, say=measured_state):
     lines = []
     for row in rows.itertuples():
         shipped = number(row.shipped_ff)
@@ -352,9 +375,9 @@ def figure_lines(rows):
         error = "unbounded (shipped 0)" if row.error_pct == math.inf else number(row.error_pct)
         lines.append([
             row.figure, shipped, number(row.written_ff), error,
-            f"{number(row.smallest_ff)} ({measured_state(row.smallest_state)}, {row.smallest_edge})",
+            f"{number(row.smallest_ff)} ({say(row.smallest_state)}, {row.smallest_edge})",
             number(row.average_ff),
-            f"{number(row.largest_ff)} ({measured_state(row.largest_state)}, {row.largest_edge})",
+            f"{number(row.largest_ff)} ({say(row.largest_state)}, {row.largest_edge})",
             "yes" if row.optimistic_max else "no", "yes" if row.optimistic_min else "no",
         ])
     header = ["Figure", "Shipped (fF)", "Written (fF)", "Error (%)", "Smallest (fF)", "Average (fF)",
@@ -369,14 +392,14 @@ def widest(rows, measured, reference):
     return ordered.iloc[0]
 
 
-def gate_lines(rows):
+def gate_lines(rows, say=measured_state):
     lines = []
     edges = set(rows["edge"])
     for edge in [edge for edge in EDGES if edge in edges] + sorted(edges - set(EDGES)):
         part = rows[rows["edge"] == edge]
         for _, measured, reference in COMPARISONS:
             row = widest(part, measured, reference)
-            lines.append([edge, f"{NAMES[measured]} against {NAMES[reference]}", measured_state(row["state"]),
+            lines.append([edge, f"{NAMES[measured]} against {NAMES[reference]}", say(row["state"]),
                           number(row["cr_ff"]), number(row["cpred_ff"]), number(row["c_ff"]),
                           number(row["settled_ff"]), percent(row["cr_vs_c_pct"]).rstrip("%"),
                           "passed" if bool(row["passed"]) else "failed"])
@@ -385,7 +408,7 @@ def gate_lines(rows):
     return table(header, lines)
 
 
-def pin_lines(comparison, gates, pins):
+def pin_lines(comparison, gates, pins, plan=None):
     lines = ["## Written against shipped, CR beside C", "",
              "A shipped value below the largest measured one is optimistic for max analysis, and one above "
              "the smallest is optimistic for min analysis.", ""]
@@ -395,11 +418,20 @@ def pin_lines(comparison, gates, pins):
         lines += ["Beneath the figures of each pin, a second table gives for each edge the state with the "
                   "largest gap between CR and Cpred, and the state with the largest gap between the settled "
                   "charge and C."]
+    if getattr(plan, "held", None):
+        lines += ["", "Each state names only the side inputs, and the levels latched before a hold (PORT@hold), "
+                      "that differ from the pad mode table's held levels given above the pin's tables. A state "
+                      "at every held level reads held levels. The groups file and results.csv give each state "
+                      "in full."]
     for pin in pins:
         lines += ["", f"### {pin}", ""]
-        lines += figure_lines(comparison[comparison["pin"] == pin])
+        held = pin_held(plan, pin)
+        if held is not None:
+            lines += [held_line(held), ""]
+        say = state_words(plan, pin)
+        lines += figure_lines(comparison[comparison["pin"] == pin], say)
         if gates is not None:
-            lines += [""] + gate_lines(gates[gates["pin"] == pin])
+            lines += [""] + gate_lines(gates[gates["pin"] == pin], say)
     return lines
 
 
@@ -428,7 +460,8 @@ def left_out_lines(plan):
     lines.append("")
     if plan.listed:
         lines += ["These states are left out of the measurement.", ""]
-        rows = [[pin, "every state" if state == "-" else state, reason] for pin, state, reason in plan.listed]
+        rows = [[pin, "every state" if state == "-" else state_words(plan, pin)(state), reason]
+                for pin, state, reason in plan.listed]
         lines += table(["Pin", "State", "Reason"], rows)
     else:
         lines += ["No state is left out of the measurement."]
@@ -522,7 +555,8 @@ def twin_lines(plan):
     for pin, state, other, count, edge, first, second, gap in results:
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (first, second, gap)):
             raise ReportError(f"twin result of {pin} at {state} is not a number")
-        rows.append([pin, f"{count:,}", edge, state, number(first), other, number(second), number(gap),
+        say = state_words(plan, pin)
+        rows.append([pin, f"{count:,}", edge, say(state), number(first), say(other), number(second), number(gap),
                      "yes" if gap <= 0.5 else "no"])
     return lines + table(["Pin", "Combinations", "Edge", "First member", "C (fF)", "Second member", "C (fF)",
                           "Gap (%)", "Within 0.5%"], rows) + [""]
@@ -615,7 +649,7 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
              f"{seconds(timing['cpu_s'])} s of ngspice CPU time.", "",
              f"Verdict: {verdict}, median error {percent(median)} against the specification's {number(bound)}%.",
              ""]
-    lines += pin_lines(comparison, gates, pins) + [""]
+    lines += pin_lines(comparison, gates, pins, plan) + [""]
     if known:
         lines += known_lines(known) + [""]
     lines += left_out_lines(plan) + [""]

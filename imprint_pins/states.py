@@ -194,6 +194,34 @@ def parse_state(text):
     return levels
 
 
+HELD_LEVELS = "held levels"
+NO_SIDE_INPUT = "no side input"
+
+
+def short_state(state, held):
+    """A state name with every level equal to its held level left out; PORT@hold is held to PORT's level."""
+    if state == "-":
+        return NO_SIDE_INPUT
+    levels = parse_state(state)
+    kept = {name: level for name, level in levels.items() if held.get(name.removesuffix("@hold")) != level}
+    return state_name(kept) if kept else HELD_LEVELS
+
+
+def held_line(held):
+    return "Held levels: " + (", ".join(f"{name}={level}" for name, level in held.items()) or "none") + "."
+
+
+def parse_held(line):
+    """Levels of a line as held_line writes it; anything else is an error."""
+    text = line.removeprefix("Held levels: ")
+    if text == line or not text.endswith("."):
+        raise StateError(f"{line!r} is not a line of held levels")
+    text = text[:-1]
+    if text == "none":
+        return {}
+    return parse_state(text.replace(", ", ","))
+
+
 def gray(count):
     return [index ^ (index >> 1) for index in range(1 << count)]
 

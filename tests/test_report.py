@@ -6,12 +6,13 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from imprint_pins.agree import AgreeError, compare_report, report_figures
 from imprint_pins.compare import SHIPPED_COLUMNS, bench_gate, compare_shipped, shipped_pins
 from imprint_pins.known import KnownResistor
 from imprint_pins.pads import PadPlan
 from imprint_pins.report import ReportError, bin_edges, number, write_report
 from imprint_pins.selection import select
-from imprint_pins.states import ProbePlan
+from imprint_pins.states import ProbePlan, StateError, short_state
 
 XRES = Path(__file__).parent / "fixtures" / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.disable_pullup.lib"
 PAD = "sky130_fd_io__top_xres4v2"
@@ -709,3 +710,66 @@ def test_gate_against_no_capacitance(tmp_path):
     frame.loc[(frame["pin"] == "PAD") & (frame["bench"] == "resistor"), "c_ff"] = 3.0
     _, lines = report(tmp_path, gates=bench_gate(frame))
     assert row_of(lines, "rise", "CR against Cpred", "INP_SEL_H=0").endswith("| 3 | 0 | 0 | 0 | unbounded | passed |")
+
+
+# states written against the held levels
+
+HELD = {"INP_SEL_H": 0, "ENABLE_H": 1, "DISABLE_PULLUP_H": 1}
+
+
+@pytest.mark.parametrize("state, short", [
+    ("A=1,B=0,C=1,C@hold=1", "B=0"),
+    ("A=1,B=1,C=1,C@hold=0", "C@hold=0"),
+    ("A=1,B=1,C=1,C@hold=1", "held levels"),
+    ("A=0,B=0,C=1,D=1", "A=0,B=0,D=1"),
+    ("-", "no side input"),
+])
+def test_short_state(state, short):
+    assert short_state(state, {"A": 1, "B": 1, "C": 1}) == short
+
+
+@pytest.mark.parametrize("state", ["A=1,B", "A=2", ""])
+def test_short_state_garbled_fails(state):
+    with pytest.raises(StateError):
+        short_state(state, {"A": 1})
+
+
+def held_report(tmp_path):
+    arguments = inputs(tmp_path)
+    arguments["plan"].held = dict(HELD)
+    path = write_report(**arguments)
+    return path, path.read_text().splitlines()
+
+
+def test_states_against_held_levels(tmp_path):
+    _, lines = held_report(tmp_path)
+    assert part(lines, "### DISABLE_PULLUP_H")[1] == "Held levels: ENABLE_H=1."
+    assert part(lines, "### PAD")[1] == "Held levels: INP_SEL_H=0."
+    pullup = table_rows(part(lines, "### DISABLE_PULLUP_H"))
+    assert any("(held levels, " in row for row in pullup)
+    assert any("(ENABLE_H=0, " in row for row in pullup)
+    assert not any("ENABLE_H=1" in row for row in pullup)
+    assert row_of(lines, "PAD", "INP_SEL_H=1,FILT_IN_H=1")
+
+
+def test_recheck_reads_the_short_states(tmp_path):
+    path, _ = held_report(tmp_path)
+    figures = report_figures(path.read_text(), "report")
+    assert ("DISABLE_PULLUP_H", "held levels", "rise") in figures or \
+        ("DISABLE_PULLUP_H", "held levels", "fall") in figures
+    frame = results()
+    misses, compared = compare_report(figures, frame, PAD, 0.5)
+    assert misses == [] and compared == len(figures) == 6
+
+    # a figure moved by 0.6% is a miss
+    frame.loc[(frame["pin"] == "PAD") & (frame["state"] == "INP_SEL_H=1") & (frame["edge"] == "rise"), "c_ff"] *= 1.006
+    misses, _ = compare_report(figures, frame, PAD, 0.5)
+    assert [key for key, *_ in misses] == [("PAD", "INP_SEL_H=1", "rise")]
+
+
+@pytest.mark.parametrize("old, new", [("Held levels: INP_SEL_H=0.", "Held levels: INP_SEL_H=2."),
+                                      ("Held levels: INP_SEL_H=0.", "Held levels: INP_SEL_H=0")])
+def test_recheck_garbled_held_line_fails(tmp_path, old, new):
+    path, _ = held_report(tmp_path)
+    with pytest.raises(AgreeError):
+        report_figures(path.read_text().replace(old, new), "report")
