@@ -35,6 +35,8 @@ Each ramp is cut into ramp_points equal pieces (32 by default), and ngspice take
 
 Before the transient, two operating points give each probe's static pin current with every pin low and with every pin high. The integrator carries a 1 Gohm resistor so that these operating points have a DC path; it leaks 1e-16 of the charge in 100 ns. The static current before the edge is removed up to the threshold crossing, and the static current after it from the crossing to the end of the window. A point whose correction exceeds 10% of its charge fails, because a DC path is not a capacitance. The static current is taken from operating points rather than from the slope at the end of the window, because a slow tail is charge that is still arriving and not a DC current. Taken from the slope, the 1 us tail of tail_1us.spice would be removed as static and the pin would read 100 fF again.
 
+A probe with a preamble is the exception. Its operating points take every source at its final level with the latches closed, so a latch holds whatever the solver finds there and not what the preamble wrote. Such a probe therefore takes its static currents from the transient, as the pin current at the end of the settle window ahead of the measured rise (pin low) and ahead of the measured fall (pin high), less any sense current from the operating points. In hold_leak.spice the operating point finds the storage node low and gives 2 pA at 1.8 V, while the preamble writes it high and the transient gives 180 nA, which is 1.8 V over the case's 10 Mohm within 1%, with C at 100 fF in both benches (tests/test_hold.py::test_static_currents_from_the_preamble_state). Note that a tail still flowing at the window's end is then taken as static current, so on these probes the settle check sees only the part of a tail that changes within the window. results.csv names the source of each row's static currents in static_source (op or transient) and gives them in static_low_na and static_high_na.
+
 The settle check bounds the charge still to come after each window, for the window after the edge and for the window ahead of it. The flows of the window's last two quarters, each less the static current, give a ratio. While the ratio lies between 0 and 1, the charge beyond the window is estimated as a geometric series, and its time constant as the quarter over the logarithm of the ratio. The edge has settled when that estimate is at most settle_tolerance (0.5%) of the edge's charge. A last-quarter flow of at most a tenth of that limit counts as settled without a ratio, because such flows are noise, and a leak that the operating point sees is removed as a static current. A flow that does not shrink, or that turns round, cannot be bounded.
 
 The geometric series assumes a single time constant, so a tail that decays more slowly than an exponential can pass it. A tail that grows as the logarithm of time over a thousand windows is estimated at 0.43% with 4.5% still to come (tests/test_charge_limits.py::test_logarithmic_tail, a listed miss), and ebufn_2 Z shows such a tail in run ci (see Measured values). A bound that holds for slower tails, such as a ratio that must not rise over three quarters, is still open.

@@ -38,7 +38,9 @@ A table that sets a depth (gpiov2) runs one probe per switch-level group instead
 
 The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
 
-Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once (tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold, six cases). A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. The measured pin's own latched level is the bench's first level, 0, so its states with a latched 1 are not measured (imprint-pins:review:own_latched_level). The operating points of the static currents take each source's final level with the hold set, so the latches in them hold whatever the solver finds while the transient starts from the latches that the preamble wrote (imprint-pins:review:hold_operating_point). The report lists each group's cubes in PAD__CORNER_groups.md.
+Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once (tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold, six cases). A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. A measured pin that is itself latched (OUT, OE_N, DM[n] and the other latched controls of gpiov2) takes its own level from before the hold as a further variable, PIN@hold. The preamble drives the pin's source to that level while the hold is released and brings it back to 0 V, the bench's first level, in the step where the latched inputs move to their own levels, and the evaluation follows the same steps (tests/test_hold.py, on hold_own.spice, where the two latched levels of OUT give two states and the latch reads each). Under hold the static currents come from the transient and not from operating points, because the latches of an operating point hold whatever the solver finds (doc/charge-bench.md). The report lists each group's cubes in PAD__CORNER_groups.md.
+
+In the report, each state names only the side inputs and PORT@hold levels that differ from the pad mode table's held levels, which are given once above each pin's tables, and a state at every held level reads held levels. results.csv and the groups file keep the full state names, and `imprint-pins recheck` matches a short state against the run's states read the same way (tests/test_report.py::test_recheck_reads_the_short_states).
 
 A `twins` entry of a `[[pad]]` (a pin and a number of groups) runs a second member of each of that pin's largest groups as a probe of its own, to be held against the first. The second member is the first of the group's other combinations that is neither its sample nor driven. A group with none, a pin with fewer measured groups than asked for and a pin run at the held levels are refused when the plan is made (tests/test_pads.py::test_grouped_plan_twin_refused, test_grouped_plan_twins_more_than_measured_groups). Run gpiov2_tt was planned before this rule, and its three members of PAD were checked afterwards to be distinct from their samples by a probe outside the repository.
 

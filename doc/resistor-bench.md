@@ -52,7 +52,7 @@ A pad that misses the bench gate is kept out of the written library, and its pen
 
 ## Settled charge
 
-The 50% crossing cannot see charge that arrives after it. For a 100 fF pad input whose Schmitt buffer switches at 60% rising and 40% falling and takes its 40 fF of Miller charge after the crossing, CR and Cpred would both read 100 fF on both edges whether C were reported as 100, 140 or 200 fF (schmitt_miller.spice under Checks of the bench is such a pin). The bench therefore also integrates its own pin current, less the static current of an operating point at each level, over a fixed window of its own (window_us, 10 us), and divides it by its own settled swing. No settle rule applies to this window, so a tail that the charge bench cut short shows as a disagreement between the benches.
+The 50% crossing cannot see charge that arrives after it. For a 100 fF pad input whose Schmitt buffer switches at 60% rising and 40% falling and takes its 40 fF of Miller charge after the crossing, CR and Cpred would both read 100 fF on both edges whether C were reported as 100, 140 or 200 fF (schmitt_miller.spice under Checks of the bench is such a pin). The bench therefore also integrates its own pin current, less the static current of an operating point at each level, over a fixed window of its own (window_us, 10 us), and divides it by its own settled swing. A probe with a preamble takes its static currents from the end of the windows ahead of its rise and fall instead, as in the charge bench, while its known resistor is still solved from the operating points. No settle rule applies to this window, so a tail that the charge bench cut short shows as a disagreement between the benches.
 
 ## Gate
 
