@@ -16,7 +16,8 @@ from .pending import PendingError, missed_gates, read_pending, unlisted
 from .rawfile import RawError
 from .readback import ReadBackError, check_library
 from .results import MissingRow, check_planned
-from .runner import RunError, characterise, without_misses
+from .members import compare_members, checked_groups, member_reasons
+from .runner import RunError, characterise, missed_probes, planned_rows, prepare_members, run_batch, without_misses
 from .selection import SelectionError, receiver_pairs, select
 from .compare import PLAIN_BOUND_PCT, GateError, ShippedError, bench_gate, compare_shipped, kit_median, shipped_pins, \
     worst_by_cell, written_pads
@@ -37,10 +38,12 @@ def run(arguments):
     jobs, frame = characterise(config, misses=misses, cpu=cpu)
     planned, frame = without_misses(jobs, frame, misses)
     check_planned(frame, planned)
-    selected = select(frame[frame.bench == "charge"])
+    weights = {job.cell: job.extra["pad"].weights for job in jobs if "pad" in job.extra}
+    selected = select(frame[frame.bench == "charge"], weights=weights)
     selected.to_csv(config["build"] / "selection.csv", index=False, float_format="%.6g")
     pairs = receiver_pairs(frame)
     pairs.to_csv(config["build"] / "receiver.csv", index=False, float_format="%.6g")
+    checks = check_members(config, jobs, frame, selected, pairs, misses, cpu)
 
     # the bench gate: a cell that misses it is kept out of the written library and ends the run with an error;
     # a pad that misses it is kept out and must stand on the pending list with the measured error
@@ -79,7 +82,7 @@ def run(arguments):
 
     timing = {"run": config["run"], "cpu_s": cpu["ngspice_s"], "wall_s": time.monotonic() - started}
     unlisted_pads = publish_pads(config, jobs, frame, selected, gates if "resistor" in config["benches"] else None,
-                                 withheld, unread, misses, timing)
+                                 withheld, unread, misses, timing, checks)
 
     print()
     print(f"{'cell':26} {'pin':5} {'corner':6} {'edge':4} {'smallest':>9} {'average':>9} {'largest':>9}  largest at")
@@ -109,26 +112,72 @@ def run(arguments):
     return 1 if missed or unlisted_pads or unread else 0
 
 
-TWIN_LIMIT_PCT = 0.5
+SAMPLE_WORDS = {"held": "each pin at the held levels only", "listed": "the states listed in the configuration only"}
+
+
+def member_note(entry, plan):
+    """Why a pad's groups get no member check in this run, and whether that keeps the pad out; None where they
+    get one."""
+    sample = entry.get("sample", "every")
+    if sample != "every":
+        return (f"the member check was not run, because this run measures {SAMPLE_WORDS[sample]}, which forms no "
+                "switch-level groups", True)
+    if not plan.members:
+        return "every combination of side inputs runs as a state of its own, so there is no group to check", False
+    return None
+
+
+def check_members(config, jobs, frame, selected, pairs, misses, cpu, log=print):
+    """Run a second member of each checked group of every grouped pad as a further batch of charge jobs, and
+    compare the two; by (pad, corner), the checks, or a note and whether it keeps the pad out where the pad has
+    none."""
+    entries = {entry["name"]: entry for entry in config["pads"]}
+    missed = missed_probes(jobs, misses)
+    picks, results, first_failed = {}, {}, {}
+    for job in jobs:
+        key = (job.cell, job.corner.name)
+        if job.bench != "charge" or "pad" not in job.extra or key in results:
+            continue
+        plan = job.extra["pad"]
+        note = member_note(entries[job.cell], plan)
+        results[key] = note
+        if note is not None:
+            continue
+        part = (selected.cell == job.cell) & (selected.corner == job.corner.name)
+        groups = checked_groups(plan, selected[part], pairs[(pairs.cell == job.cell) & (pairs.corner == job.corner.name)])
+        first_failed[key] = {(pin, state) for pin, state in groups if (job.cell, pin, state, job.corner.name) in missed}
+        picks[key] = {"plan": plan, "groups": {group: why for group, (_, why) in groups.items()
+                                               if group not in first_failed[key]}}
+        picks[key]["failed"] = {group: groups[group] for group in first_failed[key]}
+    if not picks:
+        return results
+
+    member_jobs, found = prepare_members(config, picks)
+    member_misses = {}
+    second = run_batch(config, member_jobs, config["build"] / "members.csv", log, member_misses, cpu) \
+        if member_jobs else frame.iloc[0:0]
+    planned, second = without_misses(member_jobs, second, member_misses)
+    check_planned(second, planned)
+    failed_second = {(probe.pin, probe.state): member_misses[job.name] for job in member_jobs
+                     if job.name in member_misses for probe in job.probes}
+    for key, wanted in picks.items():
+        cell, corner = key
+        entries_found = found.get(key, []) + [(pin, state, count, why, None)
+                                              for (pin, state), (count, why) in wanted["failed"].items()]
+        order = {group: place for place, group in enumerate(wanted["plan"].members)}
+        entries_found.sort(key=lambda item: (order[item[0]], item[1]))
+        checks = compare_members(entries_found, selected_rows(frame, cell, corner), selected_rows(second, cell, corner),
+                                 first_failed[key], failed_second)
+        for check in checks:
+            widest = check.largest()
+            verdict = check.note or f"{widest[0]:.3f}% apart in {widest[1]} on the {widest[2]} edge"
+            log(f"{cell} at {corner}: member check of {check.pin} [{check.state}] ({check.why}): {verdict}")
+        results[key] = checks
+    return results
 
 
 def selected_rows(frame, cell, corner):
     return frame[(frame.cell == cell) & (frame.corner == corner) & (frame.bench == "charge")]
-
-
-def twin_results(plan, rows):
-    """C of two members of each twinned group on each edge, and their gap in percent."""
-    results = []
-    for pin, state, other, count in getattr(plan, "twins", []):
-        for edge in ("rise", "fall"):
-            values = []
-            for name in (state, other):
-                found = rows[(rows.pin == pin) & (rows.state == name) & (rows.edge == edge)]
-                if len(found) != 1:
-                    raise AgreeError(f"{pin} [{name}] {edge}: {len(found)} charge rows for a group member, not one")
-                values.append(float(found.iloc[0]["c_ff"]))
-            results.append((pin, state, other, count, edge, *values, gap_pct(*values)))
-    return results
 
 
 def run_on_part(unmeasured):
@@ -142,7 +191,7 @@ def run_stoppers(withheld, pads):
     return {cell: reason for cell, (reason, _) in withheld.items() if cell not in pads}
 
 
-def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured, median, passed):
+def pad_reasons(name, corner_name, plan, withheld, failed, unmeasured, median, passed):
     """Every reason that keeps a pad out of the written library at a corner, and the figures its pending row
     must give; a pad with any reason is only written as a candidate."""
     reasons, figures = [], []
@@ -150,20 +199,17 @@ def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasur
         reason, figure = withheld[name]
         reasons.append(f"bench gate missed: {reason}")
         figures.append(figure)
-    broken = [twin for twin in plan.twins if (twin[0], twin[1]) in gone or (twin[0], twin[2]) in gone]
-    for pin, state, other, _ in broken:
-        reasons.append(f"two members of a group of {pin} not compared, because {state} or {other} failed")
-    plan.twins = [twin for twin in plan.twins if twin not in broken]
-    plan.twin_results = twin_results(plan, selected_rows(frame, name, corner_name))
-    for pin, state, other, count, edge, first, second, gap in plan.twin_results:
-        verdict = "within" if gap <= TWIN_LIMIT_PCT else "outside"
-        print(f"{name} {pin} group of {count} combinations at {corner_name}, {edge}: {first:.4g} fF and "
-              f"{second:.4g} fF at two of its members, {gap:.3f}% apart, {verdict} {TWIN_LIMIT_PCT:g}%")
-        if gap > TWIN_LIMIT_PCT:
-            figure = f"{gap:.2f}%"
-            figures.append(figure)
-            reasons.append(f"two members of a group of {pin} differ by {figure} on the {edge} edge, over "
-                           f"{TWIN_LIMIT_PCT:g}%, so that group's merging does not hold")
+    checks = plan.checks
+    if checks is None:
+        raise AgreeError(f"{name} at {corner_name}: the member check of the groups has no result")
+    if isinstance(checks, tuple):
+        note, keeps_out = checks
+        if keeps_out:
+            reasons.append(note)
+    else:
+        found, gaps = member_reasons(checks)
+        reasons += found
+        figures += gaps
     if plan.sampled:
         reasons.append(f"sampled, so no Liberty of it is written: {'; '.join(plan.sampled)}")
     for pin, reason in sorted(unmeasured.items()):
@@ -183,7 +229,7 @@ def pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasur
     return reasons, figures
 
 
-def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses, timing):
+def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses, timing, checks):
     """Compare, report and write each pad at each corner; a pad kept out must stand on the pending list.
 
     The candidate of every pad is written and read back, and only a pad with every pin measured, the
@@ -222,8 +268,8 @@ def publish_pads(config, jobs, frame, selected, gates, withheld, unread, misses,
                               float_format="%.6g")
             median, passed = kit_median(comparison, PLAIN_BOUND_PCT)
 
-            reasons, figures = pad_reasons(name, corner_name, plan, frame, withheld, gone, failed, unmeasured,
-                                           median, passed)
+            plan.checks = checks[name, corner_name]
+            reasons, figures = pad_reasons(name, corner_name, plan, withheld, failed, unmeasured, median, passed)
             judged[corner_name, name] = (job, plan, unmeasured, comparison, median, reasons, figures)
             verdicts.append({"pad": name, "corner": corner_name, "process": job.corner.process,
                              "temperature": job.corner.temperature, "shipped": corner_name in entry["liberty"],

@@ -20,7 +20,7 @@ CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pi
         "cpred", "known_resistor"}
 CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "max_points", "pins"}
-PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only",
+PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "held_only",
        "states"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
@@ -194,11 +194,6 @@ def load(path=None, root=None):
         held_only = entry.get("held_only", [])
         if not isinstance(held_only, list) or not all(isinstance(pin, str) for pin in held_only):
             raise ConfigError(f"{source}: pad {entry['name']}: held_only is not a list of pin names")
-        twins = entry.get("twins")
-        if twins is not None and (not isinstance(twins, dict) or set(twins) != {"pin", "groups"}
-                                  or not isinstance(twins["pin"], str) or isinstance(twins["groups"], bool)
-                                  or not isinstance(twins["groups"], int) or twins["groups"] < 1):
-            raise ConfigError(f"{source}: pad {entry['name']}: twins must give a pin and a whole number of groups")
         sample = entry.setdefault("sample", "every")
         if sample not in ("every", "held", "listed"):
             raise ConfigError(f"{source}: pad {entry['name']}: sample {sample!r} is none of every, held and listed")

@@ -56,7 +56,13 @@ class ModeTable:
 
 @dataclass
 class PadPlan:
-    """The probes of one pad, and every combination left out with its reason."""
+    """The probes of one pad, and every combination left out with its reason.
+
+    weights gives the combinations that each measured (pin, state) stands for. members gives, for each grouped
+    pin, every measured group as (state, combinations, cubes, first levels and stored levels), and context the
+    pin's side inputs, held levels and the levels of the inputs outside its side, from which a second member is
+    found after the first run.
+    """
     rows: list
     listed: list = field(default_factory=list)
     side: dict = field(default_factory=dict)
@@ -64,8 +70,11 @@ class PadPlan:
     groups: dict = field(default_factory=dict)
     sampled: list = field(default_factory=list)
     evaluations: int = 0
-    twins: list = field(default_factory=list)
     combinations: dict = field(default_factory=dict)
+    weights: dict = field(default_factory=dict)
+    members: dict = field(default_factory=dict)
+    context: dict = field(default_factory=dict)
+    checks: list | tuple | None = None
     hold: Hold | None = None
     known: list = field(default_factory=list)
     conditions: list = field(default_factory=list)
@@ -283,13 +292,17 @@ def second_member(members, side, held, hold, first, undriven):
     return None
 
 
-def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping, twins=0):
+def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping):
     """One probe a switch-level group of the pin, the groups where the pad drives the pin listed."""
     if sample == "held" or pin not in grouping:
         levels = {port: held.get(port, 0) for port in side}
         rest = {port: level for port, level in held.items() if port not in side and port != pin}
         plan.rows.append(ProbePlan(pin, levels, held=rest))
         plan.groups[pin] = [(state_name(levels), [cube_text(levels)], "")]
+        plan.weights[pin, state_name(levels)] = 1
+        if sample != "held":
+            plan.members[pin] = [(state_name(levels), 1, [dict(levels)], (levels, {}))]
+            plan.context[pin] = (side, held, rest)
         if sample != "held":
             plan.sampled.append(f"{pin} measured at the held levels only")
         return
@@ -342,23 +355,42 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
             plan.sampled.append(f"{pin}: one run stands for {combinations} undecided combinations")
         plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
         entries.append((state, [cube_text(cube) for cube in members], alone))
-        measured.append((sum(combination_count(cube, side, hold) for cube in members), state, members,
-                         (levels, stored)))
+        plan.weights[pin, state] = combinations
+        measured.append((state, combinations, members, (levels, stored)))
     plan.groups[pin] = entries
     plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in groups for cube in members)
+    plan.members[pin] = measured
+    plan.context[pin] = (side, held, rest)
 
-    # further members of the largest groups run as probes of their own, to be held against the first
-    if len(measured) < twins:
-        raise PadError(f"{view.name} {pin}: {twins} groups asked for members of their own, {len(measured)} measured")
 
-    for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
-        other = second_member(members, side, held, hold, first,
-                              lambda levels, preamble: holds(levels, preamble) is None)
-        if other is None:
-            raise PadError(f"{view.name} {pin}: group {state} has no second combination that the pad does not drive")
-        levels, stored, preamble = other
-        plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
-        plan.twins.append((pin, state, state_name({**levels, **stored}), count))
+def member_rows(plan, circuit, rails, picks):
+    """A probe of a second member of each picked group, and the picks with that member's state or None.
+
+    picks maps (pin, state) of a measured group to why it is checked; the second member is the first of the
+    group's other combinations that the pad does not drive.
+    """
+    rows, found = [], []
+    for (pin, state), why in picks.items():
+        if pin not in plan.members:
+            raise PadError(f"{pin} has no switch-level groups in this plan, so no member of it can be checked")
+        group = next((entry for entry in plan.members[pin] if entry[0] == state), None)
+        if group is None:
+            raise PadError(f"{pin} has no measured group at state {state}")
+        _, count, members, first = group
+        side, held, rest = plan.context[pin]
+        other = None
+        if count > 1:
+            def undriven(levels, preamble, pin=pin, rest=rest):
+                return driven(circuit, rails, pin, {**rest, **levels},
+                              [{**rest, **step} for step in preamble]) is None
+
+            other = second_member(members, side, held, plan.hold, first, undriven)
+        if other is not None:
+            levels, stored, preamble = other
+            rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
+            other = state_name({**levels, **stored})
+        found.append((pin, state, count, why, other))
+    return rows, found
 
 
 def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
@@ -384,13 +416,13 @@ def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
         if level is not None:
             raise PadError(f"{where}: the pad holds {pin} at {level} there, so there is nothing to measure")
         plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
+        plan.weights[pin, name] = 1
         entries.append((name, [cube_text(cube)], "listed in the configuration"))
     plan.groups[pin] = entries
     plan.sampled.append(f"{pin} measured at {len(names)} listed states only")
 
 
-def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=(),
-             states=None):
+def pad_plan(view, table, circuit, rails, pins=None, sample="every", workers=1, held_only=(), states=None):
     """Probes of every measured pin over every combination of its side inputs.
 
     The members of an alias group other than the one driven are left open, both when the group
@@ -459,6 +491,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
                 plan.listed.append((pin, state_name(levels), f"{kind}: {rule.reason}"))
                 continue
             plan.rows.append(ProbePlan(pin, levels, held=dict(held)))
+            plan.weights[pin, state_name(levels)] = 1
     grouping = {}
     if deferred and sample == "every":
         tasks = []
@@ -474,10 +507,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         if sample == "listed":
             listed_rows(plan, view, table, circuit, rails, pin, side, held, states[pin])
             continue
-        grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping,
-                     twins["groups"] if twins and twins["pin"] == pin else 0)
-    if twins and (twins["pin"] not in grouping or twins["pin"] not in plan.groups):
-        raise PadError(f"{view.name}: twins are asked of {twins['pin']}, which has no switch-level groups here")
+        grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping)
     if skipped:
         plan.sampled.append(f"{len(skipped)} of {len(view.inputs)} inputs {NOT_IN_PIN_SET}")
     if sample == "held":

@@ -9,6 +9,7 @@ import numpy as np
 import pandas as pd
 from matplotlib.ticker import MaxNLocator
 
+from .members import LARGEST_GROUPS, LIMIT_PCT
 from .pads import combination_count
 from .switchlevel import HOLD_MARK
 from .compare import COMPARISONS, EDGES, SHIPPED_COLUMNS
@@ -510,22 +511,39 @@ def group_lines(groups, plan, link):
                          rows)
 
 
-def twin_lines(plan):
-    """Two members of each of the largest groups, measured apart, against the limit their merging must meet."""
-    results = getattr(plan, "twin_results", None)
-    if not results:
-        return []
-    lines = ["## Members of the largest groups", "",
-             "Two members of each of the largest groups are measured as probes of their own. Their charge-bench C "
-             "must agree within 0.5% for the group's merging to hold.", ""]
+def member_lines(plan):
+    """Two members of each checked group, measured apart, against the limit their merging must meet."""
+    checks = getattr(plan, "checks", None)
+    lines = ["## Members of checked groups", ""]
+    if checks is None:
+        raise ReportError("the plan has no result of the member check")
+    if isinstance(checks, tuple):
+        note, _ = checks
+        return lines + [note[0].upper() + note[1:] + ".", ""]
+    lines += ["A second member of each group that sets a pin's largest or smallest C or C1 on either edge, and of "
+              f"each of its {LARGEST_GROUPS} largest groups, runs after the groups as a probe of its own. The two "
+              f"must agree within {number(LIMIT_PCT)}% in C, C1 and C2 on each edge for the group's merging to "
+              "hold, and the gap is taken over their mean. A group of one combination has no second member.", ""]
+    if not checks:
+        return lines + ["No group was checked.", ""]
     rows = []
-    for pin, state, other, count, edge, first, second, gap in results:
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (first, second, gap)):
-            raise ReportError(f"twin result of {pin} at {state} is not a number")
-        rows.append([pin, f"{count:,}", edge, state, number(first), other, number(second), number(gap),
-                     "yes" if gap <= 0.5 else "no"])
-    return lines + table(["Pin", "Combinations", "Edge", "First member", "C (fF)", "Second member", "C (fF)",
-                          "Gap (%)", "Within 0.5%"], rows) + [""]
+    for check in checks:
+        if not check.edges:
+            rows.append([check.pin, check.why, f"{check.combinations:,}", "-", check.state, "-", "-", "-",
+                         check.other or "-", "-", "-", "-", "-", check.note])
+            continue
+        for edge, ours, theirs, gaps in check.edges:
+            values = [*ours.values(), *theirs.values(), *gaps.values()]
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+                raise ReportError(f"member check of {check.pin} at {check.state} is not a number")
+            widest = check.largest(edge)
+            rows.append([check.pin, check.why, f"{check.combinations:,}", edge, check.state,
+                         *[number(value) for value in ours.values()], check.other,
+                         *[number(value) for value in theirs.values()], f"{number(widest[0])} ({widest[1]})",
+                         check.note or ("yes" if widest[0] <= LIMIT_PCT else "no")])
+    return lines + table(["Pin", "Checked as", "Combinations", "Edge", "First member", "C (fF)", "C1 (fF)",
+                          "C2 (fF)", "Second member", "C (fF)", "C1 (fF)", "C2 (fF)", "Largest gap (%)",
+                          f"Within {number(LIMIT_PCT)}%"], rows) + [""]
 
 
 def groups_file_lines(groups, plan, title, report):
@@ -622,7 +640,7 @@ def write_report(folder, pad, corner, comparison, selected, gates, plan, median,
     lines += side_lines(plan, selected, pins) + [""]
     if groups is not None:
         lines += group_lines(groups, plan, grouping.name) + [""]
-    lines += twin_lines(plan)
+    lines += member_lines(plan)
     lines += ["## Error histogram", "",
               f"The histogram plots the error of {counted(len(errors), 'figure')} in bins of {number(BIN_PCT)}%, "
               f"and leaves out {counted(unbounded, 'figure')} whose shipped value is 0. "

@@ -21,7 +21,7 @@ from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
 from .known import KnownError, attach, check_supplies, resolve, sense_copy
 from .netlists import esd_model_copy, section_library, write_copy, write_pad_copy
-from .pads import mode_table, pad_plan, pad_view
+from .pads import member_rows, mode_table, pad_plan, pad_view
 from .rawfile import RawError, read_raw
 from .results import Table
 from .states import cell_view, plan
@@ -210,55 +210,64 @@ def cell_units(config, entry, header):
                {"late": cell_entry.get("cpred", "curve") == "branches"})
 
 
+def pad_parts(pad_entry, entry):
+    """Header, view, related pins, flattened netlist, rails and mode table of one pad at one corner."""
+    name = pad_entry["name"]
+    header = read_header(pad_entry["liberty"][entry["name"]])
+    view = pad_view(name, header.path)
+    related = related_pins(view, header)
+    circuit = flatten(pad_entry["netlist"], name)
+    rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
+    return header, view, related, circuit, rails, mode_table(name)
+
+
 def pad_units(config, entry):
     """Each pad of a corner, from its own shipped Liberty, with the ESD model copy beside its netlist."""
     for pad_entry in config["pads"]:
-        name = pad_entry["name"]
-        header = read_header(pad_entry["liberty"][entry["name"]])
-        view = pad_view(name, header.path)
-        related = related_pins(view, header)
-        circuit = flatten(pad_entry["netlist"], name)
-        rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
-        table = mode_table(name)
-        known = known_resistors(table.known, pad_entry["netlist"], name, header, view.inputs)
+        header, view, related, circuit, rails, table = pad_parts(pad_entry, entry)
+        known = known_resistors(table.known, pad_entry["netlist"], pad_entry["name"], header, view.inputs)
         pad = pad_plan(view, table, circuit, rails, pins=pad_entry.get("pins"),
-                       sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
-                       workers=config["workers"], held_only=pad_entry.get("held_only", []),
-                       states=pad_entry.get("states"))
+                       sample=pad_entry.get("sample", "every"), workers=config["workers"],
+                       held_only=pad_entry.get("held_only", []), states=pad_entry.get("states"))
         pad.known = known
-        charge = {**config["charge"], **pad_entry.get("charge", {})}
-        resistors = config["resistor"]
-        if "resistor" in config["benches"]:
-            ramp = ramp_time(charge["slew_ns"] * 1e-9, header)
-            rule = resistor_bench.pad_resistors(shipped_pins(header.path, name), {row.pin for row in pad.rows},
-                                                pad.aliases, ramp)
-            resistors = {**resistors, **{f"{name} {pin}": ohms for pin, ohms in rule.items()}}
-        probes = attach(probes_of(view, pad.rows, related, header, resistors), known)
+        yield pad_unit(config, entry, pad_entry, header, view, related, known, pad.rows, pad.aliases,
+                       {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
 
-        # every job of the pad gets the same two files, so they are made once and copied; a job that
-        # measures a pin with a known resistor gets its sense source in its own copy
-        first = {}
 
-        def write(folder, probes, source=pad_entry["netlist"], name=name, first=first, known=known):
-            if first:
-                shutil.copyfile(first["folder"] / "esd_model.spice", folder / "esd_model.spice")
-                (folder / "cell.spice").write_text(first["plain"])
-            else:
-                model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
-                ports = write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy)
-                first.update(folder=folder, ports=ports, plain=(folder / "cell.spice").read_text())
+def pad_unit(config, entry, pad_entry, header, view, related, known, rows, aliases, extra):
+    name = pad_entry["name"]
+    charge = {**config["charge"], **pad_entry.get("charge", {})}
+    resistors = config["resistor"]
+    if "resistor" in config["benches"]:
+        ramp = ramp_time(charge["slew_ns"] * 1e-9, header)
+        rule = resistor_bench.pad_resistors(shipped_pins(header.path, name), {row.pin for row in rows},
+                                            aliases, ramp)
+        resistors = {**resistors, **{f"{name} {pin}": ohms for pin, ohms in rule.items()}}
+    probes = attach(probes_of(view, rows, related, header, resistors), known)
 
-                # the prepared netlist at a fixed place, for signoff's pad configuration
-                kept = config["build"] / "netlists" / f"{name}__{entry['name']}"
-                kept.mkdir(parents=True, exist_ok=True)
-                for file in ("esd_model.spice", "cell.spice"):
-                    shutil.copyfile(folder / file, kept / file)
-            sense_copy(folder / "cell.spice", name, sensed(known, probes))
-            return first["ports"]
+    # every job of the pad gets the same two files, so they are made once and copied; a job that
+    # measures a pin with a known resistor gets its sense source in its own copy
+    first = {}
 
-        yield (name, view, header, related, probes, pad_entry["netlist"], write,
-               pad_entry.get("job_size", config["job_size"]), charge,
-               {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
+    def write(folder, probes, source=pad_entry["netlist"], name=name, first=first, known=known):
+        if first:
+            shutil.copyfile(first["folder"] / "esd_model.spice", folder / "esd_model.spice")
+            (folder / "cell.spice").write_text(first["plain"])
+        else:
+            model_copy = esd_model_copy(config["models"], entry["section"], folder / "esd_model.spice")
+            ports = write_pad_copy(source, name, folder / "cell.spice", model_copy=model_copy)
+            first.update(folder=folder, ports=ports, plain=(folder / "cell.spice").read_text())
+
+            # the prepared netlist at a fixed place, for signoff's pad configuration
+            kept = config["build"] / "netlists" / f"{name}__{entry['name']}"
+            kept.mkdir(parents=True, exist_ok=True)
+            for file in ("esd_model.spice", "cell.spice"):
+                shutil.copyfile(folder / file, kept / file)
+        sense_copy(folder / "cell.spice", name, sensed(known, probes))
+        return first["ports"]
+
+    return (name, view, header, related, probes, pad_entry["netlist"], write,
+            pad_entry.get("job_size", config["job_size"]), charge, extra)
 
 
 def prepare(config):
@@ -267,43 +276,75 @@ def prepare(config):
     for entry in config["corners"]:
         core = read_header(entry["liberty"])
         corner = match_corner(entry, core)
-        units = itertools.chain(cell_units(config, entry, core), pad_units(config, entry))
-        for name, view, header, related, every, source, write, size, charge, extra in units:
-            unit_corner = corner if header is core else match_corner(entry, header)
-            parts = [every[first:first + size] for first in range(0, len(every), size)]
-            for bench, (part, probes) in itertools.product(config["benches"], enumerate(parts, start=1)):
-                job_name = (f"{name}__{unit_corner.name}" + ("" if bench == "charge" else f"__{bench}")
-                            + (f"__part{part}" if len(parts) > 1 else ""))
-                folder = config["build"] / "jobs" / job_name
-                folder.mkdir(parents=True, exist_ok=True)
-                (folder / ".spiceinit").write_text(SPICEINIT)
-                ports = write(folder, probes)
-                models = section_library(config["models"], entry["section"], folder / "models.lib")
-                missing = [pin for pin in view.pins if pin not in ports]
-                if missing:
-                    raise RunError(f"{source}: {name} has no port {missing[0]}")
-                supplies = supplies_of(view, ports, related, header, source)
-                probes = [replace(probe, index=index) for index, probe in enumerate(probes, start=1)]
-                edges, step = bench_edges(bench, config, header, probes, charge)
-                jobs.append(Job(
-                    name=job_name,
-                    cell=name,
-                    corner=unit_corner,
-                    ports=ports,
-                    probes=probes,
-                    edges=edges,
-                    supplies=supplies,
-                    related=related,
-                    netlist=folder / "cell.spice",
-                    options=charge["options"],
-                    step=step,
-                    bench=bench,
-                    max_points=(charge if bench == "charge" else config["resistor"])["max_points"],
-                    extra={"folder": folder, "section": entry["section"], "models": models.name,
-                           "source_ramp": config["resistor"]["step_ps"] * 1e-12
-                           if "resistor" in config["benches"] else None, **extra},
-                ))
+        for unit in itertools.chain(cell_units(config, entry, core), pad_units(config, entry)):
+            header = unit[2]
+            jobs += unit_jobs(config, entry, corner if header is core else match_corner(entry, header), unit,
+                              config["benches"])
     return jobs
+
+
+def unit_jobs(config, entry, unit_corner, unit, benches, tag=""):
+    name, view, header, related, every, source, write, size, charge, extra = unit
+    jobs = []
+    parts = [every[first:first + size] for first in range(0, len(every), size)]
+    for bench, (part, probes) in itertools.product(benches, enumerate(parts, start=1)):
+        job_name = (f"{name}__{unit_corner.name}{tag}" + ("" if bench == "charge" else f"__{bench}")
+                    + (f"__part{part}" if len(parts) > 1 else ""))
+        folder = config["build"] / "jobs" / job_name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        ports = write(folder, probes)
+        models = section_library(config["models"], entry["section"], folder / "models.lib")
+        missing = [pin for pin in view.pins if pin not in ports]
+        if missing:
+            raise RunError(f"{source}: {name} has no port {missing[0]}")
+        supplies = supplies_of(view, ports, related, header, source)
+        probes = [replace(probe, index=index) for index, probe in enumerate(probes, start=1)]
+        edges, step = bench_edges(bench, config, header, probes, charge)
+        jobs.append(Job(
+            name=job_name,
+            cell=name,
+            corner=unit_corner,
+            ports=ports,
+            probes=probes,
+            edges=edges,
+            supplies=supplies,
+            related=related,
+            netlist=folder / "cell.spice",
+            options=charge["options"],
+            step=step,
+            bench=bench,
+            max_points=(charge if bench == "charge" else config["resistor"])["max_points"],
+            extra={"folder": folder, "section": entry["section"], "models": models.name,
+                   "source_ramp": config["resistor"]["step_ps"] * 1e-12
+                   if "resistor" in config["benches"] else None, **extra},
+        ))
+    return jobs
+
+
+def prepare_members(config, picks):
+    """Charge jobs of the second members of the picked groups, and what each pick found.
+
+    picks maps (pad, corner) to the groups to check, as pads.member_rows takes them. Returns the jobs and,
+    by (pad, corner), the list of (pin, state, combinations, reasons, second member's state or None).
+    """
+    jobs, found = [], {}
+    for entry in config["corners"]:
+        for pad_entry in config["pads"]:
+            wanted = picks.get((pad_entry["name"], entry["name"]))
+            if not wanted:
+                continue
+            header, view, related, circuit, rails, table = pad_parts(pad_entry, entry)
+            known = known_resistors(table.known, pad_entry["netlist"], pad_entry["name"], header, view.inputs)
+            plan = wanted["plan"]
+            rows, found[pad_entry["name"], entry["name"]] = member_rows(plan, circuit, rails, wanted["groups"])
+            if not rows:
+                continue
+            unit = pad_unit(config, entry, pad_entry, header, view, related, known, rows, plan.aliases,
+                            {"member": plan, "view": view,
+                             "late": pad_entry.get("cpred", "branches") == "branches"})
+            jobs += unit_jobs(config, entry, match_corner(entry, header), unit, ["charge"], tag="__members")
+    return jobs, found
 
 
 def planned_rows(jobs):
@@ -522,14 +563,18 @@ def characterise(config, log=print, misses=None, cpu=None):
     keeps the pad out of the written library. Any other failed job stops the run.
     """
     jobs = prepare(config)
+    return jobs, run_batch(config, jobs, config["build"] / "results.csv", log, misses, cpu)
+
+
+def run_batch(config, jobs, results, log=print, misses=None, cpu=None):
+    """Run a batch of prepared jobs into a fresh results file; the results table."""
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
         f"{config['workers']} workers")
-    results = config["build"] / "results.csv"
     if results.exists():
         results.unlink()
     table = Table(results)
     failures = run_jobs(jobs, config, table, log)
-    pads = {job.name for job in jobs if "pad" in job.extra} if misses is not None else set()
+    pads = {job.name for job in jobs if "pad" in job.extra or "member" in job.extra} if misses is not None else set()
     for name, (kind, message) in failures.items():
         if name in pads:
             misses[name] = message
@@ -539,8 +584,8 @@ def characterise(config, log=print, misses=None, cpu=None):
         more = f" (and {len(stops) - 1} more failed jobs)" if len(stops) > 1 else ""
         raise RunError(f"{name}: {error}{more}")
     if cpu is not None:
-        cpu["ngspice_s"] = table.cpu_seconds
-    return jobs, table.frame
+        cpu["ngspice_s"] = cpu.get("ngspice_s", 0.0) + table.cpu_seconds
+    return table.frame
 
 
 def missed_probes(jobs, misses):

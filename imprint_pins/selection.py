@@ -5,19 +5,23 @@ from .results import check_planned
 FIGURES = ("smallest", "average", "largest")
 
 
-def select(frame, planned=None, value="c_ff"):
+def select(frame, planned=None, value="c_ff", weights=None):
     """Smallest, average and largest over the states, per cell, pin, corner and edge, with each state.
 
-    With planned rows given, a missing one stops the selection with its name.
+    With planned rows given, a missing one stops the selection with its name. weights maps a cell to the number
+    of combinations that each of its (pin, state) stands for, and the average of such a cell weights each state
+    by it; a cell not in weights counts each state once.
     """
     if planned is not None:
         check_planned(frame, planned)
+    weights = weights or {}
     rows = []
     for (cell, pin, corner, edge), group in frame.groupby(["cell", "pin", "corner", "edge"], sort=True):
         ordered = group.sort_values([value, "state"], kind="mergesort")
         low = ordered.iloc[0]
         high = ordered.iloc[-1]
-        mean = float(group[value].mean())
+        counts = state_counts(weights[cell], cell, pin, group["state"]) if cell in weights else [1] * len(group)
+        mean = float(sum(count * float(figure) for count, figure in zip(counts, group[value])) / sum(counts))
         distance = (group[value] - mean).abs()
         closest = group.assign(distance=distance).sort_values(["distance", "state"], kind="mergesort").iloc[0]
         rows.append({
@@ -28,6 +32,20 @@ def select(frame, planned=None, value="c_ff"):
             "states": len(group),
         })
     return pd.DataFrame(rows)
+
+
+def state_counts(counts, cell, pin, states):
+    found = []
+    for state in states:
+        count = counts.get((pin, state))
+        if count is None:
+            raise SelectionError(f"{cell} {pin} [{state}]: no count of the combinations it stands for, so the "
+                                 "average cannot weight it")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise SelectionError(f"{cell} {pin} [{state}] stands for {count!r} combinations, not a whole number "
+                                 "of at least 1")
+        found.append(count)
+    return found
 
 
 class SelectionError(Exception):

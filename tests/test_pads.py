@@ -12,7 +12,7 @@ from imprint_pins.charge import MeasureError, render
 from imprint_pins.config import ConfigError
 from imprint_pins.corners import CornerError, read_cell_pins, read_header
 from imprint_pins.graph import flatten
-from imprint_pins.pads import PadError, mode_table, pad_plan, pad_view, representative
+from imprint_pins.pads import PadError, member_rows, mode_table, pad_plan, pad_view, representative
 from imprint_pins.runner import RunError, prepare, run_job
 from imprint_pins.states import CellView, state_name
 from imprint_pins.switchlevel import Hold, evaluate_steps
@@ -500,7 +500,7 @@ def test_grouped_plan_lists_driven_groups():
     ]
     assert [reason for _, _, reason in plan.groups["PAD"]] == ["", "", "", "driven by the pad", "driven by the pad"]
     assert plan.combinations["PAD"] == 16
-    assert plan.sampled == [] and plan.twins == []
+    assert plan.sampled == []
     assert plan.unmeasured() == {}
 
 
@@ -541,36 +541,51 @@ def test_grouped_plan_held_sample():
     assert plan.evaluations == 0
 
 
+def driver_members(table, picks):
+    circuit = flatten(CASES / "pad_driver.spice", "pad_driver")
+    plan = driver_plan(table)
+    return plan, *member_rows(plan, circuit, DRIVER_RAILS, picks)
+
+
 # the largest group, four combinations against two in each other measured group, is listed second in the
 # side's order and first when IE_N is split first
 @pytest.mark.parametrize("order, place, first, cubes, second", [
     ([], 1, "ENH=0,IE_N=1,OE=0,OUT=0", ["ENH=0 IE_N=1 OE=0", "ENH=1 IE_N=1 OE=0"], "ENH=1,IE_N=1,OE=0,OUT=0"),
     (["IE_N"], 0, "ENH=1,IE_N=1,OE=0,OUT=0", ["IE_N=1 OE=0"], "ENH=0,IE_N=1,OE=0,OUT=0"),
 ])
-def test_grouped_plan_twin_in_the_largest_group(order, place, first, cubes, second):
+def test_grouped_plan_member_of_the_largest_group(order, place, first, cubes, second):
     table = {**DRIVER_TABLE, "order": order}
-    plain = driver_plan(table)
-    plan = driver_plan(table, twins={"pin": "PAD", "groups": 1})
+    plan, rows, found = driver_members(table, {("PAD", first): "largest group 1"})
     measured = [(state, found) for state, found, reason in plan.groups["PAD"] if not reason]
     assert len(measured) == 3
     assert measured[place] == (first, cubes)
     assert [len(found) for state, found in measured if state != first] == [1, 1]
+    assert plan.weights[("PAD", first)] == 4
+    assert sorted(count for (pin, _), count in plan.weights.items() if pin == "PAD") == [2, 2, 4]
 
-    assert plan.twins == [("PAD", first, second, 4)]
-    assert len(plan.rows) == len(plain.rows) + 1
-    twin = rows_of(plan, "PAD")[-1]
-    assert twin.state == second
-    assert twin.levels["IE_N"] == 1 and twin.levels["OE"] == 0
-    assert second not in [row.state for row in rows_of(plain, "PAD")]
+    # the member is planned apart from the first run, so it is no state of the pin's own rows
+    assert found == [("PAD", first, 4, "largest group 1", second)]
+    assert [row.state for row in rows] == [second]
+    assert rows[0].levels["IE_N"] == 1 and rows[0].levels["OE"] == 0
+    assert second not in [row.state for row in rows_of(plan, "PAD")]
 
 
-@pytest.mark.parametrize("twins, words", [
-    ({"pin": "ENH", "groups": 1}, "pad_driver ENH: group IE_N=0,PAD=0 has no second combination that the pad does not drive"),
-    ({"pin": "nokit", "groups": 1}, "pad_driver: twins are asked of nokit, which has no switch-level groups here"),
+def test_grouped_plan_member_of_one_combination():
+    # each group of ENH stands for one combination, so none has a second member
+    plan, rows, found = driver_members(None, {("ENH", "IE_N=0,PAD=0"): "largest C (rise)",
+                                              ("IE_N", "ENH=1,PAD=0"): "largest group 1"})
+    assert [(pin, state, count, other) for pin, state, count, _, other in found] == [
+        ("ENH", "IE_N=0,PAD=0", 1, None), ("IE_N", "ENH=1,PAD=0", 4, rows[0].state)]
+    assert len(rows) == 1 and rows[0].pin == "IE_N" and rows[0].state != "ENH=1,PAD=0"
+
+
+@pytest.mark.parametrize("pick, words", [
+    (("nokit", "A=0"), "nokit has no switch-level groups in this plan"),
+    (("PAD", "ENH=0,IE_N=0,OE=1,OUT=0"), "PAD has no measured group at state ENH=0,IE_N=0,OE=1,OUT=0"),
 ])
-def test_grouped_plan_twin_refused(twins, words):
+def test_grouped_plan_member_refused(pick, words):
     with pytest.raises(PadError, match=re.escape(words)):
-        driver_plan(twins=twins)
+        driver_members(None, {pick: "largest C"})
 
 
 def test_grouped_plan_pin_subset():
@@ -645,24 +660,31 @@ def test_representative_levels(cube, held, levels, stored):
     assert len(preamble) == (2 if stored else 0)
 
 
-def test_grouped_plan_twin_under_hold():
+def test_grouped_plan_member_under_hold():
     pins = ["A", "D", "HOLD"]
     view = CellView("group_latch", pins, {"Y": None}, {}, {pin: ("VPWR", "VGND") for pin in pins + ["Y"]},
                     directions={**{pin: "input" for pin in pins}, "Y": "output"})
     table = mode_table("group_latch", {"held": {"A": 0, "D": 0, "HOLD": 1}, "depth": 1, "order": ["HOLD", "D@hold"],
                                        "hold": {"port": "HOLD", "level": 0, "latched": ["D"]}})
     circuit = flatten(CASES / "group_latch.spice", "group_latch")
-    plan = pad_plan(view, table, circuit, {"VPWR": 1, "VGND": 0}, twins={"pin": "A", "groups": 2})
+    plan = pad_plan(view, table, circuit, {"VPWR": 1, "VGND": 0})
+    picks = {("A", "D=0,HOLD=1"): "largest group 1", ("A", "D=1,HOLD=1"): "largest group 2"}
+    rows, found = member_rows(plan, circuit, {"VPWR": 1, "VGND": 0}, picks)
 
-    # each group's first run is out of hold, and its twin writes the latch first
-    assert plan.twins == [("A", "D=0,HOLD=1", "D=0,HOLD=0,D@hold=0", 3), ("A", "D=1,HOLD=1", "D=0,HOLD=0,D@hold=1", 3)]
+    # each group's first run is out of hold, and its second member writes the latch first
+    assert found == [("A", "D=0,HOLD=1", 3, "largest group 1", "D=0,HOLD=0,D@hold=0"),
+                     ("A", "D=1,HOLD=1", 3, "largest group 2", "D=0,HOLD=0,D@hold=1")]
     assert [(row.levels, row.stored, row.preamble) for row in rows_of(plan, "A")] == [
         ({"D": 0, "HOLD": 1}, {}, []),
         ({"D": 1, "HOLD": 1}, {}, []),
+    ]
+    assert [(row.levels, row.stored, row.preamble) for row in rows] == [
         ({"D": 0, "HOLD": 0}, {"D@hold": 0}, [{"D": 0, "HOLD": 1}, {"D": 0, "HOLD": 0}]),
         ({"D": 0, "HOLD": 0}, {"D@hold": 1}, [{"D": 1, "HOLD": 1}, {"D": 1, "HOLD": 0}]),
     ]
     assert plan.combinations["A"] == 6
+    assert {key: count for key, count in plan.weights.items() if key[0] == "A"} == {("A", "D=0,HOLD=1"): 3,
+                                                                              ("A", "D=1,HOLD=1"): 3}
     assert plan.hold == Hold("HOLD", 0, ("D",))
 
 
@@ -675,11 +697,6 @@ def test_grouped_table_refuses_a_rule_with_levels():
     table = {**DRIVER_TABLE, "unreachable": [{"when": {"OE": 1}, "reason": "made up for the test"}]}
     with pytest.raises(PadError, match="a rule with levels can't be applied to switch-level groups"):
         driver_plan(table)
-
-
-def test_grouped_plan_twins_more_than_measured_groups():
-    with pytest.raises(PadError, match="40 groups asked for members of their own"):
-        driver_plan(twins={"pin": "PAD", "groups": 40})
 
 
 # listed states

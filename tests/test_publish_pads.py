@@ -15,7 +15,7 @@ CORNERS = {"tt": ("tt", 25.0), "ss_n40": ("ss", -40.0), "ss_m55": ("ss", -55.0)}
 
 class Plan:
     def __init__(self):
-        self.twins, self.sampled, self.listed, self.rows = [], [], [], []
+        self.sampled, self.listed, self.rows, self.checks = [], [], [], []
 
     def unmeasured(self):
         return {}
@@ -60,7 +60,8 @@ def publish_run(monkeypatch, tmp_path, pads, errors, pending=""):
     corners = sorted({corner for _, corner in errors})
     jobs = [pad_job(name, corner) for corner in corners for name in pads]
     frame = pd.DataFrame(columns=["cell", "pin", "corner", "state", "edge", "bench"])
-    problems = cli.publish_pads(config, jobs, frame, frame, None, {}, [], {}, {})
+    checks = {(name, corner): [] for name in pads for corner in corners}
+    problems = cli.publish_pads(config, jobs, frame, frame, None, {}, [], {}, {}, checks)
     return copied, problems
 
 

@@ -1,13 +1,9 @@
-import math
-from types import SimpleNamespace
-
-import pandas as pd
 import pytest
 
 from conftest import ROOT, require_pdk
 from imprint_pins import config as configuration
 from imprint_pins.agree import AgreeError
-from imprint_pins.cli import pad_reasons, run_on_part, run_stoppers, twin_results
+from imprint_pins.cli import pad_reasons, run_on_part, run_stoppers
 from imprint_pins.pads import NOT_IN_PIN_SET, PadPlan
 from imprint_pins.runner import prepare
 
@@ -19,7 +15,6 @@ def gpio_config(tmp_path, size):
     config["build"] = tmp_path
     entry = config["pads"][0]
     entry.update(pins=["ENABLE_H"], job_size=size)
-    entry.pop("twins")
     return config
 
 
@@ -37,19 +32,12 @@ def test_one_group_more_than_a_job_holds(tmp_path):
         assert sorted(probe.state for job in jobs for probe in job.probes) == sorted(groups)
 
 
-def plan(sampled=(), twins=()):
-    return PadPlan([], sampled=list(sampled), twins=list(twins))
+def plan(sampled=(), checks=()):
+    return PadPlan([], sampled=list(sampled), checks=list(checks))
 
 
-def charge_rows(values):
-    columns = ["cell", "corner", "bench", "pin", "state", "edge", "c_ff"]
-    return pd.DataFrame([[GPIO, "tt", "charge", "PAD", state, edge, c] for (state, edge), c in values.items()],
-                        columns=columns)
-
-
-def reasons_of(found, frame=None, gone=frozenset(), median=10.0, passed=True):
-    return pad_reasons(GPIO, "tt", found, frame if frame is not None else charge_rows({}), {}, set(gone), [], {},
-                       median, passed)
+def reasons_of(found, median=10.0, passed=True):
+    return pad_reasons(GPIO, "tt", found, {}, [], {}, median, passed)
 
 
 def test_sampled_pad_is_kept_out():
@@ -62,36 +50,9 @@ def test_whole_pad_with_nothing_missed_has_no_reason():
     assert reasons_of(plan()) == ([], [])
 
 
-def twin_frame(first, second):
-    return charge_rows({("a", "rise"): first, ("b", "rise"): second, ("a", "fall"): 100.0, ("b", "fall"): 100.0})
-
-
-@pytest.mark.parametrize("first, second", [(100.0, 100.49), (100.49, 100.0)])
-def test_twins_just_inside(first, second):
-    reasons, _ = reasons_of(plan(twins=[("PAD", "a", "b", 64)]), twin_frame(first, second))
-    assert reasons == []
-
-
-@pytest.mark.parametrize("first, second", [(100.0, 100.51), (100.51, 100.0)])
-def test_twins_just_past(first, second):
-    found = plan(twins=[("PAD", "a", "b", 64)])
-    reasons, figures = reasons_of(found, twin_frame(first, second))
-    assert figures == ["0.51%"]
-    assert reasons[0].startswith("two members of a group of PAD differ by 0.51% on the rise edge")
-
-    # 100.51 against 100 is 0.51 fF over a mean of 100.255 fF
-    gap = [result[-1] for result in found.twin_results if result[4] == "rise"][0]
-    assert math.isclose(gap, 0.51 / 100.255 * 100, rel_tol=1e-9)
-
-
-def test_twin_member_without_a_row_fails():
-    with pytest.raises(AgreeError, match="0 charge rows"):
-        twin_results(plan(twins=[("PAD", "a", "c", 64)]), twin_frame(100.0, 100.0))
-
-
-def test_failed_twin_member_is_a_reason():
-    reasons, _ = reasons_of(plan(twins=[("PAD", "a", "b", 64)]), twin_frame(100.0, 100.0), gone={("PAD", "b")})
-    assert reasons == ["two members of a group of PAD not compared, because a or b failed"]
+def test_pad_with_no_member_check_result_fails():
+    with pytest.raises(AgreeError, match="the member check of the groups has no result"):
+        reasons_of(PadPlan([]))
 
 
 def test_a_pad_run_on_part_of_its_pins():
@@ -105,7 +66,7 @@ def test_a_pad_run_on_part_of_its_pins():
 
 def test_bench_gate_miss_of_a_pad_is_a_reason_with_its_figure():
     withheld = {GPIO: ("PAD [a] rise at tt: cr off by 13.714 fF (8.73%), allowed 7.859 fF", "8.73%")}
-    reasons, figures = pad_reasons(GPIO, "tt", plan(), charge_rows({}), withheld, set(), [], {}, 10.0, True)
+    reasons, figures = pad_reasons(GPIO, "tt", plan(), withheld, [], {}, 10.0, True)
     assert reasons == ["bench gate missed: PAD [a] rise at tt: cr off by 13.714 fF (8.73%), allowed 7.859 fF"]
     assert figures == ["8.73%"]
 
