@@ -13,6 +13,8 @@ from functools import lru_cache
 from multiprocessing import Pool
 from pathlib import Path
 
+import pandas as pd
+
 from . import charge as charge_bench
 from . import resistor as resistor_bench
 from .compare import shipped_pins
@@ -599,4 +601,6 @@ def without_misses(jobs, frame, misses):
     missed = missed_probes(jobs, misses)
     planned = [row for row in planned_rows(jobs) if (row[0], row[1], row[2], row[4]) not in missed]
     keys = list(zip(frame["cell"], frame["pin"], frame["state"], frame["corner"]))
-    return planned, frame[[key not in missed for key in keys]].reset_index(drop=True)
+    # a mask as a Series, because an empty list would select no columns instead of no rows
+    kept = pd.Series([key not in missed for key in keys], index=frame.index, dtype=bool)
+    return planned, frame[kept].reset_index(drop=True)

@@ -69,6 +69,7 @@ def inputs(tmp_path):
         side={"DISABLE_PULLUP_H": ["ENABLE_H"], "PAD": ["INP_SEL_H"], "PULLUP_H": ["DISABLE_PULLUP_H"]},
         # the second group is made up, with a resistance the graph could not settle
         aliases=[[("PAD", 0.0), ("PAD_A_ESD_H", 249.7)], [("FILT_IN_H", 0.0), ("INP_SEL_H", None)]],
+        checks=("every combination of side inputs runs as a state of its own, so there is no group to check", False),
     )
     return {"folder": tmp_path / "report", "pad": PAD, "corner": "tt", "comparison": comparison,
             "selected": selected, "gates": bench_gate(frame), "plan": plan, "median": 10.85, "bound": 25.0,
