@@ -40,9 +40,9 @@ The combinations are found as cubes, breadth first. An input is split only where
 
 Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once (tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold, six cases). A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. The measured pin's own latched level is the bench's first level, 0, so its states with a latched 1 are not measured (imprint-pins:review:own_latched_level). The operating points of the static currents take each source's final level with the hold set, so the latches in them hold whatever the solver finds while the transient starts from the latches that the preamble wrote (imprint-pins:review:hold_operating_point). The report lists each group's cubes in PAD__CORNER_groups.md.
 
-A `twins` entry of a `[[pad]]` (a pin and a number of groups) runs a second member of each of that pin's largest groups as a probe of its own, to be held against the first. The second member is the first of the group's other combinations that is neither its sample nor driven. A group with none, a pin with fewer measured groups than asked for and a pin run at the held levels are refused when the plan is made (tests/test_pads.py::test_grouped_plan_twin_refused, test_grouped_plan_twins_more_than_measured_groups). Run gpiov2_tt was planned before this rule, and its three members of PAD were checked afterwards to be distinct from their samples by a probe outside the repository.
+After the groups have run, a second member of some groups is run as a further batch of charge-bench jobs and compared with the group's own state. A pin's checked groups are those that set its largest or smallest C on either edge, those that set its largest or smallest C1 (the state of the largest C1 gives the written receiver pair, and that of the smallest C1 the pair for min analysis), and its three largest groups by combination count. The second member is the first of the group's other combinations that the pad does not drive. The two must agree within 0.5% in C, C1 and C2 on each edge, the gap being taken over their mean. A pair further apart, a second member that fails in ngspice or a bench check, a group whose own run failed and a group of several combinations with no other undriven one keep the pad out of the written library, and the reason names the pin, both states, the figure and the gap. A group of one combination has no second member and is named in the report as not checked. The second members are not states of the pin, so they take no part in the selection, the bench gate or the written figures. A pad run on every combination has no groups and needs no check. A run of held or listed states forms no groups, so the check is not run there, and the report and the pad's reasons say so (tests/test_members.py).
 
-The average over a pin's states counts each measured group once, not by the number of combinations it stands for, and a second member counts as a state of its own (imprint-pins:review:weighted_average). The report gives each group's combination count.
+The average over a pin's states weights each state by the number of combinations it stands for, so a group of 905,969,664 combinations under hold counts for that many and a combination that runs alone counts once. Core cells and pads run over every combination count each state once. A state of a pad with no count stops the selection with its name. The smallest and largest are plain extremes over the states, and the average state is the one nearest the weighted mean (tests/test_members.py::test_average_weighted_by_combinations). The report gives each group's combination count.
 
 Ports joined by resistors only form an alias group, and xres4v2 has one, PAD and PAD_A_ESD_H at 249.7 ohm of poly. While one member is measured the others are left open, and where the group is a side input only its first member is driven. A table that holds two members of one group is refused. gpiov2 has one too, {PAD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H}, with 156.2 ohm from PAD to each ESD member and an unknown resistance to PAD_A_NOESD_H. Ports on the measured pin's own channel (the alias members, and the analog buses behind their switches) are left open as well. A source on another member would face the measured pin through the group's resistors, and its DC current would enter the charge. The alias groups and their series resistance come from the device graph (tests/test_graph.py::test_xres4v2, test_resistor_pair, test_parallel_resistors), and every deck of the xres4v2 jobs leaves the other members open (tests/test_pads.py::test_pad_decks_leave_alias_members_open, test_case_table_holding_both_alias_members). On gpiov2, PAD is a side input of the other pins, driven at 0 or 1, because an open PAD leaves their input path floating.
 
@@ -94,7 +94,7 @@ sky130_fd_io__top_gpio_ovtv2 has no shipped Liberty, and a -55 C corner has no s
 
 ## Report
 
-Each pad and corner gets build/RUN/reports/PAD__CORNER.md and an error histogram beside it. The report gives, for each compared figure, the shipped and written values, the error, the smallest, average and largest measured value with its state and edge, and whether the shipped value is optimistic for max or for min analysis. It also gives CR beside C at the largest bench disagreements, every pin and state left out with its reason, each pin's side inputs and state count, and the alias groups with their series resistance.
+Each pad and corner gets build/RUN/reports/PAD__CORNER.md and an error histogram beside it. The report gives, for each compared figure, the shipped and written values, the error, the smallest, average and largest measured value with its state and edge, and whether the shipped value is optimistic for max or for min analysis. It also gives CR beside C at the largest bench disagreements, every pin and state left out with its reason, each pin's side inputs and state count, the alias groups with their series resistance, and, under Members of checked groups, each checked group with why it was checked, its combination count, both members' C, C1 and C2 on each edge, the largest gap and whether it is within 0.5%.
 
 ## xres4v2 at tt
 
@@ -148,3 +148,5 @@ PAD has 19 side inputs, so 2^18 combinations out of hold and 2^18 times 2^12 und
 Every written figure but one is below the shipped value, so the shipped values are optimistic for min analysis. HLD_H_N falling reads 5.123 fF against 5.053 fF shipped, optimistic for max by 1.4%. PAD reads 571.6 to 608.3 fF against 1117 fF shipped, and PAD_A_* fall back to the header's default of 0 and read the same as PAD, so their default is optimistic for max. The kit median error is 62.9%.
 
 Two members of PAD's largest group, 905,969,664 combinations under hold, read 608.3 fF and 571.8 fF, 6.2% apart, so the merging of that group does not hold at depth 1 (design review V3 and G2); the second largest agrees within 0.0001%, and the third was not compared, because one member failed. The bench gate misses on one state of PAD_A_ESD_1_H (DM=000, OE_N low, ENABLE_VDDIO low) by 10.9%. 50 states fail a bench check: 14 of PAD and 12 of each other alias member with the driver latched on under hold, whose charge has the wrong sign, and the two stopped runs. The pad stands on signoff/pending with these figures.
+
+The committed report was written before the member check and the weighted average, so its Average column counts each group once and its member section holds the three largest groups of PAD only, run as states of their own. Read from its pin tables and groups file, the check would now run a second member of at least 46 groups at tt (one for each of the 13 controls with one group, 18 for ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VDDIO, ENABLE_VSWITCH_H and HLD_H_N, and 4 for PAD and for each of its three alias members), and name AMUXBUS_A and AMUXBUS_B, whose one state is one combination, as not checked. The report gives no C1 extremes and only one figure a pin for PAD and its alias members, so the groups that set C1, or C on the other edge, can add up to 32 more.
