@@ -143,9 +143,9 @@ def check_members(config, jobs, frame, selected, pairs, misses, cpu, log=print):
         results[key] = note
         if note is not None:
             continue
-        part = (selected.cell == job.cell) & (selected.corner == job.corner.name)
-        groups = checked_groups(plan, selected[part], pairs[(pairs.cell == job.cell) & (pairs.corner == job.corner.name)])
-        first_failed[key] = {(pin, state) for pin, state in groups if (job.cell, pin, state, job.corner.name) in missed}
+        groups = checked_groups(plan, selected[(selected.cell == job.cell) & (selected.corner == job.corner.name)],
+                                pairs[(pairs.cell == job.cell) & (pairs.corner == job.corner.name)])
+        first_failed[key] = {group for group in groups if (job.cell, *group, job.corner.name) in missed}
         picks[key] = {"plan": plan, "groups": {group: why for group, (_, why) in groups.items()
                                                if group not in first_failed[key]}}
         picks[key]["failed"] = {group: groups[group] for group in first_failed[key]}
@@ -158,16 +158,18 @@ def check_members(config, jobs, frame, selected, pairs, misses, cpu, log=print):
         if member_jobs else frame.iloc[0:0]
     planned, second = without_misses(member_jobs, second, member_misses)
     check_planned(second, planned)
-    failed_second = {(probe.pin, probe.state): member_misses[job.name] for job in member_jobs
-                     if job.name in member_misses for probe in job.probes}
+    failed_second = {(job.cell, job.corner.name, probe.pin, probe.state): member_misses[job.name]
+                     for job in member_jobs if job.name in member_misses for probe in job.probes}
     for key, wanted in picks.items():
         cell, corner = key
         entries_found = found.get(key, []) + [(pin, state, count, why, None)
                                               for (pin, state), (count, why) in wanted["failed"].items()]
         order = {group: place for place, group in enumerate(wanted["plan"].members)}
         entries_found.sort(key=lambda item: (order[item[0]], item[1]))
+        failed = {(pin, state): message for (other, place, pin, state), message in failed_second.items()
+                  if (other, place) == key}
         checks = compare_members(entries_found, selected_rows(frame, cell, corner), selected_rows(second, cell, corner),
-                                 first_failed[key], failed_second)
+                                 first_failed[key], failed)
         for check in checks:
             widest = check.largest()
             verdict = check.note or f"{widest[0]:.3f}% apart in {widest[1]} on the {widest[2]} edge"
