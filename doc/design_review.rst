@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), and seventeen from the review of the pad landings and the repairs that followed it (Q1 to Q17). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), seventeen from the review of the pad landings and the repairs that followed it (Q1 to Q17), twelve from a review of the plan for gpiov2's state groups given only the specification and the plan (W1 to W12), and six found while those groups were built (H1 to H6). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -222,8 +222,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - V3 group members checked on the largest groups only
      - A far input that moves PAD's C by 3% inside a small group (the analog switch on) passes the check of the three largest groups, and the reported worst is optimistic for max.
      - major
-     - Not built.
-     - run gpiov2_tt (three largest groups of PAD), imprint-pins:review:group_members
+     - After the groups run, a second member of each group that sets a pin's largest or smallest C or C1, and of its three largest groups, runs, and a gap over 0.5% in C, C1 or C2 on either edge withholds the pad naming the pair.
+     - tests/test_members.py::test_pair_just_past_the_limit_withholds, test_pair_inside_the_limit_passes, test_extreme_and_largest_groups_are_checked, run gpiov2_tt
    * - V4 driven decided at switch level only
      - A state the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, its DC current enters the charge.
      - major
@@ -232,13 +232,13 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - V5 key of logic levels only
      - A near node at a full 1 and one at a 1 passed through an nfet share a key, though the charge the pin sees differs by about Cgd times Vt.
      - major
-     - Not built.
-     - None yet (imprint-pins:review:voltage_levels)
+     - A near node's key is its level, the supply voltage its strongest drive comes from and whether a transistor of the other polarity passed it.
+     - tests/test_key.py::test_passed_level_is_a_voltage_class_of_its_own, test_supply_of_a_level_splits_a_group
    * - V6 average not weighted by combinations
      - A group of 1000 combinations at 600 fF and one of 8 at 900 fF average to 750 fF where the reachable states average near 602 fF.
      - major
-     - Not built, and the report gives each group's combination count.
-     - None yet (imprint-pins:review:weighted_average)
+     - The average weights each group by the combinations it stands for, and a measured pad state without a count stops the selection.
+     - tests/test_members.py::test_average_weighted_by_combinations, test_weighted_average_state_is_the_closest, test_missing_or_garbled_count_fails
    * - V7 CI runs none of the grouping
      - CI runs OUT, OE_N and PAD at the held levels only, so the cubes, the hold preamble and the driven listing never run in ngspice there.
      - major
@@ -247,8 +247,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - V8 states left out
      - The measured pin's own latched level under hold is always 0, and PAD was left open for the other pins, so the input path floated.
      - minor
-     - PAD is now a side input of the other pins, driven at 0 or 1, while the pin's own latched level stays 0.
-     - imprint_pins/pads.toml, run gpiov2_tt, imprint-pins:review:own_latched_level
+     - PAD is a side input of the other pins, driven at 0 or 1, and a latched pin takes its own level from before the hold both ways (PIN@hold), the preamble driving the pin's source to it.
+     - tests/test_hold.py::test_own_latched_level_both_ways, test_own_latched_level_in_the_latch, test_own_latched_level_in_the_deck, test_own_latched_level_counted
    * - G1 latch written by the data it should hold
      - With HOLD and D changing in one step, HOLD's inverter was read at its old level after the pass gate settled, so D overwrote D@hold and the result followed the netlist order.
      - critical
@@ -283,12 +283,12 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - A second member from an undecided cube could be driven by the pad, or be the group's own sample, whose two rows would stop the run after every simulation.
      - critical
      - The member is the group's first other combination that is neither its sample nor driven, and a group with none is refused when the plan is made.
-     - tests/test_pads.py::test_grouped_plan_twin_refused, test_grouped_plan_twins_more_than_measured_groups
+     - tests/test_pads.py::test_grouped_plan_member_refused, test_grouped_plan_member_of_one_combination
    * - C2 static currents under hold
      - The static-current operating points take each source's final level with the hold set, so their latches hold whatever the solver finds while the transient starts from the written ones.
      - major
-     - Not built.
-     - None yet (imprint-pins:review:hold_operating_point)
+     - A probe with a preamble takes its static currents from its own transient, at the ends of the settle windows ahead of the measured rise (pin low) and fall (pin high), in both benches, and results name the source.
+     - tests/test_hold.py::test_static_currents_from_the_preamble_state, test_static_currents_without_a_preamble
    * - C3 hold input held at its holding level
      - A preamble step that releases a hold input tied to a supply never reaches the deck, so two latched levels would be one circuit under two names.
      - major
@@ -302,8 +302,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - C5 fewer members than asked
      - A pad with fewer measured groups than the members asked for planned fewer, and a pin run at the held levels got none, without an error.
      - major
-     - Both are refused when the plan is made.
-     - tests/test_pads.py::test_grouped_plan_twins_more_than_measured_groups, test_grouped_plan_twin_refused
+     - The members are no longer asked for by count: the member check picks its groups after the groups run, and a group of one combination is named as not checked.
+     - tests/test_members.py::test_group_of_one_combination_is_named_not_checked, tests/test_pads.py::test_grouped_plan_member_refused
    * - C6 rules with levels on a grouped pad
      - A resistive or unreachable rule with levels was skipped on a pad with switch-level groups.
      - major
@@ -449,3 +449,93 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - Only the pads run whole decide whether the corner's candidate is copied.
      - tests/test_publish_pads.py::test_withheld_sample_leaves_the_whole_pad_written
+   * - W1 joint inputs missed by a single flip
+     - An operating-point split flips one free input at a time at the cube's sample, so a switch that closes only when two inputs both change (the analog switch needs ANALOG_EN and the enables) shows no move, and the cube is keyed as one.
+     - critical
+     - Not met for the operating points: the switch-level split leaves the inputs not yet split unknown, which sees joint conditions, but a cube the switch level leaves to the operating points is split on single flips only.
+     - tests/test_operating.py::test_joint_inputs_need_both_flips (strict xfail), imprint-pins:review:joint_inputs
+   * - W2 groups of tt reused at other corners
+     - A ratioed level shifter or a node a threshold short can resolve otherwise at ss or at -55 C, so groups found at tt can merge states that differ there.
+     - major
+     - Not built: the groups are found at each run's corner, and only tt has run; reusing them at other corners waits for the member check to run at every corner.
+     - None yet (imprint-pins:review:corner_groups)
+   * - W3 pin at a rail taken as driven
+     - A pin that only leakage or stored charge holds near a rail could be called driven and left out.
+     - critical
+     - The switch level calls a pin driven only through a path from a rail or an input, never by charge on its own channel, and the operating points only when the pin held at the other level takes more than its swing over 100 kohm.
+     - tests/test_key.py::test_charge_from_the_preamble_does_not_drive_the_pin, tests/test_operating.py
+   * - W4 operating point invents latch levels
+     - A .nodeset is only a starting guess and a closed latch in an op follows its data through the off gate's leakage, so a cube under hold could be keyed from the wrong latch state, and a failed op could leave the previous vectors.
+     - critical
+     - Cubes under hold are decided by a short transient of the preamble, every analysis writes its own raw file, and a missing, garbled or failed analysis fails naming the cube.
+     - tests/test_operating.py (latch written 1 and 0, garbled and missing raw, failed analysis), test_split_on_the_input_that_moves_the_key (strict xfail)
+   * - W5 member check misses wrong groups
+     - A group that hides the true extreme is never an extreme group, so it is not checked, and a second member near the sample passes a group where few combinations differ.
+     - major
+     - Not met in full: the groups that set each pin's largest and smallest C and C1 and its three largest are checked; the other groups are not, for cost.
+     - tests/test_members.py::test_extreme_and_largest_groups_are_checked, imprint-pins:review:group_members
+   * - W6 analog bus pins at one state
+     - AMUXBUS_A and AMUXBUS_B ran at the held levels only, whose capacitance jumps when a switch joins them to PAD.
+     - critical
+     - They plan like any pin, the switch level deciding none of their cubes and the operating points taking them.
+     - run gpiov2_tt
+   * - W7 static current at one level only
+     - A pin with a resistive path has a different static current at each level, so one current would leave (I_high - I_low) times the window in the charge.
+     - major
+     - The transient gives each level its own static current, read before the rise (pin low) and before the fall (pin high).
+     - tests/test_hold.py::test_static_currents_from_the_preamble_state
+   * - W8 driver enable from the live OE_N
+     - Under hold the latched OE_N sets the driver, so planning from the live OE_N plans driven states and misses undriven ones.
+     - major
+     - The latched levels are variables of their own (OE_N@hold), and the 14 PAD states that failed with the wrong sign came from the static-current operating points, which took the latch the solver found; those now come from the transient.
+     - tests/test_hold.py, tests/test_operating.py, run gpiov2_tt
+   * - W9 key widened to fit one pair
+     - Naming the nodes of one pair proves nothing for other groups or pads, and two supplies are too coarse for gpiov2's six.
+     - major
+     - The pair was split by a rule for every pad (charge on the pin's own channel does not drive it), and a level's class carries the voltage of the rail or input it comes from.
+     - tests/test_key.py
+   * - W10 operating points and groups unbudgeted
+     - Splitting on operating points and a wider key can multiply groups and evaluations past any run time.
+     - major
+     - Evaluations and operating points are limited by count per pin, and what stays undecided is listed with its count and keeps the pad sampled; the run gives the counts and times per pin.
+     - run gpiov2_tt
+   * - W11 member limit not the specification's
+     - 0.5% of a 3 fF C1 is below the step noise of ngspice's charge tolerance, so identical states could be withheld.
+     - minor
+     - The 0.5% is the architecture's; no pair of one state run twice has been compared to it yet.
+     - None yet
+   * - W12 average and named states unclear
+     - Latched copies weigh in the average, and a state naming only what differs from the held levels hides don't-care inputs.
+     - minor
+     - The report gives each group's combination count and cubes in the groups file, and full state names stay in results.csv and the groups file.
+     - tests/test_report.py, tests/test_members.py
+   * - H1 preamble charge read as a drive
+     - Every cube of PAD under hold was keyed as driven at 0 by the charge the preamble left on PAD's own resistor network, so 13 cubes of 905,969,664 combinations ran as one group whose members read 571.8 and 608.3 fF.
+     - critical
+     - Charge on the pin's own channel does not drive it, in the key and in the plan's driven check.
+     - tests/test_key.py::test_charge_from_the_preamble_does_not_drive_the_pin, test_gpiov2_members_that_read_571_and_608_ff_fall_apart
+   * - H2 latch in an operating point follows its data
+     - With no preamble, an op's closed latch follows its data input through the off gate's leakage.
+     - major
+     - Cubes under hold are decided by a preamble transient.
+     - tests/test_operating.py::test_split_on_the_input_that_moves_the_key (strict xfail)
+   * - H3 driven read through a probe resistor
+     - A pin read through 100 kohm in a transient is still charging its own capacitance at the read.
+     - major
+     - The pin is held through 1 ohm and is driven if it takes more than its swing over 100 kohm at the other level.
+     - tests/test_operating.py
+   * - H4 slow tail taken as static under hold
+     - A tail still flowing at the end of a settle window of a probe with a preamble is taken as static current, so the settle check sees only the part that changes within the window.
+     - major
+     - Not built.
+     - None yet (imprint-pins:review:preamble_static_tail)
+   * - H5 empty member batch
+     - When every member job failed, the results lost their columns and the run stopped.
+     - minor
+     - Rows are masked, keeping the columns.
+     - tests/test_members.py::test_second_phase_failed_member_withholds
+   * - H6 KLU on a hold state
+     - With .options klu the gpiov2 PAD state under hold with ENABLE_H low reached 11 ns of 173 ns in 4 minutes of CPU, where the default solver finishes in 55 s.
+     - major
+     - KLU is not used on the pads.
+     - run diag (outside the repository, doc/runs.md)
