@@ -10,7 +10,8 @@ from .rawfile import RawError, read_raw
 from .states import state_name
 from .switchlevel import HOLD_MARK, Support, near_nodes
 
-# ngspice analyses a pin may spend on its undecided cubes, where the pad mode table gives no count
+# combinations a pin may measure by operating points (two, or one transient under hold, each) on its
+# undecided cubes, where the pad mode table gives no count
 OPERATING_POINTS = 400
 
 # the pad drives the pin where, held at the other level, the pin takes more current than a resistor of
@@ -362,9 +363,10 @@ class Decider:
         self.support = Support(circuit, rails)
         self.known = {}
         self.levels = None
+        self.count = 0
 
     def spent(self):
-        return self.session.count
+        return self.count
 
     def measure(self, cube):
         """The pin's driven level, or the classes of the near nodes with the pin low and high, at the cube's
@@ -373,8 +375,11 @@ class Decider:
         name = state_name({**levels, **stored})
         if name in self.known:
             return self.known[name]
+        if self.count >= self.limit:
+            return None
         inputs = {**self.held, **levels}
         what = f"{self.session.bench.cell} {self.pin} cube {cube_words(cube)}"
+        self.count += 1
         if preamble:
             before = {port.removesuffix(HOLD_MARK): level for port, level in stored.items()}
             low, high = self.session.held(inputs, before, self.nodes, what)
@@ -403,31 +408,34 @@ class Decider:
         return self.support.ranked(self.nodes, names)
 
     def decide(self, cube):
+        """The cube's pieces, split breadth first; one whose measurement the count does not allow stays undecided."""
         outcome = Outcome()
         queue = [cube]
         while queue:
             cube = queue.pop(0)
-            if self.spent() >= self.limit:
+            found = self.measure(cube)
+            if found is None:
                 outcome.undecided.append(cube)
                 continue
-            found = self.measure(cube)
-            if found[0] == "driven":
-                outcome.driven.append((cube, found[1]))
-                continue
+            # a driven cube is flipped too: its other combinations may not be driven, or driven the other way
             split = None
+            spent = False
             for name in self.free(cube):
-                if self.spent() >= self.limit:
+                flipped = self.measure({**cube, name: 1 - self.value(cube, name)})
+                if flipped is None:
+                    spent = True
                     break
-                if self.measure({**cube, name: 1 - self.value(cube, name)}) != found:
+                if flipped != found:
                     split = name
                     break
-            else:
-                outcome.decided.append((cube, found))
-                continue
-            if split is None:
+            if spent:
                 outcome.undecided.append(cube)
-                continue
-            queue += [{**cube, split: 0}, {**cube, split: 1}]
+            elif split is None and found[0] == "driven":
+                outcome.driven.append((cube, found[1]))
+            elif split is None:
+                outcome.decided.append((cube, found))
+            else:
+                queue += [{**cube, split: 0}, {**cube, split: 1}]
         return outcome
 
 

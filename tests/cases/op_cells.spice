@@ -1,12 +1,12 @@
 * cells for the operating-point tests
 
-* ratioed level shifter: nfet pull-downs from a 1.8 V input and its inverse against a cross-coupled pfet
+* ratioed level shifter, its nfets of exactly twice the pfets' drive at switch level: nfet pull-downs from a 1.8 V input and its inverse against a cross-coupled pfet
 * pair on 3.3 V; P is the measured pin, on the gate of a 3.3 V inverter that Y drives
 .subckt op_shifter A P Y VPWR VCC VGND
 XI1 AN A VCC VCC sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XI2 AN A VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-XN1 X A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
-XN2 Y AN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XN1 X A VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5
+XN2 Y AN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=0.5
 XP1 X Y VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XP2 Y X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XO1 Z P VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
