@@ -231,7 +231,7 @@ class Session:
             self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
             self.process.stdin.flush()
         except OSError:
-            raise OperatingError(f"{self.bench.cell} {self.pin}: ngspice is gone before {what}") from None
+            raise OperatingError(f"{self.bench.cell} {self.pin}: ngspice ended before {what}") from None
         answer = []
         while True:
             line = self.process.stdout.readline()
