@@ -20,7 +20,7 @@ CELL = {"name", "netlist", "inputs", "outputs", "three_state", "related_power_pi
         "cpred", "known_resistor"}
 CPRED = ("curve", "branches")
 RESISTOR = {"ohms", "step_ps", "window_us", "max_points", "pins"}
-PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins", "held_only",
+PAD = {"name", "netlist", "lef", "liberty", "job_size", "charge", "cpred", "pins", "sample", "twins",
        "states"}
 PAD_CHARGE = {"options", "settle_ramps"}
 LIBERTY = {"name", "file", "pad_name", "pad_file"}
@@ -191,9 +191,6 @@ def load(path=None, root=None):
         if pins is not None and (not isinstance(pins, list) or not pins
                                  or not all(isinstance(pin, str) for pin in pins)):
             raise ConfigError(f"{source}: pad {entry['name']}: pins is not a list of pin names")
-        held_only = entry.get("held_only", [])
-        if not isinstance(held_only, list) or not all(isinstance(pin, str) for pin in held_only):
-            raise ConfigError(f"{source}: pad {entry['name']}: held_only is not a list of pin names")
         twins = entry.get("twins")
         if twins is not None and (not isinstance(twins, dict) or set(twins) != {"pin", "groups"}
                                   or not isinstance(twins["pin"], str) or isinstance(twins["groups"], bool)

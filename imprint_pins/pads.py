@@ -6,12 +6,13 @@ from importlib import resources
 from .corners import read_cell_pins
 from .graph import GraphError, alias_groups, components, side_inputs
 from .known import KnownError, declarations
+from .operating import OPERATING_POINTS, Decider, OperatingError, Session, source_name
 from .states import CellView, ProbePlan, StateError, bits, gray, parse_state, state_name
 from .switchlevel import HOLD_MARK, Hold, cube_groups, evaluate_steps
 
 DIRECTIONS = ("input", "inout", "output")
 TABLE_KEYS = {"held", "open", "modes", "resistive", "unreachable", "order", "depth", "hold", "drive_modes",
-              "budget", "known_resistor"}
+              "budget", "known_resistor", "operating_points"}
 SAMPLES = ("every", "held", "listed")
 NOT_IN_PIN_SET = "not in this run's pin set"
 
@@ -47,6 +48,7 @@ class ModeTable:
     drive_modes: dict = field(default_factory=dict)
     budget: int | None = None
     known: list = field(default_factory=list)
+    operating_points: int = OPERATING_POINTS
 
     @property
     def grouped(self):
@@ -69,6 +71,7 @@ class PadPlan:
     hold: Hold | None = None
     known: list = field(default_factory=list)
     conditions: list = field(default_factory=list)
+    operating: dict = field(default_factory=dict)
 
     def unmeasured(self):
         """Pins with no measured combination at all, each with the reason of its first listed row."""
@@ -155,6 +158,9 @@ def mode_table(name, entry=None):
     budget = entry.get("budget")
     if budget is not None and (isinstance(budget, bool) or not isinstance(budget, int) or budget < 1):
         raise PadError(f"{where}: budget {budget!r} is not a whole number of evaluations")
+    points = entry.get("operating_points", OPERATING_POINTS)
+    if isinstance(points, bool) or not isinstance(points, int) or points < 0:
+        raise PadError(f"{where}: operating_points {points!r} is not a whole number of combinations")
     try:
         known = declarations(entry.get("known_resistor", []), where)
     except KnownError as error:
@@ -163,7 +169,7 @@ def mode_table(name, entry=None):
     if both:
         raise PadError(f"{where}: {both[0]} has a known resistor and is resistive in every state")
     return ModeTable(name, held, list(opened), dict(entry.get("modes", {})), resistive, unreachable,
-                     list(order), depth, hold, dict(drive_modes), budget, known)
+                     list(order), depth, hold, dict(drive_modes), budget, known, points)
 
 
 def pad_view(name, liberty):
@@ -254,6 +260,68 @@ def pin_groups(task):
         return error
 
 
+@dataclass
+class Tally:
+    """Cubes of one pin by what decided them, and what its operating points cost."""
+    switch: int = 0
+    decided: int = 0
+    driven: int = 0
+    undecided: int = 0
+    points: int = 0
+    analyses: int = 0
+    seconds: float = 0.0
+
+
+@dataclass
+class Operated:
+    """A pin's undecided cubes after its operating points: groups by their key, driven cubes with the level
+    and the cubes still undecided, and what each measured combination was found to be."""
+    groups: list
+    driven: list
+    undecided: list
+    known: dict
+    tally: Tally
+
+
+def split_on_hold(cubes, side, hold):
+    """Cubes that leave the hold free, split into one under hold and one out of it, since the operating
+    points never flip the hold."""
+    if hold is None or hold.port not in side:
+        return list(cubes)
+    return [piece for cube in cubes
+            for piece in ([cube] if hold.port in cube else [{**cube, hold.port: 0}, {**cube, hold.port: 1}])]
+
+
+def merged(outcomes):
+    """Decided cubes grouped by the key their operating points gave, driven cubes by level, and the rest."""
+    keyed, driven, undecided = {}, {}, []
+    for outcome in outcomes:
+        for cube, found in outcome.decided:
+            keyed.setdefault(found, []).append(cube)
+        for cube, level in outcome.driven:
+            driven.setdefault(level, []).append(cube)
+        undecided += outcome.undecided
+    return list(keyed.values()), sorted(driven.items()), undecided
+
+
+def pin_operating(task):
+    """Operating points on one pin's undecided cubes in one ngspice session, for a pool worker."""
+    bench, circuit, rails, pin, side, held, hold, depth, limit, cubes = task
+    rest = {port: level for port, level in held.items() if port not in side and port != pin}
+    try:
+        with Session(bench, pin, side + list(rest), hold=hold, name=f"pin_{source_name(pin)}") as session:
+            decider = Decider(session, circuit, rails, pin, side, rest, hold, depth, limit,
+                              lambda cube: representative(cube, side, held, hold))
+            outcomes = [decider.decide(cube) for cube in split_on_hold(cubes, side, hold)]
+    except (OperatingError, GraphError, PadError) as error:
+        return error
+    groups, driven, undecided = merged(outcomes)
+    tally = Tally(decided=sum(len(members) for members in groups), driven=sum(len(cubes) for _, cubes in driven),
+                  undecided=len(undecided), points=decider.spent(), analyses=session.count,
+                  seconds=session.seconds)
+    return Operated(groups, driven, undecided, dict(decider.known), tally)
+
+
 def combination_count(cube, side, hold):
     """Combinations of side inputs and, under hold, of the latched levels from before it, that a cube stands for."""
     if hold is None or hold.port not in side or cube.get(hold.port) == 1 - hold.level:
@@ -286,13 +354,14 @@ def other_members(members, side, held, hold):
 def second_member(members, side, held, hold, first, undriven):
     """Another combination of a group, not the first and one the pad does not drive, or None."""
     for levels, stored, preamble in other_members(members, side, held, hold):
-        if (levels, stored) != first and undriven(levels, preamble):
+        if (levels, stored) != first and undriven(levels, stored, preamble):
             return levels, stored, preamble
     return None
 
 
-def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping, twins=0):
-    """One probe a switch-level group of the pin, the groups where the pad drives the pin listed."""
+def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping, twins=0, operating=None):
+    """One probe a group of the pin, from the switch level or from operating points, the groups where the pad
+    drives the pin listed."""
     if sample == "held" or pin not in grouping:
         levels = {port: held.get(port, 0) for port in side}
         rest = {port: level for port, level in held.items() if port not in side and port != pin}
@@ -303,16 +372,30 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         return
     rest = {port: level for port, level in held.items() if port not in side and port != pin}
 
-    own = own_channel(circuit, rails, pin)
-
-    def holds(levels, preamble):
-        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble], own)
-
     found = grouping[pin]
     if isinstance(found, GraphError):
         raise PadError(f"{view.name} {pin}: {found}") from found
-    groups, count = found
+    switch, count = found
     plan.evaluations += count
+    operated = (operating or {}).get(pin)
+    known = operated.known if operated is not None else {}
+    own = own_channel(circuit, rails, pin)
+
+    # what the operating points found at a combination stands before the switch level
+    def holds(levels, stored, preamble):
+        measured = known.get(state_name({**levels, **stored}))
+        if measured is not None:
+            return measured[1] if measured[0] == "driven" else None
+        return driven(circuit, rails, pin, {**rest, **levels}, [{**rest, **step} for step in preamble], own)
+
+    groups = [(members, True) for members, decided in switch if decided]
+    if operated is None:
+        groups += [(members, False) for members, decided in switch if not decided]
+    else:
+        groups += [(members, True) for members in operated.groups]
+        groups += [([cube], False) for cube in operated.undecided]
+        operated.tally.switch = sum(len(members) for members, decided in switch if decided)
+        plan.operating[pin] = operated.tally
     entries = []
     measured = []
     hold = table.hold
@@ -322,11 +405,11 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         members = [first] + [cube for cube in members if cube is not first]
         levels, stored, preamble = representative(members[0], side, held, table.hold)
         combinations = sum(combination_count(cube, side, hold) for cube in members)
-        level = holds(levels, preamble)
+        level = holds(levels, stored, preamble)
         if level is not None and not decided:
             # an undecided cube may hold combinations that are not driven; one of them stands in as its sample
             trial = second_member(members[:1], side, held, hold, (levels, stored),
-                                  lambda levels, preamble: holds(levels, preamble) is None)
+                                  lambda levels, stored, preamble: holds(levels, stored, preamble) is None)
             if trial is not None:
                 (levels, stored, preamble), level = trial, None
         state = state_name({**levels, **stored})
@@ -344,18 +427,31 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
             entries.append((state, [cube_text(cube) for cube in members], "driven by the pad at its sample"))
             continue
         alone = ""
+        where = "at switch level" if operated is None else f"after {operated.tally.points} operating points"
         if not decided and combinations == 1:
-            alone = "undecided at switch level, so this combination runs alone"
-        elif not decided:
-            alone = (f"undecided at switch level with no input left that helps, so one run stands for its "
+            alone = f"undecided {where}, so this combination runs alone"
+        elif not decided and operated is None:
+            alone = (f"undecided {where} with no input left that helps, so one run stands for its "
                      f"{combinations} combinations")
             plan.sampled.append(f"{pin}: one run stands for {combinations} undecided combinations")
+        elif not decided:
+            alone = f"undecided {where}, so one run stands for its {combinations} combinations"
+            plan.sampled.append(f"{pin}: one run stands for {combinations} combinations undecided {where}")
         plan.rows.append(ProbePlan(pin, levels, stored=stored, preamble=preamble, held=dict(rest)))
         entries.append((state, [cube_text(cube) for cube in members], alone))
         measured.append((sum(combination_count(cube, side, hold) for cube in members), state, members,
                          (levels, stored)))
+
+    # cubes the operating points find driven at their sample and with each free input flipped in turn
+    for level, cubes in (operated.driven if operated is not None else []):
+        levels, stored, _ = representative(cubes[0], side, held, hold)
+        state = state_name({**levels, **stored})
+        combinations = sum(combination_count(cube, side, hold) for cube in cubes)
+        plan.listed.append((pin, state, f"driven: its operating points find the pad holding {pin} at {level} in "
+                                        f"these {combinations} combinations, so there is nothing to measure"))
+        entries.append((state, [cube_text(cube) for cube in cubes], "driven by the pad in its operating points"))
     plan.groups[pin] = entries
-    plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in groups for cube in members)
+    plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in switch for cube in members)
 
     # further members of the largest groups run as probes of their own, to be held against the first
     if len(measured) < twins:
@@ -363,7 +459,7 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
 
     for count, state, members, first in sorted(measured, key=lambda item: -item[0])[:twins]:
         other = second_member(members, side, held, hold, first,
-                              lambda levels, preamble: holds(levels, preamble) is None)
+                              lambda levels, stored, preamble: holds(levels, stored, preamble) is None)
         if other is None:
             raise PadError(f"{view.name} {pin}: group {state} has no second combination that the pad does not drive")
         levels, stored, preamble = other
@@ -399,8 +495,8 @@ def listed_rows(plan, view, table, circuit, rails, pin, side, held, names):
     plan.sampled.append(f"{pin} measured at {len(names)} listed states only")
 
 
-def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, held_only=(),
-             states=None, domains=None):
+def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None, workers=1, states=None,
+             domains=None, operating=None):
     """Probes of every measured pin over every combination of its side inputs.
 
     The members of an alias group other than the one driven are left open, both when the group
@@ -408,7 +504,9 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
     group's resistors. A pad whose table sets a depth runs one state per switch-level group; with
     sample "held" each pin runs at the held levels only, and the pad is marked as sampled. Rails
     are a dict of each rail's level where the pad is grouped, and domains the supply voltage of each
-    rail and input, which sets a node's voltage class in the groups' key.
+    rail and input, which sets a node's voltage class in the groups' key. Where operating gives the
+    pad's bench (a function that makes it), the cubes the switch level leaves undecided are split
+    further by operating points, one ngspice session a pin.
     """
     if sample not in SAMPLES:
         raise PadError(f"{view.name}: sample {sample!r} is not one of {', '.join(SAMPLES)}")
@@ -416,7 +514,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         raise PadError(f"{view.name}: a sample of listed states needs its states, and only it takes them")
     if states:
         pins = list(states)
-    unknown = sorted((set(pins or []) | set(held_only)) - set(view.inputs))
+    unknown = sorted(set(pins or []) - set(view.inputs))
     if unknown:
         raise PadError(f"{view.name}: {unknown[0]} is given as a pin to measure, not an input of the pad")
     groups = alias_groups(circuit, rails)
@@ -470,23 +568,33 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
                 plan.listed.append((pin, state_name(levels), f"{kind}: {rule.reason}"))
                 continue
             plan.rows.append(ProbePlan(pin, levels, held=dict(held)))
-    grouping = {}
+    grouping, operated = {}, {}
     if deferred and sample == "every":
         tasks = []
-        for pin, side, held in [entry for entry in deferred if entry[0] not in held_only]:
+        for pin, side, held in deferred:
             rest = {port: level for port, level in held.items() if port not in side and port != pin}
             order = [name for name in table.order if name.removesuffix(HOLD_MARK) in side]
             tasks.append((circuit, rails, pin, side, rest, order, table.depth, table.hold, table.budget, domains))
         with Pool(max(1, min(workers, len(tasks)))) as pool:
-            for (pin, _, _), found in zip([entry for entry in deferred if entry[0] not in held_only],
-                                          pool.map(pin_groups, tasks, chunksize=1)):
+            for (pin, _, _), found in zip(deferred, pool.map(pin_groups, tasks, chunksize=1)):
                 grouping[pin] = found
+            undecided = {pin: [members[0] for members, decided in found[1] if not decided]
+                         for pin, found in grouping.items() if not isinstance(found, GraphError)}
+            wanted = [(pin, side, held) for pin, side, held in deferred if undecided.get(pin)]
+            if operating is not None and wanted:
+                bench = operating()
+                tasks = [(bench, circuit, rails, pin, side, held, table.hold, table.depth, table.operating_points,
+                          undecided[pin]) for pin, side, held in wanted]
+                for (pin, _, _), found in zip(wanted, pool.map(pin_operating, tasks, chunksize=1)):
+                    if isinstance(found, Exception):
+                        raise PadError(f"{view.name} {pin}: operating points failed: {found}") from found
+                    operated[pin] = found
     for pin, side, held in deferred:
         if sample == "listed":
             listed_rows(plan, view, table, circuit, rails, pin, side, held, states[pin])
             continue
         grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, grouping,
-                     twins["groups"] if twins and twins["pin"] == pin else 0)
+                     twins["groups"] if twins and twins["pin"] == pin else 0, operated)
     if twins and (twins["pin"] not in grouping or twins["pin"] not in plan.groups):
         raise PadError(f"{view.name}: twins are asked of {twins['pin']}, which has no switch-level groups here")
     if skipped:

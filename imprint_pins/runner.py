@@ -21,6 +21,7 @@ from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
 from .known import KnownError, attach, check_supplies, resolve, sense_copy
 from .netlists import esd_model_copy, section_library, write_copy, write_pad_copy
+from .operating import pad_bench
 from .pads import mode_table, pad_plan, pad_view
 from .rawfile import RawError, read_raw
 from .results import Table
@@ -218,7 +219,7 @@ def voltage_domains(header, related, rails):
     return domains
 
 
-def pad_units(config, entry):
+def pad_units(config, entry, log=print):
     """Each pad of a corner, from its own shipped Liberty, with the ESD model copy beside its netlist."""
     for pad_entry in config["pads"]:
         name = pad_entry["name"]
@@ -229,12 +230,25 @@ def pad_units(config, entry):
         rails = {port: int(header.voltage_map[port] > 0) for port in circuit.ports if port in header.voltage_map}
         table = mode_table(name)
         known = known_resistors(table.known, pad_entry["netlist"], name, header, view.inputs)
+        charge = {**config["charge"], **pad_entry.get("charge", {})}
+
+        def bench(netlist=pad_entry["netlist"], name=name, view=view, related=related, header=header,
+                  charge=charge):
+            return pad_bench(config["build"] / "operating" / f"{name}__{entry['name']}", config["models"],
+                             entry["section"], netlist, name,
+                             lambda ports: supplies_of(view, ports, related, header, netlist),
+                             related=related, options=charge["options"],
+                             temperature=match_corner(entry, header).temperature)
+
         pad = pad_plan(view, table, circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), twins=pad_entry.get("twins"),
-                       workers=config["workers"], held_only=pad_entry.get("held_only", []),
-                       states=pad_entry.get("states"), domains=voltage_domains(header, related, rails))
+                       workers=config["workers"], states=pad_entry.get("states"),
+                       domains=voltage_domains(header, related, rails), operating=bench)
+        for pin, tally in pad.operating.items():
+            log(f"planned {name} {pin} at {entry['name']}: {tally.switch} cubes decided at switch level, "
+                f"{tally.decided} by operating points, {tally.driven} driven, {tally.undecided} undecided; "
+                f"{tally.points} operating points, {tally.analyses} analyses, {tally.seconds:.1f} s of ngspice CPU")
         pad.known = known
-        charge = {**config["charge"], **pad_entry.get("charge", {})}
         resistors = config["resistor"]
         if "resistor" in config["benches"]:
             ramp = ramp_time(charge["slew_ns"] * 1e-9, header)
@@ -269,13 +283,13 @@ def pad_units(config, entry):
                {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
 
 
-def prepare(config):
+def prepare(config, log=print):
     """Resolve the configuration into one job per bench, cell or pad and corner, with every state inside it."""
     jobs = []
     for entry in config["corners"]:
         core = read_header(entry["liberty"])
         corner = match_corner(entry, core)
-        units = itertools.chain(cell_units(config, entry, core), pad_units(config, entry))
+        units = itertools.chain(cell_units(config, entry, core), pad_units(config, entry, log))
         for name, view, header, related, every, source, write, size, charge, extra in units:
             unit_corner = corner if header is core else match_corner(entry, header)
             parts = [every[first:first + size] for first in range(0, len(every), size)]
@@ -529,7 +543,7 @@ def characterise(config, log=print, misses=None, cpu=None):
     ngspice run fails, is put in it by job name with its message, as a miss of that pin and state that
     keeps the pad out of the written library. Any other failed job stops the run.
     """
-    jobs = prepare(config)
+    jobs = prepare(config, log)
     log(f"{config['source']}: {len(jobs)} jobs, {sum(len(j.probes) for j in jobs)} probes, "
         f"{config['workers']} workers")
     results = config["build"] / "results.csv"
