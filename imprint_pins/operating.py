@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -210,10 +209,16 @@ class Session:
         if self.process is not None:
             try:
                 self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
+                self.process.stdin.close()
             except OSError:
                 pass
-            self.process.wait()
+
+            # ngspice's CPU time is read when it is reaped, from its own usage, since a child still running
+            # counts in no total
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.seconds += usage.ru_utime + usage.ru_stime
+            self.process.stdout.close()
             self.process = None
 
     def __enter__(self):
@@ -224,7 +229,6 @@ class Session:
 
     def command(self, lines, what):
         """Send lines and read ngspice's answer up to a marker; an error, or ngspice gone, fails."""
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.marker += 1
         marker = f"@@done {self.marker}"
         try:
@@ -241,8 +245,6 @@ class Session:
             if line.strip() == marker:
                 break
             answer.append(line.strip())
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         problems = [line for line in answer if ERRORS.search(line) and "model issue" not in line.lower()]
         if problems:
             raise OperatingError(f"{self.bench.cell} {self.pin}: ngspice failed in {what}: {problems[0]}")

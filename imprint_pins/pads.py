@@ -447,8 +447,9 @@ def grouped_rows(plan, view, table, circuit, rails, pin, side, held, sample, gro
         levels, stored, _ = representative(cubes[0], side, held, hold)
         state = state_name({**levels, **stored})
         combinations = sum(combination_count(cube, side, hold) for cube in cubes)
+        which = f"these {combinations} combinations" if combinations > 1 else "this combination"
         plan.listed.append((pin, state, f"driven: its operating points find the pad holding {pin} at {level} in "
-                                        f"these {combinations} combinations, so there is nothing to measure"))
+                                        f"{which}, so there is nothing to measure"))
         entries.append((state, [cube_text(cube) for cube in cubes], "driven by the pad in its operating points"))
     plan.groups[pin] = entries
     plan.combinations[pin] = sum(combination_count(cube, side, hold) for members, _ in switch for cube in members)
@@ -578,7 +579,7 @@ def pad_plan(view, table, circuit, rails, pins=None, sample="every", twins=None,
         with Pool(max(1, min(workers, len(tasks)))) as pool:
             for (pin, _, _), found in zip(deferred, pool.map(pin_groups, tasks, chunksize=1)):
                 grouping[pin] = found
-            undecided = {pin: [members[0] for members, decided in found[1] if not decided]
+            undecided = {pin: [members[0] for members, decided in found[0] if not decided]
                          for pin, found in grouping.items() if not isinstance(found, GraphError)}
             wanted = [(pin, side, held) for pin, side, held in deferred if undecided.get(pin)]
             if operating is not None and wanted:

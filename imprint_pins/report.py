@@ -506,8 +506,31 @@ def group_lines(groups, plan, link):
         count = sum(combinations(levels, side, hold) for _, parsed, _ in found for _, levels in parsed)
         rows.append([pin, f"{count:,}", f"{every_combination(side, hold):,}", str(len(found)),
                      str(sum(alone.startswith("undecided") for _, _, alone in found))])
-    return lines + table(["Pin", "Combinations in groups", "Side-input combinations", "Groups", "Run alone"],
-                         rows)
+    lines += table(["Pin", "Combinations in groups", "Side-input combinations", "Groups", "Run alone"], rows)
+    return lines + operating_lines(plan, groups)
+
+
+def operating_lines(plan, groups):
+    """The cubes of each pin by what decided them, and what its operating points cost."""
+    operating = getattr(plan, "operating", None) or {}
+    if not operating:
+        return []
+    lines = ["", "Cubes that the switch-level evaluation leaves undecided are split further by operating points in "
+                 "ngspice, and those whose near nodes then fall in the same voltage classes form a group. A cube "
+                 "still undecided when the pin's count of operating points is spent runs as one.", ""]
+    rows = []
+    for pin in [pin for pin in groups if pin in operating]:
+        tally = operating[pin]
+        rows.append([pin, str(tally.switch), str(tally.decided), str(tally.driven), str(tally.undecided),
+                     str(tally.points), str(tally.analyses), number(tally.seconds)])
+    return lines + table(["Pin", "Decided at switch level", "Decided by operating points", "Driven",
+                          "Still undecided", "Operating points", "Analyses", "ngspice CPU (s)"], rows)
+
+
+def operating_words(tally):
+    return (f"{tally.switch} cubes were decided at switch level and {tally.decided} by operating points, "
+            f"{tally.driven} are driven and {tally.undecided} still undecided after {tally.points} operating points "
+            f"({tally.analyses} analyses, {number(tally.seconds)} s of ngspice CPU).")
 
 
 def twin_lines(plan):
@@ -537,6 +560,9 @@ def groups_file_lines(groups, plan, title, report):
     for pin, found in groups.items():
         side = plan.side[pin]
         lines += [f"## {pin}", "", f"Side inputs: {', '.join(side) or 'none'}.", ""]
+        tally = (getattr(plan, "operating", None) or {}).get(pin)
+        if tally is not None:
+            lines += [operating_words(tally), ""]
         rows = []
         for index, (state, parsed, alone) in enumerate(found, start=1):
             count = sum(combinations(levels, side, getattr(plan, "hold", None)) for _, levels in parsed)

@@ -1,3 +1,4 @@
+import os
 import shutil
 from pathlib import Path
 
@@ -5,9 +6,11 @@ import pytest
 
 from imprint_pins.graph import flatten
 from imprint_pins.netlists import section_library
-from imprint_pins.operating import (CURRENT, PROBE_OHMS, Bench, Decider, Levels, OperatingError, Session,
-                                    driven_level, level_class, spice_node, voltages)
-from imprint_pins.pads import representative
+from imprint_pins.operating import (CURRENT, OPERATING_POINTS, PROBE_OHMS, Bench, Decider, Levels, OperatingError,
+                                    Outcome, Session, driven_level, level_class, spice_node, voltages)
+from imprint_pins.pads import PadError, merged, mode_table, pad_plan, representative, split_on_hold
+from imprint_pins.report import check_groups, group_lines, groups_file_lines, number, operating_words
+from imprint_pins.states import CellView
 from imprint_pins.switchlevel import Hold, evaluate
 
 CASES = Path(__file__).parent / "cases"
@@ -204,7 +207,7 @@ def test_failed_operating_point_names_the_cube(folder, tmp_path, monkeypatch):
     tool.parent.mkdir()
     tool.write_text(FAILING_NGSPICE)
     tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
     _, latch = bench(folder, "op_latch")
     with Session(latch, "P", ["D", "HLD_H_N", "E"], name="fails") as session:
         with pytest.raises(OperatingError, match="op_latch P cube D=1.*no convergence"):
@@ -216,8 +219,143 @@ def test_ngspice_ending_early_fails(folder, tmp_path, monkeypatch):
     tool.parent.mkdir()
     tool.write_text("#!/bin/sh\nexit 1\n")
     tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool.parent}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
     _, latch = bench(folder, "op_latch")
     with Session(latch, "P", ["D", "HLD_H_N", "E"], name="ends") as session:
         with pytest.raises(OperatingError, match="ended"):
             session.operating_point({"D": 1, "HLD_H_N": 1, "E": 1}, 0, ["Q"], "op_latch P cube D=1")
+
+
+# planning with operating points
+
+PAD_RELATED = {"A": ("VCC", "VGND"), "E": ("VPWR", "VGND"), "P": ("VPWR", "VGND")}
+PAD_RAILS = {"VPWR": 1, "VCC": 1, "VGND": 0}
+PAD_DOMAINS = {"VPWR": 3.3, "VCC": 1.8, "VGND": 0.0, "A": 1.8, "E": 3.3, "P": 3.3}
+
+# a budget of one evaluation leaves the whole space of A and E one undecided cube at switch level
+PAD_TABLE = {"held": {"A": 0, "E": 0, "P": 0}, "depth": 1, "budget": 1}
+
+
+@pytest.fixture(scope="module")
+def pad_folder(tmp_path_factory):
+    if not MODELS.is_file():
+        pytest.fail(f"{MODELS} is missing")
+    where = tmp_path_factory.mktemp("op_pad")
+    section_library(MODELS, "tt", where / "models.lib")
+    shutil.copyfile(CASES / "op_pad.spice", where / "cell.spice")
+    (where / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return where
+
+
+def pad_case(folder, sample="every", states=None, **table):
+    circuit = flatten(CASES / "op_pad.spice", "op_pad")
+    pad = Bench(folder, "op_pad", circuit.ports, SUPPLIES, PAD_RELATED, "method=gear gmin=1e-10", 25, "tt")
+    view = CellView("op_pad", ["A", "E", "P"], {}, {}, PAD_RELATED,
+                    directions={"A": "input", "E": "input", "P": "inout"})
+    started = []
+
+    def operating():
+        started.append(pad)
+        return pad
+
+    plan = pad_plan(view, mode_table("op_pad", {**PAD_TABLE, **table}), circuit, PAD_RAILS, pins=["P"],
+                    sample=sample, states=states, domains=PAD_DOMAINS, operating=operating)
+    return plan, started
+
+
+def pin_sampled(plan):
+    return [line for line in plan.sampled if line.startswith("P: ")]
+
+
+@needs_kit
+def test_plan_decides_an_undecided_cube_by_operating_points(pad_folder):
+    plan, _ = pad_case(pad_folder)
+    tally = plan.operating["P"]
+    assert (tally.switch, tally.decided, tally.driven, tally.undecided, tally.points) == (0, 3, 1, 0, 4)
+    assert tally.analyses == 8 and tally.seconds > 0
+    assert [(state, reason) for state, _, reason in plan.groups["P"]] == [
+        ("A=0,E=0", ""), ("A=1,E=0", ""), ("A=0,E=1", ""), ("A=1,E=1", "driven by the pad in its operating points")]
+    assert [row.state for row in plan.rows] == ["A=0,E=0", "A=1,E=0", "A=0,E=1"]
+    assert plan.combinations["P"] == 4
+    assert pin_sampled(plan) == []
+
+    # the report and the groups file give the counts on one line each
+    groups = check_groups(plan, ["P"], "op_pad", "tt")
+    assert group_lines(groups, plan, "groups.md")[-1] == "| P | 0 | 3 | 1 | 0 | 4 | 8 | " + number(tally.seconds) + " |"
+    words = groups_file_lines(groups, plan, "op_pad at tt", "report.md")
+    assert operating_words(tally) in words
+    assert operating_words(tally).startswith("0 cubes were decided at switch level and 3 by operating points, 1 are "
+                                             "driven and 0 still undecided after 4 operating points (8 analyses")
+
+
+@needs_kit
+def test_driven_cube_is_listed_not_planned(pad_folder):
+    plan, _ = pad_case(pad_folder)
+    assert ("P", "A=1,E=1", "driven: its operating points find the pad holding P at 0 in this combination, so "
+                            "there is nothing to measure") in plan.listed
+    assert "A=1,E=1" not in [row.state for row in plan.rows]
+
+
+@needs_kit
+def test_operating_points_just_spent_leave_the_pad_sampled(pad_folder):
+    plan, _ = pad_case(pad_folder, operating_points=3)
+    tally = plan.operating["P"]
+    assert (tally.decided, tally.driven, tally.undecided, tally.points) == (2, 0, 1, 3)
+    assert pin_sampled(plan) == ["P: one run stands for 2 combinations undecided after 3 operating points"]
+    assert plan.groups["P"][-1] == ("A=0,E=1", ["E=1"],
+                                    "undecided after 3 operating points, so one run stands for its 2 combinations")
+
+    # one more decides every cube
+    plan, _ = pad_case(pad_folder, operating_points=4)
+    assert plan.operating["P"].undecided == 0 and pin_sampled(plan) == []
+
+
+LOGGING_NGSPICE = """#!/bin/sh
+touch "{mark}"
+exit 1
+"""
+
+
+def test_listed_sample_starts_no_session(pad_folder, tmp_path, monkeypatch):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    mark = tmp_path / "started"
+    tool.write_text(LOGGING_NGSPICE.format(mark=mark))
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    plan, started = pad_case(pad_folder, sample="listed", states={"P": ["A=0,E=0"]})
+    assert [row.state for row in plan.rows] == ["A=0,E=0"]
+    assert not started and not mark.exists() and plan.operating == {}
+
+    # every combination does start one, so the stand-in is seen
+    with pytest.raises(PadError, match="op_pad P: operating points failed: .*ngspice ended"):
+        pad_case(pad_folder)
+    assert mark.exists()
+
+
+def test_equal_keys_merge_and_driven_cubes_go_by_level():
+    first, second = ("op", (("full", 0.0),), (("full", 3.3),)), ("op", (("full", 0.0),), (("passed", 3.3),))
+    outcomes = [Outcome(decided=[({"A": 0}, first), ({"A": 1}, second)], driven=[({"E": 1}, 0)]),
+                Outcome(decided=[({"B": 0}, first)], driven=[({"E": 0}, 1), ({"F": 1}, 0)], undecided=[{"C": 1}])]
+    groups, driven, undecided = merged(outcomes)
+    assert groups == [[{"A": 0}, {"B": 0}], [{"A": 1}]]
+    assert driven == [(0, [{"E": 1}, {"F": 1}]), (1, [{"E": 0}])]
+    assert undecided == [{"C": 1}]
+
+
+@pytest.mark.parametrize("points, words", [(-1, "operating_points -1"), (True, "operating_points True"),
+                                           ("400", "operating_points '400'")])
+def test_garbled_operating_points(points, words):
+    with pytest.raises(PadError, match=words):
+        mode_table("op_pad", {**PAD_TABLE, "operating_points": points})
+
+
+def test_operating_points_default():
+    assert mode_table("op_pad", PAD_TABLE).operating_points == OPERATING_POINTS
+    assert mode_table("sky130_fd_io__top_gpiov2").operating_points == 400
+
+
+def test_cube_leaving_the_hold_free_is_split_on_it():
+    hold = Hold("H", 0, ("D",))
+    assert split_on_hold([{"A": 1}, {"H": 0}], ["A", "H", "D"], hold) == [{"A": 1, "H": 0}, {"A": 1, "H": 1}, {"H": 0}]
+    assert split_on_hold([{"A": 1}], ["A", "D"], hold) == [{"A": 1}]

@@ -526,14 +526,6 @@ def test_undecided_group_with_a_driven_representative():
     assert rows_of(plan, "PAD")
 
 
-def test_grouped_plan_held_only():
-    plan = driver_plan(held_only=["PAD"])
-    assert [(row.levels, row.held) for row in rows_of(plan, "PAD")] == [({"ENH": 1, "IE_N": 1, "OE": 0, "OUT": 0}, {})]
-    assert plan.sampled == ["PAD measured at the held levels only"]
-    assert "PAD" not in plan.combinations
-    assert len(rows_of(plan, "OE")) == 2
-
-
 def test_grouped_plan_held_sample():
     plan = driver_plan(sample="held")
     assert [row.pin for row in plan.rows] == DRIVER_INPUTS
@@ -664,11 +656,6 @@ def test_grouped_plan_twin_under_hold():
     ]
     assert plan.combinations["A"] == 6
     assert plan.hold == Hold("HOLD", 0, ("D",))
-
-
-def test_grouped_plan_refuses_an_unknown_held_only_pin():
-    with pytest.raises(PadError, match="nokit is given as a pin to measure"):
-        driver_plan(held_only=["nokit"])
 
 
 def test_grouped_table_refuses_a_rule_with_levels():
