@@ -174,6 +174,20 @@ def test_driven_sample_does_not_stand_for_its_cube(folder):
 
 
 @needs_kit
+def test_latch_written_by_the_preamble_does_not_drive(folder):
+    # the smallest case of PAD under hold in run gpiov2_tt: a plain operating point at the final levels lets the
+    # closed latch follow D and drives the pin, while the transient that writes D=1 first leaves it undriven
+    hold = Hold("HLD_H_N", 0, ("D",))
+    session, split = decider(folder, ["D", "E", "HLD_H_N"], {}, 20, hold=hold, name="written")
+    with session:
+        found = split.measure({"HLD_H_N": 0, "D": 0, "E": 1, "D@hold": 1})
+        low = session.operating_point({"D": 0, "HLD_H_N": 0, "E": 1}, 0, ["Q"], "plain low")
+        high = session.operating_point({"D": 0, "HLD_H_N": 0, "E": 1}, 1, ["Q"], "plain high")
+    assert found[0] == "op"
+    assert driven_level(low[CURRENT], high[CURRENT], 3.3) == 0
+
+
+@needs_kit
 def test_count_just_reached_leaves_the_cube_undecided(folder):
     session, split = decider(folder, ["D", "E"], {"HLD_H_N": 1}, 100, name="count")
     with session:
