@@ -24,6 +24,7 @@ A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` f
 | order | inputs in the order they are split, with PORT@hold for a latched level from before the hold |
 | hold | the hold input, its holding level and the inputs it latches |
 | budget | switch-level evaluations a pin may spend on its groups |
+| operating_points | combinations a pin may measure by operating points on the cubes the switch level leaves undecided (400 where not given) |
 | drive_modes | what each DM[2:0] code puts on PAD, for the report |
 
 Every input of the shipped Liberty must be held, open, or a member of an alias group, and a pin that the table names must be a pin of the shipped Liberty and a port of the netlist. A pin of the netlist that the shipped file lacks stops the run with its name (tests/test_pads.py::test_shipped_file_missing_a_netlist_pin), and a pad with no shipped Liberty for a configured corner stops it with the pad's name (test_pad_liberty_missing_corner). A compared pin with no measured row stops the comparison. In the table of a pad with switch-level groups, a resistive or unreachable rule that gives levels is refused.
@@ -37,6 +38,8 @@ The side inputs of a pin come from the device graph (imprint_pins/graph.py): the
 A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. Three nfets in series against one pfet are therefore a fight (tests/test_grouping.py::test_series_stack_against_a_pull_up). The drive to the other level counts only its strongest path, not the sum of parallel fingers, so a node can still be called decided where ngspice puts it between the rails (imprint-pins:review:stack_and_fingers). A node cut off from every driver floats and keeps its charge. The key of a combination is the levels of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth (1 on gpiov2). The key holds logic levels only, so a node at a full level and one at a level passed through the other polarity, or at 1.8 V against 3.3 V, share a key (imprint-pins:review:voltage_levels). The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
 
 The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
+
+The cubes that the switch level leaves undecided are then split by operating points in ngspice (imprint_pins/operating.py), one session a pin in the planning pool, with the pad's netlist copy, the ESD model copy and the corner's models in build/operating/ under the run's build folder. A combination is measured with the pin held low and then high through a 1 ohm source, each input at its related supply. Under hold a short transient first writes the latches in the preamble's order and is read at both pin levels, because a plain operating point lets a closed latch follow its data through the off gate's leakage (tests/test_operating.py::test_latch_written_by_the_preamble_does_not_drive). The pin is driven where, held at one level, it takes more current than its swing over 100 kohm and not at the other. Otherwise each near node is classed by its voltage: a rail, a rail passed through a device of the other polarity (read off reference devices in the same deck), or between. A cube whose sample keeps its classes when each free input that reaches a near node is flipped is decided, and the others are split on the input that moved them. A cube that leaves the hold free is split on it first. Decided cubes with equal classes form a group of their own, never merged with a switch-level group, and driven cubes are listed by level and not measured. A state that the operating points find driven is never planned as a probe. Once a pin has measured its operating_points combinations (two operating points, or one transient under hold, each), a cube still undecided runs as one and the pin is sampled. The report gives, for each pin, the cubes decided at switch level and by operating points, the driven and undecided ones, the operating points spent, the analyses run and their ngspice CPU, the groups file repeats them, and the run prints one line a pin. A listed sample plans no groups and starts no session (tests/test_operating.py::test_listed_sample_starts_no_session).
 
 Under hold (HLD_H_N low on gpiov2) each latched side input X also takes the level it had before the hold, X@hold. The evaluation and the deck's preamble first set those levels with the hold released, then set the hold, and only then move the latched inputs to their own levels, so the latch never sees both move at once (tests/test_grouping.py::test_latch_groups_by_the_level_before_the_hold, six cases). A single step that moves both still races, as it would in a real latch, and the switch-level result then depends on the order of the netlist (tests/test_grouping.py::test_latch_steps_keep_the_level_before_the_hold[group_latch_reordered], a strict xfail). A table that holds the hold input at its holding level is refused when the plan is made, because the preamble step that releases it would never reach the deck, and gpiov2 keeps HLD_H_N a side input. The measured pin's own latched level is the bench's first level, 0, so its states with a latched 1 are not measured (imprint-pins:review:own_latched_level). The operating points of the static currents take each source's final level with the hold set, so the latches in them hold whatever the solver finds while the transient starts from the latches that the preamble wrote (imprint-pins:review:hold_operating_point). The report lists each group's cubes in PAD__CORNER_groups.md.
 
