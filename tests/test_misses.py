@@ -45,7 +45,7 @@ def fake_characterise(monkeypatch, failures):
 
     cell = SimpleNamespace(name="cell__tt", cell="cell", corner=SimpleNamespace(name="tt"), probes=[], bench="charge",
                            extra={})
-    monkeypatch.setattr(runner, "prepare", lambda config: JOBS + [cell])
+    monkeypatch.setattr(runner, "prepare", lambda config, log=print: JOBS + [cell])
     monkeypatch.setattr(runner, "run_jobs", lambda jobs, config, table, log: dict(failures))
     config = {"source": "test", "workers": 1, "build": None}
     return runner, config
