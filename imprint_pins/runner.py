@@ -23,6 +23,7 @@ from .decks import RAW, Edges, Job, Probe, preamble_lead, ramp_time
 from .graph import flatten
 from .known import KnownError, attach, check_supplies, resolve, sense_copy
 from .netlists import esd_model_copy, section_library, write_copy, write_pad_copy
+from .operating import pad_bench
 from .pads import member_rows, mode_table, pad_plan, pad_view
 from .rawfile import RawError, read_raw
 from .results import Table
@@ -231,15 +232,30 @@ def pad_parts(pad_entry, entry):
     return header, view, related, circuit, rails, mode_table(name)
 
 
-def pad_units(config, entry):
+def pad_units(config, entry, log=print):
     """Each pad of a corner, from its own shipped Liberty, with the ESD model copy beside its netlist."""
     for pad_entry in config["pads"]:
+        name = pad_entry["name"]
         header, view, related, circuit, rails, table = pad_parts(pad_entry, entry)
-        known = known_resistors(table.known, pad_entry["netlist"], pad_entry["name"], header, view.inputs)
+        known = known_resistors(table.known, pad_entry["netlist"], name, header, view.inputs)
+        charge = {**config["charge"], **pad_entry.get("charge", {})}
+
+        def bench(netlist=pad_entry["netlist"], name=name, view=view, related=related, header=header,
+                  charge=charge):
+            return pad_bench(config["build"] / "operating" / f"{name}__{entry['name']}", config["models"],
+                             entry["section"], netlist, name,
+                             lambda ports: supplies_of(view, ports, related, header, netlist),
+                             related=related, options=charge["options"],
+                             temperature=match_corner(entry, header).temperature)
+
         pad = pad_plan(view, table, circuit, rails, pins=pad_entry.get("pins"),
                        sample=pad_entry.get("sample", "every"), workers=config["workers"],
-                       held_only=pad_entry.get("held_only", []), states=pad_entry.get("states"),
-                       domains=voltage_domains(header, related, rails))
+                       states=pad_entry.get("states"), domains=voltage_domains(header, related, rails),
+                       operating=bench)
+        for pin, tally in pad.operating.items():
+            log(f"planned {name} {pin} at {entry['name']}: {tally.switch} cubes decided at switch level, "
+                f"{tally.decided} by operating points, {tally.driven} driven, {tally.undecided} undecided; "
+                f"{tally.points} operating points, {tally.analyses} analyses, {tally.seconds:.1f} s of ngspice CPU")
         pad.known = known
         yield pad_unit(config, entry, pad_entry, header, view, related, known, pad.rows, pad.aliases,
                        {"pad": pad, "view": view, "late": pad_entry.get("cpred", "branches") == "branches"})
@@ -281,13 +297,13 @@ def pad_unit(config, entry, pad_entry, header, view, related, known, rows, alias
             pad_entry.get("job_size", config["job_size"]), charge, extra)
 
 
-def prepare(config):
+def prepare(config, log=print):
     """Resolve the configuration into one job per bench, cell or pad and corner, with every state inside it."""
     jobs = []
     for entry in config["corners"]:
         core = read_header(entry["liberty"])
         corner = match_corner(entry, core)
-        for unit in itertools.chain(cell_units(config, entry, core), pad_units(config, entry)):
+        for unit in itertools.chain(cell_units(config, entry, core), pad_units(config, entry, log)):
             header = unit[2]
             jobs += unit_jobs(config, entry, corner if header is core else match_corner(entry, header), unit,
                               config["benches"])
@@ -573,7 +589,7 @@ def characterise(config, log=print, misses=None, cpu=None):
     ngspice run fails, is put in it by job name with its message, as a miss of that pin and state that
     keeps the pad out of the written library. Any other failed job stops the run.
     """
-    jobs = prepare(config)
+    jobs = prepare(config, log)
     return jobs, run_batch(config, jobs, config["build"] / "results.csv", log, misses, cpu)
 
 
