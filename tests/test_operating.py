@@ -18,8 +18,14 @@ MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
 SUPPLIES = {"VPWR": 3.3, "VCC": 1.8, "VGND": 0.0}
 LEVELS = Levels((0.0, 1.8, 3.3), {1.8: 1.09, 3.3: 2.37}, 1.09)
 
-needs_kit = pytest.mark.skipif(not MODELS.is_file() or shutil.which("ngspice") is None,
-                               reason="the kit's models or ngspice are missing")
+# a missing kit or ngspice fails these tests rather than skipping them
+needs_kit = pytest.mark.usefixtures("kit")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    if not MODELS.is_file() or shutil.which("ngspice") is None:
+        pytest.fail(f"the kit's models ({MODELS}) or ngspice are missing")
 
 
 @pytest.fixture(scope="module")
@@ -160,6 +166,22 @@ def test_split_on_the_input_that_moves_the_key(folder):
     cubes = sorted(tuple(sorted(cube.items())) for cube, _ in outcome.decided + outcome.driven)
     assert not outcome.undecided
     assert cubes == [(("E", 0),), (("E", 1),)]
+
+
+@needs_kit
+@pytest.mark.xfail(strict=True, reason="listed miss (design review W1): G falls only where A and B are both high, "
+                   "and a flip of one input at a time from the sample A=0, B=0 never shows it, so the cube is decided "
+                   "whole")
+def test_joint_inputs_need_both_flips(folder):
+    circuit, joint = bench(folder, "op_joint")
+    side = ["A", "B"]
+    with Session(joint, "P", side, name="joint") as session:
+        split = Decider(session, circuit, {"VPWR": 1, "VGND": 0}, "P", side, {}, None, 1, 20,
+                        lambda cube: representative(cube, side, {}, None))
+        outcome = split.decide({})
+    keys = {found for _, found in outcome.decided}
+    assert not outcome.undecided
+    assert len(keys) == 2
 
 
 @needs_kit

@@ -30,3 +30,12 @@ XD2 S E VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 XS1 node<1> VPWR VPWR VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 RS1 node<1> VGND 1e9
 .ends
+
+* G falls only where A and B are both high (two nfets in series against an always-on pfet); P is the
+* measured pin, joined to M by a device that G switches
+.subckt op_joint A B P VPWR VGND
+XU G VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
+XA G A N VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XB N B VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XL P G M VGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends
