@@ -388,7 +388,7 @@ def test_garbled_operating_points(points, words):
 
 def test_operating_points_default():
     assert mode_table("op_pad", PAD_TABLE).operating_points == OPERATING_POINTS
-    assert mode_table("sky130_fd_io__top_gpiov2").operating_points == 400
+    assert mode_table("sky130_fd_io__top_gpiov2").operating_points == 40
 
 
 def test_cube_leaving_the_hold_free_is_split_on_it():

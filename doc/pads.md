@@ -37,7 +37,7 @@ The side inputs of a pin come from the device graph (imprint_pins/graph.py): the
 
 A table that sets a depth (gpiov2) runs one probe per switch-level group instead (imprint_pins/switchlevel.py). Each transistor drives with its W/L times a conductance per square (1e-4 S for an nfet, 4e-5 S for a pfet), devices in series add their resistances, a level passed through the other polarity keeps a quarter, and a node takes a level only where the sure drive to it is at least twice the drive to the other level through devices that may be on. Three nfets in series against one pfet are therefore a fight (tests/test_grouping.py::test_series_stack_against_a_pull_up). The drive to the other level counts only its strongest path, not the sum of parallel fingers, so a node can still be called decided where ngspice puts it between the rails (imprint-pins:review:stack_and_fingers). A node cut off from every driver floats and keeps its charge. The key of a combination is the voltage class of each of the pin's near nodes: its own channel-connected component with the gates of the devices on it, and the components it drives to the table's depth (1 on gpiov2). A decided node's class is its level, the supply its strongest drive comes from (for a 1, the rail's or input's voltage from the header, so 1.8 V and 3.3 V differ) and whether a transistor of the other polarity passed it on the way, a threshold voltage short of the rail; an undecided node is undecided and a floating one Z (tests/test_key.py). The pin goes low, high and low again, so a latch the pin itself opens keeps what it saw.
 
-The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. Only a path to a rail or an input drives it: the charge that a preamble step left on the pin's own channel, where the pin was set to the bench's first level, does not. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (3000 on gpiov2), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
+The combinations are found as cubes, breadth first. An input is split only where it can reach an undecided near node, in the table's order, an input that decides or shrinks a child first, with the others left unknown. A cube decided with inputs still unknown stands for all their combinations, and cubes with one key form a group, measured at one representative combination (the held level where the cube leaves an input free). A cube in which the pad itself holds the pin with the pin left open is listed as driven and not measured, with one group for each level. Only a path to a rail or an input drives it: the charge that a preamble step left on the pin's own channel, where the pin was set to the bench's first level, does not. A representative that the evaluation cannot decide runs, and if the driver or a pull resistor is on in it, the bench's own checks (the static currents and the 1% agreement of rise and fall) fail it. A cube still undecided after two splits in a row that helped no child, or when the pin's evaluation budget is spent (2000 on gpiov2, 3000 in the earlier run gpiov2_tt), runs as one, and the pin is then sampled. A pad with a sampled pin is kept out of the written library.
 
 The cubes that the switch level leaves undecided are then split by operating points in ngspice (imprint_pins/operating.py), one session a pin in the planning pool, with the pad's netlist copy, the ESD model copy and the corner's models in build/operating/ under the run's build folder. A combination is measured with the pin held low and then high through a 1 ohm source, each input at its related supply. Under hold a short transient first writes the latches in the preamble's order and is read at both pin levels, because a plain operating point lets a closed latch follow its data through the off gate's leakage (tests/test_operating.py::test_latch_written_by_the_preamble_does_not_drive). The pin is driven where, held at one level, it takes more current than its swing over 100 kohm and not at the other. Otherwise each near node is classed by its voltage: a rail, a rail passed through a device of the other polarity (read off reference devices in the same deck), or between. A cube whose sample keeps its classes when each free input that reaches a near node is flipped is decided, and the others are split on the input that moved them. A cube that leaves the hold free is split on it first. Decided cubes with equal classes form a group of their own, never merged with a switch-level group, and driven cubes are listed by level and not measured. A state that the operating points find driven is never planned as a probe. Once a pin has measured its operating_points combinations (two operating points, or one transient under hold, each), a cube still undecided runs as one and the pin is sampled. The report gives, for each pin, the cubes decided at switch level and by operating points, the driven and undecided ones, the operating points spent, the analyses run and their ngspice CPU, the groups file repeats them, and the run prints one line a pin. A listed sample plans no groups and starts no session (tests/test_operating.py::test_listed_sample_starts_no_session).
 
