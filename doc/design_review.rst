@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), seventeen from the review of the pad landings and the repairs that followed it (Q1 to Q17), twelve from a review of the plan for gpiov2's state groups given only the specification and the plan (W1 to W12), and six found while those groups were built (H1 to H6). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
+The table below holds the findings of the reviews of the plan, of the first landed code and of the plan for the first pad (P1 to P5), three found while the first landed code was repaired and the resistor bench was built (T1 to T3), four found while the first pad was built (X1 to X4), the review of the plan for gpiov2 (V1 to V8), six found while gpiov2 was built (G1 to G6), ten from a read of the gpiov2 code (C1 to C10, listed after G6, whose first five names are also used by the earlier C1 to C5), the review of the plan after the pad landings (E1 to E7), seventeen from the review of the pad landings and the repairs that followed it (Q1 to Q17), twelve from a review of the plan for gpiov2's state groups given only the specification and the plan (W1 to W12), and eight found while those groups were built (H1 to H8). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. The figures and reasoning behind the rows are given in the manual pages Charge bench, Resistor bench, Pads and ESD nfet model copy.
 
 A critical finding lets a wrong figure ship or a fault go uncaught, a major one stops a run or keeps a part from being built, and a minor one concerns the documents. Run ci is ``imprint-pins run configs/ci.toml`` followed by ``signoff run signoff/ring_core_ci.toml``, as ``tests/run.sh`` runs them, and a part that is not built yet is cited by its row key in ``signoff/pending``.
 
@@ -327,8 +327,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - C10 unknown held_only pin
      - A misspelled held_only name was ignored.
      - minor
-     - Refused when the plan is made.
-     - tests/test_pads.py::test_grouped_plan_refuses_an_unknown_held_only_pin
+     - The key is gone: the analog buses plan like any pin, and a configuration that still names held_only is refused as an unknown key.
+     - tests/test_configs.py::test_held_only_is_an_unknown_key
    * - E1 extraction's device check could never pass
      - esd_nfet_g5v0d10v5 at L 0.6 is drawn 5.57 um where the kit's netlist says 5.4 um in all three pads, and the layout merges the kit's metal resistors.
      - major
@@ -539,3 +539,13 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - KLU is not used on the pads.
      - run diag (outside the repository, doc/runs.md)
+   * - H7 session CPU read as zero
+     - A running ngspice's CPU time never reached the usage totals, so every operating-point session reported 0 s.
+     - minor
+     - The CPU is read from the ngspice process when it is reaped.
+     - tests/test_operating.py::test_plan_decides_an_undecided_cube_by_operating_points
+   * - H8 cost of operating points on gpiov2
+     - A transient under hold takes about 4 s of CPU on gpiov2 and a cube needs one a free input, so the 400 combinations a pin first set would cost about 2 h of CPU a pin.
+     - major
+     - Not met: the count is 40 a pin, which decides few of the cubes the switch level leaves, and what stays undecided is listed with its count and keeps the pad sampled.
+     - run gpiov2_tt, imprint-pins:states:groups

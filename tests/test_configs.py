@@ -91,6 +91,12 @@ def test_listed_states_refused(tmp_path, lines, words):
         configuration.load(path, root=tmp_path)
 
 
+@pytest.mark.parametrize("line, key", [('held_only = ["AMUXBUS_A"]', "held_only"),
+                                       ('twins = { pin = "PAD", groups = 3 }', "twins")])
+def test_held_only_is_an_unknown_key(tmp_path, line, key):
+    test_listed_states_refused(tmp_path, [line], f"unknown key {key}")
+
+
 def test_ci_has_no_ten_picosecond_job():
     config = configuration.load(ROOT / "configs" / "ci.toml", root=ROOT)
     assert config["charge"]["step_ns"] > 0.01
