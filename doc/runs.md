@@ -27,6 +27,10 @@ The margin of four covers a job of the same kind whose states take more steps, w
 
 A failed job of a core cell stops the run. A failed job of a pad is a listed miss of that pin and state, which keeps the pad out of the written library.
 
+## Solver
+
+The pads run with ngspice's default sparse solver. KLU (`.options klu`) ran gpiov2 OUT's charge job in 56 s of CPU against 82 s, but it stalled pad transients that the default solver ends in under a minute: ten of the first 45 xres4v2 charge jobs of a two-core CI run reached 11,000 time points by about 30 ns of their 167 ns (design review Q16), and gpiov2 PAD under hold with ENABLE_H low reached 11 ns of 173 ns in 4 minutes of CPU, where the default solver took 55 s for the whole transient (run diag of the same deck, outside the repository; design review H6). Run gpiov2_tt therefore runs without it.
+
 ## Progress
 
 Each finished job prints one line, `measured` or `FAILED` with the job's name and figures, followed by the jobs done of those planned, the failed count, the wall time so far and an estimate of the time still to go. The estimate is the mean ngspice CPU time of the finished jobs, failed ones included, times the jobs left, over the workers, and never over more workers than there are jobs left. A job whose simulations were kept from before counts with almost no CPU time, so the first estimates of a resumed run are low.
