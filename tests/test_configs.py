@@ -11,6 +11,7 @@ from imprint_pins.agree import report_figures
 from imprint_pins.cli import run_on_part
 from imprint_pins.corners import read_header
 from imprint_pins.runner import prepare
+from imprint_pins.states import short_state
 
 
 def test_ci_processes_by_bench_and_job_size(tmp_path):
@@ -68,7 +69,11 @@ def test_ci_states_are_the_committed_report_ends():
         if pin in entry["states"]:
             ends.setdefault(pin, set()).add(state)
     assert set(entry["states"]) == {"OUT", "OE_N", "PAD"}
-    assert {pin: set(states) for pin, states in entry["states"].items()} == ends
+
+    # a report that gives a pin's held levels writes its states short, against them
+    named = {pin: {short_state(state, figures.held[pin]) if pin in figures.held else state for state in states}
+             for pin, states in entry["states"].items()}
+    assert named == ends
 
 
 @pytest.mark.parametrize("lines, words", [
