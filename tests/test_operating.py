@@ -28,15 +28,20 @@ def kit():
         pytest.fail(f"the kit's models ({MODELS}) or ngspice are missing")
 
 
-@pytest.fixture(scope="module")
-def folder(tmp_path_factory):
+def case_folder(factory, name, netlist):
+    """A folder with the tt models, a case netlist as cell.spice and the runner's ngspice settings."""
     if not MODELS.is_file():
         pytest.fail(f"{MODELS} is missing")
-    where = tmp_path_factory.mktemp("operating")
+    where = factory.mktemp(name)
     section_library(MODELS, "tt", where / "models.lib")
-    shutil.copyfile(CASES / "op_cells.spice", where / "cell.spice")
+    shutil.copyfile(CASES / netlist, where / "cell.spice")
     (where / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     return where
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return case_folder(tmp_path_factory, "operating", "op_cells.spice")
 
 
 def bench(folder, cell, options="method=gear gmin=1e-10"):
@@ -274,13 +279,7 @@ PAD_TABLE = {"held": {"A": 0, "E": 0, "P": 0}, "depth": 1, "budget": 1}
 
 @pytest.fixture(scope="module")
 def pad_folder(tmp_path_factory):
-    if not MODELS.is_file():
-        pytest.fail(f"{MODELS} is missing")
-    where = tmp_path_factory.mktemp("op_pad")
-    section_library(MODELS, "tt", where / "models.lib")
-    shutil.copyfile(CASES / "op_pad.spice", where / "cell.spice")
-    (where / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    return where
+    return case_folder(tmp_path_factory, "op_pad", "op_pad.spice")
 
 
 def pad_case(folder, sample="every", states=None, **table):
