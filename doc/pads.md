@@ -122,41 +122,30 @@ On the plain netlist every pin but FILT_IN_H reads below the shipped value, beca
 
 ## gpiov2 at tt
 
-Run ci measures gpiov2 at a fixed list of states with both benches: those that set the largest and smallest figures of OUT, OE_N and PAD in the committed report of run gpiov2_tt (one state each of OUT and OE_N, and two of PAD, the smaller under hold with ENABLE_H low). It is a sample, so no gpiov2 Liberty is written from it, and the pad is read back from a file of its own under candidates/samples/. tests/run.sh holds each of the six figures that the report gives for these states against the rerun within 0.5% (`imprint-pins recheck`), so a change in the code that moves them fails CI until run gpiov2_tt is repeated. Every row passes the bench gate at the rule's resistors, PAD at 149.18 ohm within 3.7%. tests/test_configs.py::test_ci_states_are_the_committed_report_ends keeps the list equal to the report's ends. The check that results do not depend on the pool's size runs on three core cells (configs/pool1.toml).
+Run ci measures gpiov2 at a fixed list of states with both benches: those that set the largest and smallest figures of OUT, OE_N and PAD in the committed report of run gpiov2_tt (one state each of OUT and OE_N, and two of PAD, both under hold with ENABLE_H low). It is a sample, so no gpiov2 Liberty is written from it, the member check is not run on it, and the pad is read back from a file of its own under candidates/samples/. tests/run.sh holds each figure that the report gives for these states against the rerun within 0.5% (`imprint-pins recheck`), so a change in the code that moves them fails CI until run gpiov2_tt is repeated. tests/test_configs.py::test_ci_states_are_the_committed_report_ends keeps the list equal to the report's ends, read against the report's held levels. A cut of run ci to OUT, OE_N and the four states that set PAD's smallest and largest figure on each edge (run cigp, outside the repository) gives a kit median error of 64.8%. The check that results do not depend on the pool's size runs on three core cells (configs/pool1.toml).
 
-Because CI runs these states only, the cubes and the driven listing never run in ngspice there, while the hold preamble runs in PAD's smaller state. The grouping is tested on the netlists of tests/cases and on gpiov2's own netlist (tests/test_grouping.py, and tests/test_split.py, which plans ENABLE_H's groups), and runs whole in run gpiov2_tt. Repeated at commit 4bebef2 to read its point counts (doc/runs.md), run gpiov2_tt gave every one of the 60 end figures of the committed report within 0.5% (`imprint-pins recheck` on its results).
+Because CI runs these states only, the cubes, the operating points, the member check and the driven listing never run in ngspice there, while the hold preamble runs in both of PAD's states. The grouping is tested on the netlists of tests/cases and on gpiov2's own netlist (tests/test_grouping.py, tests/test_key.py, tests/test_split.py), the operating points on tests/cases (tests/test_operating.py), and all of it runs whole in run gpiov2_tt.
 
-| Pin and state | Shipped (fF) | Bench resistor | C (fF, rise / fall) | CR (fF, rise / fall) | Error |
-|---|---|---|---|---|---|
-| PAD, largest (ENABLE_VDDIO low, OE_N low) | 1117 (capacitance) | 149.18 ohm | 608.3 / 608.3 | 360.0 / 388.6 | -45.6% |
-| PAD, smallest (under hold, ENABLE_H low) | 1117 (capacitance) | 149.18 ohm | 571.8 / 571.6 | 366.8 / 396.8 | |
-| OUT | 37.42 / 36.17 | 4530 ohm | 11.23 / 11.23 | 10.46 / 9.015 | -70.0% / -68.9% |
-| OE_N | 25.21 / 24.02 | 6694 ohm | 8.884 / 8.884 | 8.367 / 7.128 | -64.8% / -63.0% |
+Run gpiov2_tt (`imprint-pins run configs/gpiov2_tt.toml`, eight workers, at commit 5fe43c8) measures every input and inout pin of gpiov2 with both benches, one probe a group, and its report is committed as reports/sky130_fd_io__top_gpiov2__tt.md with the groups file and the histogram beside it. It took 11,136 s of wall time and 80,167 s of ngspice CPU: 12.5 minutes of planning (the operating points took 1,895 s of CPU over seven pins), 830 jobs of the groups in about 2.6 hours, and 80 member jobs in 15 minutes. That is over the two hours asked of it on eight cores.
 
-The kit median over these five figures is 64.8%.
-
-Run gpiov2_tt (`imprint-pins run configs/gpiov2_tt.toml`, six workers) measures every input and inout pin of gpiov2 with both benches, one probe a group, and its report is committed as reports/sky130_fd_io__top_gpiov2__tt.md with the groups file and the histogram beside it. It ran in two parts. The first ran 506 of the 508 jobs in 110 minutes of wall time, 456 of them measured with 28,219 s of ngspice CPU (the 50 jobs that failed a bench check are not in that sum). Its last two jobs, resistor-bench runs of ENABLE_INP_H and ENABLE_H with ENABLE_H low, had each run 35 minutes of CPU with no end when they were stopped, and that stopped the run, because an ngspice failure then stopped a pad's run too. The second part, after pad failures became listed misses, took every simulation of the first from its job folders, ran the two again until they were stopped after 6 minutes each, and wrote the report; the report's time line, 807 s of wall and 750 s of ngspice CPU, is that part's.
-
-| Pin | Groups | Measured | Run as one, undecided | Driven |
+| Pin | Groups | Run as one, undecided | Driven | Decided by operating points |
 |---|---|---|---|---|
-| PAD | 117 | 66 with 3 further members | 62 | 54 |
-| PAD_A_ESD_0_H, PAD_A_ESD_1_H | 107 each | 51 each | 50 each | 56 each |
-| PAD_A_NOESD_H | 106 | 50 | 49 | 56 |
-| ENABLE_VDDIO | 9 | 9 | 6 | 0 |
-| ENABLE_H | 4 | 4 | 0 | 0 |
-| ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H, HLD_H_N | 2 each | 2 each | 0 | 0 |
-| the other 13 core-side controls | 1 each | 1 each | 0 | 0 |
-| AMUXBUS_A, AMUXBUS_B | held levels only | 1 each | | |
+| PAD | 82 | 63 | 19 | 0 |
+| PAD_A_ESD_0_H, PAD_A_ESD_1_H | 76 each | 57 each | 19 each | 0 |
+| PAD_A_NOESD_H | 74 | 56 | 18 | 0 |
+| AMUXBUS_A, AMUXBUS_B | 74 each | 74 each | 0 | 0 |
+| ENABLE_VDDIO | 9 | 4 | 0 | 4 cubes |
+| ENABLE_H | 4 | 0 | 0 | |
+| ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VSWITCH_H, HLD_H_N | 2 each | 0 | 0 | |
+| the other 13 core-side controls | 1 each | 0 | 0 | |
 
-PAD has 19 side inputs, so 2^18 combinations out of hold and 2^18 times 2^12 under hold with the 12 latched levels from before it, 1,074,003,968 in all. A latched core-side control is not its own side input, which leaves it 537,133,056. The report gives the count for every pin.
+With the preamble's charge no longer read as a drive, the switch-level evaluation decides no cube of PAD, its alias members or the analog buses within 2000 evaluations a pin: the nodes of the analog switch (the VSWITCH pump gates and the buses behind it) stay undecided until nearly every analog control and its latched level is set, and the breadth-first split spends its count before it gets there (a plan of PAD alone at 3000 and at 12,000 evaluations, outside the repository, left 133 of 137 and 278 of 386 groups undecided). The 40 operating points a pin split the first cubes without deciding one on those pins, because a transient under hold costs about 4 s of CPU and a cube needs one a free input. Each of those groups is one run for its undecided combinations, and the pad is sampled.
 
-Every written figure but one is below the shipped value, so the shipped values are optimistic for min analysis. HLD_H_N falling reads 5.123 fF against 5.053 fF shipped, optimistic for max by 1.4%. PAD reads 571.6 to 608.3 fF against 1117 fF shipped, and PAD_A_* fall back to the header's default of 0 and read the same as PAD, so their default is optimistic for max. The kit median error is 62.9%.
+PAD reads 570.8 to 608.3 fF against 1117 fF shipped. No state of PAD or its alias members fails with the driver on under hold, which 50 states did in the earlier run, because the static currents of a probe with a preamble now come from its own transient. The member check withholds the pad: two members of PAD's groups with OE_N low differ by 1.28% in C1 with ANALOG_EN low against high, and two members of the analog buses' groups by 6.9%, so ANALOG_EN moves those pins' load inside one sampled cube. The bench gate misses on PAD_A_ESD_1_H under hold with ENABLE_VDDIO low, CR 24.05 fF below Cpred rising. Two states of AMUXBUS_B fail in ngspice (timestep too small at the first edge) and three resistor-bench runs of ENABLE_H and ENABLE_INP_H reach the count limit. The kit median error is 62.9%, and the pad stands on signoff/pending with these figures.
 
 ### PAD's largest group
 
-Two members of PAD's largest group, 905,969,664 combinations under hold, read 608.3 fF and 571.8 fF, 6.2% apart, so the merging of that group does not hold at depth 1 (design review V3 and G2); the second largest agrees within 0.0001%, and the third was not compared, because one member failed. The bench gate misses on one state of PAD_A_ESD_1_H (DM=000, OE_N low, ENABLE_VDDIO low) by 10.9%. 50 states fail a bench check: 14 of PAD and 12 of each other alias member with the driver latched on under hold, whose charge has the wrong sign, and the two stopped runs. The pad stands on signoff/pending with these figures.
-
-The two members differ in ENABLE_H (0 in the smaller, 1 in the larger) and ENABLE_VDDIO, with every latched control at its live level. Both were run again with the charge bench of commit b52bc04 (run diag, outside the repository: 571.8 and 608.3 fF, C1 382.3 and 385.6 fF, C2 761.4 and 831.1 fF rising), and every node of PAD's region was saved just before the rising edge (PAD low) and before the falling edge (PAD high). They differ only in the input buffer of the VDDIO domain, Xipath_q0/XI106:
+In the earlier run gpiov2_tt, two members of PAD's largest group, 905,969,664 combinations under hold, read 608.3 fF and 571.8 fF, 6.2% apart, so the merging of that group does not hold at depth 1 (design review V3 and G2); the second largest agrees within 0.0001%, and the third was not compared, because one member failed. The bench gate misses on one state of PAD_A_ESD_1_H (DM=000, OE_N low, ENABLE_VDDIO low) by 10.9%. 50 states fail a bench check: 14 of PAD and 12 of each other alias member with the driver latched on under hold, whose charge has the wrong sign, and the two stopped runs. The two members differ in ENABLE_H (0 in the smaller, 1 in the larger) and ENABLE_VDDIO, with every latched control at its live level. Both were run again with the charge bench of commit b52bc04 (run diag, outside the repository: 571.8 and 608.3 fF, C1 382.3 and 385.6 fF, C2 761.4 and 831.1 fF rising), and every node of PAD's region was saved just before the rising edge (PAD low) and before the falling edge (PAD high). They differ only in the input buffer of the VDDIO domain, Xipath_q0/XI106:
 
 | Node | ENABLE_H low, PAD low / high (V) | ENABLE_H high, PAD low / high (V) |
 |---|---|---|
@@ -168,4 +157,3 @@ The two members differ in ENABLE_H (0 in the smaller, 1 in the larger) and ENABL
 
 With ENABLE_H low the buffer is off and its feedback nodes float, and with ENABLE_H high it follows PAD, so its Miller charge adds to C2, above the threshold. fbk2, net103, in_b and fbk are near nodes of PAD at depth 1, and the switch-level evaluation reads them Z and 0 in the first member and 1 in the second. The key still merged the two, because every cube under hold was keyed as driven at 0 before its near nodes were read: the preamble sets PAD to the bench's first level with the hold released, the charge that step leaves on PAD's own resistor network (the ESD and alias resistors) was kept into the step with PAD open, and the evaluation read that charge as the pad holding PAD low. The sample of that "driven" group was then not found driven by the plan's own check, so it ran, for all 13 cubes under hold. The key now ignores charge on the pin's own channel when it asks whether the pad drives the pin, and the two members fall in different groups (tests/test_key.py::test_gpiov2_members_that_read_571_and_608_ff_fall_apart).
 
-The committed report was written before the member check and the weighted average, so its Average column counts each group once and its member section holds the three largest groups of PAD only, run as states of their own. Read from its pin tables and groups file, the check would now run a second member of at least 46 groups at tt (one for each of the 13 controls with one group, 18 for ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VDDIO, ENABLE_VSWITCH_H and HLD_H_N, and 4 for PAD and for each of its three alias members), and name AMUXBUS_A and AMUXBUS_B, whose one state is one combination, as not checked. The report gives no C1 extremes and only one figure a pin for PAD and its alias members, so the groups that set C1, or C on the other edge, can add up to 32 more.
