@@ -477,7 +477,7 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
    * - W6 analog bus pins at one state
      - AMUXBUS_A and AMUXBUS_B ran at the held levels only, whose capacitance jumps when a switch joins them to PAD.
      - critical
-     - They plan like any pin, the switch level deciding none of their cubes and the operating points taking them.
+     - They plan like any pin, 74 groups each in run gpiov2_tt, but neither the switch level nor the 40 operating points decide any of their cubes, so each group runs once for its undecided combinations and the pad is sampled.
      - run gpiov2_tt
    * - W7 static current at one level only
      - A pin with a resistive path has a different static current at each level, so one current would leave (I_high - I_low) times the window in the charge.
