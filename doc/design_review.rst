@@ -549,3 +549,8 @@ A critical finding lets a wrong figure ship or a fault go uncaught, a major one 
      - major
      - Not met: the count is 40 a pin, which decides few of the cubes the switch level leaves, and what stays undecided is listed with its count and keeps the pad sampled.
      - run gpiov2_tt, imprint-pins:states:groups
+   * - M1 drive-mode table shifted
+     - DM 011, 100, 101 and 110 named another code's mode than the pad and the kit's Verilog model give.
+     - minor
+     - The four rows follow the kit's decode.
+     - Kit's Verilog model read; not simulated here

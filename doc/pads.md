@@ -25,7 +25,7 @@ A `[[pad]]` entry may also set the charge bench's `options` and `settle_ramps` f
 | hold | the hold input, its holding level and the inputs it latches |
 | budget | switch-level evaluations a pin may spend on its groups |
 | operating_points | combinations a pin may measure by operating points on the cubes the switch level leaves undecided (400 where not given) |
-| drive_modes | what each DM[2:0] code puts on PAD, for the report |
+| drive_modes | what each DM[2:0] code puts on PAD with OE_N low |
 
 Every input of the shipped Liberty must be held, open, or a member of an alias group, and a pin that the table names must be a pin of the shipped Liberty and a port of the netlist. A pin of the netlist that the shipped file lacks stops the run with its name (tests/test_pads.py::test_shipped_file_missing_a_netlist_pin), and a pad with no shipped Liberty for a configured corner stops it with the pad's name (test_pad_liberty_missing_corner). A compared pin with no measured row stops the comparison. In the table of a pad with switch-level groups, a resistive or unreachable rule that gives levels is refused.
 
